@@ -1,0 +1,53 @@
+* lentick loop top level
+
+.subckt lentick vdd vss ref en pumpen outen band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n3 n2 n1 n0
++ preset1 preset0 clkout fb vctrl
+
+* bias and control voltage
+xbias vdd vss en nbias pbias bias
+xpfd vdd vss ref fb up upb dn dnb pfd
+xpump vdd vss up upb dn dnb pumpen icp4 icp3 icp2 icp1 icp0 nbias vctrl pump
+xfilter vdd vss vctrl preset1 preset0 filter
+xregulator vdd vss en vctrl pbias vreg regulator
+
+* oscillator
+xring vreg vss b0 b1 b2 b3 b4 b5 clk clkb ring
+xband0 vreg vss b0 band2 band1 band0 bands
+xband1 vreg vss b1 band2 band1 band0 bands
+xband2 vreg vss b2 band2 band1 band0 bands
+xband3 vreg vss b3 band2 band1 band0 bands
+xband4 vreg vss b4 band2 band1 band0 bands
+xband5 vreg vss b5 band2 band1 band0 bands
+
+* dividers and output
+xdiv vdd vss clk clkb ip in qp qn nbias cml_div2
+xconvi vdd vss ip in tile nbias cml2cmos
+xconvq vdd vss qp qn tileq nbias cml2cmos
+xtspc vdd vss tile n3 n2 n1 n0 fb tspc_div
+xout vdd vss tile outen clkout outbuf
+
+* wire load
+cw_nbias nbias vss 10f
+cw_pbias pbias vss 10f
+cw_up up vss 10f
+cw_upb upb vss 10f
+cw_dn dn vss 10f
+cw_dnb dnb vss 10f
+cw_vctrl vctrl vss 10f
+cw_ref ref vss 10f
+cw_fb fb vss 10f
+cw_b0 b0 vss 2f
+cw_b1 b1 vss 2f
+cw_b2 b2 vss 2f
+cw_b3 b3 vss 2f
+cw_b4 b4 vss 2f
+cw_b5 b5 vss 2f
+cw_clk clk vss 2f
+cw_clkb clkb vss 2f
+cw_ip ip vss 2f
+cw_in in vss 2f
+cw_qp qp vss 2f
+cw_qn qn vss 2f
+cw_tile tile vss 10f
+cw_tileq tileq vss 10f
+.ends lentick

@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through
+it by hand and with small behavioural calculations. Each finding below was shown by a failing case, and the plan
+was fixed. The last column names the test or run that covers the finding in this project, or says plainly that its
+test belongs to work that is not built yet. Every such test is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The gain count at Vhi in the band chosen for N = 12 drove the ring to 1.6 to 1.9 GHz, far above the CML
+       divider's reach, so the count was wrong and release from Vhi ran away.
+     - high
+     - The gain point is Vlo for a band above 900 MHz at Vmid and Vhi otherwise, and every probe stays inside the
+       divider's locking range at every corner.
+     - The lock bench calibrates with this rule at every corner. The ``cml`` bench sweeps past both edges at both
+       ends of the buffer supply. The model's excursion count is later work (pending).
+   * - DR2
+     - A 3-bit binary search never counts code 000, so at N = 12 and slow the gain count mixed two bands and read
+       25 to 35% high.
+     - high
+     - The chosen band is always counted at Vmid, code 000 included, before its gain point.
+     - The lock bench's calibration counts the chosen band at Vmid whatever the search visited. The logic bench
+       case that ends in 000 is later work (pending).
+   * - DR3
+     - Waiting for four lock windows before ungating the tile clock made a full-range change take about 12 us.
+     - high
+     - The tile clock is ungated after 16 quiet reference cycles, and the lock bit follows later.
+     - Later work: the model's full-range settling (pending).
+   * - DR4
+     - A trim proportional to N over the count difference let the bandwidth follow N / N_cal (2.2 to 3.9 MHz
+       within one band).
+     - high
+     - Icp = G 2N / K(f), with the band's local gain at the target interpolated on a logarithmic scale from its two
+       counts, recomputed at every ratio.
+     - The loop equations implement the trim and the lock bench uses them. ``loop-test`` checks the trim's scaling
+       with ratio and gain. The model's bandwidth at every ratio is later work (pending).
+   * - DR5
+     - A 50 MHz step out of the band needed a full search of about 8 us against the 3 us limit.
+     - high
+     - A band table is counted at start-up, and a step out of the guarded window takes the next band from it.
+     - Later work: logic and model step benches (pending).
+   * - DR6
+     - 23 dB of regulator PSRR turned 20 mV of supply ripple into a 0.18 to 0.25% frequency shift.
+     - medium
+     - At least 30 dB at 1 MHz across the whole control window at every corner.
+     - The regulator is designed to 30 dB (its notes give the figures). The ``ripple`` bench is later work
+       (pending).
+   * - DR7
+     - At 0.8 GHz/V and N = 12 a 64-cycle count difference is about 13 counts, so one count is 8% of bandwidth.
+     - medium
+     - Every count is taken with the TSPC divider at 6, which doubles the counts at high ratios.
+     - The loop equations count at divide-by-6 (``loop-test``). The model case at slow is later work (pending).
+   * - DR8
+     - Phase margin at slow fell to 54.6 deg with a 15% trim error, 1 ns of divider latency and 0.1 pF of
+       parasitics on vctrl.
+     - medium
+     - C1 = 55 pF and C2 = 0.95 pF including every measured parasitic on vctrl, divider latency in the loop
+       equations, trim error within 10%.
+     - The filter's drawn C2 is 0.95 pF less the measured capacitance on vctrl. The loop equations carry the
+       latency. The model at slow is later work (pending).
+   * - DR9
+     - A target below every band looked reachable by extrapolation, so the loop railed vctrl and raised no flag.
+     - medium
+     - ``cal_fail`` is set when no band in the table reaches the target or no quiet phase comes within 8 us.
+     - Later work: the logic bench's unreachable targets (pending).
+   * - DR10
+     - Bandwidth was undefined, and a -3 dB reading would fail the upper bandwidth limit at every ratio.
+     - low
+     - Bandwidth is the open-loop unity-gain crossover, where phase margin is read, and the -3 dB frequency is
+       printed beside it.
+     - ``loop-test`` checks a 2.9 MHz crossover and a -3 dB frequency near 5.5 MHz on the nominal loop.

@@ -1,0 +1,100 @@
+#include "bench/driver.hpp"
+
+#include <sys/resource.h>
+#include <sys/wait.h>
+
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <regex>
+#include <sstream>
+
+namespace fs = std::filesystem;
+
+namespace lentick {
+
+namespace {
+
+std::string environment(const char* name) {
+    const char* value = std::getenv(name);
+    if (!value || !*value) throw MeasureError(std::string("the bench needs ") + name + ", which signoff sets");
+    return value;
+}
+
+std::string read_text(const fs::path& path) {
+    std::ifstream in(path);
+    if (!in) throw MeasureError("cannot read " + path.string());
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::string number(double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+// ngspice goes on after some of these and still exits 0
+const std::regex failure(R"((^|\n)\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|)"
+                         R"(Unable to open|Undefined parameter|Too (few|many) parameters|could not find a valid modelname|)"
+                         R"(is not a valid .* line|no such vector)");
+
+}  // namespace
+
+Bench Bench::from_environment() {
+    Bench bench;
+    bench.root = fs::current_path().string();
+    bench.folder = environment("SIGNOFF_DIR");
+    bench.header = environment("SIGNOFF_HEADER");
+    bench.netlist = environment("SIGNOFF_NETLIST");
+    bench.corner = environment("SIGNOFF_CORNER");
+    bench.vdd = std::stod(environment("SIGNOFF_VDD"));
+    return bench;
+}
+
+std::string Bench::simulate(const std::string& deck, const std::string& run, const Parameters& parameters) const {
+    const fs::path source = fs::path(root) / "benches" / (deck + ".sp");
+    std::string text = read_text(source);
+
+    const std::string marker = "*@setup";
+    const auto at = text.find("\n" + marker + "\n");
+    if (at == std::string::npos) throw MeasureError(source.string() + " has no line " + marker);
+    std::string setup = ".include \"" + header + "\"\n.include \"" + netlist + "\"\n";
+    for (const auto& [name, value] : parameters) setup += ".param " + name + "=" + number(value) + "\n";
+    text.replace(at + 1, marker.size() + 1, setup);
+    for (std::size_t place; (place = text.find("$ROOT")) != std::string::npos;) text.replace(place, 5, root);
+
+    const fs::path work = fs::path(folder) / run;
+    fs::create_directories(work);
+    std::ofstream(work / "run.sp") << text;
+
+    const std::string command = "cd '" + work.string() + "' && ngspice -b run.sp > run.log 2>&1";
+    const int status = std::system(command.c_str());
+    const std::string log = read_text(work / "run.log");
+    if (status != 0 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw MeasureError("ngspice failed in " + work.string() + " (exit status " + std::to_string(status) + ")");
+    std::smatch found;
+    if (std::regex_search(log, found, failure))
+        throw MeasureError("ngspice reported '" + found.str() + "' in " + (work / "run.log").string());
+    return work.string();
+}
+
+Table Bench::waveforms(const std::string& run_folder, const std::string& file) const {
+    return read_wrdata((fs::path(run_folder) / file).string());
+}
+
+double Bench::cpu_seconds() const {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+void print_figure(const std::string& name, double value) {
+    std::printf("%s = %.6g\n", name.c_str(), value);
+    std::fflush(stdout);
+}
+
+}  // namespace lentick

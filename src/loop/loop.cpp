@@ -1,0 +1,85 @@
+#include "loop/loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace lentick {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::complex<double> jw(double f_hz) { return {0.0, 2.0 * pi * f_hz}; }
+
+// |T| falls monotonically over the search span, so bisect on its logarithm
+double unity_crossing(const LoopParameters& loop, double low_hz, double high_hz) {
+    if (std::abs(open_loop_gain(loop, low_hz)) < 1.0 || std::abs(open_loop_gain(loop, high_hz)) > 1.0)
+        throw std::runtime_error("loop gain does not cross unity between 10 kHz and 1 GHz");
+    for (int step = 0; step < 200; ++step) {
+        double middle = std::sqrt(low_hz * high_hz);
+        (std::abs(open_loop_gain(loop, middle)) > 1.0 ? low_hz : high_hz) = middle;
+    }
+    return std::sqrt(low_hz * high_hz);
+}
+
+}  // namespace
+
+// Z = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),  Cs = C1 C2 / (C1 + C2)
+std::complex<double> filter_impedance(const LoopParameters& loop, double f_hz) {
+    const auto s = jw(f_hz);
+    const double series = loop.c1_f * loop.c2_f / (loop.c1_f + loop.c2_f);
+    return (1.0 + s * loop.r_ohm * loop.c1_f) / (s * (loop.c1_f + loop.c2_f) * (1.0 + s * loop.r_ohm * series));
+}
+
+// T = Icp Z Kvco / (2N s), with the pfd's sampling as half a reference period of delay,
+// the regulator as a pole and the divider chain as its latency
+std::complex<double> open_loop_gain(const LoopParameters& loop, double f_hz) {
+    const auto s = jw(f_hz);
+    const double sampling_s = 0.5 / reference_hz;
+    const auto delay = std::exp(-s * (sampling_s + loop.divider_delay_s));
+    const auto regulator = 1.0 / (1.0 + s / (2.0 * pi * loop.regulator_hz));
+    return loop.icp_a * filter_impedance(loop, f_hz) * loop.kvco_hz_per_v / (double(loop.ratio) * s) * delay * regulator;
+}
+
+LoopFigures loop_figures(const LoopParameters& loop) {
+    LoopFigures figures{};
+    figures.crossover_hz = unity_crossing(loop, 1e4, 1e9);
+    figures.phase_margin_deg = 180.0 + std::arg(open_loop_gain(loop, figures.crossover_hz)) * 180.0 / pi;
+
+    // closed loop H = T / (1 + T), -3 dB against its low-frequency value of 1
+    double low = figures.crossover_hz, high = 1e9;
+    auto closed = [&](double f) { auto t = open_loop_gain(loop, f); return std::abs(t / (1.0 + t)); };
+    if (closed(low) < std::sqrt(0.5)) throw std::runtime_error("closed loop falls below -3 dB before crossover");
+    for (int step = 0; step < 200; ++step) {
+        double middle = std::sqrt(low * high);
+        (closed(middle) > std::sqrt(0.5) ? low : high) = middle;
+    }
+    figures.closed_loop_3db_hz = std::sqrt(low * high);
+    return figures;
+}
+
+int count_at(double ring_hz, int window_cycles) {
+    const double feedback_hz = ring_hz / 12.0;
+    return int(std::floor(feedback_hz * window_cycles / reference_hz));
+}
+
+// K(f) = f ln(Ca / Cb) / (Va - Vb)
+double local_gain(double target_hz, int count_a, double volts_a, int count_b, double volts_b) {
+    if (count_a <= 0 || count_b <= 0 || volts_a == volts_b)
+        throw std::runtime_error("gain trim needs two positive counts at two voltages");
+    return target_hz * std::log(double(count_a) / double(count_b)) / (volts_a - volts_b);
+}
+
+double trim_constant() {
+    LoopParameters nominal{1.0, 1.0, 1};
+    return 2.0 * pi * design_crossover_hz / (std::abs(filter_impedance(nominal, design_crossover_hz)));
+}
+
+int trim_code(double kvco_hz_per_v, int ratio) {
+    if (!(kvco_hz_per_v > 0.0)) throw std::runtime_error("gain trim needs a positive ring gain");
+    const double icp = trim_constant() * ratio / kvco_hz_per_v;
+    return std::clamp(int(std::lround(icp / pump_unit_a)), 1, pump_code_max);
+}
+
+}  // namespace lentick

@@ -1,0 +1,411 @@
+#include "measure/measure.hpp"
+
+#include <algorithm>
+#include <charconv>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <system_error>
+
+namespace lentick {
+
+namespace {
+
+[[noreturn]] void fail(const std::string& message)
+{
+    throw MeasureError(message);
+}
+
+std::string text(double value)
+{
+    std::ostringstream out;
+    out.precision(10);
+    out << value;
+    return out.str();
+}
+
+std::string text(std::size_t value)
+{
+    return std::to_string(value);
+}
+
+std::vector<std::string> split(const std::string& line)
+{
+    std::istringstream in(line);
+    std::vector<std::string> fields;
+    std::string field;
+    while (in >> field)
+        fields.push_back(field);
+    return fields;
+}
+
+// from_chars is used rather than strtod to stay independent of the locale
+bool parse_number(const std::string& field, double& value)
+{
+    const char* first = field.data();
+    const char* last = first + field.size();
+    if (first != last && *first == '+') {
+        ++first;
+        if (first != last && (*first == '+' || *first == '-'))
+            return false;
+    }
+    auto [end, error] = std::from_chars(first, last, value);
+    return error == std::errc() && end == last && first != last && std::isfinite(value);
+}
+
+std::string unquote(const std::string& name)
+{
+    if (name.size() >= 2 && (name.front() == '"' || name.front() == '\'') && name.back() == name.front())
+        return name.substr(1, name.size() - 2);
+    return name;
+}
+
+void require_sorted(const std::vector<double>& edges, const std::string& what)
+{
+    if (!std::is_sorted(edges.begin(), edges.end()))
+        fail(what + " are not in time order");
+}
+
+std::size_t nearest_index(const std::vector<double>& sorted, double t)
+{
+    auto after = std::lower_bound(sorted.begin(), sorted.end(), t);
+    if (after == sorted.begin())
+        return 0;
+    if (after == sorted.end())
+        return sorted.size() - 1;
+    auto before = after - 1;
+    return static_cast<std::size_t>((t - *before <= *after - t ? before : after) - sorted.begin());
+}
+
+void check_bands(const std::vector<BandRange>& bands, const std::string& caller, std::size_t needed)
+{
+    if (bands.size() < needed)
+        fail(caller + ": " + text(bands.size()) + " bands given, at least " + text(needed) + " needed");
+    for (std::size_t code = 0; code < bands.size(); ++code) {
+        const BandRange& band = bands[code];
+        if (!std::isfinite(band.low_hz) || !std::isfinite(band.high_hz) || !(band.low_hz < band.high_hz))
+            fail(caller + ": band " + text(code) + " runs from " + text(band.low_hz) + " Hz to " +
+                 text(band.high_hz) + " Hz, low must be below high");
+    }
+}
+
+}  // namespace
+
+const std::vector<double>& Table::column(const std::string& name) const
+{
+    if (!names.empty() && names.front() == name)
+        return time;
+    for (std::size_t i = 1; i < names.size() && i <= columns.size(); ++i)
+        if (names[i] == name)
+            return columns[i - 1];
+
+    std::string known;
+    for (const std::string& candidate : names)
+        known += " " + candidate;
+    fail((path.empty() ? std::string("table") : path) + ": no column '" + name + "' (columns:" + known + ")");
+}
+
+Table read_wrdata(const std::string& path)
+{
+    std::error_code status;
+    if (!std::filesystem::exists(path, status))
+        fail(path + ": no such file");
+    if (!std::filesystem::is_regular_file(path, status))
+        fail(path + ": not a regular file");
+    std::ifstream file(path);
+    if (!file)
+        fail(path + ": cannot be opened");
+
+    Table table;
+    table.path = path;
+    std::string scale;
+    std::size_t width = 0;
+    std::string line;
+    std::size_t line_number = 0;
+
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::vector<std::string> fields = split(line);
+        if (fields.empty())
+            continue;
+        const std::string where = path + ":" + text(line_number) + ": ";
+
+        // header
+        if (width == 0) {
+            double number = 0;
+            if (parse_number(fields[0], number))
+                fail(where + "no header line of vector names (wr_vecnames was not set)");
+            if (fields.size() < 2)
+                fail(where + "the header names no vector after the scale");
+            scale = unquote(fields[0]);
+            table.names.push_back(scale);
+            for (std::size_t i = 1; i < fields.size(); ++i) {
+                std::string name = unquote(fields[i]);
+                if (name.empty())
+                    fail(where + "empty vector name in the header");
+                if (name == scale)
+                    fail(where + "the scale '" + scale + "' repeats in the header (wr_singlescale was not set)");
+                if (std::find(table.names.begin(), table.names.end(), name) != table.names.end())
+                    fail(where + "vector '" + name + "' appears twice in the header");
+                table.names.push_back(name);
+            }
+            width = fields.size();
+            table.columns.resize(width - 1);
+            continue;
+        }
+
+        // data row
+        if (fields.size() != width)
+            fail(where + text(fields.size()) + " fields where the header has " + text(width));
+        std::vector<double> row(width);
+        for (std::size_t i = 0; i < width; ++i)
+            if (!parse_number(fields[i], row[i]))
+                fail(where + "field " + text(i + 1) + " ('" + fields[i] + "') is not a finite number");
+        // ngspice can print two time points closer than its printed digits, so an equal time is kept
+        if (!table.time.empty() && row[0] < table.time.back())
+            fail(where + scale + " " + text(row[0]) + " goes back from " + text(table.time.back()));
+
+        table.time.push_back(row[0]);
+        for (std::size_t i = 1; i < width; ++i)
+            table.columns[i - 1].push_back(row[i]);
+    }
+
+    if (file.bad())
+        fail(path + ":" + text(line_number) + ": read error");
+    if (width == 0)
+        fail(path + ": empty file");
+    if (table.time.size() < 2)
+        fail(path + ":" + text(line_number) + ": " + text(table.time.size()) +
+             (table.time.size() == 1 ? " data row" : " data rows") + ", at least 2 are needed");
+    return table;
+}
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
+                              double level, Edge edge)
+{
+    if (time.size() != value.size())
+        fail("crossings: " + text(time.size()) + " time samples but " + text(value.size()) + " values");
+    if (!std::isfinite(level))
+        fail("crossings: level is not a finite number");
+
+    // a sample exactly at the level counts as above it
+    const bool want_above = edge == Edge::rising;
+    std::vector<double> result;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        const bool was_above = value[i - 1] >= level;
+        const bool is_above = value[i] >= level;
+        if (was_above == is_above || is_above != want_above)
+            continue;
+        const double fraction = (level - value[i - 1]) / (value[i] - value[i - 1]);
+        result.push_back(time[i - 1] + fraction * (time[i] - time[i - 1]));
+    }
+    return result;
+}
+
+double mean_frequency(const std::vector<double>& edges, std::size_t skip)
+{
+    const std::size_t count = skip < edges.size() ? edges.size() - skip : 0;
+    if (count < 2)
+        fail("mean_frequency: " + text(count) + " edges left after skipping " + text(skip) +
+             ", at least 2 are needed");
+    const double span = edges.back() - edges[skip];
+    if (!(span > 0))
+        fail("mean_frequency: the last edge is not later than the first");
+    return static_cast<double>(count - 1) / span;
+}
+
+double lowest_frequency(const std::vector<BandRange>& bands)
+{
+    check_bands(bands, "lowest_frequency", 1);
+    double lowest = bands.front().low_hz;
+    for (const BandRange& band : bands)
+        lowest = std::min(lowest, band.low_hz);
+    return lowest;
+}
+
+double highest_frequency(const std::vector<BandRange>& bands)
+{
+    check_bands(bands, "highest_frequency", 1);
+    double highest = bands.front().high_hz;
+    for (const BandRange& band : bands)
+        highest = std::max(highest, band.high_hz);
+    return highest;
+}
+
+double smallest_overlap_pct(const std::vector<BandRange>& bands)
+{
+    check_bands(bands, "smallest_overlap_pct", 2);
+    double smallest = 0;
+    for (std::size_t code = 0; code + 1 < bands.size(); ++code) {
+        const BandRange& faster = bands[code];
+        const BandRange& slower = bands[code + 1];
+        const double shared = std::min(faster.high_hz, slower.high_hz) - std::max(faster.low_hz, slower.low_hz);
+        const double narrower = std::min(faster.high_hz - faster.low_hz, slower.high_hz - slower.low_hz);
+        const double overlap = shared / narrower * 100.0;
+        if (code == 0 || overlap < smallest)
+            smallest = overlap;
+    }
+    return smallest;
+}
+
+std::vector<double> phase_offsets(const std::vector<double>& reference, const std::vector<double>& feedback)
+{
+    if (reference.empty())
+        fail("phase_offsets: no reference edges");
+    require_sorted(reference, "phase_offsets: reference edges");
+
+    std::vector<double> offsets;
+    offsets.reserve(feedback.size());
+    for (double edge : feedback)
+        offsets.push_back(edge - reference[nearest_index(reference, edge)]);
+    return offsets;
+}
+
+bool divides_by_two(const std::vector<double>& input_edges, const std::vector<double>& output_edges,
+                    std::size_t cycles, double tolerance)
+{
+    if (cycles == 0)
+        fail("divides_by_two: at least one cycle must be judged");
+    if (!std::isfinite(tolerance) || tolerance < 0)
+        fail("divides_by_two: tolerance must be a finite, non-negative fraction");
+    if (output_edges.size() < cycles + 1)
+        fail("divides_by_two: " + text(output_edges.size()) + " output edges, " + text(cycles + 1) +
+             " needed for " + text(cycles) + " cycles");
+    require_sorted(input_edges, "divides_by_two: input edges");
+    require_sorted(output_edges, "divides_by_two: output edges");
+
+    const std::size_t first = output_edges.size() - cycles - 1;
+    auto following_input = [&](double t) {
+        return static_cast<std::size_t>(std::lower_bound(input_edges.begin(), input_edges.end(), t) -
+                                        input_edges.begin());
+    };
+    if (following_input(output_edges[first]) == 0)
+        fail("divides_by_two: no input edge before the output edge at " + text(output_edges[first]) + " s");
+
+    // two input edges per output period
+    std::vector<std::size_t> preceding;
+    for (std::size_t i = first; i < output_edges.size(); ++i)
+        preceding.push_back(following_input(output_edges[i]) - 1);
+    for (std::size_t i = 1; i < preceding.size(); ++i)
+        if (preceding[i] - preceding[i - 1] != 2)
+            return false;
+
+    // steady phase to the input
+    const double input_period =
+        (input_edges[preceding.back()] - input_edges[preceding.front()]) / static_cast<double>(2 * cycles);
+    std::vector<double> phases;
+    double phase_sum = 0;
+    for (std::size_t i = 0; i < preceding.size(); ++i) {
+        phases.push_back(output_edges[first + i] - input_edges[preceding[i]]);
+        phase_sum += phases.back();
+    }
+    const double phase_mean = phase_sum / static_cast<double>(phases.size());
+    for (double phase : phases)
+        if (std::abs(phase - phase_mean) > tolerance * input_period)
+            return false;
+    return true;
+}
+
+LockVerdict judge_lock(const std::vector<double>& reference, const std::vector<double>& feedback,
+                       const std::vector<double>& output_edges, double target_hz,
+                       std::size_t cycles, double window_s, double ppm)
+{
+    if (cycles == 0)
+        fail("judge_lock: at least one reference cycle must be judged");
+    if (!std::isfinite(target_hz) || target_hz <= 0)
+        fail("judge_lock: target frequency must be positive");
+    if (!std::isfinite(window_s) || window_s <= 0 || !std::isfinite(ppm) || ppm < 0)
+        fail("judge_lock: window and ppm limit must be positive");
+    if (reference.size() < cycles + 1)
+        fail("judge_lock: " + text(reference.size()) + " reference edges, " + text(cycles + 1) +
+             " needed for " + text(cycles) + " cycles");
+    require_sorted(reference, "judge_lock: reference edges");
+    require_sorted(feedback, "judge_lock: feedback edges");
+    require_sorted(output_edges, "judge_lock: output edges");
+
+    // span of the last cycles
+    const std::vector<double> span_reference(reference.end() - static_cast<std::ptrdiff_t>(cycles + 1),
+                                             reference.end());
+    const double start = span_reference.front();
+    const double end = span_reference.back();
+    const std::string span = text(start) + " s and " + text(end) + " s";
+    const std::vector<double> span_feedback(std::lower_bound(feedback.begin(), feedback.end(), start),
+                                            std::upper_bound(feedback.begin(), feedback.end(), end));
+    const std::vector<double> span_output(std::lower_bound(output_edges.begin(), output_edges.end(), start),
+                                          std::upper_bound(output_edges.begin(), output_edges.end(), end));
+    if (span_feedback.empty())
+        fail("judge_lock: no feedback edge between " + span);
+    if (span_output.size() < 2)
+        fail("judge_lock: " + text(span_output.size()) + " output edges between " + span + ", at least 2 needed");
+
+    LockVerdict verdict{};
+    verdict.frequency_error_ppm = (mean_frequency(span_output) - target_hz) / target_hz * 1e6;
+
+    // offsets to the nearest reference edge
+    std::vector<int> partners(span_reference.size(), 0);
+    double offset_sum = 0;
+    for (double edge : span_feedback) {
+        const std::size_t index = nearest_index(span_reference, edge);
+        const double offset = edge - span_reference[index];
+        ++partners[index];
+        offset_sum += offset;
+        verdict.worst_offset_s = std::max(verdict.worst_offset_s, std::abs(offset));
+    }
+    verdict.static_phase_error_s = offset_sum / static_cast<double>(span_feedback.size());
+
+    // the feedback edge of one end reference lies outside the span, so only one end needs a partner
+    bool every_edge_paired = partners.front() == 1 || partners.back() == 1;
+    for (std::size_t i = 0; i < partners.size(); ++i) {
+        const bool interior = i > 0 && i + 1 < partners.size();
+        if (partners[i] > 1 || (interior && partners[i] == 0))
+            every_edge_paired = false;
+    }
+
+    verdict.locked = every_edge_paired && verdict.worst_offset_s <= window_s &&
+                     std::abs(verdict.frequency_error_ppm) <= ppm;
+    return verdict;
+}
+
+double mean_power(const std::vector<double>& time, const std::vector<double>& current, double volts,
+                  double t0, double t1)
+{
+    if (time.size() != current.size())
+        fail("mean_power: " + text(time.size()) + " time samples but " + text(current.size()) + " currents");
+    if (time.size() < 2)
+        fail("mean_power: at least 2 samples are needed");
+    if (!(t0 < t1))
+        fail("mean_power: window from " + text(t0) + " s to " + text(t1) + " s is empty or reversed");
+    if (t0 < time.front() || t1 > time.back())
+        fail("mean_power: window from " + text(t0) + " s to " + text(t1) + " s lies outside the data (" +
+             text(time.front()) + " s to " + text(time.back()) + " s)");
+    for (std::size_t i = 1; i < time.size(); ++i)
+        if (time[i] < time[i - 1])
+            fail("mean_power: time goes back at sample " + text(i));
+
+    auto current_at = [&](double t) {
+        const std::size_t after =
+            static_cast<std::size_t>(std::upper_bound(time.begin(), time.end(), t) - time.begin());
+        if (after == time.size())
+            return current.back();
+        const std::size_t before = after - 1;
+        const double fraction = (t - time[before]) / (time[after] - time[before]);
+        return current[before] + fraction * (current[after] - current[before]);
+    };
+
+    // trapezoid integration
+    std::size_t i = static_cast<std::size_t>(std::upper_bound(time.begin(), time.end(), t0) - time.begin());
+    double last_time = t0;
+    double last_current = current_at(t0);
+    double charge = 0;
+    for (; i < time.size() && time[i] < t1; ++i) {
+        charge += 0.5 * (last_current + current[i]) * (time[i] - last_time);
+        last_time = time[i];
+        last_current = current[i];
+    }
+    charge += 0.5 * (last_current + current_at(t1)) * (t1 - last_time);
+
+    return volts * charge / (t1 - t0);
+}
+
+}  // namespace lentick
