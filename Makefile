@@ -59,6 +59,7 @@ lock: all
 locking-range: all
 	signoff sim signoff/lentick.toml vco --corner tt --out build/header-tt > /dev/null || true
 	$(BIN)/locking-range --header build/header-tt/spec/vco/tt/header.spice --netlist build/header-tt/spec/vco/tt/cells.spice --work build/locking-range
+	gnuplot doc/locking_range.gp
 
 # tuning curves of every band at the three corners
 tuning: all

@@ -49,11 +49,11 @@ xdut vdd vss ref en pumpen outen band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n3 n
 + preset1 preset0 clkout fb vctrl lentick
 cload clkout vss 200f
 
-* released from the preset near the lock voltage
-.ic v(vctrl)={vstart} v(xdut.xfilter.inner)={vstart} v(xdut.vreg)={vstart}
+* released from the preset near the lock voltage, with the pfd held in reset through the operating point
+.ic v(vctrl)={vstart} v(xdut.xfilter.c1top)={vstart} v(xdut.vreg)={vstart} v(xdut.xpfd.rstb)=0
 
 .save v(ref) v(fb) v(clkout) v(vctrl) i(vsupply)
-.tran 10p {tstop} 0 16p
+.tran 10p {tstop} 0 16.6p
 
 .control
 run

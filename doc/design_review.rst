@@ -81,3 +81,63 @@ First review
      - Bandwidth is the open-loop unity-gain crossover, where phase margin is read, and the -3 dB frequency is
        printed beside it.
      - ``loop-test`` checks a 2.9 MHz crossover and a -3 dB frequency near 5.5 MHz on the nominal loop.
+
+Second review
+-------------
+
+A second reading of the plan found six more cases. They were worked from the plan and the specification, and each
+was then checked against the circuits where a circuit exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A step from 350 to 300 MHz that leaves the band presets Vmid in a slower band with the tile clock running,
+       so the tile sees 410 to 466 MHz at a voltage scaled for 350 MHz.
+     - high
+     - The tile clock is gated before any preset or band change and ungated after the quiet phase.
+     - Not built yet: the rule is in the control logic's description, and its logic check is pending.
+   * - R2
+     - Calibrated at -40 C and warmed to 125 C, a band accepted at 1.24 V needs about 1.37 V, outside the control
+       window.
+     - medium
+     - The guard comes from ring sweeps at both temperature extremes, and the table is refreshed before it is
+       used again.
+     - Not built yet: the rule is in the control logic's description, and the model cases are pending.
+   * - R3
+     - The ring buffers run on vreg, so the CML divider's drive depends on the band as well as the frequency. A
+       buffer on 0.70 V stopped the divider above 1022 MHz at tt.
+     - high
+     - The divider's tails take their DC current from a mirror and the buffer clocks are coupled onto their gates,
+       so the current moves 1.4% between buffer swings of 0.70 and 1.30 V. The ``cml`` bench tries every
+       frequency with the buffer on the lowest and on the highest vreg at which the ring reaches it.
+     - ``cml`` bench at every corner.
+   * - R4
+     - A bare preset ladder charging C1 through tens of kohm leaves vctrl well short of the preset during the
+       gain count, so the trim reads the gain 47% low.
+     - high
+     - A buffer drives the selected tap onto vctrl and onto C1's inner node while a preset is applied, and it is
+       off in release.
+     - ``preset`` bench at every corner (``preset_settling``, at most 200 ns to within 5 mV).
+   * - R5
+     - Ratio bits that change while the TSPC divider loads its ratio can load a mixed word (0111 to 1000 loading
+       1111) and stretch one feedback cycle to 15 tile clocks.
+     - high
+     - The divider samples the word at the end of a cycle and at the start of the next and loads it only when the
+       two samples agree. The logic will also launch all four bits together half a reference period from the
+       load edge.
+     - Scratch runs of the divider at tt with 200 ps of skew in four orders gave only cycles of 7 or 8. The
+       committed step bench at every corner is pending.
+   * - R6
+     - In lock both PFD outputs last for the reset delay plus the flip-flop's clear time, 470 ps at tt and 659 ps
+       at slow, so a test of raw pulses wider than 0.5 ns never sees a quiet phase at slow.
+     - high
+     - Ungating and lock detection use a transistor detector of the difference between up and down, with its
+       threshold measured at every corner.
+     - Not built yet: the detector and its bench are pending.

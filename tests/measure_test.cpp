@@ -345,6 +345,12 @@ void test_judge_lock()
     std::vector<double> truncated = shifted(reference, 30e-12);
     truncated.pop_back();
     check(judge_lock(reference, truncated, output, target).locked, "late edge after the span not needed");
+
+    // early at the first edge of the span and late at the last, as a locked run ends
+    std::vector<double> straddling = reference;
+    for (std::size_t i = 0; i < straddling.size(); ++i)
+        straddling[i] += i + 1 == straddling.size() ? 1e-12 : -17e-12;
+    check(judge_lock(reference, straddling, output, target).locked, "feedback straddling both ends of the span");
     truncated.pop_back();
     check(!judge_lock(reference, truncated, output, target).locked, "feedback stops inside the span");
 

@@ -19,7 +19,7 @@ for step in "${!steps[@]}"; do
     done
     echo "$step ${swapped[*]:-none}"
 done | xargs -P "${JOBS:-4}" -L 1 bash -c '
-    step=$0; shift
+    step=$0
     out=build/swap/run$step
     signoff sim signoff/lentick.toml lock --corner tt -D views=build/swap/views$step --out $out > build/swap/step$step.log 2>&1 || true
     printf "step %s, on transistors: %s\n" "$step" "$*"

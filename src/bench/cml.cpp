@@ -1,6 +1,8 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <map>
+#include <utility>
 #include <vector>
 
 #include "bench/driver.hpp"
@@ -10,20 +12,59 @@ namespace lentick {
 namespace {
 
 constexpr double centre_hz = 900e6;
-constexpr double lowest_hz = 150e6;
-constexpr double highest_hz = 3000e6;
-constexpr double sweep_factor = 1.15;
-constexpr int bisections = 5;
+constexpr double lowest_hz = 250e6;
+constexpr double highest_hz = 2500e6;
+constexpr double sweep_factor = 1.3;
+constexpr int bisections = 2;
 constexpr std::size_t judged_cycles = 20;
 
+constexpr double window_low_v = 0.70;
+constexpr double window_high_v = 1.30;
+constexpr double reach_points_v[] = {0.70, 0.85, 1.00, 1.15, 1.30};
+
+// ring frequency against vreg for one band, from the ring itself at this corner
+struct Reach {
+    std::vector<double> volts, hz;
+
+    // the vreg at which this band runs at f, held inside the control window
+    double vreg_at(double f) const {
+        if (f <= hz.front()) return window_low_v;
+        if (f >= hz.back()) return window_high_v;
+        std::size_t k = 1;
+        while (hz[k] < f) ++k;
+        const double share = std::log(f / hz[k - 1]) / std::log(hz[k] / hz[k - 1]);
+        return volts[k - 1] + share * (volts[k] - volts[k - 1]);
+    }
+};
+
+Reach reach_of(const Bench& bench, int band) {
+    Reach reach;
+    for (double v : reach_points_v) {
+        char run[32];
+        std::snprintf(run, sizeof run, "reach_band%d_%03.0f", band, v * 100);
+        reach.volts.push_back(v);
+        reach.hz.push_back(ring_frequency(bench, band, v, run));
+    }
+    for (std::size_t k = 1; k < reach.hz.size(); ++k)
+        if (!(reach.hz[k] > reach.hz[k - 1])) throw MeasureError("the ring frequency does not rise with vreg");
+    return reach;
+}
+
+// Each input frequency is tried with the ring buffer on the lowest and on the highest vreg at which the ring
+// reaches it: the fastest band gives the lowest, the slowest band the highest.
 struct Sweep {
     const Bench& bench;
-    double vbuf;
+    const Reach& reach;
+    const char* side;
+    std::map<std::pair<double, double>, bool>& tried;
     int count = 0;
 
+    // outside the ring's reach both sides clip to the same window end, so a point is run once
     bool divides(double fin_hz) {
+        const double vbuf = reach.vreg_at(fin_hz);
+        if (const auto known = tried.find({fin_hz, vbuf}); known != tried.end()) return known->second;
         char run[48];
-        std::snprintf(run, sizeof run, "v%03.0f_%02d_f%.0f", vbuf * 100, count++, fin_hz / 1e6);
+        std::snprintf(run, sizeof run, "%s_%02d_f%.0f", side, count++, fin_hz / 1e6);
         const std::string folder = bench.simulate("cml", run, {{"fin", fin_hz}, {"vbuf", vbuf}});
         const Table table = bench.waveforms(folder, "cml.dat");
         const auto input = crossings(table.time, table.column("v(clkin)"), 0.5 * vbuf, Edge::rising);
@@ -32,7 +73,8 @@ struct Sweep {
         // a divider that stops or runs slow gives too few edges, which is a failure to divide
         const bool ok = output.size() > judged_cycles + 1 && input.size() > 2 * judged_cycles + 4 &&
                         divides_by_two(input, output, judged_cycles, 0.05);
-        std::printf("vbuf %.2f V, fin %.1f MHz: %s\n", vbuf, fin_hz / 1e6, ok ? "divides" : "fails");
+        std::printf("%s vreg, fin %.1f MHz, buffer on %.3f V: %s\n", side, fin_hz / 1e6, vbuf, ok ? "divides" : "fails");
+        tried[{fin_hz, vbuf}] = ok;
         return ok;
     }
 
@@ -48,7 +90,7 @@ struct Sweep {
             good = f;
         }
         if (bad == 0.0) {
-            std::printf("vbuf %.2f V: divides out to the end of the sweep at %.1f MHz\n", vbuf, good / 1e6);
+            std::printf("%s vreg: divides out to the end of the sweep at %.1f MHz\n", side, good / 1e6);
             return good;
         }
         for (int step = 0; step < bisections; ++step) {
@@ -62,19 +104,21 @@ struct Sweep {
 }  // namespace
 
 int cml_bench(const Bench& bench) {
+    const Reach fastest = reach_of(bench, 0), slowest = reach_of(bench, 7);
+    std::map<std::pair<double, double>, bool> tried;
     double fin_lo = 0.0, fin_hi = 1e30;
-    for (double vbuf : {0.70, 1.30}) {
-        Sweep sweep{bench, vbuf};
+    for (const auto& [reach, side] : {std::pair{&fastest, "lowest"}, std::pair{&slowest, "highest"}}) {
+        Sweep sweep{bench, *reach, side, tried};
         if (!sweep.divides(centre_hz)) {
             // no passing range: report the centre on both sides, which misses both rows
-            std::printf("vbuf %.2f V: the divider fails at the centre of the sweep\n", vbuf);
+            std::printf("%s vreg: the divider fails at the centre of the sweep\n", side);
             fin_lo = std::max(fin_lo, centre_hz);
             fin_hi = std::min(fin_hi, centre_hz);
             continue;
         }
         const double low = sweep.edge(1.0 / sweep_factor, lowest_hz);
         const double high = sweep.edge(sweep_factor, highest_hz);
-        std::printf("vbuf %.2f V: divides from %.1f to %.1f MHz\n", vbuf, low / 1e6, high / 1e6);
+        std::printf("%s vreg: divides from %.1f to %.1f MHz\n", side, low / 1e6, high / 1e6);
         fin_lo = std::max(fin_lo, low);
         fin_hi = std::min(fin_hi, high);
     }

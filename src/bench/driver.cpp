@@ -65,6 +65,7 @@ std::string Bench::simulate(const std::string& deck, const std::string& run, con
     std::string setup = ".include \"" + header + "\"\n.include \"" + netlist + "\"\n";
     for (const auto& [name, value] : parameters) setup += ".param " + name + "=" + number(value) + "\n";
     text.replace(at + 1, marker.size() + 1, setup);
+    for (std::size_t place; (place = text.find("$PDK_ROOT")) != std::string::npos;) text.replace(place, 9, environment("PDK_ROOT"));
     for (std::size_t place; (place = text.find("$ROOT")) != std::string::npos;) text.replace(place, 5, root);
 
     const fs::path work = fs::path(folder) / run;

@@ -13,10 +13,11 @@ namespace {
 constexpr int tile_ratio = 12;
 constexpr int loop_ratio = 2 * tile_ratio;
 constexpr double phase_error_s = 1e-9;
-constexpr int run_reference_cycles = 100;
+constexpr int run_reference_cycles = 30;
 constexpr int probe_cycles = 32;
 constexpr int gain_cycles = 64;
 constexpr double gain_point_split_hz = 900e6;
+constexpr int start_refinements = 2;
 
 // preset ladder taps, as fractions of vdd
 constexpr double low_fraction = 0.70 / 1.80;
@@ -54,7 +55,19 @@ Calibration calibrate(const Bench& bench, double target_hz) {
 
     result.kvco_hz_per_v = local_gain(target_hz, count_at(f_mid, gain_cycles), vmid, count_at(f_gain, gain_cycles), v_gain);
     result.icp_code = trim_code(result.kvco_hz_per_v, loop_ratio);
-    result.vctrl_start = vmid + std::log(target_hz / f_mid) / std::log(f_gain / f_mid) * (v_gain - vmid);
+
+    // the start voltage is the bench's own: secant steps on ln f from the two counted points, so that the run
+    // starts near lock even where the ring's curve bends between them
+    double v_a = vmid, f_a = f_mid, v_b = v_gain, f_b = f_gain;
+    for (int step = 0; step < start_refinements; ++step) {
+        const double v_next = v_a + std::log(target_hz / f_a) / std::log(f_b / f_a) * (v_b - v_a);
+        const double f_next = ring_frequency(bench, result.band, v_next, "start_step" + std::to_string(step));
+        std::printf("start search: %.1f MHz at %.4f V\n", f_next / 1e6, v_next);
+        if (std::abs(f_next - target_hz) < std::abs(f_b - target_hz)) { v_a = v_b; f_a = f_b; }
+        v_b = v_next;
+        f_b = f_next;
+    }
+    result.vctrl_start = v_b + std::log(target_hz / f_b) / std::log(f_a / f_b) * (v_a - v_b);
 
     std::printf("calibration: band %d, %.1f MHz at %.3f V, %.1f MHz at %.3f V\n", result.band, f_mid / 1e6, vmid,
                 f_gain / 1e6, v_gain);

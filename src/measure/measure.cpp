@@ -330,8 +330,11 @@ LockVerdict judge_lock(const std::vector<double>& reference, const std::vector<d
     const double start = span_reference.front();
     const double end = span_reference.back();
     const std::string span = text(start) + " s and " + text(end) + " s";
-    const std::vector<double> span_feedback(std::lower_bound(feedback.begin(), feedback.end(), start),
-                                            std::upper_bound(feedback.begin(), feedback.end(), end));
+    // Each cycle's opening reference edge owns the feedback edges within half a period of it, so a feedback
+    // edge a little early at the start or a little late at the end is still its cycle's.
+    const double half_period = 0.5 * (end - start) / static_cast<double>(cycles);
+    const std::vector<double> span_feedback(std::lower_bound(feedback.begin(), feedback.end(), start - half_period),
+                                            std::lower_bound(feedback.begin(), feedback.end(), end - half_period));
     const std::vector<double> span_output(std::lower_bound(output_edges.begin(), output_edges.end(), start),
                                           std::upper_bound(output_edges.begin(), output_edges.end(), end));
     if (span_feedback.empty())
@@ -343,24 +346,21 @@ LockVerdict judge_lock(const std::vector<double>& reference, const std::vector<d
     verdict.frequency_error_ppm = (mean_frequency(span_output) - target_hz) / target_hz * 1e6;
 
     // offsets to the nearest reference edge
-    std::vector<int> partners(span_reference.size(), 0);
+    const std::vector<double> openings(span_reference.begin(), span_reference.end() - 1);
+    std::vector<int> partners(openings.size(), 0);
     double offset_sum = 0;
     for (double edge : span_feedback) {
-        const std::size_t index = nearest_index(span_reference, edge);
-        const double offset = edge - span_reference[index];
+        const std::size_t index = nearest_index(openings, edge);
+        const double offset = edge - openings[index];
         ++partners[index];
         offset_sum += offset;
         verdict.worst_offset_s = std::max(verdict.worst_offset_s, std::abs(offset));
     }
     verdict.static_phase_error_s = offset_sum / static_cast<double>(span_feedback.size());
 
-    // the feedback edge of one end reference lies outside the span, so only one end needs a partner
-    bool every_edge_paired = partners.front() == 1 || partners.back() == 1;
-    for (std::size_t i = 0; i < partners.size(); ++i) {
-        const bool interior = i > 0 && i + 1 < partners.size();
-        if (partners[i] > 1 || (interior && partners[i] == 0))
-            every_edge_paired = false;
-    }
+    bool every_edge_paired = true;
+    for (int count : partners)
+        every_edge_paired = every_edge_paired && count == 1;
 
     verdict.locked = every_edge_paired && verdict.worst_offset_s <= window_s &&
                      std::abs(verdict.frequency_error_ppm) <= ppm;

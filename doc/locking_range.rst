@@ -1,0 +1,99 @@
+Locking range of the CML divider
+================================
+
+Design
+------
+
+``cml_div2`` is a master-slave pair of CML latches (``cml_div2_latch``). Each latch has a 12 um sense pair, an 8 um
+regeneration pair and an 8 um injection pair that steers the latch's tail current between the two. The tail source
+is a 110/1 um mirror of ``nbias``, which carries 0.55 mA when the bias block delivers its nominal 10 uA.
+
+The loads are res_high_po resistors of 1.36 kohm (1 um wide, 3 um long) with a 238 fF MIM capacitor on each output.
+The full tail current gives a single-ended swing of about 0.8 V. With the device, wire and converter capacitance
+the output node carries 277 fF, and the load RC sets the self-oscillation frequency to 424 MHz at the output (847
+MHz at the input) at tt.
+
+The ring buffers run on ``vreg`` (0.70 to 1.30 V), whose level at a given ring frequency depends on the band. Their
+clocks are therefore coupled onto the injection-pair gates through 50 fF MIM capacitors, and the gates are biased
+at about 1.2 V by a replica (a diode-connected NMOS over a resistor, fed from ``vdd``) through 60 kohm res_high_po
+resistors. The tail source fixes the DC current, and the buffer swing only sets how completely the pair steers it.
+At tt and 840 MHz the divider draws 1.15 mA with the buffer on 0.70 V and 1.19 mA with it on 1.30 V. Each clock pin
+presents about 15 fF to the buffer.
+
+Each injection device carries a current of the form I_D + I_inj cos(w_in t), so the injection ratio of the paper,
+eta = I_inj/I_D, is the fundamental amplitude of its drain current over its DC. A 0.65 V sine at the clock pins
+(the swing of a buffer on 1.30 V) switches the pair completely and gives eta of 1.28 to 1.33 across the sweep,
+close to the 4/pi of a square wave.
+
+Minimum injection
+-----------------
+
+Equation (1) of "A Current-Mode-Logic-Based Frequency Divider with Ultra-Wideband and Octet Phases" (section 2)
+gives the smallest injection ratio at which the divider stays locked:
+
+.. math::
+
+   \eta \ge \frac{3}{2}\,\frac{\left|\omega_{out}/\omega_{osc} - 1\right|}{\sqrt{1 + (\omega_{out}/\omega_{osc})^2}}
+
+Here w_out is half the input frequency and w_osc = 1/(RC). R is the load resistor as the kit model gives it at the
+operating point (1356 ohm at tt). C is the output node capacitance taken from the free-running frequency of the
+transistor divider with the injection off, C = 1/(2 pi f_osc R), so it lumps the MIM capacitor with every parasitic
+on the node.
+
+The transistor sweep uses the template ``benches/locking_range.sp``. It drives the clock pins with complementary
+sine waves through 1 kohm, with both converters and the wire loads between blocks in place. At each of 12 input
+frequencies from 500 to 1450 MHz, the amplitude is bisected in 8 steps between 0 and 0.65 V. A run divides when,
+over its last 20 output cycles, each output period spans exactly two input periods and the output rising edges hold
+their phase to the input rising edges within 5% of an input period. Each run lasts 200 input cycles with 50 time
+steps per input cycle. The ratio is read from the drain current of the master's track injection device over the
+last 40 input cycles of the smallest run that divides.
+
+Note that the latch's own switching modulates that current at twice the output frequency even with no injection, by
+0.074 of its DC. The measured points near 840 MHz therefore sit on this floor and not on the model's zero.
+
+Results
+-------
+
+.. image:: locking_range.png
+
+.. list-table:: Smallest injection that divides (tt, schematic)
+   :header-rows: 1
+
+   * - input (MHz)
+     - eta, equation (1)
+     - eta, transistors
+     - sine amplitude (mV)
+   * - 500
+     - 0.529
+     - 0.268
+     - 63
+   * - 540
+     - 0.458
+     - 0.246
+     - 56
+   * - 840
+     - 0.009
+     - 0.085
+     - 2.5
+   * - 1320
+     - 0.452
+     - 0.401
+     - 81
+   * - 1450
+     - 0.539
+     - 0.542
+     - 114
+
+The equation follows the transistors closely above the self-oscillation frequency and overstates the need below it,
+most likely because the latches there hold their state between clock edges as in a static divider. Across 540 to
+1320 MHz the divider needs at most eta = 0.40, which a full buffer swing exceeds about three times. The full sweep
+is in ``doc/locking_range.csv``.
+
+Reproduction
+------------
+
+The figure and the CSV were made at tt on the schematic netlist with estimated wire loads, by the command in the
+first line of the CSV. ``make locking-range`` runs the same program on the header and netlist that signoff writes
+for the vco bench, with its runs under ``build/locking-range``, one ngspice run and one thread at a time. The
+program fails on a missing input, an ngspice error or an unreadable waveform. ``gnuplot doc/locking_range.gp``
+redraws the figure from the CSV.
