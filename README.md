@@ -19,17 +19,28 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 
 ## Results
 
-| row | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| ring_low (`vco.fmin_mhz`) | at most 600 MHz | 194.7 | see CI | see CI | `signoff sim ... vco --corner tt`, schematic |
-| ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1715.8 | see CI | see CI | same |
-| band_overlap (`vco.overlap_pct`) | at least 10% | 97.0 | see CI | see CI | same |
-| cml_low (`cml.fin_lo_mhz`) | at most 540 MHz | 250 (end of sweep) | see CI | see CI | `signoff sim ... cml --corner tt`, schematic |
-| cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1851.8 | see CI | see CI | same |
-| preset_settling (`preset.settle_ns`, own row) | at most 200 ns | 76.0 | see CI | see CI | `signoff sim ... preset --corner tt`, schematic |
-| lock_typical (`lock.locked`) | 1 | 0 (not met) | | | lock run at tt, 45 cycles, outside CI, schematic |
-| phase_error_lock (`lock.spe_ps`) | within 100 ps | 881.9 (not met) | | | same |
-| power (`lock.power_mw`) | at most 14 mW | 5.55 | | | same |
+The figures below come from one `signoff run signoff/lentick.toml` (the CI run of this revision, in a fresh clone),
+and every one is from the schematic with estimated parasitics.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| ring_low (`vco.fmin_mhz`) | at most 600 MHz | 194.7 | 181.2 | 237.0 |
+| ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1715.8 | 1330.3 | 2167.6 |
+| band_overlap (`vco.overlap_pct`) | at least 10% | 97.0 | 95.6 | 97.9 |
+| cml_low (`cml.fin_lo_mhz`) | at most 540 MHz | 250 (end of sweep) | 250 (end of sweep) | 250 (end of sweep) |
+| cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1851.8 | 1521.0 | 2500 (end of sweep) |
+| preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 76.0 | 106.1 | 63.6 |
+| lock_typical (`lock.locked`) | 1 at tt | 0 (open) | | |
+| lock_corners (`lock.locked`) | 1 | 0 (open) | 0 (open) | 0 (open) |
+| phase_error_lock (`lock.spe_ps`) | within 100 ps | 1728.7 (open) | 640.4 (open) | -632.2 (open) |
+| power (`lock.power_mw`) | at most 14 mW at tt | 5.56 | 5.72 (not judged) | 5.77 (not judged) |
+
+The lock run took 1511, 1487 and 1560 s of CPU at tt, slow and fast, calibration included, against the 20-minute
+budget and the 30-minute limit.
+
+The cml figures are the last frequency that still divided in a geometric walk with two bisection steps, so the
+true edges lie a little further out. The lock run is 30 reference cycles long so that it fits its 30-minute limit,
+and the loop has not settled by its end, which is why the lock rows are open.
 
 Every figure above comes from the schematic (no block is drawn yet) and names the run that made it. Rows that
 are not met or whose bench is not built yet are listed with their reasons in `signoff/pending`, which CI prints.
