@@ -19,7 +19,7 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 
 ## Results
 
-The figures below come from one `signoff run signoff/lentick.toml` (the CI run of this revision, in a fresh clone),
+The figures below come from one `signoff run signoff/lentick.toml` (the CI run of revision 3c05b07, whose circuits and benches this revision keeps, in a fresh clone),
 and every one is from the schematic with estimated parasitics.
 
 | row | limit | tt | slow | fast |
