@@ -27,13 +27,15 @@ rband0 band0s band0 1k
 * oscillator
 xbias vdd vss en nbias pbias bias
 xregulator vdd vss en vctrl pbias vreg regulator
-xring vreg vss b0 b1 b2 b3 b4 b5 clk clkb ring
-xbank0 vreg vss b0 band2 band1 band0 bands
-xbank1 vreg vss b1 band2 band1 band0 bands
-xbank2 vreg vss b2 band2 band1 band0 bands
-xbank3 vreg vss b3 band2 band1 band0 bands
-xbank4 vreg vss b4 band2 band1 band0 bands
-xbank5 vreg vss b5 band2 band1 band0 bands
+* the ring's supply current is read through a zero-volt source
+vsense vreg vring 0
+xring vring vss b0 b1 b2 b3 b4 b5 clk clkb ring
+xbank0 vring vss b0 band2 band1 band0 bands
+xbank1 vring vss b1 band2 band1 band0 bands
+xbank2 vring vss b2 band2 band1 band0 bands
+xbank3 vring vss b3 band2 band1 band0 bands
+xbank4 vring vss b4 band2 band1 band0 bands
+xbank5 vring vss b5 band2 band1 band0 bands
 
 * ring load
 xdiv vdd vss clk clkb ip in qp qn nbias cml_div2
@@ -65,13 +67,14 @@ cw_band0 band0 vss 10f
 * start from the control voltage with the ring kicked
 .ic v(vctrl)={vctrl} v(vreg)={vctrl} v(b0)=0 v(b1)={vctrl}
 
-.save v(clk) v(vreg)
+.save v(clk) v(vreg) i(vsense)
 .tran 5p {tstop} 0 {tmax}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata vco.dat v(clk) v(vreg)
+let iring = i(vsense)
+wrdata vco.dat v(clk) v(vreg) iring
 .endc
 .end

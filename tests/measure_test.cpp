@@ -378,6 +378,7 @@ void test_mean_power()
     check_throws("reversed window", "empty or reversed", [&] { mean_power(time, current, 1.8, 3, 1); });
     check_throws("window before the data", "outside", [&] { mean_power(time, current, 1.8, -1, 2); });
     check_throws("window after the data", "outside", [&] { mean_power(time, current, 1.8, 1, 4.5); });
+    check_near(time_average(time, current, 0.5, 3.5), 4.25 / 3, 1e-12, "time average, interpolated ends");
     check_throws("power size mismatch", "mean_power", [&] { mean_power(time, {1, 2}, 1.8, 1, 2); });
 }
 

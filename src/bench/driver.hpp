@@ -40,7 +40,14 @@ int preset_bench(const Bench& bench);
 int divider_bench(const Bench& bench);
 int tuning_bench(const Bench& bench);
 
-// ring frequency of one band at one control voltage, from the vco deck
+// one settled point of the oscillator (regulator, ring, band bank and divider load) from the vco deck
+struct RingPoint {
+    double frequency_hz;
+    double vreg_v;     // mean regulator output over the measured cycles
+    double current_a;  // mean supply current of the ring and its bands over the same cycles
+};
+
+RingPoint ring_point(const Bench& bench, int band, double vctrl, const std::string& run);
 double ring_frequency(const Bench& bench, int band, double vctrl, const std::string& run);
 
 }  // namespace lentick

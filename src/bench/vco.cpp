@@ -13,11 +13,12 @@ constexpr std::size_t measured_cycles = 25;
 
 }  // namespace
 
-double ring_frequency(const Bench& bench, int band, double vctrl, const std::string& run) {
+RingPoint ring_point(const Bench& bench, int band, double vctrl, const std::string& run) {
     const std::string folder = bench.simulate("vco", run, {{"band", band}, {"vctrl", vctrl}});
     const Table table = bench.waveforms(folder, "vco.dat");
     const auto& clk = table.column("v(clk)");
     const auto& vreg = table.column("v(vreg)");
+    const auto& current = table.column("iring");
 
     // threshold at half the settled supply of the ring
     const std::size_t half = vreg.size() / 2;
@@ -26,7 +27,14 @@ double ring_frequency(const Bench& bench, int band, double vctrl, const std::str
     const auto edges = crossings(table.time, clk, level, Edge::rising);
     if (edges.size() < measured_cycles + 5)
         throw MeasureError(run + ": the ring gave " + std::to_string(edges.size()) + " edges, too few to measure");
-    return mean_frequency(edges, edges.size() - measured_cycles - 1);
+    const std::size_t first = edges.size() - measured_cycles - 1;
+    const double begin = edges[first], end = edges.back();
+    return {mean_frequency(edges, first), time_average(table.time, vreg, begin, end),
+            time_average(table.time, current, begin, end)};
+}
+
+double ring_frequency(const Bench& bench, int band, double vctrl, const std::string& run) {
+    return ring_point(bench, band, vctrl, run).frequency_hz;
 }
 
 int vco_bench(const Bench& bench) {

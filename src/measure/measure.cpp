@@ -367,21 +367,23 @@ LockVerdict judge_lock(const std::vector<double>& reference, const std::vector<d
     return verdict;
 }
 
-double mean_power(const std::vector<double>& time, const std::vector<double>& current, double volts,
-                  double t0, double t1)
+namespace {
+
+double average_over(const std::string& caller, const std::vector<double>& time, const std::vector<double>& current,
+                    double t0, double t1)
 {
     if (time.size() != current.size())
-        fail("mean_power: " + text(time.size()) + " time samples but " + text(current.size()) + " currents");
+        fail(caller + ": " + text(time.size()) + " time samples but " + text(current.size()) + " currents");
     if (time.size() < 2)
-        fail("mean_power: at least 2 samples are needed");
+        fail(caller + ": at least 2 samples are needed");
     if (!(t0 < t1))
-        fail("mean_power: window from " + text(t0) + " s to " + text(t1) + " s is empty or reversed");
+        fail(caller + ": window from " + text(t0) + " s to " + text(t1) + " s is empty or reversed");
     if (t0 < time.front() || t1 > time.back())
-        fail("mean_power: window from " + text(t0) + " s to " + text(t1) + " s lies outside the data (" +
+        fail(caller + ": window from " + text(t0) + " s to " + text(t1) + " s lies outside the data (" +
              text(time.front()) + " s to " + text(time.back()) + " s)");
     for (std::size_t i = 1; i < time.size(); ++i)
         if (time[i] < time[i - 1])
-            fail("mean_power: time goes back at sample " + text(i));
+            fail(caller + ": time goes back at sample " + text(i));
 
     auto current_at = [&](double t) {
         const std::size_t after =
@@ -405,7 +407,20 @@ double mean_power(const std::vector<double>& time, const std::vector<double>& cu
     }
     charge += 0.5 * (last_current + current_at(t1)) * (t1 - last_time);
 
-    return volts * charge / (t1 - t0);
+    return charge / (t1 - t0);
+}
+
+}  // namespace
+
+double time_average(const std::vector<double>& time, const std::vector<double>& value, double t0, double t1)
+{
+    return average_over("time_average", time, value, t0, t1);
+}
+
+double mean_power(const std::vector<double>& time, const std::vector<double>& current, double volts,
+                  double t0, double t1)
+{
+    return volts * average_over("mean_power", time, current, t0, t1);
 }
 
 }  // namespace lentick

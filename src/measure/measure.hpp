@@ -67,6 +67,9 @@ LockVerdict judge_lock(const std::vector<double>& reference, const std::vector<d
                        const std::vector<double>& output_edges, double target_hz,
                        std::size_t cycles = 10, double window_s = 150e-12, double ppm = 100.0);
 
+// time average of a sampled value between t0 and t1, by the trapezoid rule
+double time_average(const std::vector<double>& time, const std::vector<double>& value, double t0, double t1);
+
 // mean power drawn from a supply at `volts` between t0 and t1, from its current (positive into the circuit)
 double mean_power(const std::vector<double>& time, const std::vector<double>& current, double volts,
                   double t0, double t1);
