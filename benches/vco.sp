@@ -1,11 +1,10 @@
 vco bench: regulator, ring and band bank at one band and control voltage
 *@setup
 
-* run length and step follow vctrl, so a slow band gets its cycles and a fast one its resolution
-.param fslow = {150e6 + 1000e6 * (vctrl - 0.7)}
-.param ffast = {600e6 + 3200e6 * (vctrl - 0.7)}
-.param tstop = {20n + 32 / fslow}
-.param tmax = {1 / (50 * ffast)}
+* flow and fhigh bound the ring frequency from below and above: the run holds 32 cycles at flow after the
+* regulator settles, with 50 steps a cycle at fhigh
+.param tstop = {10n + 32 / flow}
+.param tmax = {1 / (50 * fhigh)}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -64,8 +63,8 @@ cw_band2 band2 vss 10f
 cw_band1 band1 vss 10f
 cw_band0 band0 vss 10f
 
-* start from the control voltage with the ring kicked
-.ic v(vctrl)={vctrl} v(vreg)={vctrl} v(b0)=0 v(b1)={vctrl}
+* the operating point sets vreg and vfix, and the ring is kicked from it
+.ic v(vctrl)={vctrl} v(b0)=0 v(b1)={0.5 * vdd}
 
 .save v(clk) v(vreg) i(vsense)
 .tran 5p {tstop} 0 {tmax}

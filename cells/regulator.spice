@@ -3,32 +3,82 @@
 xmi enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ logic inverter, minimum
 xpi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ logic inverter, minimum
 
-* tail bias from pbias
-xpb nb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of the pbias device, 10 ua
-xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the nbias device
-xnt tail nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ 100 ua tail, ten times xnb
+* reference filter
+* a pbias copy moves about 30% per volt of vdd, so every copy here takes pbias through a 100 khz low-pass to
+* vdd. without it the ripple reached vfix and the tails at -30 db.
+xrpf pbias pfilt vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 390 kohm, gate load only
+xcpf vdd pfilt sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ about 3.2 pf
+xpb nb pfilt vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of the pbias device, 10 ua
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ wide, so the tail sinks keep a low saturation voltage
 
-* input pair and mirror
-xm1 mirror vreg tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ lvt and wide, leaves the tail 0.1 v or more at 0.70 v
-xm2 gate vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ matches xm1
-xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ lvt, keeps the pair saturated at 1.30 v from 1.71 v
-xm4 gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ matches xm3
+* fixed point
+xnv pv nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ 10 ua
+xpv pv pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ wide lvt, the copy stays saturated with 0.25 v across it
+xpf fixraw pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ matches xpv, long for output resistance
+xrf fixraw fixmid vss sky130_fd_pr__res_high_po w=0.35 l=8  $ about 8 kohm, sets vfix near 1.44 v at tt
+xdf fixmid fixmid fixlow vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the nbias device
+xdf2 fixlow fixlow vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ weak inversion, its fall with temperature cancels the rise of the bias current
+xcf0 fixraw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pf
+xrs fixraw vfix vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 390 kohm, gate load only
+xcf vfix vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ about 4 pf, with xrs a 100 khz pole, vfix ripple -43 db at 1 mhz
 
-* pass device and compensation
-xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=30 ad=22.47 as=22.47 pd=164 ps=164  $ lvt, 1.4 ma across 0.41 v at slow and 2.0 ma at fast
-xcc0 vdd gate sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ with xcc1 1.3 pf, dominant pole at the gate, holds the gate to vdd against ripple
-xcc1 vdd gate sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ matches xcc0
+* pair a, vreg against vctrl
+* both pairs are degenerated so that neither switches fully at 0.37 v of imbalance, and the loop settles halfway
+xm1a fold1 vreg sa1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ lvt, source above the sink's knee at vctrl 0.665 v
+xm2a fold2 vctrl sa2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ matches xm1a
+xra sa1 sa2 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ about 20 kohm, linear past 0.4 v
+xs1a sa1 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ 20 ua, twice xnb
+xs2a sa2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ matches xs1a
+
+* pair b, vreg against vfix
+xm1b fold1 vreg sb1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ matches xm1a
+xm2b fold2 vfix sb2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ matches xm1a
+xrb sb1 sb2 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ matches xra
+xs1b sb1 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ matches xs1a
+xs2b sb2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ matches xs1a
+
+* folded cascode
+* the fold keeps the vfix side's drains near vdd, so the output can pull the pass gate down to 0.3 v
+xnp pp nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ 10 ua
+xpp pp pp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ reference of the fold sources
+xnc pc nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ 10 ua
+xpc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ narrow, holds the fold nodes 0.2 to 0.35 v below vdd
+xf1 fold1 pp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74  $ 50 ua, 40 ua to the pairs and 10 ua to the cascode
+xf2 fold2 pp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74  $ matches xf1
+xc1 low1 pc fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ cascode
+xc2 gate pc fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ matches xc1
+xn1 low1 low1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output mirror, short for a pole far above the loop's crossover
+xn2 gate low1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches xn1
+
+* pass device
+* the gate is the dominant pole. the miller capacitor compensates in proportion to the pass device's gain, so it
+* damps the loop where the device is saturated and leaves the bandwidth where it is in triode at the top of slow.
+xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=30 ad=22.475 as=22.475 pd=163.99 ps=163.99  $ lvt, 1.5 ma across 0.35 v at the top of slow
+xcm vreg gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 60 ff, peaking under 0.5 db at every corner
 
 * off state
 xoff1 gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds the pass device off
 xoff2 vreg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls vreg to vss when off
-xoff3 nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, removes the tail current
+xoff3 nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, removes the tail and fold currents
 
 * wire load
 cw_enb enb vss 1.6f
 cw_en en vss 1.2f
-cw_nb nb vss 2.0f
-cw_tail tail vss 1.2f
-cw_mirror mirror vss 1.6f
-cw_gate gate vss 2.4f
+cw_pfilt pfilt vss 1.2f
+cw_nb nb vss 4.4f
+cw_pv pv vss 1.6f
+cw_fixraw fixraw vss 1.6f
+cw_fixmid fixmid vss 1.2f
+cw_fixlow fixlow vss 1.2f
+cw_vfix vfix vss 1.2f
+cw_sa1 sa1 vss 1.2f
+cw_sa2 sa2 vss 1.2f
+cw_sb1 sb1 vss 1.2f
+cw_sb2 sb2 vss 1.2f
+cw_pp pp vss 2.0f
+cw_pc pc vss 2.0f
+cw_fold1 fold1 vss 1.6f
+cw_fold2 fold2 vss 1.6f
+cw_low1 low1 vss 1.6f
+cw_gate gate vss 2.0f
 .ends regulator

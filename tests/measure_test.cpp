@@ -382,6 +382,259 @@ void test_mean_power()
     check_throws("power size mismatch", "mean_power", [&] { mean_power(time, {1, 2}, 1.8, 1, 2); });
 }
 
+// ln f = a + b v + c v^2 gives d ln f / dV = b + 2 c v exactly on the three-point parabola
+std::vector<double> quadratic_curve(const std::vector<double>& volts, double b, double c)
+{
+    std::vector<double> hz;
+    for (double v : volts)
+        hz.push_back(600e6 * std::exp(b * (v - 1.0) + c * (v * v - 1.0)));
+    return hz;
+}
+
+void test_log_gain()
+{
+    const std::vector<double> volts = {0.665, 0.70, 0.80, 0.95, 1.00, 1.10, 1.235, 1.30};
+
+    const auto flat = log_gain_per_v(volts, quadratic_curve(volts, 1.2, 0));
+    for (std::size_t i = 0; i < volts.size(); ++i)
+        check_near(flat[i], 1.2, 1e-9, "exponential curve, point " + std::to_string(i));
+
+    const auto bent = log_gain_per_v(volts, quadratic_curve(volts, 3.0, -0.8));
+    check_near(bent.front(), 3.0 - 1.6 * 0.665, 1e-9, "bent curve, first point");
+    check_near(bent[3], 3.0 - 1.6 * 0.95, 1e-9, "bent curve, uneven spacing");
+    check_near(bent.back(), 3.0 - 1.6 * 1.30, 1e-9, "bent curve, last point");
+
+    const auto falling = log_gain_per_v(volts, quadratic_curve(volts, -0.5, 0));
+    check_near(falling[2], -0.5, 1e-9, "falling curve keeps its sign");
+
+    check_throws("two points", "three points", [] { log_gain_per_v({0.7, 1.3}, {5e8, 9e8}); });
+    check_throws("size mismatch", "voltages against", [] { log_gain_per_v({0.7, 1.0, 1.3}, {5e8, 9e8}); });
+    check_throws("voltages out of order", "rise", [] { log_gain_per_v({0.7, 1.3, 1.0}, {5e8, 6e8, 9e8}); });
+    check_throws("zero frequency", "positive", [] { log_gain_per_v({0.7, 1.0, 1.3}, {5e8, 0, 9e8}); });
+    check_throws("nan frequency", "positive", [] { log_gain_per_v({0.7, 1.0, 1.3}, {5e8, std::nan(""), 9e8}); });
+}
+
+void test_chord_error()
+{
+    const std::vector<double> volts = {0.70, 0.75, 0.80, 0.90, 1.00, 1.10, 1.20, 1.25, 1.30};
+
+    // an exponential curve has no chord error from either side
+    const auto straight = quadratic_curve(volts, 1.5, 0);
+    check_near(chord_error_pct(volts, straight, 1.0, 0.7, 0.75, 1.25), 0, 1e-9, "straight, gain point below");
+    check_near(chord_error_pct(volts, straight, 1.0, 1.3, 0.75, 1.25), 0, 1e-9, "straight, gain point above");
+
+    // chord from 0.7 to 1.0 is b + 1.7 c; the local gain b + 2 c v is furthest from it at 1.25 V for c < 0
+    const double b = 3.0, c = -0.8;
+    const auto bent = quadratic_curve(volts, b, c);
+    const double chord_low = b + 1.7 * c;
+    check_near(chord_error_pct(volts, bent, 1.0, 0.7, 0.75, 1.25),
+               std::abs(chord_low / (b + 2 * c * 1.25) - 1) * 100, 1e-6, "bent, gain point below");
+
+    // chord from 1.0 to 1.3 is b + 2.3 c, furthest from the local gain at 0.75 V
+    const double chord_high = b + 2.3 * c;
+    check_near(chord_error_pct(volts, bent, 1.0, 1.3, 0.75, 1.25),
+               std::abs(chord_high / (b + 2 * c * 0.75) - 1) * 100, 1e-6, "bent, gain point above");
+
+    // the opposite bend, where the chord overstates the gain at 0.75 V and understates it at 1.25 V
+    const auto upturned = quadratic_curve(volts, 0.5, 0.8);
+    check_near(chord_error_pct(volts, upturned, 1.0, 0.7, 0.75, 1.25),
+               std::abs((0.5 + 1.7 * 0.8) / (0.5 + 1.6 * 1.25) - 1) * 100, 1e-6, "upturned, worst at 1.25 V");
+
+    check_throws("chord point missing", "no point", [&] { chord_error_pct(volts, bent, 1.05, 0.7, 0.75, 1.25); });
+    check_throws("chord of one point", "same", [&] { chord_error_pct(volts, bent, 1.0, 1.0, 0.75, 1.25); });
+    check_throws("empty range", "no point", [&] { chord_error_pct(volts, bent, 1.0, 0.7, 1.31, 1.4); });
+    check_throws("garbled curve", "positive", [&] {
+        auto broken = bent;
+        broken[4] = -1;
+        chord_error_pct(volts, broken, 1.0, 0.7, 0.75, 1.25);
+    });
+}
+
+// rising edges of a clock whose frequency follows hz(t), from its integrated phase
+template <typename Frequency>
+std::vector<double> modulated_edges(Frequency hz, double stop, double step)
+{
+    std::vector<double> edges;
+    double phase = 0.25;
+    for (double t = 0; t < stop; t += step) {
+        const double next = phase + hz(t + 0.5 * step) * step;
+        if (std::floor(next) > std::floor(phase))
+            edges.push_back(t + (std::floor(next) - phase) / (next - phase) * step);
+        phase = next;
+    }
+    return edges;
+}
+
+void test_frequency_shift()
+{
+    const double f0 = 1e9, stop = 4e-6, step = 2e-12;
+    const auto quiet = modulated_edges([&](double) { return f0; }, stop, step);
+
+    // 0.2% peak at 1 MHz, averaged over 16 periods of 1 ns, which keeps 99.99% of it
+    const auto rippled = modulated_edges([&](double t) { return f0 * (1 + 0.002 * std::sin(2 * pi * 1e6 * t)); },
+                                         stop, step);
+    check_near(peak_frequency_shift_pct(rippled, quiet, 1e-6, 16), 0.2, 0.002, "0.2% ripple");
+
+    // a larger fall than rise, and the other way round, each gives its larger side
+    const auto falls = modulated_edges(
+        [&](double t) {
+            const double s = std::sin(2 * pi * 1e6 * t);
+            return f0 * (1 + (s > 0 ? 0.001 : 0.003) * s);
+        },
+        stop, step);
+    check_near(peak_frequency_shift_pct(falls, quiet, 1e-6, 16), 0.3, 0.003, "fall larger than rise");
+    const auto rises = modulated_edges(
+        [&](double t) {
+            const double s = std::sin(2 * pi * 1e6 * t);
+            return f0 * (1 + (s > 0 ? 0.003 : 0.001) * s);
+        },
+        stop, step);
+    check_near(peak_frequency_shift_pct(rises, quiet, 1e-6, 16), 0.3, 0.003, "rise larger than fall");
+
+    // a reference that drifts the same way as the run cancels
+    const auto drifting = modulated_edges([&](double t) { return f0 * (1 + 0.01 * t / stop); }, stop, step);
+    check_near(peak_frequency_shift_pct(drifting, drifting, 1e-6, 16), 0, 1e-9, "common drift cancels");
+
+    check_throws("empty run", "averaged periods", [&] { peak_frequency_shift_pct({}, quiet, 1e-6, 16); });
+    check_throws("empty reference", "too few reference", [&] { peak_frequency_shift_pct(rippled, {}, 1e-6, 16); });
+    check_throws("window after the runs", "averaged periods",
+                 [&] { peak_frequency_shift_pct(rippled, quiet, 5e-6, 16); });
+    check_throws("edges out of order", "order", [&] {
+        auto broken = rippled;
+        std::swap(broken[10], broken[11]);
+        peak_frequency_shift_pct(broken, quiet, 1e-6, 16);
+    });
+    check_throws("no averaging", "at least one", [&] { peak_frequency_shift_pct(rippled, quiet, 1e-6, 0); });
+}
+
+void test_phase_crossings()
+{
+    const double f = 1.2e9;
+    const std::vector<double> time = evenly(0, 0.1e-9, 101);
+    std::vector<double> phase;
+    for (double t : time)
+        phase.push_back(0.5 + f * t);
+
+    const auto tile = phase_crossings(time, phase, 2.0);
+    check(tile.size() == 6, "tile edges over 10 ns: " + std::to_string(tile.size()));
+    check_near(tile.front(), 1.5 / f, 1e-15, "first tile edge from a half-cycle start");
+    check_near(tile[1] - tile[0], 2.0 / f, 1e-15, "tile period is two ring cycles");
+    check_near(phase_crossings(time, phase, 1.0).front(), 0.5 / f, 1e-15, "ring edge");
+
+    check_throws("falling phase", "falls", [&] {
+        auto broken = phase;
+        broken[50] = broken[49] - 0.1;
+        phase_crossings(time, broken, 2.0);
+    });
+    check_throws("phase size mismatch", "phases", [&] { phase_crossings(time, {0, 1}, 2.0); });
+    check_throws("zero step", "step", [&] { phase_crossings(time, phase, 0); });
+    check_throws("nan phase", "finite", [&] {
+        auto broken = phase;
+        broken[3] = std::nan("");
+        phase_crossings(time, broken, 2.0);
+    });
+}
+
+void test_running_mean_drift()
+{
+    check_near(running_mean_drift(std::vector<double>(30, 5e-12), 10, 20), 0, 1e-18, "flat offsets");
+
+    std::vector<double> ramp;
+    for (int i = 0; i < 30; ++i)
+        ramp.push_back(i * 1e-12);
+    check_near(running_mean_drift(ramp, 10, 20), 20e-12, 1e-18, "1 ps a cycle over 20 cycles");
+    check_near(running_mean_drift(ramp, 10, 5), 5e-12, 1e-18, "1 ps a cycle over 5 cycles");
+
+    std::vector<double> low_first, high_first;
+    for (int i = 0; i < 30; ++i) {
+        const double block = i < 10 ? -3e-12 : i < 20 ? 5e-12 : 0;
+        low_first.push_back(block);
+        high_first.push_back(i < 10 ? 5e-12 : i < 20 ? -3e-12 : 0);
+    }
+    check_near(running_mean_drift(low_first, 10, 20), 5e-12, 1e-18, "larger excursion last");
+    check_near(running_mean_drift(high_first, 10, 20), 5e-12, 1e-18, "larger excursion first");
+    check_near(running_mean_drift(shifted(low_first, -2e-12), 10, 20), 5e-12, 1e-18, "shift cancels");
+
+    check_throws("too few values", "needed", [] { running_mean_drift(std::vector<double>(29, 0), 10, 20); });
+    check_throws("empty window", "window", [] { running_mean_drift(std::vector<double>(30, 0), 0, 20); });
+    check_throws("nan value", "finite", [] {
+        std::vector<double> broken(30, 0);
+        broken[25] = std::nan("");
+        running_mean_drift(broken, 10, 20);
+    });
+}
+
+void test_preceding_edge()
+{
+    const std::vector<double> edges = {1e-9, 2e-9, 3e-9};
+    check_near(preceding_edge(edges, 2.5e-9), 2e-9, 1e-21, "between edges");
+    check_near(preceding_edge(edges, 2e-9), 2e-9, 1e-21, "on an edge");
+    check_near(preceding_edge(edges, 9e-9), 3e-9, 1e-21, "after the last edge");
+    check_throws("before every edge", "no edge", [&] { preceding_edge(edges, 0.5e-9); });
+    check_throws("unsorted edges", "order", [] { preceding_edge({2e-9, 1e-9}, 3e-9); });
+}
+
+void test_rise_time()
+{
+    // 0 to 1.8 V over 100 ps from 1 ns, back to 0 at 3 ns, and again from 5 ns over 200 ps
+    const std::vector<double> time = evenly(0, 1e-12, 7001);
+    std::vector<double> value;
+    for (double t : time) {
+        double v = 0;
+        if (t >= 1e-9 && t < 3e-9)
+            v = std::min(1.0, (t - 1e-9) / 100e-12);
+        if (t >= 5e-9)
+            v = std::min(1.0, (t - 5e-9) / 200e-12);
+        value.push_back(1.8 * v);
+    }
+    check_near(rise_time(time, value, 0.18, 1.62, 0), 80e-12, 1e-15, "first edge, 10 to 90%");
+    check_near(rise_time(time, value, 0.18, 1.62, 2e-9), 160e-12, 1e-15, "second edge, 10 to 90%");
+    check_near(rise_time(time, value, 0.9, 1.62, 0), 40e-12, 1e-15, "50 to 90%");
+    check_throws("levels swapped", "below", [&] { rise_time(time, value, 1.62, 0.18, 0); });
+    check_throws("no edge after", "no rising pass", [&] { rise_time(time, value, 0.18, 1.62, 6e-9); });
+
+    auto runt = value;
+    for (std::size_t i = 0; i < time.size(); ++i)
+        if (time[i] < 3e-9)
+            runt[i] = std::min(runt[i], 1.0);
+    check_throws("runt edge", "never reaches", [&] { rise_time(time, runt, 0.18, 1.62, 0); });
+}
+
+void test_count_errors()
+{
+    const double period = 20e-9;
+    const std::vector<double> reference = evenly(10e-9, period, 11);
+    const std::vector<double> feedback = evenly(10.05e-9, period, 12);
+    const std::vector<double> output = evenly(-9.8e-9, period / 12, 164);
+
+    check(count_errors(reference, feedback, output, 12, 10) == 0, "clean count");
+    check(count_errors(reference, feedback, output, 6, 10) == 10, "half the ratio");
+    check(count_errors(reference, shifted(feedback, -period / 4), output, 12, 10) == 0, "feedback early");
+
+    auto missing = feedback;
+    missing.erase(missing.begin() + 4);
+    check(count_errors(reference, missing, output, 12, 10) == 2, "missing feedback edge");
+
+    auto doubled = feedback;
+    doubled.insert(doubled.begin() + 5, feedback[5] - 2e-9);
+    check(count_errors(reference, doubled, output, 12, 10) == 2, "extra feedback edge");
+
+    auto short_output = output;
+    short_output.erase(short_output.begin() + 42);
+    check(count_errors(reference, feedback, short_output, 12, 10) == 1, "missing output edge");
+
+    auto last_missing = feedback;
+    last_missing.resize(10);
+    check(count_errors(reference, last_missing, output, 12, 10) == 1, "no feedback edge after the last cycle");
+
+    check_throws("too few reference edges", "needed", [&] { count_errors(reference, feedback, output, 12, 11); });
+    check_throws("unsorted feedback", "order", [&] {
+        auto broken = feedback;
+        std::swap(broken[2], broken[3]);
+        count_errors(reference, broken, output, 12, 10);
+    });
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -403,6 +656,14 @@ int main(int argc, char** argv)
     run("divides by two", test_divides_by_two);
     run("judge lock", test_judge_lock);
     run("mean power", test_mean_power);
+    run("log gain", test_log_gain);
+    run("chord error", test_chord_error);
+    run("frequency shift", test_frequency_shift);
+    run("phase crossings", test_phase_crossings);
+    run("running mean drift", test_running_mean_drift);
+    run("preceding edge", test_preceding_edge);
+    run("rise time", test_rise_time);
+    run("count errors", test_count_errors);
 
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed > 0 ? 1 : 0;

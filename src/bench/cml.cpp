@@ -18,22 +18,20 @@ constexpr double sweep_factor = 1.3;
 constexpr int bisections = 2;
 constexpr std::size_t judged_cycles = 20;
 
-constexpr double window_low_v = 0.70;
-constexpr double window_high_v = 1.30;
 constexpr double reach_points_v[] = {0.70, 0.85, 1.00, 1.15, 1.30};
 
-// ring frequency against vreg for one band, from the ring itself at this corner
+// the ring's frequency and its own vreg at points across the control window, for one band at this corner
 struct Reach {
-    std::vector<double> volts, hz;
+    std::vector<double> vreg, hz;
 
-    // the vreg at which this band runs at f, held inside the control window
+    // the vreg on which this band runs at f, held to the band's vreg at the ends of the window
     double vreg_at(double f) const {
-        if (f <= hz.front()) return window_low_v;
-        if (f >= hz.back()) return window_high_v;
+        if (f <= hz.front()) return vreg.front();
+        if (f >= hz.back()) return vreg.back();
         std::size_t k = 1;
         while (hz[k] < f) ++k;
         const double share = std::log(f / hz[k - 1]) / std::log(hz[k] / hz[k - 1]);
-        return volts[k - 1] + share * (volts[k] - volts[k - 1]);
+        return vreg[k - 1] + share * (vreg[k] - vreg[k - 1]);
     }
 };
 
@@ -42,11 +40,20 @@ Reach reach_of(const Bench& bench, int band) {
     for (double v : reach_points_v) {
         char run[32];
         std::snprintf(run, sizeof run, "reach_band%d_%03.0f", band, v * 100);
-        reach.volts.push_back(v);
-        reach.hz.push_back(ring_frequency(bench, band, v, run));
+
+        // after the first point, each run is bounded by the point below it at up to 1.6 /V
+        const RingPoint point = reach.hz.empty()
+                                    ? ring_point(bench, band, v, run)
+                                    : ring_point(bench, band, v, run, 0.9 * reach.hz.back(),
+                                                 1.05 * reach.hz.back() * std::exp(1.6 * 0.15));
+        reach.vreg.push_back(point.vreg_v);
+        reach.hz.push_back(point.frequency_hz);
+        std::printf("band %d at vctrl %.2f V: %.1f MHz on vreg %.3f V\n", band, v, point.frequency_hz / 1e6,
+                    point.vreg_v);
     }
     for (std::size_t k = 1; k < reach.hz.size(); ++k)
-        if (!(reach.hz[k] > reach.hz[k - 1])) throw MeasureError("the ring frequency does not rise with vreg");
+        if (!(reach.hz[k] > reach.hz[k - 1]) || !(reach.vreg[k] > reach.vreg[k - 1]))
+            throw MeasureError("the ring frequency or its vreg does not rise with vctrl");
     return reach;
 }
 
@@ -124,6 +131,7 @@ int cml_bench(const Bench& bench) {
     }
     print_figure("fin_lo_mhz", fin_lo / 1e6);
     print_figure("fin_hi_mhz", fin_hi / 1e6);
+    print_figure("cpu_s", bench.cpu_seconds());
     return 0;
 }
 

@@ -55,7 +55,7 @@ Bench Bench::from_environment() {
     return bench;
 }
 
-std::string Bench::simulate(const std::string& deck, const std::string& run, const Parameters& parameters) const {
+std::string Bench::prepare(const std::string& deck, const std::string& run, const Parameters& parameters) const {
     const fs::path source = fs::path(root) / "benches" / (deck + ".sp");
     std::string text = read_text(source);
 
@@ -71,16 +71,29 @@ std::string Bench::simulate(const std::string& deck, const std::string& run, con
     const fs::path work = fs::path(folder) / run;
     fs::create_directories(work);
     std::ofstream(work / "run.sp") << text;
+    return work.string();
+}
 
-    const std::string command = "cd '" + work.string() + "' && ngspice -b run.sp > run.log 2>&1";
+std::string Bench::simulate(const std::string& deck, const std::string& run, const Parameters& parameters) const {
+    const std::string work = prepare(deck, run, parameters);
+    execute(work);
+    return work;
+}
+
+void Bench::execute(const std::string& run_folder) const {
+    const std::string command = "cd '" + run_folder + "' && ngspice -b run.sp > run.log 2>&1";
     const int status = std::system(command.c_str());
-    const std::string log = read_text(work / "run.log");
     if (status != 0 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
-        throw MeasureError("ngspice failed in " + work.string() + " (exit status " + std::to_string(status) + ")");
+        throw MeasureError("ngspice failed in " + run_folder + " (exit status " + std::to_string(status) + ")");
+    check_log(run_folder);
+}
+
+void Bench::check_log(const std::string& run_folder) const {
+    const fs::path path = fs::path(run_folder) / "run.log";
+    const std::string log = read_text(path);
     std::smatch found;
     if (std::regex_search(log, found, failure))
-        throw MeasureError("ngspice reported '" + found.str() + "' in " + (work / "run.log").string());
-    return work.string();
+        throw MeasureError("ngspice reported '" + found.str() + "' in " + path.string());
 }
 
 Table Bench::waveforms(const std::string& run_folder, const std::string& file) const {

@@ -18,6 +18,15 @@ public:
     // fills a template from benches/, runs ngspice on it in a folder of its own, and returns that folder
     std::string simulate(const std::string& deck, const std::string& run, const Parameters& parameters) const;
 
+    // the same deck filled and written to run.sp in its own folder, without running it
+    std::string prepare(const std::string& deck, const std::string& run, const Parameters& parameters) const;
+
+    // runs ngspice on a prepared folder and checks its log
+    void execute(const std::string& run_folder) const;
+
+    // the ngspice log of a run folder, checked for the errors that ngspice reports and still exits 0
+    void check_log(const std::string& run_folder) const;
+
     Table waveforms(const std::string& folder, const std::string& file) const;
 
     std::string root;
@@ -35,10 +44,12 @@ void print_figure(const std::string& name, double value);
 
 int vco_bench(const Bench& bench);
 int cml_bench(const Bench& bench);
+int ripple_bench(const Bench& bench);
 int lock_bench(const Bench& bench);
+int lock_prepare(const Bench& bench);
+int lock_full(const Bench& bench, int cycle_limit);
 int preset_bench(const Bench& bench);
 int divider_bench(const Bench& bench);
-int tuning_bench(const Bench& bench);
 
 // one settled point of the oscillator (regulator, ring, band bank and divider load) from the vco deck
 struct RingPoint {
@@ -48,6 +59,9 @@ struct RingPoint {
 };
 
 RingPoint ring_point(const Bench& bench, int band, double vctrl, const std::string& run);
+// the same with the ring frequency bounded by the caller, which shortens the run
+RingPoint ring_point(const Bench& bench, int band, double vctrl, const std::string& run, double low_hz,
+                     double high_hz);
 double ring_frequency(const Bench& bench, int band, double vctrl, const std::string& run);
 
 }  // namespace lentick

@@ -423,4 +423,234 @@ double mean_power(const std::vector<double>& time, const std::vector<double>& cu
     return volts * average_over("mean_power", time, current, t0, t1);
 }
 
+namespace {
+
+void check_curve(const std::vector<double>& volts, const std::vector<double>& hz, const char* what)
+{
+    if (volts.size() != hz.size())
+        fail(std::string(what) + ": " + std::to_string(volts.size()) + " voltages against " +
+             std::to_string(hz.size()) + " frequencies");
+    if (volts.size() < 3)
+        fail(std::string(what) + ": a curve needs at least three points");
+    for (std::size_t i = 0; i < volts.size(); ++i) {
+        if (!std::isfinite(volts[i]) || !std::isfinite(hz[i]) || !(hz[i] > 0))
+            fail(std::string(what) + ": point " + std::to_string(i) + " is not a finite positive frequency");
+        if (i > 0 && !(volts[i] > volts[i - 1]))
+            fail(std::string(what) + ": voltages must rise strictly");
+    }
+}
+
+std::size_t point_at(const std::vector<double>& volts, double v, const char* what)
+{
+    for (std::size_t i = 0; i < volts.size(); ++i)
+        if (std::abs(volts[i] - v) < 1e-6)
+            return i;
+    fail(std::string(what) + ": no point of the curve at " + std::to_string(v) + " V");
+    return 0;
+}
+
+}  // namespace
+
+std::vector<double> log_gain_per_v(const std::vector<double>& volts, const std::vector<double>& hz)
+{
+    check_curve(volts, hz, "log_gain_per_v");
+    std::vector<double> gain;
+    for (std::size_t i = 0; i < volts.size(); ++i) {
+        const std::size_t middle = std::min(std::max<std::size_t>(i, 1), volts.size() - 2);
+        const double x0 = volts[middle - 1], x1 = volts[middle], x2 = volts[middle + 1];
+        const double y0 = std::log(hz[middle - 1]), y1 = std::log(hz[middle]), y2 = std::log(hz[middle + 1]);
+
+        // derivative of the Lagrange parabola at volts[i]
+        const double x = volts[i];
+        gain.push_back(y0 * ((x - x1) + (x - x2)) / ((x0 - x1) * (x0 - x2)) +
+                       y1 * ((x - x0) + (x - x2)) / ((x1 - x0) * (x1 - x2)) +
+                       y2 * ((x - x0) + (x - x1)) / ((x2 - x0) * (x2 - x1)));
+    }
+    return gain;
+}
+
+double chord_error_pct(const std::vector<double>& volts, const std::vector<double>& hz, double v_mid, double v_gain,
+                       double v_from, double v_to)
+{
+    const std::vector<double> local = log_gain_per_v(volts, hz);
+    const std::size_t mid = point_at(volts, v_mid, "chord_error_pct");
+    const std::size_t far = point_at(volts, v_gain, "chord_error_pct");
+    if (mid == far)
+        fail("chord_error_pct: the two points of the chord are the same");
+    const double chord = std::log(hz[mid] / hz[far]) / (volts[mid] - volts[far]);
+
+    double worst = -1;
+    for (std::size_t i = 0; i < volts.size(); ++i) {
+        if (volts[i] < v_from - 1e-9 || volts[i] > v_to + 1e-9)
+            continue;
+        if (!(local[i] > 0))
+            fail("chord_error_pct: the local gain at " + std::to_string(volts[i]) + " V is not positive");
+        worst = std::max(worst, std::abs(chord / local[i] - 1) * 100);
+    }
+    if (worst < 0)
+        fail("chord_error_pct: no point of the curve between " + std::to_string(v_from) + " and " +
+             std::to_string(v_to) + " V");
+    return worst;
+}
+
+}  // namespace lentick
+
+namespace lentick {
+
+std::vector<double> phase_crossings(const std::vector<double>& time, const std::vector<double>& phase, double step)
+{
+    if (time.size() != phase.size())
+        fail("phase_crossings: " + text(time.size()) + " time samples but " + text(phase.size()) + " phases");
+    if (time.size() < 2)
+        fail("phase_crossings: at least 2 samples are needed");
+    if (!std::isfinite(step) || !(step > 0))
+        fail("phase_crossings: the step must be positive");
+
+    std::vector<double> result;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        if (!std::isfinite(phase[i - 1]) || !std::isfinite(phase[i]))
+            fail("phase_crossings: phase at sample " + text(i) + " is not a finite number");
+        if (phase[i] < phase[i - 1])
+            fail("phase_crossings: phase falls at sample " + text(i));
+        if (time[i] < time[i - 1])
+            fail("phase_crossings: time goes back at sample " + text(i));
+        for (double level = (std::floor(phase[i - 1] / step) + 1) * step; level <= phase[i]; level += step) {
+            const double fraction = (level - phase[i - 1]) / (phase[i] - phase[i - 1]);
+            result.push_back(time[i - 1] + fraction * (time[i] - time[i - 1]));
+        }
+    }
+    return result;
+}
+
+double running_mean_drift(const std::vector<double>& values, std::size_t window, std::size_t span)
+{
+    if (window == 0)
+        fail("running_mean_drift: the window must hold at least one value");
+    if (values.size() < window + span)
+        fail("running_mean_drift: " + text(values.size()) + " values, " + text(window + span) + " needed");
+    for (double value : values)
+        if (!std::isfinite(value))
+            fail("running_mean_drift: a value is not a finite number");
+
+    auto mean_ending = [&](std::size_t end) {
+        double sum = 0;
+        for (std::size_t i = end - window; i < end; ++i)
+            sum += values[i];
+        return sum / static_cast<double>(window);
+    };
+    const double final_mean = mean_ending(values.size());
+    double drift = 0;
+    for (std::size_t shift = 1; shift <= span; ++shift)
+        drift = std::max(drift, std::abs(mean_ending(values.size() - shift) - final_mean));
+    return drift;
+}
+
+double preceding_edge(const std::vector<double>& edges, double t)
+{
+    require_sorted(edges, "preceding_edge: edges");
+    const auto after = std::upper_bound(edges.begin(), edges.end(), t);
+    if (after == edges.begin())
+        fail("preceding_edge: no edge at or before " + text(t) + " s");
+    return *(after - 1);
+}
+
+double rise_time(const std::vector<double>& time, const std::vector<double>& value, double low, double high,
+                 double after)
+{
+    if (!(low < high))
+        fail("rise_time: the low level must lie below the high level");
+    const std::vector<double> lows = crossings(time, value, low, Edge::rising);
+    const std::vector<double> highs = crossings(time, value, high, Edge::rising);
+    const auto start = std::upper_bound(lows.begin(), lows.end(), after);
+    if (start == lows.end())
+        fail("rise_time: no rising pass of " + text(low) + " after " + text(after) + " s");
+    const auto finish = std::lower_bound(highs.begin(), highs.end(), *start);
+    if (finish == highs.end() || (start + 1 != lows.end() && *(start + 1) < *finish))
+        fail("rise_time: the edge from " + text(*start) + " s never reaches " + text(high));
+    return *finish - *start;
+}
+
+std::size_t count_errors(const std::vector<double>& reference, const std::vector<double>& feedback,
+                         const std::vector<double>& output, std::size_t ratio, std::size_t cycles)
+{
+    if (cycles == 0 || ratio == 0)
+        fail("count_errors: at least one cycle and a ratio of at least one are needed");
+    if (reference.size() < cycles + 1)
+        fail("count_errors: " + text(reference.size()) + " reference edges, " + text(cycles + 1) + " needed for " +
+             text(cycles) + " cycles");
+    require_sorted(reference, "count_errors: reference edges");
+    require_sorted(feedback, "count_errors: feedback edges");
+    require_sorted(output, "count_errors: output edges");
+
+    std::size_t errors = 0;
+    for (std::size_t k = 0; k < cycles; ++k) {
+        const double half_period = 0.5 * (reference[k + 1] - reference[k]);
+        if (!(half_period > 0))
+            fail("count_errors: two reference edges at " + text(reference[k]) + " s");
+        const auto first = std::lower_bound(feedback.begin(), feedback.end(), reference[k] - half_period);
+        const auto last = std::lower_bound(feedback.begin(), feedback.end(), reference[k] + half_period);
+        if (last - first != 1 || last == feedback.end()) {
+            ++errors;
+            continue;
+        }
+        const auto from = std::lower_bound(output.begin(), output.end(), *first);
+        const auto to = std::lower_bound(output.begin(), output.end(), *last);
+        if (static_cast<std::size_t>(to - from) != ratio)
+            ++errors;
+    }
+    return errors;
+}
+
+namespace {
+
+struct SmoothedFrequency {
+    std::vector<double> time, hz;
+};
+
+SmoothedFrequency smoothed_frequency(const std::vector<double>& edges, std::size_t cycles, const char* what)
+{
+    require_sorted(edges, std::string(what) + " edges");
+    SmoothedFrequency result;
+    for (std::size_t i = 0; i + cycles < edges.size(); ++i) {
+        const double span = edges[i + cycles] - edges[i];
+        if (!(span > 0))
+            fail(std::string("peak_frequency_shift_pct: two ") + what + " edges at the same time");
+        result.time.push_back(0.5 * (edges[i] + edges[i + cycles]));
+        result.hz.push_back(static_cast<double>(cycles) / span);
+    }
+    return result;
+}
+
+}  // namespace
+
+double peak_frequency_shift_pct(const std::vector<double>& edges, const std::vector<double>& reference_edges,
+                                double from, std::size_t cycles)
+{
+    if (cycles == 0)
+        fail("peak_frequency_shift_pct: at least one cycle must be averaged");
+    const SmoothedFrequency run = smoothed_frequency(edges, cycles, "run");
+    const SmoothedFrequency reference = smoothed_frequency(reference_edges, cycles, "reference");
+    if (reference.time.size() < 2)
+        fail("peak_frequency_shift_pct: too few reference edges");
+
+    double peak = -1;
+    std::size_t compared = 0;
+    for (std::size_t i = 0; i < run.time.size(); ++i) {
+        const double t = run.time[i];
+        if (t < from || t < reference.time.front() || t > reference.time.back())
+            continue;
+        const std::size_t after = static_cast<std::size_t>(
+            std::upper_bound(reference.time.begin(), reference.time.end(), t) - reference.time.begin());
+        const std::size_t upper = std::min(after, reference.time.size() - 1), lower = upper - 1;
+        const double fraction = (t - reference.time[lower]) / (reference.time[upper] - reference.time[lower]);
+        const double expected = reference.hz[lower] + fraction * (reference.hz[upper] - reference.hz[lower]);
+        peak = std::max(peak, std::abs(run.hz[i] / expected - 1) * 100);
+        ++compared;
+    }
+    if (compared < 2 * cycles)
+        fail("peak_frequency_shift_pct: only " + std::to_string(compared) + " averaged periods after " +
+             std::to_string(from) + " s in both runs");
+    return peak;
+}
+
 }  // namespace lentick

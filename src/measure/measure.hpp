@@ -74,4 +74,42 @@ double time_average(const std::vector<double>& time, const std::vector<double>& 
 double mean_power(const std::vector<double>& time, const std::vector<double>& current, double volts,
                   double t0, double t1);
 
+// gain over frequency d ln f / dV at every point of a tuning curve, from the parabola in ln f through each point
+// and its neighbours (the first and last point use the nearest three); volts strictly rising, frequencies positive
+std::vector<double> log_gain_per_v(const std::vector<double>& volts, const std::vector<double>& hz);
+
+// worst |chord / local - 1| in percent over the curve's points from v_from to v_to, where the chord is
+// ln(f(v_mid) / f(v_gain)) / (v_mid - v_gain) and both voltages are points of the curve
+double chord_error_pct(const std::vector<double>& volts, const std::vector<double>& hz, double v_mid, double v_gain,
+                       double v_from, double v_to);
+
+}  // namespace lentick
+
+namespace lentick {
+
+// times at which a rising phase, in cycles, passes each whole multiple of `step`, linearly interpolated
+std::vector<double> phase_crossings(const std::vector<double>& time, const std::vector<double>& phase, double step);
+
+// largest change of the running mean of `window` consecutive values over the last `span` shifts, taken from the
+// mean of the final window and never negative; needs window + span values
+double running_mean_drift(const std::vector<double>& values, std::size_t window, std::size_t span);
+
+// the latest edge at or before t
+double preceding_edge(const std::vector<double>& edges, double t);
+
+// time from the first rising pass of `low` after `after` to the next rising pass of `high`
+double rise_time(const std::vector<double>& time, const std::vector<double>& value, double low, double high,
+                 double after);
+
+// over `cycles` reference cycles from reference[0], the cycles that break the count: a cycle must own exactly one
+// feedback edge within half a period of its opening edge, and exactly `ratio` output edges must follow that
+// feedback edge before the next one; needs cycles + 1 reference edges
+std::size_t count_errors(const std::vector<double>& reference, const std::vector<double>& feedback,
+                         const std::vector<double>& output, std::size_t ratio, std::size_t cycles);
+
+// peak |f / f_reference - 1| in percent from `from` to the end of both runs, where each frequency is the mean over
+// `cycles` periods centred on its time and the reference is read at the same time
+double peak_frequency_shift_pct(const std::vector<double>& edges, const std::vector<double>& reference_edges,
+                                double from, std::size_t cycles);
+
 }  // namespace lentick
