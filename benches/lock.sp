@@ -1,4 +1,4 @@
-lock bench: the whole loop from preset codes and a reference phase error
+lock bench: the whole loop on transistors from a preset state
 *@setup
 .include $ROOT/cells/lentick.spice
 
@@ -7,8 +7,8 @@ vsupply vdd 0 {vdd}
 vdriver vddref 0 {vdd}
 vground vss 0 0
 
-* reference through an inverter, first rising edge at tref
-vreference refsource 0 pulse({vdd} 0 {tref} 60p 60p 9.94n 20n)
+* reference through an inverter; reference.sp in the run folder holds its source, whose edges the bench places
+.include reference.sp
 xrefp ref refsource vddref vddref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrefn ref refsource vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -40,26 +40,35 @@ rn2 n2s n2 1k
 rn1 n1s n1 1k
 rn0 n0s n0 1k
 ren ens en 1k
-rpumpen ens pumpen 1k
 routen ens outen 1k
 rpreset1 preset1 vss 1k
 rpreset0 preset0 vss 1k
+
+* pump enable, off for the runs that only measure the ring and the dividers
+vpumpen pumpens 0 {vdd * pumpon}
+rpumpen pumpens pumpen 1k
 
 xdut vdd vss ref en pumpen outen band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n3 n2 n1 n0
 + preset1 preset0 clkout fb vctrl lentick
 cload clkout vss 200f
 
-* released from the preset near the lock voltage, with the pfd held in reset through the operating point
-.ic v(vctrl)={vstart} v(xdut.xfilter.c1top)={vstart} v(xdut.vreg)={vstart} v(xdut.xpfd.rstb)=0
+* released from the preset near the lock voltage, with the pfd held in reset through the operating point and the
+* ring kicked; operating_point.sp beside the run folders holds the first run's operating point, so that every later
+* run starts with its dividers and latches in the same state and converges in about 6 s instead of 17 to 35 s
+.ic v(vctrl)={vstart} v(xdut.xfilter.c1top)={vinner} v(xdut.vreg)={vreg0} v(xdut.xpfd.rstb)=0
++ v(xdut.b0)=0 v(xdut.b1)={vreg0}
+.include ../operating_point.sp
 
-.save v(ref) v(fb) v(clkout) v(vctrl) i(vsupply)
+.save v(ref) v(fb) v(clkout) v(vctrl) v(xdut.xfilter.c1top) v(xdut.vreg) v(xdut.clk) v(xdut.tile) i(vsupply)
++ @r.xdut.xfilter.xr.rbody[i] @c.xdut.xfilter.xc2.c1[i]
 .tran 10p {tstop} 0 16.6p
 
 .control
 run
 let isupply = -i(vsupply)
+let ifilter = @r.xdut.xfilter.xr.rbody[i] + @c.xdut.xfilter.xc2.c1[i]
 set wr_singlescale
 set wr_vecnames
-wrdata lock.dat v(ref) v(fb) v(clkout) v(vctrl) isupply
+wrdata lock.dat v(ref) v(fb) v(clkout) v(vctrl) v(xdut.xfilter.c1top) v(xdut.vreg) v(xdut.clk) v(xdut.tile) isupply ifilter
 .endc
 .end

@@ -141,3 +141,81 @@ was then checked against the circuits where a circuit exists.
      - Ungating and lock detection use a transistor detector of the difference between up and down, with its
        threshold measured at every corner.
      - Not built yet: the detector and its bench are pending.
+
+Review of the first landing
+---------------------------
+
+The first loop on transistors was read again, its CI run repeated in a clean clone and the ``vco`` bench run at the
+two crossings. Three more faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ring's gain over frequency was 2.3 /V near 1 GHz and 4.9 to 7.5 /V near 0.70 to 0.80 V at tt, and every
+       band spanned about 350 to 1700 MHz, so the bands moved the ring by only 1.6 times. Through 30 dB of PSRR,
+       20 mV of ripple gave 0.3 to 0.5% at the low end, and the trim read K 1.6 times high.
+     - high
+     - ``vreg`` is placed halfway between ``vctrl`` and a fixed point of about 1.45 V taken from the bias current
+       (``doc/oscillator_transfer.rst``), so the ring never runs near threshold. The band bank was enlarged to
+       about three times.
+     - ``vco`` bench at every corner: the project's row ``ring_gain`` (at most 2.0 /V over the whole swept span),
+       with ``ring_low``, ``ring_high`` and ``band_overlap``. ``ripple`` bench at the highest-gain point.
+   * - L2
+     - At ss, 1.71 V and -40 C, band 0 at ``vctrl`` = 0.70 V did not oscillate (``vreg`` 0.708 V, buffered clock
+       at 0 V), so a gain point at Vlo or a loop that starts low would stall.
+     - high
+     - The ring's supply stays above about 1.05 V over the whole span of the preset ladder, and the ``vco`` bench
+       fails a run whose buffered clock is not rail to rail.
+     - ``vco`` bench at both crossings and with passives against transistors, recorded in ``doc/crossings.rst``.
+   * - L3
+     - The whole transistor loop costs 25 to 50 CPU seconds a reference cycle and needs 60 to 100 cycles to settle,
+       but the lock run stopped after 30, so ``lock_typical`` was never met.
+     - high
+     - The specification's two runs: a settle run with the ring and dividers as fitted stand-ins, and ten
+       transistor cycles started in lock that show the right count and a correction of the right sign. The whole
+       transistor run is kept outside CI as ``make lock-full``.
+     - ``lock`` bench at every corner; ``make lock-full`` at tt, recorded in the README.
+
+Review of the follow-on work
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A settle run that stops when the lock definition first holds does so near cycles 17 to 19 from a 1 ns
+       error, inside the undershoot, where the mean offset is still about -80 ps.
+     - high
+     - The settle run runs a fixed 250 reference cycles. Lock and static phase error are read over the last ten,
+       and the run counts as settled only when that mean moved by less than 2 ps over the twenty cycles before.
+     - ``lock`` bench at every corner (``lock.settle_drift_ps``).
+   * - F2
+     - The transistor ring differs from its fitted stand-in by a small error at the same ``vctrl``. At +0.15% the
+       hold run's ten-cycle drift of ``vctrl`` turns negative on a correct loop.
+     - high
+     - One transistor ring run with the loop's loads at the settled ``vctrl`` measures the error, the hold run's
+       start ``vctrl`` is corrected by ln(1 + error) / K, and the sign is judged on the net pump charge of the first
+       reference cycle after the move.
+     - ``lock`` bench hold run (``lock.hold_epsilon_pct``, ``lock.hold_charge_fc``). The ``agree`` bench is not
+       built yet.
+   * - F4
+     - At 2.0 /V a gain point 0.3 V above Vmid took a band at 880 MHz to 1556 MHz at slow, past the divider's
+       1521 MHz, and Vlo at 1.71 V lay below the window that the ``vco`` bench swept.
+     - high
+     - The ``vco`` bench sweeps every band over the ladder's own taps at the corner's supply and prints the lowest
+       and highest probe beside the ``cml`` bench's edges, and the worst trim chord error.
+     - ``vco`` bench (``probe_min_mhz``, ``probe_max_mhz``, ``trim_chord_error_pct``) against the ``cml`` bench's
+       edges in the README. The model's ``divider_bound`` is not built yet.

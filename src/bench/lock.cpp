@@ -1,10 +1,22 @@
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <chrono>
 #include <cmath>
+#include <csignal>
 #include <cstdio>
+#include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <map>
+#include <sstream>
+#include <thread>
 
 #include "bench/driver.hpp"
 #include "loop/loop.hpp"
+
+namespace fs = std::filesystem;
 
 namespace lentick {
 
@@ -12,8 +24,11 @@ namespace {
 
 constexpr int tile_ratio = 12;
 constexpr int loop_ratio = 2 * tile_ratio;
+constexpr double period_s = 1.0 / reference_hz;
+constexpr double pi = 3.14159265358979323846;
 constexpr double phase_error_s = 1e-9;
-constexpr int run_reference_cycles = 30;
+
+// calibration
 constexpr int probe_cycles = 32;
 constexpr int gain_cycles = 64;
 constexpr double gain_point_split_hz = 900e6;
@@ -23,6 +38,31 @@ constexpr int start_refinements = 2;
 constexpr double low_fraction = 0.70 / 1.80;
 constexpr double mid_fraction = 1.00 / 1.80;
 constexpr double high_fraction = 1.30 / 1.80;
+
+// settle run
+constexpr int settle_cycles = 250;
+constexpr std::size_t judged_cycles = 10;
+constexpr std::size_t drift_cycles = 20;
+constexpr double drift_limit_s = 2e-12;
+constexpr double fit_step_v = 0.03;
+constexpr double trim_step_v = 0.02;
+constexpr double first_feedback_s = 5e-9;
+constexpr double settle_step_s = 250e-12;
+
+// transistor runs
+constexpr double start_stop_s = 3.6 * period_s;
+constexpr double ring_skip_s = 14e-9;
+constexpr double epsilon_stop_s = 30e-9;
+constexpr double full_count_tolerance = 0.05;
+constexpr std::size_t hold_cycles = 10;
+constexpr double hold_move_s = 200e-12;
+constexpr double charge_tolerance = 0.3;
+constexpr double charge_lead_s = 3e-9;
+constexpr double probe_reference_s = 1e-9;
+constexpr double source_ramp_s = 60e-12;
+
+// whole loop outside CI
+constexpr std::size_t full_chunk_cycles = 5;
 
 struct Calibration {
     int band = 0;
@@ -71,14 +111,351 @@ Calibration calibrate(const Bench& bench, double target_hz) {
 
     std::printf("calibration: band %d, %.1f MHz at %.3f V, %.1f MHz at %.3f V\n", result.band, f_mid / 1e6, vmid,
                 f_gain / 1e6, v_gain);
-    std::printf("trim: K %.3g Hz/V, icp code %d (%.1f uA), vctrl start %.3f V\n", result.kvco_hz_per_v, result.icp_code,
-                result.icp_code * pump_unit_a * 1e6, result.vctrl_start);
+    std::printf("trim: K %.3g Hz/V, icp code %d (%.1f uA), vctrl start %.4f V\n", result.kvco_hz_per_v,
+                result.icp_code, result.icp_code * pump_unit_a * 1e6, result.vctrl_start);
     return result;
 }
 
-Parameters deck_parameters(const Calibration& calibration, double reference_start_s, double stop_s) {
+// y = y1 + b (x - x1) + c (x - x1)^2 through three points
+struct Parabola {
+    double at = 0.0;
+    double value = 0.0;
+    double slope = 0.0;
+    double curvature = 0.0;
+};
+
+Parabola parabola(const double (&x)[3], const double (&y)[3]) {
+    const double d0 = x[0] - x[1], d2 = x[2] - x[1];
+    if (!(d0 < 0 && d2 > 0)) throw MeasureError("oscillator fit: vreg does not rise with vctrl across the fit points");
+    const double e0 = (y[0] - y[1]) / d0, e2 = (y[2] - y[1]) / d2;
+    const double curvature = (e2 - e0) / (d2 - d0);
+    return {x[1], y[1], e0 - curvature * d0, curvature};
+}
+
+// the ring, bands, buffers and dividers as the settle run's stand-in sees them at one corner
+struct OscillatorFit {
+    Parabola log_frequency;  // ln f against vreg
+    Parabola current;        // ring supply current against vreg
+    double capacitance_f = 0.0;
+    double latency_s = 0.0;
+    double rise_s = 0.0;
+    double vreg_start = 0.0;
+
+    double frequency(double vreg) const {
+        const double d = vreg - log_frequency.at;
+        return std::exp(log_frequency.value + log_frequency.slope * d + log_frequency.curvature * d * d);
+    }
+};
+
+// the state that a transistor run of the whole loop starts from
+struct LoopStart {
+    double vctrl = 0.0;
+    double inner = 0.0;  // the filter's inner node, xdut.xfilter.c1top
+    double vreg = 0.0;
+};
+
+Parameters loop_parameters(const Calibration& calibration, const LoopStart& start, bool pump_on, double stop_s) {
     return {{"band", calibration.band}, {"icp", calibration.icp_code}, {"ratio", tile_ratio},
-            {"vstart", calibration.vctrl_start}, {"tref", reference_start_s}, {"tstop", stop_s}};
+            {"vstart", start.vctrl},    {"vinner", start.inner},       {"vreg0", start.vreg},
+            {"pumpon", pump_on ? 1 : 0}, {"tstop", stop_s}};
+}
+
+// the reference source of a run of the whole loop: a rising edge at the ref node at each given time, each a falling
+// source edge through the inverter, held for half the gap to the next edge or 9.94 ns at most
+void write_reference(const std::string& folder, const std::vector<double>& edges, double inverter_s, double vdd) {
+    std::ofstream out(folder + "/reference.sp");
+    out << "vreference refsource 0 pwl(0 " << vdd;
+    char point[160];
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        const double fall = edges[k] - inverter_s;
+        const double gap = k + 1 < edges.size() ? edges[k + 1] - edges[k] : period_s;
+        const double rise = fall + std::min(9.94e-9, 0.5 * gap);
+        if (fall < 0 || (k > 0 && fall <= edges[k - 1] - inverter_s + source_ramp_s))
+            throw MeasureError("reference edge at " + std::to_string(edges[k] * 1e9) + " ns cannot be placed");
+        std::snprintf(point, sizeof point, "\n+ %.6e %g %.6e 0 %.6e 0 %.6e %g", fall, vdd, fall + source_ramp_s, rise,
+                      rise + source_ramp_s, vdd);
+        out << point;
+    }
+    out << ")\n";
+    if (!out) throw MeasureError("cannot write " + folder + "/reference.sp");
+}
+
+// the operating point of the first run of the whole loop, held as .ic in the later ones except for the pump, whose
+// nodes follow its enable, and the nodes that each run presets itself; this keeps every bistable part (ring, CML
+// latches, TSPC and PFD flip-flops) in the same state, so a pre-run and the run that it places start alike
+void write_operating_point(const Bench& bench, const std::string& run_folder) {
+    std::ifstream log(run_folder + "/run.log");
+    std::string line;
+    while (std::getline(log, line) && line.rfind("Initial Transient Solution", 0) != 0) {}
+    while (std::getline(log, line) && line.rfind("Node", 0) != 0) {}
+    std::getline(log, line);
+
+    std::ofstream out(bench.folder + "/operating_point.sp");
+    out << "* operating point of " << run_folder << "\n";
+    const std::vector<std::string> held = {"vctrl", "xdut.xfilter.c1top", "xdut.vreg", "xdut.xpfd.rstb", "xdut.b0", "xdut.b1"};
+    std::size_t nodes = 0;
+    while (std::getline(log, line)) {
+        std::istringstream fields(line);
+        std::string name, value, extra;
+        if (!(fields >> name >> value) || (fields >> extra)) break;
+        if (name.find('#') != std::string::npos || name.rfind("xdut.xpump.", 0) == 0 ||
+            std::find(held.begin(), held.end(), name) != held.end())
+            continue;
+        out << ".ic v(" << name << ")=" << value << "\n";
+        ++nodes;
+    }
+    if (nodes == 0) throw MeasureError(run_folder + "/run.log holds no operating point");
+}
+
+// one transient run of the whole transistor loop, checked to have started from its preset
+Table run_loop(const Bench& bench, const std::string& run, const Parameters& parameters, double vctrl,
+               const std::vector<double>& reference_edges, double inverter_s) {
+    const std::string operating_point = bench.folder + "/operating_point.sp";
+    const bool first = !fs::exists(operating_point);
+    if (first) std::ofstream(operating_point) << "* no operating point yet\n";
+    const std::string folder = bench.prepare("lock", run, parameters);
+    write_reference(folder, reference_edges, inverter_s, bench.vdd);
+    bench.execute(folder);
+    Table table = bench.waveforms(folder, "lock.dat");
+    if (std::abs(table.column("v(vctrl)").front() - vctrl) > 1e-3)
+        throw MeasureError(run + ": the operating point left vctrl at " + std::to_string(table.column("v(vctrl)").front()) +
+                           " V against a preset of " + std::to_string(vctrl) + " V");
+    if (first) write_operating_point(bench, folder);
+    return table;
+}
+
+std::vector<double> rising(const Table& table, const std::string& column, double level) {
+    return crossings(table.time, table.column(column), level, Edge::rising);
+}
+
+// mean ring frequency of a transistor run after it has settled, at half the ring's own supply
+double ring_frequency_after(const Table& table, double skip_s) {
+    const double level = 0.5 * time_average(table.time, table.column("v(xdut.vreg)"), skip_s, table.time.back());
+    const auto edges = rising(table, "v(xdut.clk)", level);
+    const auto first = std::upper_bound(edges.begin(), edges.end(), skip_s);
+    return mean_frequency(edges, static_cast<std::size_t>(first - edges.begin()));
+}
+
+OscillatorFit fit_oscillator(const Bench& bench, const Calibration& calibration) {
+    double vreg[3], log_frequency[3], current[3];
+    for (int k = 0; k < 3; ++k) {
+        const double vctrl = calibration.vctrl_start + (k - 1) * fit_step_v;
+        const RingPoint point = ring_point(bench, calibration.band, vctrl, "fit" + std::to_string(k));
+        vreg[k] = point.vreg_v;
+        log_frequency[k] = std::log(point.frequency_hz);
+        current[k] = point.current_a;
+        std::printf("fit point: %.1f MHz, vreg %.4f V, %.3f mA at vctrl %.4f V\n", point.frequency_hz / 1e6,
+                    point.vreg_v, point.current_a * 1e3, vctrl);
+    }
+
+    OscillatorFit fit;
+    fit.log_frequency = parabola(vreg, log_frequency);
+    fit.current = parabola(vreg, current);
+    fit.vreg_start = vreg[1];
+    fit.capacitance_f = current[1] / (vreg[1] * std::exp(log_frequency[1]));
+    if (!(fit.log_frequency.slope > 0) || !(fit.current.value > 0))
+        throw MeasureError("oscillator fit: the ring's frequency or current does not rise with vreg");
+    return fit;
+}
+
+struct StartRun {
+    double full_count_s = 0.0;  // first rising feedback edge that ends a full count
+    double inverter_s = 0.0;    // from the reference source to the ref node
+};
+
+// the first feedback edge a reference period after the one before it; the TSPC divider leaves the operating point
+// in the middle of a count and takes its ratio word at the second or third edge, so the first cycles are short
+std::size_t full_count(const std::vector<double>& feedback) {
+    for (std::size_t k = 1; k < feedback.size(); ++k)
+        if (std::abs(feedback[k] - feedback[k - 1] - period_s) < full_count_tolerance * period_s) return k;
+    std::string edges;
+    for (double edge : feedback) edges += " " + std::to_string(edge * 1e9);
+    throw MeasureError("no feedback cycle of a full count among the edges at" + edges + " ns");
+}
+
+// divider chain latency and feedback rise time from the first feedback edge of a short transistor run; its
+// reference edges only show the inverter's delay, because the pump stays off
+StartRun measure_divider(const Bench& bench, const Calibration& calibration, OscillatorFit& fit) {
+    const LoopStart start{calibration.vctrl_start, calibration.vctrl_start, fit.vreg_start};
+    const Table table = run_loop(bench, "latency", loop_parameters(calibration, start, false, start_stop_s), start.vctrl,
+                                 {probe_reference_s}, 0.0);
+    const double half = 0.5 * bench.vdd;
+    const auto reference = rising(table, "v(ref)", half);
+    if (reference.empty()) throw MeasureError("latency run: no reference edge");
+    const auto feedback = rising(table, "v(fb)", half);
+    const double edge = feedback[full_count(feedback)];
+
+    const double level = 0.5 * time_average(table.time, table.column("v(xdut.vreg)"), edge - period_s / 2, edge);
+    const double tile = preceding_edge(rising(table, "v(xdut.tile)", half), edge);
+    const double clock = preceding_edge(rising(table, "v(xdut.clk)", level), tile);
+    fit.latency_s = edge - clock;
+    fit.rise_s = rise_time(table.time, table.column("v(fb)"), 0.1 * bench.vdd, 0.9 * bench.vdd, edge - period_s / 4);
+    std::printf("divider chain: latency %.1f ps (tile %.1f ps after the ring, feedback %.1f ps after the tile), "
+                "feedback rise %.1f ps\n", fit.latency_s * 1e12, (tile - clock) * 1e12, (edge - tile) * 1e12,
+                fit.rise_s * 1e12);
+    return {edge, reference.front() - probe_reference_s};
+}
+
+struct SettleResult {
+    LockVerdict verdict{};
+    double drift_s = 0.0;
+    bool settled = false;
+    LoopStart end;
+    double frequency_hz = 0.0;    // stand-in ring frequency over the judged cycles
+    double end_time_s = 0.0;
+};
+
+SettleResult settle(const Bench& bench, const Calibration& calibration, const OscillatorFit& fit, double inverter_s,
+                    double target_hz) {
+    // first feedback edge at first_feedback_s, with the reference 1 ns ahead of it
+    const double f0 = fit.frequency(fit.vreg_start);
+    const double slip = loop_ratio + f0 * fit.latency_s - target_hz * first_feedback_s;
+    const double sharpness = 2.0 * std::atanh(0.8) / (2.0 * pi * reference_hz * fit.rise_s);
+    const double reference_start = first_feedback_s - phase_error_s - inverter_s;
+    const double stop = reference_start + (settle_cycles + 0.25) * period_s;
+
+    const Parameters parameters = {
+        {"icp", calibration.icp_code}, {"vstart", calibration.vctrl_start}, {"vreg0", fit.vreg_start},
+        {"slip0", slip}, {"tref", reference_start}, {"tstop", stop}, {"tmax", settle_step_s},
+        {"vfit", fit.log_frequency.at}, {"lf0", fit.log_frequency.value}, {"lf1", fit.log_frequency.slope},
+        {"lf2", fit.log_frequency.curvature}, {"i0", fit.current.value}, {"i1", fit.current.slope},
+        {"i2", fit.current.curvature}, {"cring", fit.capacitance_f}, {"fnominal", target_hz},
+        {"ratio2", loop_ratio}, {"lag", fit.latency_s}, {"sharpness", sharpness}};
+    const std::string run = bench.simulate("settle", "settle", parameters);
+    const Table table = bench.waveforms(run, "settle.dat");
+
+    const double half = 0.5 * bench.vdd;
+    const auto reference = rising(table, "v(ref)", half);
+    const auto feedback = rising(table, "v(fb)", half);
+    if (reference.size() != settle_cycles + 1)
+        throw MeasureError("settle run: " + std::to_string(reference.size()) + " reference edges, " +
+                           std::to_string(settle_cycles + 1) + " expected");
+
+    // tile clock edges from the ring phase, two ring cycles each
+    // rows whose printed times are equal are dropped, because the rounding of the slip could make the phase fall
+    std::vector<double> time, phase;
+    const auto& slip_cycles = table.column("v(slip)");
+    for (std::size_t i = 0; i < table.time.size(); ++i) {
+        if (!time.empty() && table.time[i] <= time.back()) continue;
+        time.push_back(table.time[i]);
+        phase.push_back(target_hz * table.time[i] + slip_cycles[i]);
+    }
+    const auto tile = phase_crossings(time, phase, 2.0);
+
+    SettleResult result;
+    result.verdict = judge_lock(reference, feedback, tile, target_hz / 2.0, judged_cycles);
+    result.frequency_hz = target_hz * (1.0 + 1e-6 * result.verdict.frequency_error_ppm);
+    result.end_time_s = reference.back();
+
+    // one offset for each of the last cycles, each owned by its opening reference edge
+    const std::size_t span = judged_cycles + drift_cycles;
+    std::vector<double> offsets;
+    for (std::size_t k = reference.size() - span - 1; k + 1 < reference.size(); ++k) {
+        const auto first = std::lower_bound(feedback.begin(), feedback.end(), reference[k] - period_s / 2);
+        const auto last = std::lower_bound(feedback.begin(), feedback.end(), reference[k] + period_s / 2);
+        if (last - first != 1)
+            throw MeasureError("settle run: " + std::to_string(last - first) + " feedback edges in the reference cycle at " +
+                               std::to_string(reference[k] * 1e9) + " ns, so its drift cannot be measured");
+        offsets.push_back(*first - reference[k]);
+    }
+    result.drift_s = running_mean_drift(offsets, judged_cycles, drift_cycles);
+    result.settled = result.drift_s < drift_limit_s;
+
+    // end state, halfway through the last cycle where the pump is idle
+    const double middle = reference.back() - period_s / 2;
+    auto around = [&](const std::string& column) {
+        return time_average(table.time, table.column(column), middle - 1e-9, middle + 1e-9);
+    };
+    result.end = {around("v(vctrl)"), around("v(xfilter.c1top)"),
+                  time_average(table.time, table.column("v(vreg)"), reference[reference.size() - judged_cycles - 1], reference.back())};
+
+    // phase error by cycle for the lock transient plot
+    std::ofstream plot(bench.folder + "/settle_phase.dat");
+    plot << "time_s offset_s\n";
+    const auto all_offsets = phase_offsets(reference, feedback);
+    for (std::size_t k = 0; k < feedback.size(); ++k) plot << feedback[k] << " " << all_offsets[k] << "\n";
+
+    std::printf("settle run: first offset %.1f ps, last %zu cycles: mean %.2f ps, worst %.1f ps, tile clock %.2f ppm, "
+                "drift %.2f ps over %zu cycles\n", all_offsets.front() * 1e12, judged_cycles,
+                result.verdict.static_phase_error_s * 1e12, result.verdict.worst_offset_s * 1e12,
+                result.verdict.frequency_error_ppm, result.drift_s * 1e12, drift_cycles);
+    std::printf("settle end: vctrl %.5f V, inner node %.5f V, vreg %.5f V\n", result.end.vctrl, result.end.inner,
+                result.end.vreg);
+    return result;
+}
+
+// reference edges for a transistor run of the whole loop that starts with partial divider counts, with the pump
+// on from the operating point: every feedback edge of the pre-run before the first full count gets a reference edge
+// `early` ahead of it, so that the PFD sees balanced pairs and stays clear, and the judged reference edges follow at
+// the reference period from `lead` ahead of the end of the first full count
+struct Placement {
+    std::vector<double> edges;
+    std::size_t judged = 0;  // index of the first judged edge
+};
+
+Placement place_reference(const std::vector<double>& feedback, double early_s, double lead_s, std::size_t cycles) {
+    const std::size_t full = full_count(feedback);
+    Placement placement;
+    for (std::size_t k = 0; k < full; ++k) placement.edges.push_back(feedback[k] - early_s);
+    placement.judged = placement.edges.size();
+    for (std::size_t k = 0; k <= cycles; ++k) placement.edges.push_back(feedback[full] - lead_s + k * period_s);
+    return placement;
+}
+
+struct HoldResult {
+    std::size_t count_errors = 0;
+    double charge_c = 0.0;
+    double expected_c = 0.0;
+    double power_w = 0.0;
+    bool sign_ok = false;
+};
+
+HoldResult hold(const Bench& bench, const Calibration& calibration, const LoopStart& start, const Placement& placement,
+                double inverter_s, double settled_offset_s, double settle_end_s) {
+    const double judged = placement.edges[placement.judged];
+    const double stop = judged + (hold_cycles + 0.25) * period_s;
+    const Table table = run_loop(bench, "hold", loop_parameters(calibration, start, true, stop), start.vctrl,
+                                 placement.edges, inverter_s);
+
+    const double half = 0.5 * bench.vdd;
+    const auto all_reference = rising(table, "v(ref)", half);
+    const auto feedback = rising(table, "v(fb)", half);
+    const auto output = rising(table, "v(clkout)", half);
+    const std::vector<double> reference(
+        std::lower_bound(all_reference.begin(), all_reference.end(), judged - period_s / 4), all_reference.end());
+    if (reference.size() < hold_cycles + 1)
+        throw MeasureError("hold run: " + std::to_string(reference.size()) + " judged reference edges, " +
+                           std::to_string(hold_cycles + 1) + " needed");
+
+    HoldResult result;
+    result.count_errors = count_errors(reference, feedback, output, tile_ratio, hold_cycles);
+
+    // net pump charge into the filter over the first reference cycle after the move
+    const double from = reference[0] - charge_lead_s, to = reference[1] - charge_lead_s;
+    result.charge_c = time_average(table.time, table.column("ifilter"), from, to) * (to - from);
+    result.expected_c = calibration.icp_code * pump_unit_a * hold_move_s;
+    result.sign_ok = result.charge_c > 0 && std::abs(result.charge_c / result.expected_c - 1) <= charge_tolerance;
+    result.power_w = mean_power(table.time, table.column("isupply"), bench.vdd, reference[0], reference[hold_cycles]);
+
+    const auto offsets = phase_offsets(reference, feedback);
+    const auto first = std::lower_bound(feedback.begin(), feedback.end(), reference[0] - period_s / 2);
+    if (first != feedback.end())
+        std::printf("hold run: first judged offset %.1f ps (settled %.1f ps, moved %.1f ps)\n",
+                    (*first - reference[0]) * 1e12, settled_offset_s * 1e12,
+                    (*first - reference[0] - settled_offset_s) * 1e12);
+    std::printf("hold run: charge %.2f fC against %.2f fC, %zu count errors\n", result.charge_c * 1e15,
+                result.expected_c * 1e15, result.count_errors);
+
+    // the hold run's cycles for the lock transient plot, placed after the settle run's end
+    std::ofstream plot(bench.folder + "/hold_phase.dat");
+    plot << "time_s offset_s vctrl_v\n";
+    const auto& vctrl = table.column("v(vctrl)");
+    for (std::size_t k = 0; k < feedback.size(); ++k) {
+        if (feedback[k] < reference[0] - period_s / 2) continue;
+        const std::size_t at = static_cast<std::size_t>(std::lower_bound(table.time.begin(), table.time.end(), feedback[k]) - table.time.begin());
+        plot << settle_end_s + feedback[k] - reference[0] << " " << offsets[k] << " " << vctrl[std::min(at, vctrl.size() - 1)] << "\n";
+    }
+    return result;
 }
 
 }  // namespace
@@ -86,45 +463,249 @@ Parameters deck_parameters(const Calibration& calibration, double reference_star
 int lock_bench(const Bench& bench) {
     const double target_hz = loop_ratio * reference_hz;
     const Calibration calibration = calibrate(bench, target_hz);
+    const double calibration_cpu = bench.cpu_seconds();
 
-    LoopParameters loop{calibration.icp_code * pump_unit_a, calibration.kvco_hz_per_v, loop_ratio};
-    const LoopFigures predicted = loop_figures(loop);
+    const LoopFigures predicted = loop_figures({calibration.icp_code * pump_unit_a, calibration.kvco_hz_per_v, loop_ratio});
     std::printf("loop equations: crossover %.2f MHz, phase margin %.1f deg\n", predicted.crossover_hz / 1e6,
                 predicted.phase_margin_deg);
 
-    // where the first feedback edge falls with no reference, so that the reference can lead it by 1 ns
-    const double period = 1.0 / reference_hz;
-    const std::string start = bench.simulate("lock", "start", deck_parameters(calibration, 1.0, 1.5 * period));
-    const Table first = bench.waveforms(start, "lock.dat");
-    const auto first_feedback = crossings(first.time, first.column("v(fb)"), 0.5 * bench.vdd, Edge::rising);
-    if (first_feedback.empty()) throw MeasureError("no feedback edge within 1.5 reference periods of start-up");
-    const double reference_start = first_feedback.front() - phase_error_s;
-    std::printf("first feedback edge at %.3f ns, reference from %.3f ns\n", first_feedback.front() * 1e9,
-                reference_start * 1e9);
+    // settle run on the fitted stand-in
+    OscillatorFit fit = fit_oscillator(bench, calibration);
+    const StartRun start_run = measure_divider(bench, calibration, fit);
+    const SettleResult settled = settle(bench, calibration, fit, start_run.inverter_s, target_hz);
+    const double settle_cpu = bench.cpu_seconds() - calibration_cpu;
 
-    const double stop = reference_start + run_reference_cycles * period + 0.25 * period;
-    const std::string run = bench.simulate("lock", "lock", deck_parameters(calibration, reference_start, stop));
-    const Table table = bench.waveforms(run, "lock.dat");
-    const auto reference = crossings(table.time, table.column("v(ref)"), 0.5 * bench.vdd, Edge::rising);
-    const auto feedback = crossings(table.time, table.column("v(fb)"), 0.5 * bench.vdd, Edge::rising);
-    const auto output = crossings(table.time, table.column("v(clkout)"), 0.5 * bench.vdd, Edge::rising);
+    // trim against the ring's local gain at the settled point
+    const double v_settled = settled.end.vctrl;
+    const double f_low = ring_frequency(bench, calibration.band, v_settled - trim_step_v, "trim_low");
+    const double f_high = ring_frequency(bench, calibration.band, v_settled + trim_step_v, "trim_high");
+    const double local_per_v = std::log(f_high / f_low) / (2 * trim_step_v);
+    const double trim_per_v = calibration.kvco_hz_per_v / target_hz;
+    const double trim_error_pct = (trim_per_v / local_per_v - 1) * 100;
+    std::printf("trim: K %.4f /V against a local gain of %.4f /V at %.4f V\n", trim_per_v, local_per_v, v_settled);
+    const double trim_cpu = bench.cpu_seconds() - calibration_cpu - settle_cpu;
 
-    // phase error by cycle, for the lock transient plot
-    std::ofstream phase(run + "/phase.dat");
-    phase << "time_s offset_s\n";
-    const auto offsets = phase_offsets(reference, feedback);
-    for (std::size_t k = 0; k < feedback.size(); ++k) phase << feedback[k] << " " << offsets[k] << "\n";
+    // stand-in against the transistor ring at the settled vctrl, pump off
+    const Table epsilon_table = run_loop(bench, "epsilon", loop_parameters(calibration, settled.end, false, epsilon_stop_s),
+                                         settled.end.vctrl, {}, 0.0);
+    const double f_transistor = ring_frequency_after(epsilon_table, ring_skip_s);
+    const double epsilon = f_transistor / settled.frequency_hz - 1;
+    const double shift_v = std::log(1 + epsilon) / local_per_v;
+    const double vreg_transistor =
+        time_average(epsilon_table.time, epsilon_table.column("v(xdut.vreg)"), ring_skip_s, epsilon_table.time.back());
+    std::printf("epsilon run: transistor ring %.3f MHz against the stand-in's %.3f MHz, vreg %.5f V against %.5f V\n",
+                f_transistor / 1e6, settled.frequency_hz / 1e6, vreg_transistor, settled.end.vreg);
+    const double epsilon_cpu = bench.cpu_seconds() - calibration_cpu - settle_cpu - trim_cpu;
 
-    const LockVerdict verdict = judge_lock(reference, feedback, output, target_hz / 2.0);
-    const double end = reference.back(), begin = end - 10 * period;
-    const double power = mean_power(table.time, table.column("isupply"), bench.vdd, begin, end);
+    // hold run from the settled state, corrected by epsilon, with the reference 200 ps early
+    const LoopStart start{settled.end.vctrl - shift_v, settled.end.inner - shift_v, vreg_transistor};
+    const double pre_stop = start_run.full_count_s + 3e-9;
+    const Table pre_table =
+        run_loop(bench, "pre", loop_parameters(calibration, start, false, pre_stop), start.vctrl, {}, 0.0);
+    const double residual = ring_frequency_after(pre_table, ring_skip_s) / settled.frequency_hz - 1;
+    const double settled_offset = settled.verdict.static_phase_error_s;
+    const Placement placement = place_reference(rising(pre_table, "v(fb)", 0.5 * bench.vdd), settled_offset,
+                                                settled_offset + hold_move_s, hold_cycles + 1);
+    std::printf("hold start: vctrl %.5f V (corrected by %.3f mV), %zu reference edges paired with partial counts, "
+                "judged reference from %.3f ns\n", start.vctrl, -shift_v * 1e3, placement.judged,
+                placement.edges[placement.judged] * 1e9);
+    const HoldResult held =
+        hold(bench, calibration, start, placement, start_run.inverter_s, settled_offset, settled.end_time_s);
+    const double hold_cpu = bench.cpu_seconds() - calibration_cpu - settle_cpu - trim_cpu - epsilon_cpu;
 
-    std::printf("last 10 cycles: worst offset %.1f ps, tile clock error %.1f ppm\n", verdict.worst_offset_s * 1e12,
-                verdict.frequency_error_ppm);
-    print_figure("locked", verdict.locked ? 1 : 0);
-    print_figure("spe_ps", verdict.static_phase_error_s * 1e12);
-    print_figure("power_mw", power * 1e3);
+    const bool locked = settled.verdict.locked && settled.settled && held.count_errors == 0 && held.sign_ok;
+    std::printf("lock: settle run %s and %s, hold run %zu count errors and a charge %s\n",
+                settled.verdict.locked ? "locked" : "not locked", settled.settled ? "settled" : "not settled",
+                held.count_errors, held.sign_ok ? "of the right sign and size" : "of the wrong sign or size");
+    print_figure("locked", locked ? 1 : 0);
+    print_figure("spe_ps", settled.verdict.static_phase_error_s * 1e12);
+    print_figure("power_mw", held.power_w * 1e3);
+    print_figure("settle_drift_ps", settled.drift_s * 1e12);
+    print_figure("settle_worst_ps", settled.verdict.worst_offset_s * 1e12);
+    print_figure("settle_ppm", settled.verdict.frequency_error_ppm);
+    print_figure("trim_error_pct", trim_error_pct);
+    print_figure("hold_epsilon_pct", epsilon * 100);
+    print_figure("hold_residual_pct", residual * 100);
+    print_figure("hold_count_errors", static_cast<double>(held.count_errors));
+    print_figure("hold_charge_fc", held.charge_c * 1e15);
+    print_figure("hold_expected_fc", held.expected_c * 1e15);
+    print_figure("calibration_cpu_s", calibration_cpu);
+    print_figure("settle_cpu_s", settle_cpu);
+    print_figure("trim_cpu_s", trim_cpu);
+    print_figure("epsilon_cpu_s", epsilon_cpu);
+    print_figure("hold_cpu_s", hold_cpu);
     print_figure("cpu_s", bench.cpu_seconds());
+    return 0;
+}
+
+int lock_prepare(const Bench& bench) {
+    std::ifstream netlist(bench.netlist);
+    const std::string cells((std::istreambuf_iterator<char>(netlist)), std::istreambuf_iterator<char>());
+    if (cells.find(".subckt tspc_div ") == std::string::npos)
+        throw MeasureError(bench.netlist + " does not hold the loop's cells");
+
+    const char* init = std::getenv("SPICE_USERINIT_DIR");
+    const std::string path = bench.folder + "/environment.sh";
+    std::ofstream out(path);
+    out << "export SIGNOFF_HEADER='" << bench.header << "'\n"
+        << "export SIGNOFF_NETLIST='" << bench.netlist << "'\n"
+        << "export SIGNOFF_CORNER='" << bench.corner << "'\n"
+        << "export SIGNOFF_VDD='" << bench.vdd << "'\n";
+    if (init) out << "export SPICE_USERINIT_DIR='" << init << "'\n";
+    if (!out) throw MeasureError("cannot write " + path);
+    std::printf("whole-loop environment written to %s\n", path.c_str());
+    return 0;
+}
+
+namespace {
+
+// ngspice in pipe mode, driven one command at a time; a chunk ends with a flag file that the run writes itself
+class PipedSpice {
+public:
+    explicit PipedSpice(const std::string& folder) : folder_(folder) {
+        std::signal(SIGPIPE, SIG_IGN);
+        int ends[2];
+        if (pipe(ends) != 0) throw MeasureError("cannot open a pipe to ngspice");
+        pid_ = fork();
+        if (pid_ < 0) throw MeasureError("cannot start ngspice");
+        if (pid_ == 0) {
+            dup2(ends[0], 0);
+            close(ends[1]);
+            if (chdir(folder.c_str()) != 0) _exit(126);
+            if (!std::freopen("run.log", "w", stdout)) _exit(126);
+            dup2(1, 2);
+            execlp("ngspice", "ngspice", "-p", "run.sp", static_cast<char*>(nullptr));
+            _exit(127);
+        }
+        close(ends[0]);
+        input_ = fdopen(ends[1], "w");
+    }
+
+    ~PipedSpice() {
+        if (input_) std::fclose(input_);
+        if (pid_ > 0 && !finished_) {
+            kill(pid_, SIGTERM);
+            waitpid(pid_, nullptr, 0);
+        }
+    }
+
+    void send(const std::string& command) {
+        if (std::fprintf(input_, "%s\n", command.c_str()) < 0 || std::fflush(input_) != 0)
+            throw MeasureError("ngspice in " + folder_ + " stopped reading commands");
+    }
+
+    // blocks until the flag file of the commands sent so far appears, or ngspice ends
+    void wait_for(const std::string& flag) {
+        const fs::path path = fs::path(folder_) / flag;
+        send("shell touch " + flag);
+        while (!fs::exists(path)) {
+            int status = 0;
+            if (waitpid(pid_, &status, WNOHANG) == pid_) {
+                finished_ = true;
+                throw MeasureError("ngspice in " + folder_ + " ended before " + flag);
+            }
+            std::this_thread::sleep_for(std::chrono::milliseconds(200));
+        }
+    }
+
+    void quit() {
+        send("quit");
+        std::fclose(input_);
+        input_ = nullptr;
+        int status = 0;
+        waitpid(pid_, &status, 0);
+        finished_ = true;
+    }
+
+private:
+    std::string folder_;
+    pid_t pid_ = -1;
+    FILE* input_ = nullptr;
+    bool finished_ = false;
+};
+
+}  // namespace
+
+int lock_full(const Bench& bench, int cycle_limit) {
+    if (cycle_limit < static_cast<int>(judged_cycles))
+        throw MeasureError("the whole-loop run needs a limit of at least " + std::to_string(judged_cycles) + " cycles");
+    const double target_hz = loop_ratio * reference_hz;
+    const Calibration calibration = calibrate(bench, target_hz);
+    const RingPoint point = ring_point(bench, calibration.band, calibration.vctrl_start, "start");
+    const LoopStart start{calibration.vctrl_start, calibration.vctrl_start, point.vreg_v};
+
+    // feedback edges of the start with the pump off; the reference only shows the inverter's delay here
+    const Table pre_table = run_loop(bench, "pre", loop_parameters(calibration, start, false, start_stop_s), start.vctrl,
+                                     {probe_reference_s}, 0.0);
+    const double half = 0.5 * bench.vdd;
+    const auto probe_edges = rising(pre_table, "v(ref)", half);
+    if (probe_edges.empty()) throw MeasureError("pre-run: no reference edge");
+    const double inverter = probe_edges.front() - probe_reference_s;
+    const Placement placement = place_reference(rising(pre_table, "v(fb)", half), 0.0, phase_error_s, cycle_limit + 1);
+    const double judged = placement.edges[placement.judged];
+    std::printf("whole loop: %zu reference edges paired with partial counts, then from %.3f ns, 1 ns ahead of the "
+                "end of the first full count\n", placement.judged, judged * 1e9);
+
+    // the deck runs under the driver's control, so its own control section goes
+    const double stop = judged + (cycle_limit + 0.25) * period_s;
+    const std::string folder = bench.prepare("lock", "full", loop_parameters(calibration, start, true, stop));
+    write_reference(folder, placement.edges, inverter, bench.vdd);
+    const fs::path deck = fs::path(folder) / "run.sp";
+    std::ifstream in(deck);
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    in.close();
+    const auto begin = text.find("\n.control\n"), end = text.find("\n.endc\n");
+    if (begin == std::string::npos || end == std::string::npos) throw MeasureError(deck.string() + " has no control section");
+    text.erase(begin + 1, end + 6 - begin);
+    std::ofstream(deck) << text;
+
+    PipedSpice spice(folder);
+    spice.send("set wr_singlescale");
+    spice.send("set wr_vecnames");
+    LockVerdict verdict{};
+    int cycles = 0;
+    for (int chunk = 1; cycles < cycle_limit; ++chunk) {
+        cycles = std::min(cycle_limit, chunk * static_cast<int>(full_chunk_cycles));
+        spice.send("delete all");
+        char condition[96];
+        std::snprintf(condition, sizeof condition, "stop when time > %.6e", judged + cycles * period_s + 1e-9);
+        spice.send(condition);
+        spice.send(chunk == 1 ? "run" : "resume");
+        spice.send("wrdata full.dat v(ref) v(fb) v(clkout) v(vctrl)");
+        spice.wait_for("chunk" + std::to_string(chunk) + ".done");
+        bench.check_log(folder);
+
+        const Table table = bench.waveforms(folder, "full.dat");
+        const auto all_reference = rising(table, "v(ref)", half);
+        const std::vector<double> reference(
+            std::lower_bound(all_reference.begin(), all_reference.end(), judged - period_s / 4),
+            all_reference.end());
+        if (reference.size() != static_cast<std::size_t>(cycles) + 1)
+            throw MeasureError("whole loop: " + std::to_string(reference.size()) + " reference edges after " +
+                               std::to_string(cycles) + " cycles");
+        const auto feedback = rising(table, "v(fb)", half);
+        std::ofstream plot(folder + "/phase.dat");
+        plot << "time_s offset_s\n";
+        const auto offsets = phase_offsets(reference, feedback);
+        for (std::size_t k = 0; k < feedback.size(); ++k)
+            if (feedback[k] > reference.front() - period_s / 2) plot << feedback[k] << " " << offsets[k] << "\n";
+
+        if (cycles < static_cast<int>(judged_cycles)) continue;
+        verdict = judge_lock(reference, feedback, rising(table, "v(clkout)", half), target_hz / 2.0, judged_cycles);
+        std::printf("after %d cycles: mean %.1f ps, worst %.1f ps, tile clock %.1f ppm, %s\n", cycles,
+                    verdict.static_phase_error_s * 1e12, verdict.worst_offset_s * 1e12, verdict.frequency_error_ppm,
+                    verdict.locked ? "locked" : "not locked");
+        std::fflush(stdout);
+        if (verdict.locked) break;
+    }
+    spice.quit();
+
+    print_figure("full_locked", verdict.locked ? 1 : 0);
+    print_figure("full_cycles", cycles);
+    print_figure("full_spe_ps", verdict.static_phase_error_s * 1e12);
+    print_figure("full_worst_ps", verdict.worst_offset_s * 1e12);
+    print_figure("full_ppm", verdict.frequency_error_ppm);
+    print_figure("full_cpu_s", bench.cpu_seconds());
     return 0;
 }
 
