@@ -39,3 +39,13 @@ Ungating and lock detection must use a transistor detector of the difference bet
 not the raw pulse widths. In lock both pulses last for the PFD's reset delay, which is longer than 0.5 ns at the
 slow corner, so a test of the raw widths would never see a quiet phase. The detector's threshold must be measured
 at every corner, used by the model, and the detector must be part of the lock run.
+
+Start-up wait for the regulator's fixed point
+----------------------------------------------
+
+``vreg`` sits halfway between ``vctrl`` and ``vfix`` (see the oscillator transfer), and ``vfix`` comes from the
+bias current through a 390 kOhm and 4 pF filter, a time constant of about 1.6 us; the bias copy that feeds it has
+a filter of the same kind. A band count taken while ``vfix`` still moves reads a ring that is not the one the loop
+will run, so the start-up sequencer must wait at least ten time constants, 16 us or 800 reference cycles, after
+the bias is enabled before the first band count. The figure is from the cell's element values, not from a run;
+the logic bench must hold the wait as a count of reference cycles.

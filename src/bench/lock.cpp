@@ -60,6 +60,8 @@ constexpr double charge_tolerance = 0.3;
 constexpr double charge_lead_s = 3e-9;
 constexpr double probe_reference_s = 1e-9;
 constexpr double source_ramp_s = 60e-12;
+constexpr double switch_after_fall_s = 200e-12;  // from the feedback's fall to the reference's switch to placed edges
+constexpr double pre_margin_s = 5e-9;            // pre-run past the latency run's first full count
 
 // whole loop outside CI
 constexpr std::size_t full_chunk_cycles = 5;
@@ -161,22 +163,34 @@ Parameters loop_parameters(const Calibration& calibration, const LoopStart& star
 }
 
 // the reference source of a run of the whole loop: a rising edge at the ref node at each given time, each a falling
-// source edge through the inverter, held for half the gap to the next edge or 9.94 ns at most
-void write_reference(const std::string& folder, const std::vector<double>& edges, double inverter_s, double vdd) {
+// source edge through the inverter, held for half the gap to the next edge or 9.94 ns at most. Until
+// `follow_until_s` the source is the inverse of the feedback instead, so the ref node repeats every feedback edge
+// one inverter delay later: the PFD sees paired edges, however short, while the TSPC divider takes its ratio word,
+// and a run that switches to the placed edges later is the same run as one that never switches, up to the switch.
+void write_reference(const std::string& folder, const std::vector<double>& edges, double inverter_s, double vdd,
+                     double follow_until_s) {
     std::ofstream out(folder + "/reference.sp");
-    out << "vreference refsource 0 pwl(0 " << vdd;
+    const bool follow = follow_until_s > 0;
+    out << "vreference " << (follow ? "refpwl" : "refsource") << " 0 pwl(0 " << vdd;
     char point[160];
     for (std::size_t k = 0; k < edges.size(); ++k) {
         const double fall = edges[k] - inverter_s;
         const double gap = k + 1 < edges.size() ? edges[k + 1] - edges[k] : period_s;
         const double rise = fall + std::min(9.94e-9, 0.5 * gap);
-        if (fall < 0 || (k > 0 && fall <= edges[k - 1] - inverter_s + source_ramp_s))
+        if (fall < 0 || (k > 0 && fall <= edges[k - 1] - inverter_s + source_ramp_s) ||
+            (follow && fall < follow_until_s + source_ramp_s))
             throw MeasureError("reference edge at " + std::to_string(edges[k] * 1e9) + " ns cannot be placed");
         std::snprintf(point, sizeof point, "\n+ %.6e %g %.6e 0 %.6e 0 %.6e %g", fall, vdd, fall + source_ramp_s, rise,
                       rise + source_ramp_s, vdd);
         out << point;
     }
     out << ")\n";
+    if (follow) {
+        std::snprintf(point, sizeof point, "vfollow follow 0 pwl(0 1 %.6e 1 %.6e 0)\n", follow_until_s,
+                      follow_until_s + source_ramp_s);
+        out << point << "breference refsource 0 v = v(follow) * (" << vdd
+            << " - v(fb)) + (1 - v(follow)) * v(refpwl)\n";
+    }
     if (!out) throw MeasureError("cannot write " + folder + "/reference.sp");
 }
 
@@ -209,12 +223,12 @@ void write_operating_point(const Bench& bench, const std::string& run_folder) {
 
 // one transient run of the whole transistor loop, checked to have started from its preset
 Table run_loop(const Bench& bench, const std::string& run, const Parameters& parameters, double vctrl,
-               const std::vector<double>& reference_edges, double inverter_s) {
+               const std::vector<double>& reference_edges, double inverter_s, double follow_until_s = 0.0) {
     const std::string operating_point = bench.folder + "/operating_point.sp";
     const bool first = !fs::exists(operating_point);
     if (first) std::ofstream(operating_point) << "* no operating point yet\n";
     const std::string folder = bench.prepare("lock", run, parameters);
-    write_reference(folder, reference_edges, inverter_s, bench.vdd);
+    write_reference(folder, reference_edges, inverter_s, bench.vdd, follow_until_s);
     bench.execute(folder);
     Table table = bench.waveforms(folder, "lock.dat");
     if (std::abs(table.column("v(vctrl)").front() - vctrl) > 1e-3)
@@ -384,21 +398,29 @@ SettleResult settle(const Bench& bench, const Calibration& calibration, const Os
     return result;
 }
 
-// reference edges for a transistor run of the whole loop that starts with partial divider counts, with the pump
-// on from the operating point: every feedback edge of the pre-run before the first full count gets a reference edge
-// `early` ahead of it, so that the PFD sees balanced pairs and stays clear, and the judged reference edges follow at
-// the reference period from `lead` ahead of the end of the first full count
+// judged reference edges for a run that repeats a pre-run, whose reference followed the feedback throughout, up to
+// the switch to placed edges: from `lead` ahead of the pre-run's first feedback edge that ends a full count, every
+// reference period. The switch goes just after the feedback's last fall before that edge, where the feedback and the
+// placed source are both low, so the ref node does not move at the switch.
 struct Placement {
     std::vector<double> edges;
-    std::size_t judged = 0;  // index of the first judged edge
+    double follow_until_s = 0.0;
 };
 
-Placement place_reference(const std::vector<double>& feedback, double early_s, double lead_s, std::size_t cycles) {
-    const std::size_t full = full_count(feedback);
+Placement place_reference(const Table& pre, double vdd, double lead_s, double inverter_s, std::size_t cycles) {
+    const double half = 0.5 * vdd;
+    const auto feedback = rising(pre, "v(fb)", half);
+    const double end_of_count = feedback[full_count(feedback)];
+    const auto falls = crossings(pre.time, pre.column("v(fb)"), half, Edge::falling);
+    const auto after = std::lower_bound(falls.begin(), falls.end(), end_of_count);
+    if (after == falls.begin()) throw MeasureError("pre-run: the feedback does not fall before its first full count");
     Placement placement;
-    for (std::size_t k = 0; k < full; ++k) placement.edges.push_back(feedback[k] - early_s);
-    placement.judged = placement.edges.size();
-    for (std::size_t k = 0; k <= cycles; ++k) placement.edges.push_back(feedback[full] - lead_s + k * period_s);
+    placement.follow_until_s = *(after - 1) + switch_after_fall_s;
+    for (std::size_t k = 0; k <= cycles; ++k) placement.edges.push_back(end_of_count - lead_s + k * period_s);
+    if (placement.follow_until_s + 2 * source_ramp_s > placement.edges.front() - inverter_s)
+        throw MeasureError("pre-run: the feedback falls at " + std::to_string(*(after - 1) * 1e9) +
+                           " ns, too late to switch the reference before its first placed edge at " +
+                           std::to_string(placement.edges.front() * 1e9) + " ns");
     return placement;
 }
 
@@ -412,10 +434,10 @@ struct HoldResult {
 
 HoldResult hold(const Bench& bench, const Calibration& calibration, const LoopStart& start, const Placement& placement,
                 double inverter_s, double settled_offset_s, double settle_end_s) {
-    const double judged = placement.edges[placement.judged];
+    const double judged = placement.edges.front();
     const double stop = judged + (hold_cycles + 0.25) * period_s;
     const Table table = run_loop(bench, "hold", loop_parameters(calibration, start, true, stop), start.vctrl,
-                                 placement.edges, inverter_s);
+                                 placement.edges, inverter_s, placement.follow_until_s);
 
     const double half = 0.5 * bench.vdd;
     const auto all_reference = rising(table, "v(ref)", half);
@@ -499,16 +521,16 @@ int lock_bench(const Bench& bench) {
 
     // hold run from the settled state, corrected by epsilon, with the reference 200 ps early
     const LoopStart start{settled.end.vctrl - shift_v, settled.end.inner - shift_v, vreg_transistor};
-    const double pre_stop = start_run.full_count_s + 3e-9;
-    const Table pre_table =
-        run_loop(bench, "pre", loop_parameters(calibration, start, false, pre_stop), start.vctrl, {}, 0.0);
+    const double pre_stop = start_run.full_count_s + pre_margin_s;
+    const Table pre_table = run_loop(bench, "pre", loop_parameters(calibration, start, true, pre_stop), start.vctrl, {},
+                                     0.0, pre_stop + period_s);
     const double residual = ring_frequency_after(pre_table, ring_skip_s) / settled.frequency_hz - 1;
     const double settled_offset = settled.verdict.static_phase_error_s;
-    const Placement placement = place_reference(rising(pre_table, "v(fb)", 0.5 * bench.vdd), settled_offset,
-                                                settled_offset + hold_move_s, hold_cycles + 1);
-    std::printf("hold start: vctrl %.5f V (corrected by %.3f mV), %zu reference edges paired with partial counts, "
-                "judged reference from %.3f ns\n", start.vctrl, -shift_v * 1e3, placement.judged,
-                placement.edges[placement.judged] * 1e9);
+    const Placement placement =
+        place_reference(pre_table, bench.vdd, settled_offset + hold_move_s, start_run.inverter_s, hold_cycles + 1);
+    std::printf("hold start: vctrl %.5f V (corrected by %.3f mV), the reference follows the feedback until %.3f ns, "
+                "judged reference from %.3f ns\n", start.vctrl, -shift_v * 1e3, placement.follow_until_s * 1e9,
+                placement.edges.front() * 1e9);
     const HoldResult held =
         hold(bench, calibration, start, placement, start_run.inverter_s, settled_offset, settled.end_time_s);
     const double hold_cpu = bench.cpu_seconds() - calibration_cpu - settle_cpu - trim_cpu - epsilon_cpu;
@@ -634,22 +656,26 @@ int lock_full(const Bench& bench, int cycle_limit) {
     const RingPoint point = ring_point(bench, calibration.band, calibration.vctrl_start, "start");
     const LoopStart start{calibration.vctrl_start, calibration.vctrl_start, point.vreg_v};
 
-    // feedback edges of the start with the pump off; the reference only shows the inverter's delay here
-    const Table pre_table = run_loop(bench, "pre", loop_parameters(calibration, start, false, start_stop_s), start.vctrl,
-                                     {probe_reference_s}, 0.0);
+    // pre-run with the pump on and the reference following the feedback; the inverter's delay is taken as the
+    // ref node's lag behind the feedback, which differs from its delay behind a placed source edge by a few ps at
+    // most, against the start's 1 ns error
+    const Table pre_table = run_loop(bench, "pre", loop_parameters(calibration, start, true, start_stop_s), start.vctrl,
+                                     {}, 0.0, start_stop_s + period_s);
     const double half = 0.5 * bench.vdd;
-    const auto probe_edges = rising(pre_table, "v(ref)", half);
-    if (probe_edges.empty()) throw MeasureError("pre-run: no reference edge");
-    const double inverter = probe_edges.front() - probe_reference_s;
-    const Placement placement = place_reference(rising(pre_table, "v(fb)", half), 0.0, phase_error_s, cycle_limit + 1);
-    const double judged = placement.edges[placement.judged];
-    std::printf("whole loop: %zu reference edges paired with partial counts, then from %.3f ns, 1 ns ahead of the "
-                "end of the first full count\n", placement.judged, judged * 1e9);
+    const auto pre_feedback = rising(pre_table, "v(fb)", half);
+    const auto pre_reference = rising(pre_table, "v(ref)", half);
+    if (pre_feedback.empty() || pre_reference.empty()) throw MeasureError("pre-run: no feedback or reference edge");
+    const double inverter = *std::lower_bound(pre_reference.begin(), pre_reference.end(), pre_feedback.front()) -
+                            pre_feedback.front();
+    const Placement placement = place_reference(pre_table, bench.vdd, phase_error_s, inverter, cycle_limit + 1);
+    const double judged = placement.edges.front();
+    std::printf("whole loop: the reference follows the feedback until %.3f ns, then from %.3f ns, 1 ns ahead of the "
+                "end of the first full count\n", placement.follow_until_s * 1e9, judged * 1e9);
 
     // the deck runs under the driver's control, so its own control section goes
     const double stop = judged + (cycle_limit + 0.25) * period_s;
     const std::string folder = bench.prepare("lock", "full", loop_parameters(calibration, start, true, stop));
-    write_reference(folder, placement.edges, inverter, bench.vdd);
+    write_reference(folder, placement.edges, inverter, bench.vdd, placement.follow_until_s);
     const fs::path deck = fs::path(folder) / "run.sp";
     std::ifstream in(deck);
     std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
