@@ -476,20 +476,17 @@ void test_frequency_shift()
     check_near(peak_frequency_shift_pct(rippled, quiet, 1e-6, 16), 0.2, 0.002, "0.2% ripple");
 
     // a larger fall than rise, and the other way round, each gives its larger side
-    const auto falls = modulated_edges(
-        [&](double t) {
-            const double s = std::sin(2 * pi * 1e6 * t);
-            return f0 * (1 + (s > 0 ? 0.001 : 0.003) * s);
-        },
-        stop, step);
-    check_near(peak_frequency_shift_pct(falls, quiet, 1e-6, 16), 0.3, 0.003, "fall larger than rise");
-    const auto rises = modulated_edges(
-        [&](double t) {
-            const double s = std::sin(2 * pi * 1e6 * t);
-            return f0 * (1 + (s > 0 ? 0.003 : 0.001) * s);
-        },
-        stop, step);
-    check_near(peak_frequency_shift_pct(rises, quiet, 1e-6, 16), 0.3, 0.003, "rise larger than fall");
+    // 1 MHz ripple whose positive and negative half-waves have their own depths
+    const auto lopsided = [&](double rise, double fall) {
+        return modulated_edges(
+            [&](double t) {
+                const double s = std::sin(2 * pi * 1e6 * t);
+                return f0 * (1 + (s > 0 ? rise : fall) * s);
+            },
+            stop, step);
+    };
+    check_near(peak_frequency_shift_pct(lopsided(0.001, 0.003), quiet, 1e-6, 16), 0.3, 0.003, "fall larger than rise");
+    check_near(peak_frequency_shift_pct(lopsided(0.003, 0.001), quiet, 1e-6, 16), 0.3, 0.003, "rise larger than fall");
 
     // a reference that drifts the same way as the run cancels
     const auto drifting = modulated_edges([&](double t) { return f0 * (1 + 0.01 * t / stop); }, stop, step);

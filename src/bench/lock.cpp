@@ -484,8 +484,16 @@ HoldResult hold(const Bench& bench, const Calibration& calibration, const LoopSt
 
 int lock_bench(const Bench& bench) {
     const double target_hz = loop_ratio * reference_hz;
+    // CPU seconds of the bench's runs since the last call
+    double cpu_mark = 0.0;
+    const auto lap = [&] {
+        const double now = bench.cpu_seconds(), spent = now - cpu_mark;
+        cpu_mark = now;
+        return spent;
+    };
+
     const Calibration calibration = calibrate(bench, target_hz);
-    const double calibration_cpu = bench.cpu_seconds();
+    const double calibration_cpu = lap();
 
     const LoopFigures predicted = loop_figures({calibration.icp_code * pump_unit_a, calibration.kvco_hz_per_v, loop_ratio});
     std::printf("loop equations: crossover %.2f MHz, phase margin %.1f deg\n", predicted.crossover_hz / 1e6,
@@ -495,7 +503,7 @@ int lock_bench(const Bench& bench) {
     OscillatorFit fit = fit_oscillator(bench, calibration);
     const StartRun start_run = measure_divider(bench, calibration, fit);
     const SettleResult settled = settle(bench, calibration, fit, start_run.inverter_s, target_hz);
-    const double settle_cpu = bench.cpu_seconds() - calibration_cpu;
+    const double settle_cpu = lap();
 
     // trim against the ring's local gain at the settled point
     const double v_settled = settled.end.vctrl;
@@ -505,7 +513,7 @@ int lock_bench(const Bench& bench) {
     const double trim_per_v = calibration.kvco_hz_per_v / target_hz;
     const double trim_error_pct = (trim_per_v / local_per_v - 1) * 100;
     std::printf("trim: K %.4f /V against a local gain of %.4f /V at %.4f V\n", trim_per_v, local_per_v, v_settled);
-    const double trim_cpu = bench.cpu_seconds() - calibration_cpu - settle_cpu;
+    const double trim_cpu = lap();
 
     // stand-in against the transistor ring at the settled vctrl, pump off
     const Table epsilon_table = run_loop(bench, "epsilon", loop_parameters(calibration, settled.end, false, epsilon_stop_s),
@@ -517,7 +525,7 @@ int lock_bench(const Bench& bench) {
         time_average(epsilon_table.time, epsilon_table.column("v(xdut.vreg)"), ring_skip_s, epsilon_table.time.back());
     std::printf("epsilon run: transistor ring %.3f MHz against the stand-in's %.3f MHz, vreg %.5f V against %.5f V\n",
                 f_transistor / 1e6, settled.frequency_hz / 1e6, vreg_transistor, settled.end.vreg);
-    const double epsilon_cpu = bench.cpu_seconds() - calibration_cpu - settle_cpu - trim_cpu;
+    const double epsilon_cpu = lap();
 
     // hold run from the settled state, corrected by epsilon, with the reference 200 ps early
     const LoopStart start{settled.end.vctrl - shift_v, settled.end.inner - shift_v, vreg_transistor};
@@ -533,7 +541,7 @@ int lock_bench(const Bench& bench) {
                 placement.edges.front() * 1e9);
     const HoldResult held =
         hold(bench, calibration, start, placement, start_run.inverter_s, settled_offset, settled.end_time_s);
-    const double hold_cpu = bench.cpu_seconds() - calibration_cpu - settle_cpu - trim_cpu - epsilon_cpu;
+    const double hold_cpu = lap();
 
     const bool locked = settled.verdict.locked && settled.settled && held.count_errors == 0 && held.sign_ok;
     std::printf("lock: settle run %s and %s, hold run %zu count errors and a charge %s\n",
