@@ -195,8 +195,10 @@ void write_reference(const std::string& folder, const std::vector<double>& edges
 }
 
 // the operating point of the first run of the whole loop, held as .ic in the later ones except for the pump, whose
-// nodes follow its enable, and the nodes that each run presets itself; this keeps every bistable part (ring, CML
-// latches, TSPC and PFD flip-flops) in the same state, so a pre-run and the run that it places start alike
+// nodes follow its enable, the nodes that each run presets itself, and the bench's own top-level nets other than
+// the loop's outputs: those are driven by sources (enables, codes, the reference) that differ between runs, and an
+// .ic on them would fight the source. This keeps every bistable part (ring, CML latches, TSPC and PFD flip-flops) in
+// the same state, so a pre-run and the run that it places start alike
 void write_operating_point(const Bench& bench, const std::string& run_folder) {
     std::ifstream log(run_folder + "/run.log");
     std::string line;
@@ -212,8 +214,9 @@ void write_operating_point(const Bench& bench, const std::string& run_folder) {
         std::istringstream fields(line);
         std::string name, value, extra;
         if (!(fields >> name >> value) || (fields >> extra)) break;
+        const bool loop_output = name == "fb" || name == "clkout";
         if (name.find('#') != std::string::npos || name.rfind("xdut.xpump.", 0) == 0 ||
-            std::find(held.begin(), held.end(), name) != held.end())
+            (name.rfind("xdut.", 0) != 0 && !loop_output) || std::find(held.begin(), held.end(), name) != held.end())
             continue;
         out << ".ic v(" << name << ")=" << value << "\n";
         ++nodes;
