@@ -620,6 +620,16 @@ void test_count_errors()
     short_output.erase(short_output.begin() + 42);
     check(count_errors(reference, feedback, short_output, 12, 10) == 1, "missing output edge");
 
+    // output edges level with the feedback edges, alternately 0.3 ps before and after them, as the hold run at
+    // slow gave (build/me/lock-slow, schematic): every cycle still holds exactly 12
+    std::vector<double> level = evenly(10.05e-9 - period, period / 12, 12 * 13 + 1);
+    for (std::size_t i = 0; i < level.size(); i += 12)
+        level[i] += (i / 12) % 2 ? 0.3e-12 : -0.3e-12;
+    check(count_errors(reference, feedback, level, 12, 10) == 0, "output edges level with the feedback edges");
+    auto level_short = level;
+    level_short.erase(level_short.begin() + 12 * 5 + 6);
+    check(count_errors(reference, feedback, level_short, 12, 10) == 1, "missing output edge, level with feedback");
+
     auto last_missing = feedback;
     last_missing.resize(10);
     check(count_errors(reference, last_missing, output, 12, 10) == 1, "no feedback edge after the last cycle");

@@ -593,8 +593,20 @@ std::size_t count_errors(const std::vector<double>& reference, const std::vector
             ++errors;
             continue;
         }
-        const auto from = std::lower_bound(output.begin(), output.end(), *first);
-        const auto to = std::lower_bound(output.begin(), output.end(), *last);
+        // the output buffer and the TSPC divider follow the same tile-clock edge with nearly equal delays, so an
+        // output edge can sit within a picosecond of either side of a feedback edge; the window of one feedback
+        // cycle therefore opens half a tile period before the output edge nearest the feedback edge
+        const double span = *last - *first;
+        const double tile_period = span / static_cast<double>(ratio);
+        double anchor = *first;
+        const auto after = std::lower_bound(output.begin(), output.end(), *first);
+        if (after != output.end())
+            anchor = *after;
+        if (after != output.begin() && (after == output.end() || *first - *(after - 1) < *after - *first))
+            anchor = *(after - 1);
+        const double open = std::abs(anchor - *first) < 0.5 * tile_period ? anchor - 0.5 * tile_period : *first;
+        const auto from = std::lower_bound(output.begin(), output.end(), open);
+        const auto to = std::lower_bound(output.begin(), output.end(), open + span);
         if (static_cast<std::size_t>(to - from) != ratio)
             ++errors;
     }

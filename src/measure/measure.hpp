@@ -102,8 +102,10 @@ double rise_time(const std::vector<double>& time, const std::vector<double>& val
                  double after);
 
 // over `cycles` reference cycles from reference[0], the cycles that break the count: a cycle must own exactly one
-// feedback edge within half a period of its opening edge, and exactly `ratio` output edges must follow that
-// feedback edge before the next one; needs cycles + 1 reference edges
+// feedback edge within half a period of its opening edge, and exactly `ratio` output edges must fall in one
+// feedback cycle, counted in a window as long as that cycle that opens half a tile period before the output edge
+// nearest its feedback edge (so that output edges level with the feedback edges are not counted twice or missed);
+// needs cycles + 1 reference edges
 std::size_t count_errors(const std::vector<double>& reference, const std::vector<double>& feedback,
                          const std::vector<double>& output, std::size_t ratio, std::size_t cycles);
 
