@@ -7,7 +7,7 @@ Failure
 The lock bench at slow (run ``build/me/lock-slow``, schematic, revision 1d52df3) printed 3 hold-run count errors
 and ``lock.locked`` = 0, although its settle run had locked and settled and the hold run's charge had the right
 sign and size (8.45 fC against 11.0 fC). Every feedback cycle of the hold run was 19.95 to 20.01 ns long and held
-12 tile-clock and 12 output-buffer edges when read by eye from the waveform.
+12 tile-clock and 12 output-buffer edges when counted from the waveform by a short script.
 
 Cause
 -----
@@ -24,4 +24,4 @@ Fix
 ``count_errors`` now counts the output edges of a feedback cycle in a window as long as that cycle, opening half a
 tile period before the output edge nearest the feedback edge, so the window's ends lie as far as possible from any
 output edge. A unit test repeats the case (output edges 0.3 ps either side of the feedback edges) and one with an
-output edge missing. Read again with this count, the slow hold run's waveform gives no count error.
+output edge missing. The lock bench at slow with this count (run ``build/me/lock-slow2``) printed no count error and ``lock.locked`` = 1.

@@ -22,8 +22,12 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 Every figure below is from the schematic with estimated wire loads (no block is drawn yet), and each names its
 run. The block benches are from one `signoff run signoff/lentick.toml` of revision a85ba6b in a clean clone
 (`/work/ci-pre`, 2026-12-22), whose cells and block benches this revision keeps unchanged. The lock figures are
-from `signoff sim signoff/lentick.toml lock --corner C --out build/me/lock-C` of revision 1d52df3, the first with
-the lock bench's current operating-point rule (`doc/notes/lock-operating-point-sources.rst`).
+from `signoff sim signoff/lentick.toml lock --corner C --out RUN`: tt and fast from revision 1d52df3 (runs
+`build/me/lock-tt`, `build/me/lock-fast`), the first with the lock bench's current operating-point rule
+(`doc/notes/lock-operating-point-sources.rst`), and slow from revision c27f7cb (run `build/me/lock-slow2`), whose
+hold-run count no longer misplaces output edges level with the feedback edges
+(`doc/notes/lock-count-level-edges.rst`). The tt and fast hold runs, read again with that rule by a short script
+over their waveforms (not by the bench), give no count error either. The final CI run repeats all three.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -37,9 +41,9 @@ the lock bench's current operating-point rule (`doc/notes/lock-operating-point-s
 | preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 76.0 | 106.1 | 63.6 |
 | divider_ratio (`divider.ratio_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
 | lock_typical (`lock.locked`) | 1 at tt | 1 | | |
-| lock_corners (`lock.locked`) | 1 | 1 | LOCK_SLOW | LOCK_FAST |
-| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | -7.27 | SPE_SLOW | SPE_FAST |
-| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 5.80 | POW_SLOW (not judged) | POW_FAST (not judged) |
+| lock_corners (`lock.locked`) | 1 | 1 | 1 | 1 |
+| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | -7.27 | -5.03 | 3.06 |
+| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 5.80 | 5.96 (not judged) | 6.78 (not judged) |
 
 Figures that no row judges, from the same runs:
 
@@ -48,12 +52,17 @@ Figures that no row judges, from the same runs:
 | `vco.probe_min_mhz`, `vco.probe_max_mhz` | lowest and highest calibration probe, against the cml edges above | 497 to 1473 | 343 to 1088 | 725 to 1959 |
 | `vco.gain_min_per_v` | lowest gain over frequency over the swept span | 0.57 | 0.54 | 0.57 |
 | `vco.trim_chord_error_pct` | worst log-scale chord of two trim counts against the local gain, 0.75 to 1.25 V | 34.2 | 44.9 | 29.5 |
-| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | -8.43 | TRIM_SLOW | TRIM_FAST |
-| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.04 | DRIFT_SLOW | DRIFT_FAST |
-| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.070 | EPS_SLOW | EPS_FAST |
-| `lock.hold_charge_fc` | hold run: net pump charge of the first cycle after the 200 ps move, against 11.0 fC | 10.87 | CHG_SLOW | CHG_FAST |
-| `lock.hold_count_errors` | hold run: cycles without one feedback edge or without N tile-clock cycles | 0 | CNT_SLOW | CNT_FAST |
-| CPU seconds | calibration / settle run / trim / epsilon run / hold run with its pre-run / whole bench | CPU_TT | CPU_SLOW | CPU_FAST |
+| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | -8.43 | 31.2 | 2.14 |
+| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.04 | 0.41 | 0.29 |
+| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.070 | -0.085 | -0.055 |
+| `lock.hold_charge_fc` | hold run: net pump charge of the first cycle after the 200 ps move, against 11.0 fC | 10.87 | 8.45 | 13.67 |
+| `lock.hold_count_errors` | hold run: cycles without one feedback edge or without N tile-clock cycles | 0 | 0 | 0 |
+| CPU seconds | calibration / fit, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 58 / 220 / 18 / 26 / 274 / 596 | 58 / 198 / 16 / 29 / 302 / 603 | 54 / 229 / 19 / 36 / 274 / 611 |
+
+The trim error at slow, 31.2 %, lies outside the 10 % that the plan's loop budget allows the trim: the plan's
+log-scale chord misreads a ring whose frequency is nearly linear in `vctrl` (`vco.trim_chord_error_pct` shows
+the same). No row judges it yet; the model's bandwidth and phase-margin rows after trim will, and they are
+pending.
 
 Which run makes each lock figure: `lock.spe_ps`, `lock.settle_drift_ps` and the lock definition's part of
 `lock.locked` come from the settle run (bias, PFD, pump, filter and regulator as transistors; ring, bands,
