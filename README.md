@@ -27,7 +27,8 @@ from `signoff sim signoff/lentick.toml lock --corner C --out RUN`: tt and fast f
 (`doc/notes/lock-operating-point-sources.rst`), and slow from revision c27f7cb (run `build/me/lock-slow2`), whose
 hold-run count no longer misplaces output edges level with the feedback edges
 (`doc/notes/lock-count-level-edges.rst`). The tt and fast hold runs, read again with that rule by a short script
-over their waveforms (not by the bench), give no count error either. The final CI run repeats all three.
+over their waveforms (not by the bench), give no count error either. The CI run of revision 1716b8d in a clean
+clone (`/work/ci-check`, 851 s of wall time on 8 cores) repeated every figure of both tables.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
