@@ -28,7 +28,8 @@ from `signoff sim signoff/lentick.toml lock --corner C --out RUN`: tt and fast f
 hold-run count no longer misplaces output edges level with the feedback edges
 (`doc/notes/lock-count-level-edges.rst`). The tt and fast hold runs, read again with that rule by a short script
 over their waveforms (not by the bench), give no count error either. The CI run of revision 1716b8d in a clean
-clone (`/work/ci-check`, 851 s of wall time on 8 cores) repeated every figure of both tables.
+clone (`/work/ci-check`, 851 s of wall time on 8 cores) repeated every figure of both tables but the CPU
+seconds, which came to 612, 566 and 641 s for the whole lock bench at tt, slow and fast.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
