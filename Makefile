@@ -8,15 +8,19 @@ measure_sources := src/measure/measure.cpp
 loop_sources := src/loop/loop.cpp
 bench_sources := $(wildcard src/bench/*.cpp)
 range_sources := $(wildcard src/locking_range/*.cpp)
+model_core_sources := model/parameters.cpp model/analog.cpp model/small_signal.cpp
+model_logic_sources := model/logic.cpp model/loop_model.cpp model/scenario.cpp model/figures.cpp model/bench.cpp \
+	model/main.cpp
+rtl_sources := $(sort $(wildcard rtl/*.sv))
 
 objects = $(patsubst src/%.cpp,$(OBJ)/%.o,$(1))
 
-programs := $(BIN)/lentick-bench $(BIN)/measure-test $(BIN)/loop-test
+programs := $(BIN)/lentick-bench $(BIN)/measure-test $(BIN)/loop-test $(BIN)/model-test $(BIN)/lentick-model
 ifneq ($(range_sources),)
 programs += $(BIN)/locking-range
 endif
 
-.PHONY: all test check lock lock-full locking-range tuning swap clean
+.PHONY: all test check lock lock-full locking-range tuning swap model logic model-case clean
 all: $(programs)
 
 $(OBJ)/%.o: src/%.cpp $(wildcard src/*/*.hpp)
@@ -43,10 +47,64 @@ $(BIN)/locking-range: $(call objects,$(range_sources) $(measure_sources))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
+# loop model around the Verilated logic; the generated code is built with Verilator's own flags, without -Werror
+VERILATED := build/verilated
+VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+verilated_tops := lentick_ctrl trim_probe
+verilated_libraries := $(foreach top,$(verilated_tops),$(VERILATED)/$(top)/libV$(top).a) \
+	$(VERILATED)/lentick_ctrl/libverilated.a
+model_objects = $(patsubst model/%.cpp,$(OBJ)/model/%.o,$(1))
+
+$(VERILATED)/%/built: $(rtl_sources) $(wildcard model/*.sv)
+	@test -n "$(VERILATOR_ROOT)" || { echo "error: verilator is not on PATH"; exit 1; }
+	rm -rf $(VERILATED)/$* && mkdir -p $(VERILATED)/$*
+	verilator --cc --top-module $* -Mdir $(VERILATED)/$* $(rtl_sources) $(wildcard model/$*.sv)
+	env -u MAKEFLAGS -u MFLAGS -u CXXFLAGS -u CPPFLAGS $(MAKE) -C $(VERILATED)/$* -f V$*.mk \
+		OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2 > $(VERILATED)/$*.log || { cat $(VERILATED)/$*.log; exit 1; }
+	touch $@
+
+$(OBJ)/model/%.o: model/%.cpp $(wildcard model/*.hpp) $(wildcard src/*/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CPPFLAGS) -I. $(CXXFLAGS) -c $< -o $@
+
+$(call model_objects,$(model_logic_sources)): $(foreach top,$(verilated_tops),$(VERILATED)/$(top)/built)
+$(call model_objects,$(model_logic_sources)): CPPFLAGS += $(foreach top,$(verilated_tops),-isystem $(VERILATED)/$(top)) \
+	-isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
+
+$(BIN)/lentick-model: $(call model_objects,$(model_logic_sources) $(model_core_sources)) $(call objects,$(loop_sources)) \
+		$(foreach top,$(verilated_tops),$(VERILATED)/$(top)/built)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(filter %.o,$^) $(verilated_libraries) -pthread -o $@
+
+$(OBJ)/tests/model_test.o: CPPFLAGS += -I.
+$(OBJ)/tests/model_test.o: $(wildcard model/*.hpp)
+$(BIN)/model-test: $(OBJ)/tests/model_test.o $(call model_objects,$(model_core_sources)) $(call objects,$(loop_sources))
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+model: $(BIN)/lentick-model $(BIN)/model-test
+
+# the logic bench on the committed parameter cases, as signoff runs it
+logic: $(BIN)/lentick-model
+	rm -rf build/logic && mkdir -p build/logic
+	bash -o pipefail -c "$(BIN)/lentick-model logic tests/cases/model build/logic | tee build/logic/command.log"
+
+# the model's tt parameter case from a model bench run at tt, and the two cases derived from it
+model-case: $(BIN)/lentick-model
+	@# signoff sim exits non-zero while a model row is unmet or unmeasured; only the parameter file counts here
+	signoff sim signoff/lentick.toml model --corner tt --out build/model-case || true
+	@set -- build/model-case/spec/model/tt/params.txt; test $$# = 1 -a -s "$$1" || \
+		{ echo "error: the model bench's run folder holds no single parameter file"; exit 1; }
+	{ echo "# fixed test input: the model bench's parameters from signoff sim ... model --corner tt" \
+		"(build/model-case, revision $$(git rev-parse --short HEAD)), copied by make model-case"; \
+		cat build/model-case/spec/model/tt/params.txt; } > tests/cases/model/tt.params
+	$(BIN)/lentick-model derive tests/cases/model/tt.params tests/cases/model
+
 # unit tests, then every check of the sign-off configuration
-test: $(BIN)/measure-test $(BIN)/loop-test
+test: $(BIN)/measure-test $(BIN)/loop-test $(BIN)/model-test
 	$(BIN)/measure-test tests/cases/measure
 	$(BIN)/loop-test
+	$(BIN)/model-test
 
 check: test all
 	signoff run signoff/lentick.toml

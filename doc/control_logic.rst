@@ -1,12 +1,119 @@
 Control logic
 =============
 
-The control logic is not built yet. The lock bench stands in for its calibration (the band search and the gain
-trim run on ring simulations at the preset voltages), and everything else below is the set of rules that the
-logic must follow when it is written. Each rule has a pending row until a bench shows it.
+The control logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``lentick_ctrl`` at the
+top. It runs on the reference clock. Only the feedback counter counts in the feedback domain, and its window is
+opened and closed by synchronised requests while its count returns by a handshake. The loop model runs the same
+RTL through Verilator, and the reset test runs it in Icarus.
+
+Ports
+-----
+
+============ ===== ===== ===================================================================================
+port         dir   width function
+============ ===== ===== ===================================================================================
+ref_clk      in    1     reference clock, 50 MHz
+rst_n        in    1     asynchronous reset, active low
+fb           in    1     feedback divider output, the feedback counter's clock
+late         in    1     quiet-phase detector flag, sampled on the falling edge of ref_clk
+reg_write    in    1     register write strobe
+reg_addr     in    2     register address
+reg_wdata    in    8     write data
+reg_rdata    out   8     read data, combinational on reg_addr
+bias_en      out   1     bias and regulator enable
+pump_en      out   1     charge pump enable
+out_en       out   1     tile clock gate
+preset       out   2     filter preset: 00 release, 01 Vlo, 10 Vmid, 11 Vhi
+band         out   3     band code, 0 is the fastest band
+icp          out   5     pump code, Icp = code x 2.5 uA
+ratio        out   4     TSPC ratio, 6 during every count, launched on the falling edge of ref_clk
+locked       out   1     lock status
+cal_fail     out   1     calibration failure
+refused      out   1     the last ratio write lay outside 6 to 12
+busy         out   1     a calibration, search, hop or step is in progress
+============ ===== ===== ===================================================================================
+
+Registers
+---------
+
+==== ============================================= ===========================================================
+addr write                                         read
+==== ============================================= ===========================================================
+0    bit 0 enable, bit 1 band override enable,     the control bits
+     bit 2 icp override enable
+1    target ratio, 6 to 12                         target ratio
+2    band override (bits 2:0)                      status: bias_en, pump_en, out_en, busy, refused, cal_fail,
+                                                   locked (bits 6 to 0)
+3    icp override (bits 4:0)                       band (bits 7:5) and icp (bits 4:0) as driven
+==== ============================================= ===========================================================
+
+A ratio write outside 6 to 12 sets ``refused`` and changes nothing, so a locked loop stays locked; the next legal
+write clears it. Reset leaves the target at 6, every enable and override off, ``preset`` at Vmid and ``ratio`` at
+6. While ``out_en`` is high a band override does not move the band pin; the change is made as a gated hop.
+
+Sequences
+---------
+
+Setting the enable bit turns on the bias and regulator with the filter at Vmid and waits 800 reference cycles for
+``vfix``. The band table then counts every band at Vmid and at its gain point for 64 cycles each, Vlo for a band
+whose Vmid count is above the 900 MHz count (96) and Vhi for the others. The search probes the three band bits
+for 32 cycles each at Vmid, keeping a bit when the band still reaches the target, and then counts the chosen band
+at Vmid and at its gain point, code 000 included. Those two counts replace the band's table entry and set the
+gain trim. When the chosen band cannot hold the target inside its guarded window, the nearest band of the table
+that can is taken, and a target that no band holds sets ``cal_fail``.
+
+After the trim the filter is held at Vmid for 10 cycles and released with the pump on and the ratio launched.
+``out_en`` follows 16 consecutive quiet cycles. No quiet phase within 400 cycles of release sets ``cal_fail``,
+parks the filter at Vmid and keeps the clock gated. Lock is declared after 4 count windows of 32 cycles with
+exactly the expected count and no late pulse. Two missed windows or two late pulses after lock, or no lock within
+1024 cycles of release, gate the clock and start a new search.
+
+A new ratio while locked is reached one 50 MHz step at a time. A step whose predicted ``vctrl`` stays inside the
+band's guarded window (0.75 to 1.25 V) changes the ratio and the trim with the clock running. A step that leaves
+it gates the clock for one cycle, presets Vmid, takes the next band from the table, retrims and releases, and the
+clock is ungated after the quiet phase. A larger change towards a target outside the window searches again with
+the clock gated. An in-band step with no quiet phase within 400 cycles counts as a loss of lock.
+
+Fixed numbers
+-------------
+
+=============================== ===============================================================================
+item                            value
+=============================== ===============================================================================
+vfix wait after bias_en         800 reference cycles
+preset settle before a count    10 cycles (2 cycles after a band change under a held preset)
+search probe                    32 cycles at Vmid, reach test 3 C32 >= 16 N
+table and gain counts           64 cycles, ratio 6
+quiet phase                     16 cycles with ``late`` low
+quiet time-out                  400 cycles
+lock window                     32 cycles, exact count 32, lock after 4 windows
+guarded window                  6 abs(log T - log Cmid) <= 5 abs(log Cgain - log Cmid), that is 0.75 to 1.25 V
+gain trim                       code = round(5.569 / ln(Cmid / Cgain)) at Vlo, round(5.569 / ln(Cgain / Cmid))
+                                at Vhi, limited to 1 to 31
+logarithms                      4.12 fixed point from a leading-one detector and a mantissa table
+=============================== ===============================================================================
+
+The trim constant is G x 0.3 V / (50 MHz x 2.5 uA) with G from the loop equations. Because K(f) is proportional to
+f, the code does not depend on N, and because the ladder and the pump unit both scale with ``vdd``, the supply
+cancels. ``rtl/log2_mantissa.sv`` is generated by ``rtl/log2_mantissa.py``. The count request leaves on the
+falling reference edge, because in lock the feedback edges sit on the rising ones. Each count window costs about 9
+cycles of handshake, so a probe takes 41 cycles against the plan's 36.
+
+Tests
+-----
+
+``tests/rtl/reset_test.sh`` runs 30000 reference cycles from reset in Icarus with seeded random inputs and counts
+the cycles with any unknown output (``logic.reset_unknowns``). ``tests/rtl/synth_check.sh`` synthesises the logic
+in Yosys and fails on an inferred latch, ``tests/rtl/trim_test.sh`` compares the trim code with its formula over
+count pairs of 40 to 260, and ``tests/rtl/sequence_test.sh`` runs a start-up, a search ending in band 000, steps,
+a hop and the failure cases against a crude ring. CI runs only the reset test, inside the logic bench, where the
+loop model runs the self-checking cases (``logic.failures``, ``logic.unreachable_flagged``).
+
+Design rules
+------------
 
 Clock gating around presets and band changes
---------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The tile clock must be gated before any preset is applied or any band is changed, and ungated only after the
 quiet phase (16 consecutive reference cycles with no up or down pulse wider than the detector's threshold). A
@@ -17,7 +124,7 @@ that stay inside the band's guarded window may run with the clock on. The logic 
 ungated clock never runs in a preset state.
 
 Temperature margin of the band table
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The band table and the guarded window are taken at one temperature, but the die can move from -40 to 125 C after
 calibration. The guard must be derived from ring sweeps at both temperature extremes, so that a ratio accepted
@@ -25,7 +132,7 @@ cold still locks inside 0.70 to 1.30 V hot, and the table counts must be refresh
 them. The model must cover calibration at one extreme and operation at the other.
 
 Ratio changes
--------------
+~~~~~~~~~~~~~
 
 All four ratio bits must reach the TSPC divider together, from one register launched half a reference period
 after the divider's load edge, so that no bit changes while the divider loads its next ratio. A skewed 0111 to
@@ -33,7 +140,7 @@ after the divider's load edge, so that no bit changes while the divider loads it
 step the ratio from 7 to 8 and back at every corner.
 
 Quiet-phase and late-pulse detection
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Ungating and lock detection must use a transistor detector of the difference between the up and down pulses,
 not the raw pulse widths. In lock both pulses last for the PFD's reset delay, which is longer than 0.5 ns at the
@@ -41,7 +148,7 @@ slow corner, so a test of the raw widths would never see a quiet phase. The dete
 at every corner, used by the model, and the detector must be part of the lock run.
 
 Start-up wait for the regulator's fixed point
-----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``vreg`` sits halfway between ``vctrl`` and ``vfix`` (see the oscillator transfer), and ``vfix`` comes from the
 bias current through a 390 kOhm and 4 pF filter, a time constant of about 1.6 us; the bias copy that feeds it has

@@ -25,19 +25,21 @@ First review
      - The gain point is Vlo for a band above 900 MHz at Vmid and Vhi otherwise, and every probe stays inside the
        divider's locking range at every corner.
      - The lock bench calibrates with this rule at every corner. The ``cml`` bench sweeps past both edges at both
-       ends of the buffer supply. The model's excursion count is later work (pending).
+       ends of the buffer supply. The ``model`` bench counts excursions over cold start, the table, every search, hop and
+       step (``divider_bound``: 0 at tt and slow; no figure at fast, pending).
    * - DR2
      - A 3-bit binary search never counts code 000, so at N = 12 and slow the gain count mixed two bands and read
        25 to 35% high.
      - high
      - The chosen band is always counted at Vmid, code 000 included, before its gain point.
      - The lock bench's calibration counts the chosen band at Vmid whatever the search visited. The logic bench
-       case that ends in 000 is later work (pending).
+       case that ends in 000 is in the ``logic`` bench, and the planted fault that skips the Vmid count must fail it.
    * - DR3
      - Waiting for four lock windows before ungating the tile clock made a full-range change take about 12 us.
      - high
      - The tile clock is ungated after 16 quiet reference cycles, and the lock bit follows later.
-     - Later work: the model's full-range settling (pending).
+     - ``model`` bench ``range_settling``, 6 to 12 and 12 to 6 timed on the ungated tile clock (8.7 and 9.22 us at tt
+       and slow; no figure at fast, pending).
    * - DR4
      - A trim proportional to N over the count difference let the bandwidth follow N / N_cal (2.2 to 3.9 MHz
        within one band).
@@ -45,12 +47,14 @@ First review
      - Icp = G 2N / K(f), with the band's local gain at the target interpolated on a logarithmic scale from its two
        counts, recomputed at every ratio.
      - The loop equations implement the trim and the lock bench uses them. ``loop-test`` checks the trim's scaling
-       with ratio and gain. The model's bandwidth at every ratio is later work (pending).
+       with ratio and gain. The ``model`` bench judges bandwidth and margin at every ratio in every band after trim; the
+       rows are missed and pending (the trim's log-scale chord on a nearly linear ring).
    * - DR5
      - A 50 MHz step out of the band needed a full search of about 8 us against the 3 us limit.
      - high
      - A band table is counted at start-up, and a step out of the guarded window takes the next band from it.
-     - Later work: logic and model step benches (pending).
+     - ``model`` bench ``step_settling`` over every single step (2.7 us at tt, 3.02 us at slow, pending) and the
+       ``logic`` bench's step cases.
    * - DR6
      - 23 dB of regulator PSRR turned 20 mV of supply ripple into a 0.18 to 0.25% frequency shift.
      - medium
@@ -61,7 +65,8 @@ First review
      - At 0.8 GHz/V and N = 12 a 64-cycle count difference is about 13 counts, so one count is 8% of bandwidth.
      - medium
      - Every count is taken with the TSPC divider at 6, which doubles the counts at high ratios.
-     - The loop equations count at divide-by-6 (``loop-test``). The model case at slow is later work (pending).
+     - The loop equations count at divide-by-6 (``loop-test``). The ``logic`` bench runs the count windows in eight
+       phases against the feedback edge, and the ``model`` bench keeps every resulting trim code.
    * - DR8
      - Phase margin at slow fell to 54.6 deg with a 15% trim error, 1 ns of divider latency and 0.1 pF of
        parasitics on vctrl.
@@ -69,12 +74,13 @@ First review
      - C1 = 55 pF and C2 = 0.95 pF including every measured parasitic on vctrl, divider latency in the loop
        equations, trim error within 10%.
      - The filter's drawn C2 is 0.95 pF less the measured capacitance on vctrl. The loop equations carry the
-       latency. The model at slow is later work (pending).
+       latency. The ``model`` bench at slow measures C on ``vctrl`` and the latency (54.0 deg, pending).
    * - DR9
      - A target below every band looked reachable by extrapolation, so the loop railed vctrl and raised no flag.
      - medium
      - ``cal_fail`` is set when no band in the table reaches the target or no quiet phase comes within 8 us.
-     - Later work: the logic bench's unreachable targets (pending).
+     - ``logic`` bench: a target above and one below every band on the two derived cases, both ending in
+       ``cal_fail`` (``calibration_failure``: 2).
    * - DR10
      - Bandwidth was undefined, and a -3 dB reading would fail the upper bandwidth limit at every ratio.
      - low
@@ -102,7 +108,8 @@ was then checked against the circuits where a circuit exists.
        so the tile sees 410 to 466 MHz at a voltage scaled for 350 MHz.
      - high
      - The tile clock is gated before any preset or band change and ungated after the quiet phase.
-     - Not built yet: the rule is in the control logic's description, and its logic check is pending.
+     - The logic gates ``out_en`` before every preset and band change; the ``logic`` bench checks every run for a
+       cycle with the clock ungated under a preset.
    * - R2
      - Calibrated at -40 C and warmed to 125 C, a band accepted at 1.24 V needs about 1.37 V, outside the control
        window.
@@ -140,7 +147,8 @@ was then checked against the circuits where a circuit exists.
      - high
      - Ungating and lock detection use a transistor detector of the difference between up and down, with its
        threshold measured at every corner.
-     - Not built yet: the detector and its bench are pending.
+     - ``detector`` bench at every corner (rows ``detector_threshold_low`` and ``_high``: 204.9 to 357.4 ps) and the
+       model's ``late`` from the measured threshold. Joining the detector to the loop top level is pending.
 
 Review of the first landing
 ---------------------------
@@ -219,6 +227,13 @@ Review of the follow-on work
        and highest probe beside the ``cml`` bench's edges, and the worst trim chord error.
      - ``vco`` bench (``probe_min_mhz``, ``probe_max_mhz``, ``trim_chord_error_pct``) against the ``cml`` bench's
        edges in the README. The model's ``divider_bound`` is not built yet.
+   * - F5
+     - A design that meets ``ring_low`` and ``ring_high`` reaches every legal ratio, so a committed tt parameter
+       case has no target that calibration cannot reach, and ``calibration_failure`` could never be shown.
+     - medium
+     - Two cases generated from the tt case with every band scaled so that 1200 MHz, and then 600 MHz, is out of
+       reach.
+     - ``logic`` bench on ``tests/cases/model`` (both unreachable targets end in ``cal_fail``).
 
 Review of the oscillator transfer
 ---------------------------------
@@ -277,13 +292,15 @@ the last column names one; the others wait for the work named there.
        count resolution could exceed the plan's 10 % budget.
      - medium
      - The count length is the control logic's; it is set there against the lower gain.
-     - Later work: the logic bench and the model (pending).
+     - The trim's log is exact to 1/4096 and its code within one of the formula (``tests/rtl/trim_test.sh``, not in
+       CI); the ``model`` bench's bandwidth rows are pending.
    * - T6
      - ``vfix`` is filtered by a resistor and a MIM capacitor and takes microseconds to settle after the bias
        starts, so a band count taken early reads a different ring.
      - medium
      - The control logic waits for ``vfix`` after enable before its first count.
-     - The start-up wait rule in ``doc/control_logic.rst``; its logic bench case is later work (pending).
+     - The sequencer waits 800 reference cycles after ``bias_en`` before the first count (``doc/control_logic.rst``),
+       checked by ``tests/rtl/sequence_test.sh``, which CI does not run.
    * - T7
      - The second input pair, the cascodes and the ``vfix`` branch add current, against the specification's
        power limit.

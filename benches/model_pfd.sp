@@ -1,0 +1,61 @@
+model bench: pfd reset pulses at zero phase error, loaded by the pump
+*@setup
+
+.param period=20n
+.param tref=2n
+.param ramp=50p
+
+* supplies
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vhigh high 0 {vdd}
+
+* reference and feedback from identical kit inverters on identical source edges, so both reach the pfd together
+vrefsource refsource 0 pulse({vdd} 0 {tref} {ramp} {ramp} {period/2 - ramp} {period})
+vfbsource fbsource 0 pulse({vdd} 0 {tref} {ramp} {ramp} {period/2 - ramp} {period})
+xrefp ref refsource vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefn ref refsource vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfbp fb fbsource vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfbn fb fbsource vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias, pump enable and code through 1 kohm
+.func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
+ren high en 1k
+rpumpen high pumpen 1k
+vicp4 icp4s 0 {vdd * bit(icp, 4)}
+vicp3 icp3s 0 {vdd * bit(icp, 3)}
+vicp2 icp2s 0 {vdd * bit(icp, 2)}
+vicp1 icp1s 0 {vdd * bit(icp, 1)}
+vicp0 icp0s 0 {vdd * bit(icp, 0)}
+ricp4 icp4s icp4 1k
+ricp3 icp3s icp3 1k
+ricp2 icp2s icp2 1k
+ricp1 icp1s icp1 1k
+ricp0 icp0s icp0 1k
+xbias vdd vss en nbias pbias bias
+
+* pfd into the pump, vctrl held at the Vmid tap
+xpfd vdd vss ref fb up upb dn dnb pfd
+xpump vdd vss up upb dn dnb pumpen icp4 icp3 icp2 icp1 icp0 nbias vctrl pump
+vvctrl vctrl 0 {vmid}
+
+* top-level wire
+cw_ref ref vss 10f
+cw_fb fb vss 10f
+cw_up up vss 10f
+cw_upb upb vss 10f
+cw_dn dn vss 10f
+cw_dnb dnb vss 10f
+cw_nbias nbias vss 10f
+
+.save v(ref) v(fb) v(up) v(dn)
+.tran 5p {tref + period + 5n} 0 5p
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata pfd.dat v(ref) v(fb) v(up) v(dn)
+.endc
+.end

@@ -1,0 +1,75 @@
+model bench: small-signal impedance of vctrl with every block of the loop that touches it
+*@setup
+
+* supplies
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vhigh high 0 {vdd}
+
+* enables, pump code and band bits through 1 kohm; the filter is released and the pfd's outputs hold both
+* switches off
+.func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
+ren high en 1k
+rpumpen high pumpen 1k
+vicp4 icp4s 0 {vdd * bit(icp, 4)}
+vicp3 icp3s 0 {vdd * bit(icp, 3)}
+vicp2 icp2s 0 {vdd * bit(icp, 2)}
+vicp1 icp1s 0 {vdd * bit(icp, 1)}
+vicp0 icp0s 0 {vdd * bit(icp, 0)}
+ricp4 icp4s icp4 1k
+ricp3 icp3s icp3 1k
+ricp2 icp2s icp2 1k
+ricp1 icp1s icp1 1k
+ricp0 icp0s icp0 1k
+vband2 band2s 0 {vdd * bit(band, 2)}
+vband1 band1s 0 {vdd * bit(band, 1)}
+vband0 band0s 0 {vdd * bit(band, 0)}
+rband2 band2s band2 1k
+rband1 band1s band1 1k
+rband0 band0s band0 1k
+rpreset1 preset1 vss 1k
+rpreset0 preset0 vss 1k
+rup up vss 1k
+rupb high upb 1k
+rdn dn vss 1k
+rdnb high dnb 1k
+
+* vctrl held at the Vmid tap in dc through rhold, and driven by a unit ac current
+vhold held 0 {vmid}
+rhold held vctrl {rhold}
+iprobe 0 vctrl dc 0 ac 1
+
+* blocks on vctrl, as in the loop
+xbias vdd vss en nbias pbias bias
+xpump vdd vss up upb dn dnb pumpen icp4 icp3 icp2 icp1 icp0 nbias vctrl pump
+xfilter vdd vss vctrl preset1 preset0 filter
+xregulator vdd vss en vctrl pbias vreg regulator
+xring vreg vss b0 b1 b2 b3 b4 b5 clk clkb ring
+xbank0 vreg vss b0 band2 band1 band0 bands
+xbank1 vreg vss b1 band2 band1 band0 bands
+xbank2 vreg vss b2 band2 band1 band0 bands
+xbank3 vreg vss b3 band2 band1 band0 bands
+xbank4 vreg vss b4 band2 band1 band0 bands
+xbank5 vreg vss b5 band2 band1 band0 bands
+
+* top-level wire
+cw_vctrl vctrl vss 10f
+cw_nbias nbias vss 10f
+cw_pbias pbias vss 10f
+cw_up up vss 10f
+cw_upb upb vss 10f
+cw_dn dn vss 10f
+cw_dnb dnb vss 10f
+
+.ac dec 10 1e4 1e10
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+let re = real(v(vctrl))
+let im = imag(v(vctrl))
+wrdata vctrl.dat re im
+.endc
+.end

@@ -1,0 +1,108 @@
+#include "model/logic.hpp"
+
+#include <stdexcept>
+
+#include "Vlentick_ctrl.h"
+#include "Vtrim_probe.h"
+#include "verilated.h"
+
+namespace lentick::model {
+
+struct Logic::Design {
+    VerilatedContext context;
+    Vlentick_ctrl top{&context};
+};
+
+Logic::Logic() : design_(std::make_unique<Design>()) {
+    auto& top = design_->top;
+    top.ref_clk = 0;
+    top.rst_n = 0;
+    top.fb = 0;
+    top.late = 0;
+    top.reg_write = 0;
+    top.reg_addr = 0;
+    top.reg_wdata = 0;
+    top.eval();
+}
+
+Logic::~Logic() { design_->top.final(); }
+
+void Logic::set_reset(bool active) {
+    design_->top.rst_n = !active;
+    design_->top.eval();
+}
+
+void Logic::set_reference(bool high) {
+    design_->top.ref_clk = high;
+    design_->top.eval();
+}
+
+void Logic::set_feedback(bool high) {
+    design_->top.fb = high;
+    design_->top.eval();
+}
+
+void Logic::set_late(bool high) {
+    design_->top.late = high;
+    design_->top.eval();
+}
+
+void Logic::set_write(bool strobe, int address, int data) {
+    design_->top.reg_write = strobe;
+    design_->top.reg_addr = address & 3;
+    design_->top.reg_wdata = data & 0xff;
+    design_->top.eval();
+}
+
+int Logic::read(int address) {
+    design_->top.reg_addr = address & 3;
+    design_->top.eval();
+    return design_->top.reg_rdata;
+}
+
+Outputs Logic::outputs() const {
+    const auto& top = design_->top;
+    Outputs out;
+    out.bias_en = top.bias_en;
+    out.pump_en = top.pump_en;
+    out.out_en = top.out_en;
+    out.locked = top.locked;
+    out.cal_fail = top.cal_fail;
+    out.refused = top.refused;
+    out.busy = top.busy;
+    out.preset = top.preset;
+    out.band = top.band;
+    out.icp = top.icp;
+    out.ratio = top.ratio;
+    return out;
+}
+
+int trim_code(int count_high, int count_low) {
+    if (count_high < 0 || count_high > 511 || count_low < 0 || count_low > 511)
+        throw std::runtime_error("trim_code: counts must lie in 0 to 511");
+    VerilatedContext context;
+    Vtrim_probe probe{&context};
+    auto clock = [&probe] {
+        probe.clk = 1;
+        probe.eval();
+        probe.clk = 0;
+        probe.eval();
+    };
+    probe.clk = 0;
+    probe.rst_n = 0;
+    probe.start = 0;
+    probe.eval();
+    probe.rst_n = 1;
+    probe.count_high = count_high;
+    probe.count_low = count_low;
+    probe.start = 1;
+    clock();
+    probe.start = 0;
+    for (int cycle = 0; cycle < 64; ++cycle) {
+        if (probe.done) return probe.code;
+        clock();
+    }
+    throw std::runtime_error("trim_code: gain_trim gave no result within 64 cycles");
+}
+
+}  // namespace lentick::model

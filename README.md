@@ -86,6 +86,30 @@ The cml figures are the last frequency that still divided in a geometric walk wi
 true edges lie a little further out. The calibration probes lie inside the divider's measured edges at every
 corner. The vco bench at the two crossings is recorded in `doc/crossings.rst`.
 
+Detector, model and logic figures, from runs of this session's uncommitted work: the detector bench by
+`signoff sim signoff/lentick.toml detector --corner C --out build/detector/C` (schematic), the model bench by
+`signoff sim ... model --corner C --out build/modelbench/C` (block measurements from the schematic, then the
+model), and the logic bench by `signoff sim ... logic --out build/me/logic` (the Verilated and Icarus RTL around
+the model on the committed tt parameter case). The final CI run of this revision repeats them.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| detector_threshold_low (`detector.threshold_min_ps`, the project's own row) | at least 150 ps | 272.4 | 352.5 | 204.9 |
+| detector_threshold_high (`detector.threshold_max_ps`, the project's own row) | at most 450 ps | 277.4 | 357.4 | 209.2 |
+| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 1.93 (open) | 2.19 (open) | no figure (open) |
+| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.84 (open) | 3.84 (open) | no figure (open) |
+| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 56.7 | 54.0 (open) | no figure (open) |
+| step_settling (`model.step_settle_us`, model) | at most 3 us | 2.7 | 3.02 (open) | no figure (open) |
+| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.7 | 9.22 | no figure (open) |
+| divider_bound (`model.cml_excursions`, model) | at most 0 | 0 | 0 | no figure (open) |
+| logic_bench (`logic.failures`, model and RTL) | at most 0 | 0 | | |
+| calibration_failure (`logic.unreachable_flagged`) | at least 1 | 2 | | |
+| reset_unknowns (`logic.reset_unknowns`, Icarus) | at most 0 | 0 | | |
+
+At fast the model stops on a 7 to 6 step that ends in `cal_fail`, so the model bench prints no figure there. The
+bandwidth and margin misses follow the plan's log-scale trim chord on a ring that is nearly linear in `vctrl`.
+The model bench took 352, 380 and 391 CPU seconds at tt, slow and fast, against its 10-minute budget.
+
 Rows that are not met or whose bench is not built yet are listed with their reasons in `signoff/pending`, which
 CI prints.
 
@@ -104,10 +128,11 @@ CI prints.
 | `cml2cmos` | vdd vss inp inn out nbias | CML-to-CMOS converter, two (Q is a matched load) |
 | `tspc_div` | vdd vss clk n3..n0 fb | TSPC divider by 6 to 12 |
 | `outbuf` | vdd vss clk en out | glitch-free gated output buffer into 200 fF |
+| `pulse_detector` | vdd vss ref up dn late | quiet-phase detector: flags a reference cycle whose up and down pulses differ by more than its threshold (built and benched; not yet in the loop top level) |
 
 The loop top level, `cells/lentick.spice`, wires them as the diagram shows and carries the wire estimates between
-blocks. The estimating rule is in `doc/parasitics.rst`. The control logic is not built yet, and its rules are in
-`doc/control_logic.rst`.
+blocks. The estimating rule is in `doc/parasitics.rst`. The control logic is SystemVerilog in `rtl/` (`doc/control_logic.rst`), and the event-driven loop model in `model/`
+runs it through Verilator.
 
 ## Use
 
@@ -122,12 +147,14 @@ Two commands do all the set-up on a fresh machine:
 and long runs, outside CI: `make lock-full` (the whole transistor loop at tt from the lock bench's start, until the
 lock definition holds or 200 reference cycles pass; about 8 CPU minutes when it locks near cycle 20), `make tuning`
 (tuning curves of every band at three corners), `make locking-range` (the CML divider's locking range against the
-analysis) and `make swap` (the lock run with behavioural stand-ins replaced block by block; it has not been run since the lock
+analysis), `make model` and `make logic` (the loop model and the logic bench on the committed cases), `make model-case` (the
+model's tt parameter case and its two derived cases from a model bench run at tt), `make swap` (the lock run with behavioural stand-ins replaced block by block; it has not been run since the lock
 bench became a settle run and a hold run, so whether each step still locks is not known). The plotting targets
 (`lock`, `lock-full`, `tuning`, `locking-range`) also need gnuplot with its pngcairo terminal (Debian's
 `gnuplot-nox`); `make check` does not.
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the sky130A PDK under
+The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Verilator and Icarus Verilog
+(for the loop model and the logic bench) and the sky130A PDK under
 `$PDK_ROOT`. `signoff run` holds every figure to the specification's limits in `signoff/lentick.limits.toml`, a
 locked copy. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
