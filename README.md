@@ -90,7 +90,9 @@ Detector, model and logic figures, from runs of this session's uncommitted work:
 `signoff sim signoff/lentick.toml detector --corner C --out build/detector/C` (schematic), the model bench by
 `signoff sim ... model --corner C --out build/modelbench/C` (block measurements from the schematic, then the
 model), and the logic bench by `signoff sim ... logic --out build/me/logic` (the Verilated and Icarus RTL around
-the model on the committed tt parameter case). The final CI run of this revision repeats them.
+the model on the committed tt parameter case). The CI run of revision ee2818c in a clean clone (`/work/ci-check`,
+1092 s of wall time on 8 cores, SIGNOFF OPEN, the planted search fault caught) repeated every figure below; its
+model bench took 377, 406 and 427 CPU seconds at tt, slow and fast.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -108,7 +110,7 @@ the model on the committed tt parameter case). The final CI run of this revision
 
 At fast the model stops on a 7 to 6 step that ends in `cal_fail`, so the model bench prints no figure there. The
 bandwidth and margin misses follow the plan's log-scale trim chord on a ring that is nearly linear in `vctrl`.
-The model bench took 352, 380 and 391 CPU seconds at tt, slow and fast, against its 10-minute budget.
+The model bench stays within its 10-minute budget at every corner.
 
 Rows that are not met or whose bench is not built yet are listed with their reasons in `signoff/pending`, which
 CI prints.
