@@ -27,3 +27,5 @@ Fix
 Not applied yet. The trim and the guard must interpolate the two counts on a linear frequency scale (K = (Fa -
 Fb) / (Va - Vb), so Icp = G 2N / K again depends on N), which is a change of the plan's transfer and goes to one
 reviewer with the changed design before the logic is changed. The rows stay pending with these figures.
+
+The proposed rule, with its numbers in counts, is written in ``doc/trim_transfer.rst``.
