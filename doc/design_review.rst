@@ -321,3 +321,65 @@ the last column names one; the others wait for the work named there.
      - medium
      - ``vfix`` is filtered, and its noise enters the jitter budget as a source of its own.
      - Later work: the noise runs and the jitter row (pending).
+
+Review of the proposed trim change
+----------------------------------
+
+The proposed linear-scale trim and guard (``doc/trim_transfer.rst``) was read by one reviewer, a helper of this
+project, who was given only the specification and that document and worked its cases by hand and with small
+calculations. The change is not built, so no finding is covered by a run yet; each answer below says what the
+change must carry before the logic is changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Answer
+     - Covered by
+   * - P1
+     - At N = 12 at the top of band 0 (0.55 GHz/V) the rule asks for 101 uA and the code stops at 31; at 1.71 V
+       the crossover would be about 2.27 MHz, and a gain 2.4 % lower misses the window. N = 10 and 11 also reach
+       the limit below 0.60 and 0.66 GHz/V.
+     - high
+     - A wider code range (a sixth bit or a range bit) with the pump's headroom at 100 to 160 uA checked, and N =
+       12 in band 0 at slow as a model case.
+     - Not built: the ``model`` bench's bandwidth rows stay pending.
+   * - P2
+     - A band whose gain falls with ``vctrl`` read through the chord on the other side of Vmid: at N = 6 with a
+       gain slope of -0.4 to -0.5 /V the trim is 28 to 32 % high, past the bandwidth or the slow margin.
+     - medium
+     - Count the third tap where the divider's range allows and use the segment on the target's side, or
+       correct from the ring bench; the measured curvature decides.
+     - Not built.
+   * - P3
+     - With the window scaled by vdd (1.1875 V top at 1.71 V), band 0 reaching 1200 MHz at 1.20 V is rejected
+       and N = 12 fails calibration; at 1.89 V a 600 MHz target 35 mV inside the window is rejected in one of four
+       count phases.
+     - high
+     - The ends of the 600 to 1200 MHz range must sit at least 50 mV inside the window at every corner on the
+       ring bench, or the taps must be taken from a supply-independent reference.
+     - Not built.
+   * - P4
+     - The supply cancels only if the pump unit scales with vdd; a beta-multiplier unit would leave +5.3 % and
+       -4.8 % at 1.71 and 1.89 V.
+     - medium
+     - The pump's unit is already a supply fraction across a res_high_po matched to the filter's (the model bench
+       measures its Icp R error at 2.0 to 2.7 %), so the cancellation holds; P1 is the cost.
+     - ``model`` bench pump rows at every corner.
+   * - P5
+     - A difference of two counts can be off by up to two counts, 5.7 to 12 % of the trim, and with rounding the
+       worst trim error is -6.7 and +12.6 %.
+     - low
+     - The budget is stated with the two-count bound, and a 128-cycle count is used where the difference is
+       below 25.
+     - Not built.
+   * - P6
+     - A band just above the 900 MHz split counted at Vlo at 1.89 V runs the ring at 528 to 554 MHz for gains of
+       1.1 to 1.18 GHz/V, at or below the 540 MHz end of the specified divider range.
+     - medium
+     - The split moves to a count of 99 (928 MHz), and the probes stay inside the divider's measured range, which
+       reaches 250 MHz at every corner on the ``cml`` bench.
+     - ``vco`` bench probe figures; ``model`` bench ``divider_bound``.
