@@ -166,11 +166,13 @@ failed is on the pending list.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the loop top level |
-| `benches/` | ngspice testbench templates, and behavioural stand-ins under `benches/behavioural/` |
+| `benches/` | ngspice testbench templates, the logic bench's script, and behavioural stand-ins under `benches/behavioural/` |
+| `rtl/` | the control logic in SystemVerilog, one module a file |
+| `model/` | the event-driven loop model around the Verilated logic, and the logic bench's cases |
 | `src/measure/` | measurement of crossings, frequency, band overlap, phase error, lock and power |
 | `src/loop/` | the loop equations and the gain trim |
 | `src/bench/` | the bench driver that `signoff` runs for each bench and corner |
 | `src/locking_range/` | the CML divider's locking-range analysis and sweep |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `tests/` | unit tests, the RTL's Icarus tests in `tests/rtl/`, planted faults in `tests/faults/`, and inputs in `tests/cases/` |
 | `doc/` | design notes, the design review, failure notes and plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
