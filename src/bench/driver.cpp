@@ -1,8 +1,11 @@
 #include "bench/driver.hpp"
 
+#include "loop/loop.hpp"
+
 #include <sys/resource.h>
 #include <sys/wait.h>
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -109,6 +112,15 @@ double Bench::cpu_seconds() const {
 void print_figure(const std::string& name, double value) {
     std::printf("%s = %.6g\n", name.c_str(), value);
     std::fflush(stdout);
+}
+
+std::size_t full_count(const std::vector<double>& feedback, const std::string& what) {
+    const double period_s = 1.0 / reference_hz;
+    for (std::size_t k = 1; k < feedback.size(); ++k)
+        if (std::abs(feedback[k] - feedback[k - 1] - period_s) < 0.05 * period_s) return k;
+    std::string edges;
+    for (double edge : feedback) edges += " " + std::to_string(edge * 1e9);
+    throw MeasureError(what + ": no feedback cycle of a full count among the edges at" + edges + " ns");
 }
 
 }  // namespace lentick

@@ -65,4 +65,9 @@ RingPoint ring_point(const Bench& bench, int band, double vctrl, const std::stri
                      double high_hz);
 double ring_frequency(const Bench& bench, int band, double vctrl, const std::string& run);
 
+// the first rising feedback edge a reference period (within 5 %) after the one before it; the TSPC divider leaves
+// an operating point in the middle of a count and takes its ratio word at the second or third edge, so the first
+// cycles are short. `what` names the run in the error when there is none
+std::size_t full_count(const std::vector<double>& feedback, const std::string& what);
+
 }  // namespace lentick

@@ -53,7 +53,6 @@ constexpr double settle_step_s = 250e-12;
 constexpr double start_stop_s = 3.6 * period_s;
 constexpr double ring_skip_s = 14e-9;
 constexpr double epsilon_stop_s = 30e-9;
-constexpr double full_count_tolerance = 0.05;
 constexpr std::size_t hold_cycles = 10;
 constexpr double hold_move_s = 200e-12;
 constexpr double charge_tolerance = 0.3;
@@ -280,16 +279,6 @@ struct StartRun {
     double inverter_s = 0.0;    // from the reference source to the ref node
 };
 
-// the first feedback edge a reference period after the one before it; the TSPC divider leaves the operating point
-// in the middle of a count and takes its ratio word at the second or third edge, so the first cycles are short
-std::size_t full_count(const std::vector<double>& feedback) {
-    for (std::size_t k = 1; k < feedback.size(); ++k)
-        if (std::abs(feedback[k] - feedback[k - 1] - period_s) < full_count_tolerance * period_s) return k;
-    std::string edges;
-    for (double edge : feedback) edges += " " + std::to_string(edge * 1e9);
-    throw MeasureError("no feedback cycle of a full count among the edges at" + edges + " ns");
-}
-
 // divider chain latency and feedback rise time from the first feedback edge of a short transistor run; its
 // reference edges only show the inverter's delay, because the pump stays off
 StartRun measure_divider(const Bench& bench, const Calibration& calibration, OscillatorFit& fit) {
@@ -300,7 +289,7 @@ StartRun measure_divider(const Bench& bench, const Calibration& calibration, Osc
     const auto reference = rising(table, "v(ref)", half);
     if (reference.empty()) throw MeasureError("latency run: no reference edge");
     const auto feedback = rising(table, "v(fb)", half);
-    const double edge = feedback[full_count(feedback)];
+    const double edge = feedback[full_count(feedback, "latency run")];
 
     const double level = 0.5 * time_average(table.time, table.column("v(xdut.vreg)"), edge - period_s / 2, edge);
     const double tile = preceding_edge(rising(table, "v(xdut.tile)", half), edge);
@@ -413,7 +402,7 @@ struct Placement {
 Placement place_reference(const Table& pre, double vdd, double lead_s, double inverter_s, std::size_t cycles) {
     const double half = 0.5 * vdd;
     const auto feedback = rising(pre, "v(fb)", half);
-    const double end_of_count = feedback[full_count(feedback)];
+    const double end_of_count = feedback[full_count(feedback, "pre-run")];
     const auto falls = crossings(pre.time, pre.column("v(fb)"), half, Edge::falling);
     const auto after = std::lower_bound(falls.begin(), falls.end(), end_of_count);
     if (after == falls.begin()) throw MeasureError("pre-run: the feedback does not fall before its first full count");

@@ -51,7 +51,6 @@ constexpr int impedance_iterations = 20;
 // divider chain
 constexpr int latency_ratios[] = {6, 12};
 constexpr double latency_stop_s = 90e-9;
-constexpr double full_count_tolerance = 0.05;
 
 // cml divider
 constexpr double cml_lowest_hz = 250e6;
@@ -298,16 +297,11 @@ double divider_latency(const Bench& bench, int ratio, double vbuf, double& tile_
     const Table table = bench.waveforms(folder, "divider.dat");
     const double half = 0.5 * bench.vdd;
     const auto feedback = crossings(table.time, table.column("v(fb)"), half, Edge::rising);
-    for (std::size_t k = 1; k < feedback.size(); ++k) {
-        if (std::abs(feedback[k] - feedback[k - 1] - period_s) > full_count_tolerance * period_s) continue;
-        const double tile = preceding_edge(crossings(table.time, table.column("v(tile)"), half, Edge::rising), feedback[k]);
-        const double clock = preceding_edge(crossings(table.time, table.column("v(clk)"), 0.5 * vbuf, Edge::rising), tile);
-        tile_s = tile - clock;
-        return feedback[k] - clock;
-    }
-    std::string edges;
-    for (double edge : feedback) edges += " " + std::to_string(edge * 1e9);
-    throw MeasureError(run + ": no feedback cycle of a full count among the edges at" + edges + " ns");
+    const double edge = feedback[full_count(feedback, run)];
+    const double tile = preceding_edge(crossings(table.time, table.column("v(tile)"), half, Edge::rising), edge);
+    const double clock = preceding_edge(crossings(table.time, table.column("v(clk)"), 0.5 * vbuf, Edge::rising), tile);
+    tile_s = tile - clock;
+    return edge - clock;
 }
 
 // each input frequency on the lowest and the highest vreg at which a band reaches it, as the cml bench tries it;

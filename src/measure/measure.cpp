@@ -598,13 +598,12 @@ std::size_t count_errors(const std::vector<double>& reference, const std::vector
         // cycle therefore opens half a tile period before the output edge nearest the feedback edge
         const double span = *last - *first;
         const double tile_period = span / static_cast<double>(ratio);
-        double anchor = *first;
-        const auto after = std::lower_bound(output.begin(), output.end(), *first);
-        if (after != output.end())
-            anchor = *after;
-        if (after != output.begin() && (after == output.end() || *first - *(after - 1) < *after - *first))
-            anchor = *(after - 1);
-        const double open = std::abs(anchor - *first) < 0.5 * tile_period ? anchor - 0.5 * tile_period : *first;
+        double open = *first;
+        if (!output.empty()) {
+            const double anchor = output[nearest_index(output, *first)];
+            if (std::abs(anchor - *first) < 0.5 * tile_period)
+                open = anchor - 0.5 * tile_period;
+        }
         const auto from = std::lower_bound(output.begin(), output.end(), open);
         const auto to = std::lower_bound(output.begin(), output.end(), open + span);
         if (static_cast<std::size_t>(to - from) != ratio)
