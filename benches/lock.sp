@@ -49,7 +49,7 @@ vpumpen pumpens 0 {vdd * pumpon}
 rpumpen pumpens pumpen 1k
 
 xdut vdd vss ref en pumpen outen band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n3 n2 n1 n0
-+ preset1 preset0 clkout fb vctrl lentick
++ preset1 preset0 clkout fb vctrl late lentick
 cload clkout vss 200f
 
 * released from the preset near the lock voltage, with the pfd held in reset through the operating point and the
@@ -59,7 +59,7 @@ cload clkout vss 200f
 + v(xdut.b0)=0 v(xdut.b1)={vreg0}
 .include ../operating_point.sp
 
-.save v(ref) v(fb) v(clkout) v(vctrl) v(xdut.xfilter.c1top) v(xdut.vreg) v(xdut.clk) v(xdut.tile) i(vsupply)
+.save v(ref) v(fb) v(clkout) v(vctrl) v(xdut.xfilter.c1top) v(xdut.vreg) v(xdut.clk) v(xdut.tile) v(late) i(vsupply)
 + @r.xdut.xfilter.xr.rbody[i] @c.xdut.xfilter.xc2.c1[i]
 .tran 10p {tstop} 0 16.6p
 
@@ -69,6 +69,7 @@ let isupply = -i(vsupply)
 let ifilter = @r.xdut.xfilter.xr.rbody[i] + @c.xdut.xfilter.xc2.c1[i]
 set wr_singlescale
 set wr_vecnames
-wrdata lock.dat v(ref) v(fb) v(clkout) v(vctrl) v(xdut.xfilter.c1top) v(xdut.vreg) v(xdut.clk) v(xdut.tile) isupply ifilter
+wrdata lock.dat v(ref) v(fb) v(clkout) v(vctrl) v(xdut.xfilter.c1top) v(xdut.vreg) v(xdut.clk) v(xdut.tile) v(late)
++ isupply ifilter
 .endc
 .end

@@ -3,7 +3,9 @@
 * loop filter
 xr vctrl c1top vss sky130_fd_pr__res_high_po w=1.41 l=33.5 $ 8 kohm, the same segment as the pump reference resistor
 
-* C1, eleven 5 pF plates
+* C1, nine 5 pF plates
+* 45 pF puts the zero near 0.44 MHz at tt. the settling tail of a step follows R C1, and 55 pF left the slow
+* corner's worst step at 3.14 us.
 xc1a c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1b c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1c c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
@@ -13,8 +15,6 @@ xc1f c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1g c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1h c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1i c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xc1j c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xc1k c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * C2 is 0.95 pF less the measured load on vctrl at tt: regulator input 10 fF, pump 10 fF, these switches
 * 3 fF and the 10 fF wire estimate, 33 fF in all, which leaves 0.92 pF drawn.

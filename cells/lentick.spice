@@ -1,12 +1,13 @@
 * lentick loop top level
 
 .subckt lentick vdd vss ref en pumpen outen band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n3 n2 n1 n0
-+ preset1 preset0 clkout fb vctrl
++ preset1 preset0 clkout fb vctrl late
 
 * bias and control voltage
 xbias vdd vss en nbias pbias bias
 xpfd vdd vss ref fb up upb dn dnb pfd
 xpump vdd vss up upb dn dnb pumpen icp4 icp3 icp2 icp1 icp0 nbias vctrl pump
+xdetect vdd vss ref up dn late pulse_detector
 xfilter vdd vss vctrl preset1 preset0 filter
 xregulator vdd vss en vctrl pbias vreg regulator
 
@@ -36,6 +37,7 @@ cw_dnb dnb vss 10f
 cw_vctrl vctrl vss 10f
 cw_ref ref vss 10f
 cw_fb fb vss 10f
+cw_late late vss 10f
 cw_b0 b0 vss 2f
 cw_b1 b1 vss 2f
 cw_b2 b2 vss 2f

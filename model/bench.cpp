@@ -155,20 +155,20 @@ Case search_to_zero(Runs& runs) {
     return {name, false, "band 000 was never held at Vmid right after a probe of 001"};
 }
 
-// codes that counts within one of the exact values allow, for one band
-std::set<int> allowed_codes(const Parameters& parameters, int band, std::string* counts) {
+// codes that counts within one of the exact values allow, for one band and ratio
+std::set<int> allowed_codes(const Parameters& parameters, int band, int ratio, std::string* counts) {
     const AnalogLoop loop(parameters);
     const BandCurve& curve = loop.band_curve(band);
     auto exact = [&](int preset) {
         return count_window_cycles * curve.frequency(parameters.ladder_v[preset - 1]) / 12.0 * reference_period_s;
     };
     const double mid = exact(preset_vmid);
-    const bool low = mid > 96.0;
+    const bool low = mid > 99.0;
     const double gain = exact(low ? 1 : 3);
     std::set<int> allowed;
     for (int m : {int(std::floor(mid)), int(std::ceil(mid))})
         for (int g : {int(std::floor(gain)), int(std::ceil(gain))})
-            allowed.insert(low ? trim_code(m, g) : trim_code(g, m));
+            allowed.insert(trim_code(ratio, m, g));
     *counts = "band " + std::to_string(band) + " counts " + fixed(mid, 2) + " and " + fixed(gain, 2);
     return allowed;
 }
@@ -185,7 +185,7 @@ Case count_phases(const Parameters& parameters, Runs& runs) {
         const int band = model.outputs().band, code = model.outputs().icp;
         seen += " " + std::to_string(band) + "/" + std::to_string(code);
         std::string counts;
-        if (!allowed_codes(parameters, band, &counts).count(code))
+        if (!allowed_codes(parameters, band, 12, &counts).count(code))
             return {name, false, "phase " + std::to_string(phase) + "/8: code " + std::to_string(code) +
                                      " lies outside the codes of counts within one of the exact ones (" + counts +
                                      ")"};

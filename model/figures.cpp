@@ -17,7 +17,7 @@ namespace {
 
 constexpr int count_window_cycles = 64;
 constexpr int preset_cycles = 10;
-constexpr int count_900_mhz = 96;
+constexpr int split_count = 99;
 constexpr int count_phases = 8;
 constexpr double window_low_v = 0.75, window_high_v = 1.25;
 
@@ -49,26 +49,23 @@ std::vector<BandTrim> band_trims(const Parameters& parameters) {
         return std::vector<int>(seen.begin(), seen.end());
     };
     for (int band = 0; band < band_count; ++band) {
-        BandTrim trim{band, counts(band, 2), {}, false, {}};
-        trim.gain_at_low = trim.counts_mid.front() > count_900_mhz;
+        BandTrim trim{band, counts(band, 2), {}, false};
+        trim.gain_at_low = trim.counts_mid.front() > split_count;
         trim.counts_gain = counts(band, trim.gain_at_low ? 1 : 3);
-        std::set<int> codes;
-        for (int mid : trim.counts_mid)
-            for (int gain : trim.counts_gain)
-                codes.insert(trim.gain_at_low ? trim_code(mid, gain) : trim_code(gain, mid));
-        trim.codes.assign(codes.begin(), codes.end());
         trims.push_back(trim);
     }
     return trims;
 }
 
-// vctrl at which a band's log-linear interpolation of its two counts reaches the target's count, 32 N / 3
-double predicted_vctrl(const Parameters& parameters, const BandTrim& trim, int mid, int gain, int ratio) {
-    const double gain_v = parameters.ladder_v[trim.gain_at_low ? 0 : 2], mid_v = parameters.ladder_v[1];
-    return mid_v + (gain_v - mid_v) * std::log(32.0 * ratio / 3.0 / mid) / std::log(double(gain) / mid);
+// vctrl at which the straight line through a band's two counts reaches the target's count, 32 N / 3, on the
+// nominal ladder that the logic's window assumes
+double predicted_vctrl(const BandTrim& trim, int mid, int gain, int ratio) {
+    const double gain_v = trim.gain_at_low ? 0.7 : 1.3, mid_v = 1.0;
+    return mid_v + (gain_v - mid_v) * (32.0 * ratio / 3.0 - mid) / (gain - mid);
 }
 
-// a ratio counts for a band when its lock point or the logic's prediction from any pair of counts is in the window
+// A ratio counts for a band when its lock point or the logic's prediction from any pair of counts is in the
+// window. The window scales with the supply, as the ladder does, so the lock point is compared at 1.8 V.
 std::vector<OperatingPoint> operating_points(const Parameters& parameters) {
     std::vector<OperatingPoint> points;
     const AnalogLoop loop(parameters);
@@ -77,13 +74,16 @@ std::vector<OperatingPoint> operating_points(const Parameters& parameters) {
         const BandCurve& curve = loop.band_curve(trim.band);
         for (int ratio = 6; ratio <= 12; ++ratio) {
             const double vctrl = curve.vctrl_for(2.0 * ratio / reference_period_s);
-            bool reached = inside(vctrl);
+            bool reached = inside(vctrl * 1.8 / parameters.vdd_v);
+            std::set<int> codes;
             for (int mid : trim.counts_mid)
-                for (int gain : trim.counts_gain)
-                    reached = reached || (gain != mid && inside(predicted_vctrl(parameters, trim, mid, gain, ratio)));
+                for (int gain : trim.counts_gain) {
+                    reached = reached || (gain != mid && inside(predicted_vctrl(trim, mid, gain, ratio)));
+                    codes.insert(trim_code(ratio, mid, gain));
+                }
             if (!reached) continue;
             const double gain = curve.gain(vctrl);
-            for (int code : trim.codes) {
+            for (int code : codes) {
                 const auto [up, down] = loop.pump_table().currents(code, vctrl);
                 const double icp = 0.5 * (up + down);
                 points.push_back({trim.band, ratio, vctrl, gain, code, icp,

@@ -9,13 +9,12 @@
 namespace lentick::model {
 
 // a band's calibration counts as the model simulates them with the feedback edges in eight phases against the
-// window, and the Verilated trim's codes from every pair of them
+// window
 struct BandTrim {
     int band;
     std::vector<int> counts_mid;
     std::vector<int> counts_gain;
     bool gain_at_low;
-    std::vector<int> codes;
 };
 
 struct OperatingPoint {

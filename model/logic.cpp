@@ -77,9 +77,10 @@ Outputs Logic::outputs() const {
     return out;
 }
 
-int trim_code(int count_high, int count_low) {
-    if (count_high < 0 || count_high > 511 || count_low < 0 || count_low > 511)
+int trim_code(int ratio, int count_mid, int count_gain) {
+    if (count_mid < 0 || count_mid > 511 || count_gain < 0 || count_gain > 511)
         throw std::runtime_error("trim_code: counts must lie in 0 to 511");
+    if (ratio < 6 || ratio > 12) throw std::runtime_error("trim_code: the ratio must lie in 6 to 12");
     VerilatedContext context;
     Vtrim_probe probe{&context};
     auto clock = [&probe] {
@@ -93,8 +94,9 @@ int trim_code(int count_high, int count_low) {
     probe.start = 0;
     probe.eval();
     probe.rst_n = 1;
-    probe.count_high = count_high;
-    probe.count_low = count_low;
+    probe.ratio = ratio;
+    probe.count_mid = count_mid;
+    probe.count_gain = count_gain;
     probe.start = 1;
     clock();
     probe.start = 0;

@@ -39,7 +39,7 @@ private:
     std::unique_ptr<Design> design_;
 };
 
-// pump code from two counts through the Verilated log2_count and gain_trim, the count at the higher preset first
-int trim_code(int count_high, int count_low);
+// pump code for a ratio from a band's two counts through the Verilated gain_trim
+int trim_code(int ratio, int count_mid, int count_gain);
 
 }  // namespace lentick::model

@@ -17,8 +17,7 @@ module band_search (
 
     output logic       refresh,
     output logic [8:0] refresh_mid,
-    output logic [8:0] refresh_gain,
-    output logic       refresh_gain_low
+    output logic [8:0] refresh_gain
 );
     localparam logic [1:0] PRESET_VLO     = 2'b01;
     localparam logic [1:0] PRESET_VMID    = 2'b10;
@@ -27,7 +26,7 @@ module band_search (
     localparam int         BAND_SETTLE    = 2;
     localparam logic [6:0] PROBE_CYCLES   = 7'd32;
     localparam logic [6:0] GAIN_CYCLES    = 7'd64;
-    localparam logic [8:0] COUNT_900_MHZ  = 9'd96;
+    localparam logic [8:0] SPLIT_COUNT    = 9'd99;
 
     typedef enum logic [2:0] {IDLE, SETTLE, PROBE, COUNT_MID, COUNT_GAIN} state_t;
 
@@ -60,7 +59,6 @@ module band_search (
             refresh          <= 1'b0;
             refresh_mid      <= 9'd0;
             refresh_gain     <= 9'd0;
-            refresh_gain_low <= 1'b0;
         end else begin
             done        <= 1'b0;
             refresh     <= 1'b0;
@@ -107,8 +105,7 @@ module band_search (
                     COUNT_MID:
                         if (count_done) begin
                             refresh_mid      <= count_value;
-                            refresh_gain_low <= count_value > COUNT_900_MHZ;
-                            preset_request   <= count_value > COUNT_900_MHZ ? PRESET_VLO : PRESET_VHI;
+                            preset_request   <= count_value > SPLIT_COUNT ? PRESET_VLO : PRESET_VHI;
                             settle           <= 4'(PRESET_SETTLE);
                             after_settle     <= COUNT_GAIN;
                             state            <= SETTLE;

@@ -51,7 +51,6 @@ module lentick_ctrl (
     logic       refresh;
     logic [8:0] refresh_mid;
     logic [8:0] refresh_gain;
-    logic       refresh_gain_low;
     logic       trim_start;
     logic       trim_done;
     logic [4:0] trim_code;
@@ -69,8 +68,7 @@ module lentick_ctrl (
     logic [2:0]  query_band;
     logic [3:0]  query_ratio;
     logic        query_in_window;
-    logic [15:0] query_log_high;
-    logic [15:0] query_log_low;
+    logic [8:0]  query_difference;
     logic [2:0]  sequencer_query_band;
     logic [3:0]  sequencer_query_ratio;
     logic [2:0]  scaling_query_band;
@@ -207,12 +205,10 @@ module lentick_ctrl (
         .refresh_band     (search_band),
         .refresh_mid      (refresh_mid),
         .refresh_gain     (refresh_gain),
-        .refresh_gain_low (refresh_gain_low),
         .query_band       (query_band),
         .query_ratio      (query_ratio),
         .query_in_window  (query_in_window),
-        .query_log_high   (query_log_high),
-        .query_log_low    (query_log_low),
+        .query_difference (query_difference),
         .find_start       (find_start),
         .find_ratio       (find_ratio),
         .find_center      (find_center),
@@ -239,8 +235,7 @@ module lentick_ctrl (
         .count_value      (count_value),
         .refresh          (refresh),
         .refresh_mid      (refresh_mid),
-        .refresh_gain     (refresh_gain),
-        .refresh_gain_low (refresh_gain_low)
+        .refresh_gain     (refresh_gain)
     );
 
     fb_counter counter (
@@ -255,14 +250,14 @@ module lentick_ctrl (
     );
 
     gain_trim trim (
-        .clk      (ref_clk),
-        .rst_n    (rst_n),
-        .abort    (abort),
-        .start    (trim_start),
-        .log_high (query_log_high),
-        .log_low  (query_log_low),
-        .done     (trim_done),
-        .code     (trim_code)
+        .clk        (ref_clk),
+        .rst_n      (rst_n),
+        .abort      (abort),
+        .start      (trim_start),
+        .ratio      (sequencer_query_ratio),
+        .difference (query_difference),
+        .done       (trim_done),
+        .code       (trim_code)
     );
 
     lock_detect lock (

@@ -78,9 +78,9 @@ module sequencer (
     localparam logic [1:0] ACTION_STEP     = 2'd0;
     localparam logic [1:0] ACTION_HOP      = 2'd1;
 
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         OFF, BIAS, TABLE, SEARCH, CHECK, FIND, TRIM_START, TRIM_WAIT, SETTLE, QUIET, RUN, DECIDE, STEP_TRIM,
-        STEP_QUIET, GATE, FAIL
+        STEP_QUIET, GATE, HOP_TRIM, HOP_QUIET, FAIL
     } state_t;
 
     state_t     state;
@@ -199,7 +199,7 @@ module sequencer (
                             next        = GATE;
                             gate        = 1'b1;
                             gate_target = SEARCH;
-                            if (scale_action == ACTION_HOP) gate_target = TRIM_START;
+                            if (scale_action == ACTION_HOP) gate_target = HOP_TRIM;
                         end
                     end
                 STEP_TRIM: begin
@@ -219,12 +219,26 @@ module sequencer (
                         gate        = 1'b1;
                         gate_target = SEARCH;
                     end
+                // a hop keeps vctrl and the pump running through the band change, because the next band at the
+                // old vctrl starts nearer the target than a preset to Vmid does
+                HOP_TRIM: begin
+                    next       = HOP_QUIET;
+                    trim_start = 1'b1;
+                end
+                HOP_QUIET:
+                    if (quiet_count == QUIET_CYCLES) begin
+                        next = RUN;
+                    end else if (timer == 10'd0) begin
+                        next         = SEARCH;
+                        search_start = 1'b1;
+                        active_next  = target_ratio;
+                    end
                 GATE: begin
                     next = gate_next;
                     if (gate_next == SEARCH) begin
                         search_start = 1'b1;
                         active_next  = target_ratio;
-                    end else if (gate_next == TRIM_START) begin
+                    end else if (gate_next == TRIM_START || gate_next == HOP_TRIM) begin
                         seq_band_next = hop_band;
                         active_next   = hop_ratio;
                     end
@@ -270,11 +284,13 @@ module sequencer (
             // timer
             if (state == OFF && next == BIAS)                               timer <= VFIX_WAIT - 10'd1;
             else if (next == TRIM_START && state != TRIM_START)             timer <= PRESET_SETTLE;
-            else if ((next == QUIET && state == SETTLE) || next == STEP_TRIM) timer <= QUIET_TIMEOUT - 10'd1;
+            else if ((next == QUIET && state == SETTLE) || next == STEP_TRIM || next == HOP_TRIM)
+                timer <= QUIET_TIMEOUT - 10'd1;
             else if (timer != 10'd0)                                        timer <= timer - 10'd1;
 
             // consecutive quiet cycles
-            if (!(state == QUIET || state == STEP_TRIM || state == STEP_QUIET) || late_sample ||
+            if (!(state == QUIET || state == STEP_TRIM || state == STEP_QUIET || state == HOP_TRIM ||
+                  state == HOP_QUIET) || late_sample ||
                 (state == QUIET && band_pending))
                 quiet_count <= 5'd0;
             else if (quiet_count != QUIET_CYCLES)
@@ -299,13 +315,14 @@ module sequencer (
         end else begin
             bias_en <= next != OFF;
             pump_en <= next == QUIET || next == RUN || next == DECIDE || next == STEP_TRIM || next == STEP_QUIET ||
-                       next == GATE;
+                       next == GATE || next == HOP_TRIM || next == HOP_QUIET;
             out_en  <= next == RUN || next == DECIDE || next == STEP_TRIM || next == STEP_QUIET;
 
             case (next)
                 TABLE:                                               preset <= table_preset_request;
                 SEARCH:                                              preset <= search_preset_request;
-                QUIET, RUN, DECIDE, STEP_TRIM, STEP_QUIET, GATE:     preset <= PRESET_RELEASE;
+                QUIET, RUN, DECIDE, STEP_TRIM, STEP_QUIET, GATE,
+                HOP_TRIM, HOP_QUIET:                                 preset <= PRESET_RELEASE;
                 default:                                             preset <= PRESET_VMID;
             endcase
 
@@ -316,9 +333,9 @@ module sequencer (
             icp <= icp_override_enable ? icp_override : icp_trim;
 
             case (next)
-                OFF, BIAS, TABLE, SEARCH: ratio_word <= COUNT_RATIO;
-                QUIET, STEP_TRIM:         ratio_word <= active_next;
-                default:                  ratio_word <= ratio_word;
+                OFF, BIAS, TABLE, SEARCH:   ratio_word <= COUNT_RATIO;
+                QUIET, STEP_TRIM, HOP_TRIM: ratio_word <= active_next;
+                default:                    ratio_word <= ratio_word;
             endcase
         end
 

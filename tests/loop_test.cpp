@@ -69,12 +69,14 @@ int main() {
     check("count at 1.2 GHz", count_at(1.2e9, 64) == 128);
     check("count rounds down", count_at(1.2e9 - 1.0, 64) == 127);
 
-    // an exponential ring with 1.3 /V gives K = 1.3 f wherever it is read, from either order of points
-    const double f_mid = 1.0e9, f_low = f_mid * std::exp(-1.3 * 0.3);
-    const double gain = local_gain(1.0e9, count_at(f_mid, 64), 1.0, count_at(f_low, 64), 0.7);
-    near("local gain of an exponential ring", gain / 1e9, 1.3, 0.03);
-    near("local gain, points swapped", local_gain(1.0e9, count_at(f_low, 64), 0.7, count_at(f_mid, 64), 1.0) / 1e9, 1.3, 0.03);
+    // a straight ring of 0.9 GHz/V: counts 106 and 77 are 29 apart, 0.906 GHz/V, from either order of points
+    const double f_mid = 1.0e9, f_low = f_mid - 0.9e9 * 0.3;
+    const double gain = local_gain(count_at(f_mid, 64), 1.0, count_at(f_low, 64), 0.7);
+    near("local gain of a straight ring", gain / 1e9, 29 * 9.375e6 / 0.3 / 1e9, 1e-9);
+    near("local gain, points swapped", local_gain(count_at(f_low, 64), 0.7, count_at(f_mid, 64), 1.0) / 1e9,
+         gain / 1e9, 1e-9);
     check("local gain is positive for a rising curve", gain > 0.0);
+    check("one count is 9.375 MHz over 0.3 V", std::abs(local_gain(101, 1.0, 100, 0.7) - 31.25e6) < 1.0);
 
     // trim: twice the ratio doubles the code, twice the gain halves it
     const int base = trim_code(1.56e9, 24);
@@ -83,8 +85,8 @@ int main() {
     check("trim code is limited to 31", trim_code(1e8, 24) == 31);
     check("trim code is at least 1", trim_code(1e13, 12) == 1);
 
-    throws("local gain with a zero count", [] { local_gain(1e9, 0, 1.0, 100, 0.7); });
-    throws("local gain at one voltage", [] { local_gain(1e9, 120, 1.0, 100, 1.0); });
+    throws("local gain with a zero count", [] { local_gain(0, 1.0, 100, 0.7); });
+    throws("local gain at one voltage", [] { local_gain(120, 1.0, 100, 1.0); });
     throws("trim with no gain", [] { trim_code(0.0, 24); });
     throws("loop with no pump current", [] { LoopParameters dead{0.0, 1e9, 24}; loop_figures(dead); });
 

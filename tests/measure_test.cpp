@@ -414,18 +414,26 @@ void test_log_gain()
     check_throws("nan frequency", "positive", [] { log_gain_per_v({0.7, 1.0, 1.3}, {5e8, std::nan(""), 9e8}); });
 }
 
+std::vector<double> polynomial_curve(const std::vector<double>& volts, double b, double c)
+{
+    std::vector<double> hz;
+    for (double v : volts)
+        hz.push_back(1e9 * (1.0 + b * (v - 1.0) + c * (v * v - 1.0)));
+    return hz;
+}
+
 void test_chord_error()
 {
     const std::vector<double> volts = {0.70, 0.75, 0.80, 0.90, 1.00, 1.10, 1.20, 1.25, 1.30};
 
-    // an exponential curve has no chord error from either side
-    const auto straight = quadratic_curve(volts, 1.5, 0);
+    // a straight line has no chord error from either side
+    const auto straight = polynomial_curve(volts, 1.1, 0);
     check_near(chord_error_pct(volts, straight, 1.0, 0.7, 0.75, 1.25), 0, 1e-9, "straight, gain point below");
     check_near(chord_error_pct(volts, straight, 1.0, 1.3, 0.75, 1.25), 0, 1e-9, "straight, gain point above");
 
     // chord from 0.7 to 1.0 is b + 1.7 c; the local gain b + 2 c v is furthest from it at 1.25 V for c < 0
-    const double b = 3.0, c = -0.8;
-    const auto bent = quadratic_curve(volts, b, c);
+    const double b = 2.0, c = -0.5;
+    const auto bent = polynomial_curve(volts, b, c);
     const double chord_low = b + 1.7 * c;
     check_near(chord_error_pct(volts, bent, 1.0, 0.7, 0.75, 1.25),
                std::abs(chord_low / (b + 2 * c * 1.25) - 1) * 100, 1e-6, "bent, gain point below");
@@ -436,9 +444,15 @@ void test_chord_error()
                std::abs(chord_high / (b + 2 * c * 0.75) - 1) * 100, 1e-6, "bent, gain point above");
 
     // the opposite bend, where the chord overstates the gain at 0.75 V and understates it at 1.25 V
-    const auto upturned = quadratic_curve(volts, 0.5, 0.8);
+    const auto upturned = polynomial_curve(volts, 0.5, 0.8);
     check_near(chord_error_pct(volts, upturned, 1.0, 0.7, 0.75, 1.25),
                std::abs((0.5 + 1.7 * 0.8) / (0.5 + 1.6 * 1.25) - 1) * 100, 1e-6, "upturned, worst at 1.25 V");
+
+    // an exponential ring of 1.5 /V read through the straight chord from 0.7 to 1.0, worst at 1.25 V
+    const auto exponential = quadratic_curve(volts, 1.5, 0);
+    const double exponential_chord = (1.0 - std::exp(-0.45)) / 0.3;
+    check_near(chord_error_pct(volts, exponential, 1.0, 0.7, 0.75, 1.25),
+               std::abs(exponential_chord / (1.5 * std::exp(0.375)) - 1) * 100, 0.5, "exponential, worst at 1.25 V");
 
     check_throws("chord point missing", "no point", [&] { chord_error_pct(volts, bent, 1.05, 0.7, 0.75, 1.25); });
     check_throws("chord of one point", "same", [&] { chord_error_pct(volts, bent, 1.0, 1.0, 0.75, 1.25); });

@@ -2,6 +2,6 @@
 
 .subckt filter vdd vss vctrl preset1 preset0
 rzero vctrl c1top 8k
-cintegral c1top vss 55p
+cintegral c1top vss 45p
 cripple vctrl vss 0.95p
 .ends filter

@@ -24,8 +24,9 @@ it 0.22 V below Vmid, so no band in the table is taken to hold N = 6.
 Fix
 ---
 
-Not applied yet. The trim and the guard must interpolate the two counts on a linear frequency scale (K = (Fa -
-Fb) / (Va - Vb), so Icp = G 2N / K again depends on N), which is a change of the plan's transfer and goes to one
-reviewer with the changed design before the logic is changed. The rows stay pending with these figures.
-
-The proposed rule, with its numbers in counts, is written in ``doc/trim_transfer.rst``.
+The trim and the guard now take the straight line through the two counts: code = round(59.4 N / abs(Cmid -
+Cgain)) and a guard of 2 abs(32 N - 3 Cmid) <= 5 abs(Cgain - Cmid), as written in the trim transfer. The gain point
+split moved from a Vmid count of 96 to 99 (P6 of the design review). With the schematic's block parameters of the
+earlier model bench runs, the loop model then gave 2.61 to 3.17 MHz of bandwidth and at least 59.1 deg of phase
+margin at every corner, and the fast run reached every ratio without ``cal_fail``. The figures after the filter
+change of the step-settling note are in the README.

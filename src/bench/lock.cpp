@@ -31,7 +31,7 @@ constexpr double phase_error_s = 1e-9;
 // calibration
 constexpr int probe_cycles = 32;
 constexpr int gain_cycles = 64;
-constexpr double gain_point_split_hz = 900e6;
+constexpr int split_count = 99;
 constexpr int start_refinements = 2;
 
 // preset ladder taps, as fractions of vdd
@@ -91,10 +91,10 @@ Calibration calibrate(const Bench& bench, double target_hz) {
 
     // gain point below vmid for fast bands, above it for slow ones
     const double f_mid = mid_frequency(result.band);
-    const double v_gain = (f_mid > gain_point_split_hz ? low_fraction : high_fraction) * bench.vdd;
+    const double v_gain = (count_at(f_mid, gain_cycles) > split_count ? low_fraction : high_fraction) * bench.vdd;
     const double f_gain = ring_frequency(bench, result.band, v_gain, "gain_band" + std::to_string(result.band));
 
-    result.kvco_hz_per_v = local_gain(target_hz, count_at(f_mid, gain_cycles), vmid, count_at(f_gain, gain_cycles), v_gain);
+    result.kvco_hz_per_v = local_gain(count_at(f_mid, gain_cycles), vmid, count_at(f_gain, gain_cycles), v_gain);
     result.icp_code = trim_code(result.kvco_hz_per_v, loop_ratio);
 
     // the start voltage is the bench's own: secant steps on ln f from the two counted points, so that the run
@@ -422,6 +422,7 @@ struct HoldResult {
     double expected_c = 0.0;
     double power_w = 0.0;
     bool sign_ok = false;
+    std::size_t late_cycles = 0;
 };
 
 HoldResult hold(const Bench& bench, const Calibration& calibration, const LoopStart& start, const Placement& placement,
@@ -451,14 +452,27 @@ HoldResult hold(const Bench& bench, const Calibration& calibration, const LoopSt
     result.sign_ok = result.charge_c > 0 && std::abs(result.charge_c / result.expected_c - 1) <= charge_tolerance;
     result.power_w = mean_power(table.time, table.column("isupply"), bench.vdd, reference[0], reference[hold_cycles]);
 
+    // the detector's flag as the logic takes it, on the falling reference edge of each judged cycle
+    const auto falls = crossings(table.time, table.column("v(ref)"), half, Edge::falling);
+    const auto& late = table.column("v(late)");
+    for (std::size_t k = 0; k < hold_cycles; ++k) {
+        const auto fall = std::lower_bound(falls.begin(), falls.end(), reference[k]);
+        if (fall == falls.end() || *fall > reference[k + 1])
+            throw MeasureError("hold run: no falling reference edge in judged cycle " + std::to_string(k));
+        const std::size_t at = static_cast<std::size_t>(
+            std::lower_bound(table.time.begin(), table.time.end(), *fall) - table.time.begin());
+        if (late[std::min(at, late.size() - 1)] > half) ++result.late_cycles;
+    }
+
     const auto offsets = phase_offsets(reference, feedback);
     const auto first = std::lower_bound(feedback.begin(), feedback.end(), reference[0] - period_s / 2);
     if (first != feedback.end())
         std::printf("hold run: first judged offset %.1f ps (settled %.1f ps, moved %.1f ps)\n",
                     (*first - reference[0]) * 1e12, settled_offset_s * 1e12,
                     (*first - reference[0] - settled_offset_s) * 1e12);
-    std::printf("hold run: charge %.2f fC against %.2f fC, %zu count errors\n", result.charge_c * 1e15,
-                result.expected_c * 1e15, result.count_errors);
+    std::printf("hold run: charge %.2f fC against %.2f fC, %zu count errors, detector late in %zu of %zu cycles\n",
+                result.charge_c * 1e15, result.expected_c * 1e15, result.count_errors, result.late_cycles,
+                hold_cycles);
 
     // the hold run's cycles for the lock transient plot, placed after the settle run's end
     std::ofstream plot(bench.folder + "/hold_phase.dat");
@@ -551,6 +565,7 @@ int lock_bench(const Bench& bench) {
     print_figure("hold_count_errors", static_cast<double>(held.count_errors));
     print_figure("hold_charge_fc", held.charge_c * 1e15);
     print_figure("hold_expected_fc", held.expected_c * 1e15);
+    print_figure("hold_late_cycles", static_cast<double>(held.late_cycles));
     print_figure("calibration_cpu_s", calibration_cpu);
     print_figure("settle_cpu_s", settle_cpu);
     print_figure("trim_cpu_s", trim_cpu);

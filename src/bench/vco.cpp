@@ -15,7 +15,7 @@ constexpr double window_low_v = 0.70;
 constexpr double window_high_v = 1.30;
 constexpr double guard_low_v = 0.75;
 constexpr double guard_high_v = 1.25;
-constexpr double gain_point_split_hz = 900e6;
+constexpr double gain_point_split_hz = 937.5e6;  // a 64-cycle count above 99
 constexpr std::size_t measured_cycles = 25;
 
 // clk must come within this share of vreg of both rails in every measured cycle

@@ -64,11 +64,12 @@ int count_at(double ring_hz, int window_cycles) {
     return int(std::floor(feedback_hz * window_cycles / reference_hz));
 }
 
-// K(f) = f ln(Ca / Cb) / (Va - Vb)
-double local_gain(double target_hz, int count_a, double volts_a, int count_b, double volts_b) {
+// K = (Fa - Fb) / (Va - Vb), with F = 12 C x 50 MHz / 64 for a 64-cycle count C
+double local_gain(int count_a, double volts_a, int count_b, double volts_b) {
     if (count_a <= 0 || count_b <= 0 || volts_a == volts_b)
         throw std::runtime_error("gain trim needs two positive counts at two voltages");
-    return target_hz * std::log(double(count_a) / double(count_b)) / (volts_a - volts_b);
+    const double hz_per_count = 12.0 * reference_hz / 64.0;
+    return (count_a - count_b) * hz_per_count / (volts_a - volts_b);
 }
 
 double trim_constant() {

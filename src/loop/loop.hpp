@@ -14,7 +14,7 @@ struct LoopParameters {
     double kvco_hz_per_v;    // ring gain at the operating point
     int ratio;               // ring to reference, 2N
     double r_ohm = 8e3;
-    double c1_f = 55e-12;
+    double c1_f = 45e-12;
     double c2_f = 0.95e-12;  // every capacitance on vctrl
     double regulator_hz = 50e6;
     double divider_delay_s = 1e-9;
@@ -34,8 +34,8 @@ LoopFigures loop_figures(const LoopParameters& loop);
 // calibration counts: feedback edges at divide-by-6 over a window of reference cycles
 int count_at(double ring_hz, int window_cycles);
 
-// local gain of a band at the target, interpolated on a logarithmic frequency scale from two counts
-double local_gain(double target_hz, int count_a, double volts_a, int count_b, double volts_b);
+// gain of a band as the straight line through two counts, the same at every target in the band
+double local_gain(int count_a, double volts_a, int count_b, double volts_b);
 
 // pump code of the gain trim, Icp = G 2N / K(f), rounded and limited to the code range
 int trim_code(double kvco_hz_per_v, int ratio);

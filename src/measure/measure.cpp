@@ -451,14 +451,16 @@ std::size_t point_at(const std::vector<double>& volts, double v, const char* wha
 
 }  // namespace
 
-std::vector<double> log_gain_per_v(const std::vector<double>& volts, const std::vector<double>& hz)
+namespace {
+
+// derivative of the Lagrange parabola through each point and its neighbours
+std::vector<double> slope_per_v(const std::vector<double>& volts, const std::vector<double>& y)
 {
-    check_curve(volts, hz, "log_gain_per_v");
     std::vector<double> gain;
     for (std::size_t i = 0; i < volts.size(); ++i) {
         const std::size_t middle = std::min(std::max<std::size_t>(i, 1), volts.size() - 2);
         const double x0 = volts[middle - 1], x1 = volts[middle], x2 = volts[middle + 1];
-        const double y0 = std::log(hz[middle - 1]), y1 = std::log(hz[middle]), y2 = std::log(hz[middle + 1]);
+        const double y0 = y[middle - 1], y1 = y[middle], y2 = y[middle + 1];
 
         // derivative of the Lagrange parabola at volts[i]
         const double x = volts[i];
@@ -469,15 +471,27 @@ std::vector<double> log_gain_per_v(const std::vector<double>& volts, const std::
     return gain;
 }
 
+}  // namespace
+
+std::vector<double> log_gain_per_v(const std::vector<double>& volts, const std::vector<double>& hz)
+{
+    check_curve(volts, hz, "log_gain_per_v");
+    std::vector<double> log_hz;
+    for (double f : hz)
+        log_hz.push_back(std::log(f));
+    return slope_per_v(volts, log_hz);
+}
+
 double chord_error_pct(const std::vector<double>& volts, const std::vector<double>& hz, double v_mid, double v_gain,
                        double v_from, double v_to)
 {
-    const std::vector<double> local = log_gain_per_v(volts, hz);
+    check_curve(volts, hz, "chord_error_pct");
+    const std::vector<double> local = slope_per_v(volts, hz);
     const std::size_t mid = point_at(volts, v_mid, "chord_error_pct");
     const std::size_t far = point_at(volts, v_gain, "chord_error_pct");
     if (mid == far)
         fail("chord_error_pct: the two points of the chord are the same");
-    const double chord = std::log(hz[mid] / hz[far]) / (volts[mid] - volts[far]);
+    const double chord = (hz[mid] - hz[far]) / (volts[mid] - volts[far]);
 
     double worst = -1;
     for (std::size_t i = 0; i < volts.size(); ++i) {

@@ -79,7 +79,7 @@ double mean_power(const std::vector<double>& time, const std::vector<double>& cu
 std::vector<double> log_gain_per_v(const std::vector<double>& volts, const std::vector<double>& hz);
 
 // worst |chord / local - 1| in percent over the curve's points from v_from to v_to, where the chord is
-// ln(f(v_mid) / f(v_gain)) / (v_mid - v_gain) and both voltages are points of the curve
+// (f(v_mid) - f(v_gain)) / (v_mid - v_gain), the local gain is df/dv and both voltages are points of the curve
 double chord_error_pct(const std::vector<double>& volts, const std::vector<double>& hz, double v_mid, double v_gain,
                        double v_from, double v_to);
 

@@ -198,7 +198,8 @@ module sequence_tb;
             if (window_band[index] != 3'(index / 2)) fail($sformatf("table window %0d on band %0d", index,
                                                                       window_band[index]));
             if (index % 2 == 0 && window_preset[index] != 2'b10) fail("table band not counted at Vmid first");
-            if (index % 2 == 1 && window_preset[index] != (index < 8 ? 2'b01 : 2'b11))
+            // bands 0 to 2 count above 99 at Vmid on this ring and take their gain point at Vlo
+            if (index % 2 == 1 && window_preset[index] != (index < 6 ? 2'b01 : 2'b11))
                 fail($sformatf("table window %0d at preset %b", index, window_preset[index]));
             if (window_length[index] != 64) fail($sformatf("table window %0d lasts %0d", index,
                                                           window_length[index]));

@@ -3,10 +3,8 @@
 module trim_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
-    logic [8:0]  count_high;
-    logic [8:0]  count_low;
-    logic [15:0] log_high;
-    logic [15:0] log_low;
+    logic [3:0]  trim_ratio = 4'd6;
+    logic [8:0]  difference = 9'd0;
     logic        start = 1'b0;
     logic        done;
     logic [4:0]  code;
@@ -16,19 +14,14 @@ module trim_tb;
     logic [2:0]  refresh_band = 3'd0;
     logic [8:0]  refresh_mid = 9'd0;
     logic [8:0]  refresh_gain = 9'd0;
-    logic        refresh_gain_low = 1'b0;
     logic [3:0]  query_ratio = 4'd6;
     logic        query_in_window;
-    logic [15:0] query_log_high;
-    logic [15:0] query_log_low;
+    logic [8:0]  query_difference;
 
     always #10 clk = !clk;
 
-    log2_count high_log (.count(count_high), .log2(log_high));
-    log2_count low_log (.count(count_low), .log2(log_low));
-
     gain_trim trim (
-        .clk(clk), .rst_n(rst_n), .abort(1'b0), .start(start), .log_high(log_high), .log_low(log_low),
+        .clk(clk), .rst_n(rst_n), .abort(1'b0), .start(start), .ratio(trim_ratio), .difference(difference),
         .done(done), .code(code)
     );
 
@@ -37,68 +30,49 @@ module trim_tb;
         .build_start(1'b0), .build_done(), .band_request(), .preset_request(), .count_start(),
         .count_ready(1'b0), .count_done(1'b0), .count_value(9'd0),
         .refresh(refresh), .refresh_band(refresh_band), .refresh_mid(refresh_mid), .refresh_gain(refresh_gain),
-        .refresh_gain_low(refresh_gain_low),
         .query_band(refresh_band), .query_ratio(query_ratio), .query_in_window(query_in_window),
-        .query_log_high(query_log_high), .query_log_low(query_log_low),
+        .query_difference(query_difference),
         .find_start(1'b0), .find_ratio(4'd6), .find_center(3'd0), .find_direction(2'd0),
         .find_done(), .find_found(), .find_band()
     );
 
     integer failures = 0;
     integer checks = 0;
-    integer log_worst_ulp = 0;
-    integer off_by_one = 0;
     integer window_checks = 0;
     integer window_near_edge = 0;
 
-    function automatic integer expected_code(input integer high, input integer low);
-        real exact;
-        if (high <= low) return 31;
-        exact = 5.569 / $ln(real'(high) / real'(low));
-        if (exact >= 31.0) return 31;
-        if (exact < 1.0) return 1;
-        return integer'($floor(exact + 0.5));
+    // round(59.4 N / D) in integers, limited to 1 to 31
+    function automatic integer expected_code(input integer loop_ratio, input integer count_difference);
+        integer exact;
+        if (count_difference == 0) return 31;
+        exact = (594 * loop_ratio + 5 * count_difference) / (10 * count_difference);
+        if (exact > 31) return 31;
+        if (exact < 1) return 1;
+        return exact;
     endfunction
 
     initial begin
         integer expected;
-        integer error;
         real predicted;
         real target;
         #25 rst_n = 1'b1;
 
-        // log2 of every count against the real logarithm, in units of 1 / 4096
-        for (integer value = 1; value < 512; value++) begin
-            count_high = 9'(value);
-            #1;
-            error = integer'(log_high) - integer'($floor(4096.0 * $ln(real'(value)) / $ln(2.0) + 0.5));
-            if (error < 0) error = -error;
-            if (error > log_worst_ulp) log_worst_ulp = error;
-        end
-        if (log_worst_ulp > 1) begin
-            $display("trim_tb: log2 is %0d units of 1/4096 off", log_worst_ulp);
-            failures++;
-        end
-
-        // every pair of counts from 40 to 260
-        for (integer high = 40; high <= 260; high++)
-            for (integer low = 40; low <= 260; low++) begin
+        // every ratio against every count difference up to 300
+        for (integer ratio_value = 6; ratio_value <= 12; ratio_value++)
+            for (integer count_difference = 0; count_difference <= 300; count_difference++) begin
                 @(negedge clk);
-                count_high = 9'(high);
-                count_low  = 9'(low);
+                trim_ratio = 4'(ratio_value);
+                difference = 9'(count_difference);
                 start      = 1'b1;
                 @(negedge clk);
                 start = 1'b0;
                 while (!done) @(negedge clk);
-                expected = expected_code(high, low);
+                expected = expected_code(ratio_value, count_difference);
                 checks++;
                 if (integer'(code) != expected) begin
-                    off_by_one++;
-                    if (integer'(code) > expected + 1 || integer'(code) + 1 < expected) begin
-                        failures++;
-                        if (failures < 10) $display("trim_tb: counts %0d and %0d give %0d, not %0d", high, low, code,
-                                                    expected);
-                    end
+                    failures++;
+                    if (failures < 10) $display("trim_tb: N = %0d and a difference of %0d give %0d, not %0d",
+                                                ratio_value, count_difference, code, expected);
                 end
             end
 
@@ -107,18 +81,22 @@ module trim_tb;
             for (integer gain = 30; gain <= 260; gain += 11)
                 for (integer ratio_value = 6; ratio_value <= 12; ratio_value++) begin
                     @(negedge clk);
-                    refresh          = 1'b1;
-                    refresh_band     = 3'(mid % 8);
-                    refresh_mid      = 9'(mid);
-                    refresh_gain     = 9'(gain);
-                    refresh_gain_low = gain < mid;
-                    query_ratio      = 4'(ratio_value);
+                    refresh      = 1'b1;
+                    refresh_band = 3'(mid % 8);
+                    refresh_mid  = 9'(mid);
+                    refresh_gain = 9'(gain);
+                    query_ratio  = 4'(ratio_value);
                     @(negedge clk);
                     refresh = 1'b0;
                     #1;
+                    if (integer'(query_difference) != (gain > mid ? gain - mid : mid - gain)) begin
+                        failures++;
+                        if (failures < 10) $display("trim_tb: counts %0d and %0d give a difference of %0d", mid, gain,
+                                                    query_difference);
+                    end
                     if (gain == mid) continue;
                     target    = 32.0 * ratio_value / 3.0;
-                    predicted = 1.0 + (gain < mid ? -0.3 : 0.3) * $ln(target / mid) / $ln(real'(gain) / mid);
+                    predicted = 1.0 + (gain < mid ? -0.3 : 0.3) * (target - mid) / (gain - mid);
                     window_checks++;
                     if ((predicted > 0.7495 && predicted < 0.7505) || (predicted > 1.2495 && predicted < 1.2505)) begin
                         window_near_edge++;
@@ -129,8 +107,8 @@ module trim_tb;
                     end
                 end
 
-        $display("trim_tb checks %0d off_by_one %0d log_worst_ulp %0d window_checks %0d near_edge %0d failures %0d",
-                 checks, off_by_one, log_worst_ulp, window_checks, window_near_edge, failures);
+        $display("trim_tb checks %0d window_checks %0d near_edge %0d failures %0d", checks, window_checks,
+                 window_near_edge, failures);
         $display("trim_tb done");
         $finish;
     end

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# log2 table, trim codes for every pair of counts from 40 to 260, and the guarded window
+# trim codes for every ratio and count difference up to 300, and the guarded window
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 work=build/rtl
