@@ -38,23 +38,24 @@ First review
      - Waiting for four lock windows before ungating the tile clock made a full-range change take about 12 us.
      - high
      - The tile clock is ungated after 16 quiet reference cycles, and the lock bit follows later.
-     - ``model`` bench ``range_settling``, 6 to 12 and 12 to 6 timed on the ungated tile clock (8.7 and 9.22 us at tt
-       and slow; no figure at fast, pending).
+     - ``model`` bench ``range_settling``, 6 to 12 and 12 to 6 timed on the ungated tile clock, at every corner
+       (figures in the README).
    * - DR4
      - A trim proportional to N over the count difference let the bandwidth follow N / N_cal (2.2 to 3.9 MHz
        within one band).
      - high
-     - Icp = G 2N / K(f), with the band's local gain at the target interpolated on a logarithmic scale from its two
-       counts, recomputed at every ratio.
-     - The loop equations implement the trim and the lock bench uses them. ``loop-test`` checks the trim's scaling
-       with ratio and gain. The ``model`` bench judges bandwidth and margin at every ratio in every band after trim; the
-       rows are missed and pending (the trim's log-scale chord on a nearly linear ring).
+     - Icp = G 2N / K, recomputed at every ratio. The plan read K(f) on a logarithmic scale; the ring is nearly
+       linear in vctrl, so K is now the straight line through the band's two counts (see the trim transfer).
+     - The Verilated trim sets the model's codes, and the lock bench uses the same rule. ``loop-test`` checks the
+       trim's scaling with ratio and gain, and ``trim_test.sh`` the logic's codes. The ``model`` bench judges
+       bandwidth and margin at every ratio in every band after trim, at every corner.
    * - DR5
      - A 50 MHz step out of the band needed a full search of about 8 us against the 3 us limit.
      - high
      - A band table is counted at start-up, and a step out of the guarded window takes the next band from it.
-     - ``model`` bench ``step_settling`` over every single step (2.7 us at tt, 3.02 us at slow, pending) and the
-       ``logic`` bench's step cases.
+     - ``model`` bench ``step_settling`` over every single step at every corner, and the ``logic`` bench's step
+       cases. A hop keeps ``vctrl`` instead of presetting Vmid, and C1 is 45 pF (see the design note on step
+       settling).
    * - DR6
      - 23 dB of regulator PSRR turned 20 mV of supply ripple into a 0.18 to 0.25% frequency shift.
      - medium
@@ -71,10 +72,11 @@ First review
      - Phase margin at slow fell to 54.6 deg with a 15% trim error, 1 ns of divider latency and 0.1 pF of
        parasitics on vctrl.
      - medium
-     - C1 = 55 pF and C2 = 0.95 pF including every measured parasitic on vctrl, divider latency in the loop
-       equations, trim error within 10%.
+     - C1 = 55 pF (45 pF since the step-settling note) and C2 = 0.95 pF including every measured parasitic on
+       vctrl, divider latency in the loop equations, trim error within 10%.
      - The filter's drawn C2 is 0.95 pF less the measured capacitance on vctrl. The loop equations carry the
-       latency. The ``model`` bench at slow measures C on ``vctrl`` and the latency (54.0 deg, pending).
+       latency. The ``model`` bench measures C on ``vctrl`` and the latency at every corner and judges
+       ``phase_margin``.
    * - DR9
      - A target below every band looked reachable by extrapolation, so the loop railed vctrl and raised no flag.
      - medium
@@ -108,8 +110,9 @@ was then checked against the circuits where a circuit exists.
        so the tile sees 410 to 466 MHz at a voltage scaled for 350 MHz.
      - high
      - The tile clock is gated before any preset or band change and ungated after the quiet phase.
-     - The logic gates ``out_en`` before every preset and band change; the ``logic`` bench checks every run for a
-       cycle with the clock ungated under a preset.
+     - The logic gates ``out_en`` before every preset and band change (a hop no longer presets, but stays gated
+       until its quiet phase); the ``logic`` bench checks every run for a cycle with the clock ungated under a
+       preset.
    * - R2
      - Calibrated at -40 C and warmed to 125 C, a band accepted at 1.24 V needs about 1.37 V, outside the control
        window.
@@ -147,8 +150,9 @@ was then checked against the circuits where a circuit exists.
      - high
      - Ungating and lock detection use a transistor detector of the difference between up and down, with its
        threshold measured at every corner.
-     - ``detector`` bench at every corner (rows ``detector_threshold_low`` and ``_high``: 204.9 to 357.4 ps) and the
-       model's ``late`` from the measured threshold. Joining the detector to the loop top level is pending.
+     - ``detector`` bench at every corner (rows ``detector_threshold_low`` and ``_high``) and the model's ``late``
+       from the measured threshold. The detector is in the loop top level, and the lock bench's hold run prints
+       the cycles in which it flags (``lock.hold_late_cycles``, not judged).
 
 Review of the first landing
 ---------------------------
@@ -327,8 +331,10 @@ Review of the proposed trim change
 
 The proposed linear-scale trim and guard (``doc/trim_transfer.rst``) was read by one reviewer, a helper of this
 project, who was given only the specification and that document and worked its cases by hand and with small
-calculations. The change is not built, so no finding is covered by a run yet; each answer below says what the
-change must carry before the logic is changed.
+calculations. The change has since been built. The answers below say what was done, and the covering column names
+the runs; the figures of the model bench's own parameters come from ``build/try/model-slow`` (slow, this
+revision's schematic), ``tests/cases/model/tt.params`` (tt) and ``build/modelbench/fast`` (fast, the schematic
+before the filter change, whose bands are unchanged).
 
 .. list-table::
    :header-rows: 1
@@ -344,24 +350,27 @@ change must carry before the logic is changed.
        the crossover would be about 2.27 MHz, and a gain 2.4 % lower misses the window. N = 10 and 11 also reach
        the limit below 0.60 and 0.66 GHz/V.
      - high
-     - A wider code range (a sixth bit or a range bit) with the pump's headroom at 100 to 160 uA checked, and N =
-       12 in band 0 at slow as a model case.
-     - Not built: the ``model`` bench's bandwidth rows stay pending.
+     - The schematic's bands are steeper than the case assumed: the largest code that the rule asks for on the
+       measured bands is 31.7 (N = 8 in band 2 at slow, counts 73 and 88), so the code range of 1 to 31 is kept and
+       that one point runs 3 % low. A sixth bit is not built.
+     - ``model`` bench ``bandwidth_low`` at every corner, which includes that point.
    * - P2
      - A band whose gain falls with ``vctrl`` read through the chord on the other side of Vmid: at N = 6 with a
        gain slope of -0.4 to -0.5 /V the trim is 28 to 32 % high, past the bandwidth or the slow margin.
      - medium
-     - Count the third tap where the divider's range allows and use the segment on the target's side, or
-       correct from the ring bench; the measured curvature decides.
-     - Not built.
+     - The measured curvature is small: the vco bench prints the straight chord's worst error over the window
+       (``vco.trim_chord_error_pct``, now on the linear chord), and the model's bandwidth figures use each band's
+       measured local gain at the lock point. A third tap is not counted.
+     - ``vco`` bench chord figure and ``model`` bench bandwidth rows at every corner.
    * - P3
      - With the window scaled by vdd (1.1875 V top at 1.71 V), band 0 reaching 1200 MHz at 1.20 V is rejected
        and N = 12 fails calibration; at 1.89 V a 600 MHz target 35 mV inside the window is rejected in one of four
        count phases.
      - high
-     - The ends of the 600 to 1200 MHz range must sit at least 50 mV inside the window at every corner on the
-       ring bench, or the taps must be taken from a supply-independent reference.
-     - Not built.
+     - The guard is kept on the vdd-scaled ladder, so that it is a pure count comparison. On the measured bands
+       N = 12 sits in band 0 at 1.093 V at slow (94 mV inside 1.1875 V) and N = 6 in band 7 at 0.827 V at fast
+       (40 mV inside 0.7875 V, short of the 50 mV asked for). Every ratio is reached at every corner.
+     - ``model`` bench: every ratio reached at every corner (no ``cal_fail`` over the steps and range changes).
    * - P4
      - The supply cancels only if the pump unit scales with vdd; a beta-multiplier unit would leave +5.3 % and
        -4.8 % at 1.71 and 1.89 V.
@@ -373,9 +382,10 @@ change must carry before the logic is changed.
      - A difference of two counts can be off by up to two counts, 5.7 to 12 % of the trim, and with rounding the
        worst trim error is -6.7 and +12.6 %.
      - low
-     - The budget is stated with the two-count bound, and a 128-cycle count is used where the difference is
-       below 25.
-     - Not built.
+     - The two-count bound is stated in the trim transfer. A 128-cycle count is not used, because it would add
+       1.28 us to a full-range change (9.2 us at slow against 10 us). The model runs the trim on the counts of eight
+       count phases, so the bound is inside its bandwidth figures.
+     - ``model`` bench bandwidth rows at every corner.
    * - P6
      - A band just above the 900 MHz split counted at Vlo at 1.89 V runs the ring at 528 to 554 MHz for gains of
        1.1 to 1.18 GHz/V, at or below the 540 MHz end of the specified divider range.

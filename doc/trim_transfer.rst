@@ -30,8 +30,9 @@ With counts 64 cycles long, a band's two counts differ by 16 to 35 on the schema
 difference is 3 to 6 % of the trim, and a difference read two counts off (P5 of the design review) moves the trim
 by up to 12 %. The model bench runs the trim on the counts that it simulates in eight phases of the count window,
 so that error is inside its bandwidth figures. The code's range is 1 to 31. On the model bench's parameters the
-largest code is 30 (N = 12 in band 0 at slow, run ``build/try/model-slow``), so the limit is not reached on the
-schematic's bands.
+largest code that the rule asks for is 31.7 (N = 8 in band 2 at slow, counts 73 and 88, run
+``build/try/model-slow``), which is limited to 31 and runs that one point 3 % low; everywhere else the code stays
+inside the range.
 
 History
 -------

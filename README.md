@@ -8,7 +8,8 @@ sky130A PDK in `cells/`, simulated in ngspice with junction areas and estimated 
 
 ```
 ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 stages) -> ring buffers
-               ^                   ^ presets                          ^ band[2:0]         | clk/clkb
+               ^       |           ^ presets                          ^ band[2:0]         | clk/clkb
+               |       +-> quiet-phase detector -> late                                   |
                |                   | icp[4:0]                                             v
                |                                                          CML /2 (tail injection)
                |                                                                          | I, Q
@@ -122,7 +123,7 @@ CI prints.
 | `bias` | vdd vss en nbias pbias | beta-multiplier bias with start-up, 10 uA mirror references |
 | `pfd` | vdd vss ref fb up upb dn dnb | tri-state PFD of two kit flip-flops with a delayed reset |
 | `pump` | vdd vss up upb dn dnb en icp4..icp0 nbias vctrl | current-steering pump, Icp = code x 2.5 uA, unit set by vdd over a resistor matched to the filter's |
-| `filter` | vdd vss vctrl preset1 preset0 | R = 8 kohm, C1 = 55 pF, C2 = 0.95 pF with parasitics, buffered presets Vlo, Vmid, Vhi |
+| `filter` | vdd vss vctrl preset1 preset0 | R = 8 kohm, C1 = 45 pF, C2 = 0.95 pF with parasitics, buffered presets Vlo, Vmid, Vhi |
 | `regulator` | vdd vss en vctrl pbias vreg | OTA with two degenerated input pairs and a PMOS pass device, vreg = (vctrl + vfix) / 2 with vfix of about 1.44 V from the bias current (`doc/oscillator_transfer.rst`) |
 | `ring` | vreg vss b0..b5 clk clkb | three pseudo-differential stages and their buffers (`ring_buffer`) |
 | `bands` | vreg vss node band2..band0 | 3-bit switched MIM bank, one a ring node |
@@ -130,11 +131,11 @@ CI prints.
 | `cml2cmos` | vdd vss inp inn out nbias | CML-to-CMOS converter, two (Q is a matched load) |
 | `tspc_div` | vdd vss clk n3..n0 fb | TSPC divider by 6 to 12 |
 | `outbuf` | vdd vss clk en out | glitch-free gated output buffer into 200 fF |
-| `pulse_detector` | vdd vss ref up dn late | quiet-phase detector: flags a reference cycle whose up and down pulses differ by more than its threshold (built and benched; not yet in the loop top level) |
+| `pulse_detector` | vdd vss ref up dn late | quiet-phase detector: flags a reference cycle whose up and down pulses differ by more than its threshold; its flag is the loop top level's `late` output to the logic |
 
 The loop top level, `cells/lentick.spice`, wires them as the diagram shows and carries the wire estimates between
-blocks. The estimating rule is in `doc/parasitics.rst`. The control logic is SystemVerilog in `rtl/` (`doc/control_logic.rst`), and the event-driven loop model in `model/`
-runs it through Verilator.
+blocks. The estimating rule is in `doc/parasitics.rst`. The control logic is SystemVerilog in `rtl/`
+(`doc/control_logic.rst`), and the event-driven loop model in `model/` runs it through Verilator.
 
 ## Use
 
