@@ -139,6 +139,10 @@ calibration. The guard must be derived from ring sweeps at both temperature extr
 cold still locks inside 0.70 to 1.30 V hot, and the table counts must be refreshed before a later step relies on
 them. The model must cover calibration at one extreme and operation at the other.
 
+The drift bench checks this rule on the schematic's bands and finds it out of reach with a guard alone: the ring
+runs 14 to 22 % slower at 125 C than at -40 C at a fixed ``vctrl`` (see the design note on temperature drift).
+The logic keeps the 0.75 to 1.25 V guard and does not refresh its table after calibration.
+
 Ratio changes
 ~~~~~~~~~~~~~
 

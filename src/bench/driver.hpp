@@ -51,6 +51,7 @@ int lock_full(const Bench& bench, int cycle_limit);
 int preset_bench(const Bench& bench);
 int divider_bench(const Bench& bench);
 int model_bench(const Bench& bench);
+int drift_bench(const Bench& bench);
 
 // one settled point of the oscillator (regulator, ring, band bank and divider load) from the vco deck
 struct RingPoint {

@@ -1,0 +1,27 @@
+Temperature drift: the ring moves by about one band between -40 and 125 C
+=========================================================================
+
+Failure
+-------
+
+The drift bench at tt (run ``build/try/drift-tt``, schematic) sweeps every band at tt and 1.8 V at -40 C and at
+125 C, takes the bands and ratios that the logic's guard accepts on the counts at one temperature, and locks them on
+the curves of the other. Of 36 such cases 14 lock outside the 0.70 to 1.30 V control window, the worst 301 mV
+outside (band 3 at N = 10 needs 1.535 V hot after calibration at 1.158 V cold), so ``drift.margin_min_mv`` is
+-300.9 mV against at least 0.
+
+Cause
+-----
+
+At a fixed ``vctrl`` the ring runs 14.0 % (band 7) to 22.4 % (band 0) slower at 125 C than at -40 C, which is
+about one band step and 0.2 to 0.4 V of ``vctrl``. The window has 0.05 V between the guard and its edges, so no
+choice of guard inside the window can hold a band through the whole temperature range, which is what the design
+review's R2 asked of the guard.
+
+Fix
+---
+
+Not applied. Two directions remain, and both change the plan: a ring supply whose fixed point ``vfix`` falls with
+temperature so that it cancels most of the ring's drift, or a pair of comparators on ``vctrl`` against the guard's
+edges that ask the logic for a gated hop to the next band before the window is left. The row stays pending with
+this figure; no attempt to meet it has been recorded yet.
