@@ -90,6 +90,44 @@ int main() {
     throws("trim with no gain", [] { trim_code(0.0, 24); });
     throws("loop with no pump current", [] { LoopParameters dead{0.0, 1e9, 24}; loop_figures(dead); });
 
+    // the guard: N = 9 against counts 101 and 77 predicts 0.917 V, inside; N = 12 predicts 0.583 V, outside
+    check("guard accepts a target near Vmid", guard_accepts(101, 77, 9));
+    check("guard refuses a target past Vlo", !guard_accepts(101, 77, 12));
+    check("guard at exactly 0.25 V below", guard_accepts(100, 92, 10) && !guard_accepts(100, 93, 10));
+    check("guard at exactly 0.25 V above", guard_accepts(100, 108, 10) && !guard_accepts(100, 107, 10));
+
+    // straight segments, and their extension past the swept ends
+    const BandSweep band{{0.7, 1.0, 1.3}, {600e6, 900e6, 1500e6}};
+    near("vctrl inside the first segment", vctrl_at(band, 750e6), 0.85, 1e-12);
+    near("vctrl inside the second segment", vctrl_at(band, 1200e6), 1.15, 1e-12);
+    near("vctrl below the sweep", vctrl_at(band, 500e6), 0.6, 1e-12);
+    near("vctrl above the sweep", vctrl_at(band, 1800e6), 1.45, 1e-12);
+    throws("a sweep of one point", [] { vctrl_at(BandSweep{{1.0}, {900e6}}, 900e6); });
+    throws("a sweep that falls", [] { vctrl_at(BandSweep{{0.7, 1.0}, {900e6, 600e6}}, 700e6); });
+
+    // a band 20 % slower at the other temperature: N = 9 accepted at 0.921 V needs 1.276 V there
+    const BandSweep cold{{0.7, 1.0, 1.3}, {760e6, 950e6, 1140e6}};
+    const BandSweep hot{{0.7, 1.0, 1.3}, {608e6, 760e6, 912e6}};
+    const auto warming = drift_cases({cold}, {hot}, 0.7, 1.0, 1.3, 0.7, 1.3);
+    bool found = false;
+    for (const DriftCase& item : warming)
+        if (item.tile_ratio == 9) {
+            found = true;
+            near("calibrated lock point", item.calibrated_v, 0.9211, 1e-3);
+            near("running lock point", item.running_v, 1.2763, 1e-3);
+            near("margin inside the window", item.margin_v, 0.0237, 1e-3);
+        }
+    check("N = 9 is accepted cold", found);
+    check("N = 8 to 11 accepted cold, 6, 7 and 12 not", warming.size() == 4);
+    near("worst margin of the warming cases, N = 11", worst_margin(warming) * 1e3, -371.1, 0.5);
+    const std::vector<DriftCase> pair_a = {{0, 6, 1.0, 1.0, 0.05}, {0, 7, 1.0, 1.0, -0.02}};
+    const std::vector<DriftCase> pair_b = {{0, 7, 1.0, 1.0, -0.02}, {0, 6, 1.0, 1.0, 0.05}};
+    near("worst margin, worse case last", worst_margin(pair_a), -0.02, 1e-12);
+    near("worst margin, worse case first", worst_margin(pair_b), -0.02, 1e-12);
+    throws("worst margin of no cases", [] { worst_margin({}); });
+    throws("drift with bands missing at one temperature", [&] { drift_cases({cold, cold}, {hot}, 0.7, 1.0, 1.3, 0.7, 1.3); });
+    throws("drift with the ladder off the sweep", [&] { drift_cases({cold}, {hot}, 0.75, 1.0, 1.3, 0.7, 1.3); });
+
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }

@@ -656,6 +656,16 @@ void test_count_errors()
     });
 }
 
+void test_with_temperature()
+{
+    const std::string header = "* tt\n.option seed=1\n.temp 25\n.param vdd=1.8\n";
+    check(with_temperature(header, -40) == "* tt\n.option seed=1\n.temp -40\n.param vdd=1.8\n", "cold header");
+    check(with_temperature(header, 125).find(".temp 125\n") != std::string::npos, "hot header");
+    check(with_temperature(header, 125).find(".temp 25\\n") == std::string::npos, "old temperature gone");
+    check_throws("no temperature line", "0 .temp lines", [] { with_temperature("* tt\n.param vdd=1.8\n", 125); });
+    check_throws("two temperature lines", "2 .temp lines", [] { with_temperature(".temp 25\n.temp 27\n", 125); });
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -685,6 +695,7 @@ int main(int argc, char** argv)
     run("preceding edge", test_preceding_edge);
     run("rise time", test_rise_time);
     run("count errors", test_count_errors);
+    run("with temperature", test_with_temperature);
 
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed > 0 ? 1 : 0;

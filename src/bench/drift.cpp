@@ -2,10 +2,10 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
-#include <limits>
-#include <sstream>
+#include <iterator>
 
 #include "bench/driver.hpp"
+#include "loop/loop.hpp"
 
 namespace lentick {
 
@@ -21,49 +21,23 @@ constexpr double window_low_fraction = 0.70 / 1.80;
 constexpr double window_high_fraction = 1.30 / 1.80;
 constexpr int vlo_point = 0, vmid_point = 2, vhi_point = 4;
 
-// calibration counts: 64 reference cycles with the TSPC divider at 6, gain point at Vlo above a count of 99
-constexpr double count_hz = 12.0 * 50e6 / 64.0;
-constexpr double split_count = 99.0;
-
-struct BandCurve {
-    std::vector<double> volts, hz;
-};
-
-struct Drift {
-    double margin_min_v = std::numeric_limits<double>::infinity();
-    int outside = 0;
-    int cases = 0;
-};
-
-// the corner's header with its one .temp line set to another temperature
+// the corner's header with its temperature set to another
 std::string header_at(const Bench& bench, double temp_c, const std::string& name) {
     std::ifstream in(bench.header);
     if (!in) throw MeasureError("cannot read the corner header " + bench.header);
-    std::ostringstream text;
-    std::string line;
-    int found = 0;
-    while (std::getline(in, line)) {
-        if (line.rfind(".temp", 0) == 0) {
-            line = ".temp " + std::to_string(temp_c);
-            ++found;
-        }
-        text << line << "\n";
-    }
-    if (found != 1)
-        throw MeasureError("the corner header " + bench.header + " holds " + std::to_string(found) +
-                           " .temp lines, not one");
+    const std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
     const std::string path = bench.folder + "/" + name + ".spice";
     std::ofstream out(path);
-    out << text.str();
+    out << with_temperature(text, temp_c);
     if (!out) throw MeasureError("cannot write " + path);
     return path;
 }
 
 // every band at the sweep points, each run bounded by the one before it as the vco bench bounds its own
-std::vector<BandCurve> sweep(const Bench& bench, const std::string& prefix) {
-    std::vector<BandCurve> curves;
+std::vector<BandSweep> sweep(const Bench& bench, const std::string& prefix) {
+    std::vector<BandSweep> curves;
     for (int band = 0; band < band_count; ++band) {
-        BandCurve curve;
+        BandSweep curve;
         for (double fraction : sweep_fractions) {
             const double volts = fraction * bench.vdd;
             char run[48];
@@ -89,45 +63,10 @@ std::vector<BandCurve> sweep(const Bench& bench, const std::string& prefix) {
     return curves;
 }
 
-// vctrl at which a band runs at f, on straight segments and their extension past the swept ends
-double vctrl_for(const BandCurve& curve, double f) {
-    std::size_t k = 1;
-    while (k + 1 < curve.hz.size() && curve.hz[k] < f) ++k;
-    const double slope = (curve.volts[k] - curve.volts[k - 1]) / (curve.hz[k] - curve.hz[k - 1]);
-    return curve.volts[k - 1] + (f - curve.hz[k - 1]) * slope;
-}
-
-// The logic's guard, 2 |32 N - 3 Cmid| <= 5 |Cgain - Cmid|, on the counts of calibration. A count can read as either
-// integer next to its exact value, depending on the phase of the window, so a ratio counts as accepted when any
-// pair accepts it.
-bool accepted(const BandCurve& curve, int tile_ratio) {
-    const double mid = curve.hz[vmid_point] / count_hz;
-    const double gain = curve.hz[mid > split_count ? vlo_point : vhi_point] / count_hz;
-    for (double m : {std::floor(mid), std::ceil(mid)})
-        for (double g : {std::floor(gain), std::ceil(gain)})
-            if (std::abs(32.0 * tile_ratio - 3.0 * m) * 2.0 <= 5.0 * std::abs(g - m)) return true;
-    return false;
-}
-
-// every band and ratio that calibration at one temperature accepts, locked at the other
-Drift check(const Bench& bench, const std::vector<BandCurve>& calibrated, const std::vector<BandCurve>& running,
-            const char* direction) {
-    Drift drift;
-    const double low = window_low_fraction * bench.vdd, high = window_high_fraction * bench.vdd;
-    for (int band = 0; band < band_count; ++band)
-        for (int tile_ratio = 6; tile_ratio <= 12; ++tile_ratio) {
-            if (!accepted(calibrated[band], tile_ratio)) continue;
-            const double target_hz = 2.0 * tile_ratio * 50e6;
-            const double before = vctrl_for(calibrated[band], target_hz);
-            const double after = vctrl_for(running[band], target_hz);
-            const double margin = std::min(after - low, high - after);
-            ++drift.cases;
-            if (margin < 0) ++drift.outside;
-            drift.margin_min_v = std::min(drift.margin_min_v, margin);
-            std::printf("%s: band %d, N %d: vctrl %.3f V calibrated, %.3f V running, %+.0f mV inside the window\n",
-                        direction, band, tile_ratio, before, after, margin * 1e3);
-        }
-    return drift;
+void print_cases(const std::vector<DriftCase>& cases, const char* direction) {
+    for (const DriftCase& item : cases)
+        std::printf("%s: band %d, N %d: vctrl %.3f V calibrated, %.3f V running, %+.0f mV inside the window\n",
+                    direction, item.band, item.tile_ratio, item.calibrated_v, item.running_v, item.margin_v * 1e3);
 }
 
 }  // namespace
@@ -144,15 +83,23 @@ int drift_bench(const Bench& bench) {
                     cold_curves[band].hz[vmid_point] / 1e6, hot_curves[band].hz[vmid_point] / 1e6,
                     (hot_curves[band].hz[vmid_point] / cold_curves[band].hz[vmid_point] - 1) * 100);
 
-    const Drift warming = check(bench, cold_curves, hot_curves, "calibrated at -40 C, running at 125 C");
-    const Drift cooling = check(bench, hot_curves, cold_curves, "calibrated at 125 C, running at -40 C");
-    if (warming.cases == 0 || cooling.cases == 0) throw MeasureError("no band accepts any ratio at one temperature");
+    const double vlo = sweep_fractions[vlo_point] * bench.vdd, vmid = sweep_fractions[vmid_point] * bench.vdd;
+    const double vhi = sweep_fractions[vhi_point] * bench.vdd;
+    const double low = window_low_fraction * bench.vdd, high = window_high_fraction * bench.vdd;
+    const auto warming = drift_cases(cold_curves, hot_curves, vlo, vmid, vhi, low, high);
+    const auto cooling = drift_cases(hot_curves, cold_curves, vlo, vmid, vhi, low, high);
+    print_cases(warming, "calibrated at -40 C, running at 125 C");
+    print_cases(cooling, "calibrated at 125 C, running at -40 C");
 
-    print_figure("margin_min_mv", std::min(warming.margin_min_v, cooling.margin_min_v) * 1e3);
-    print_figure("warming_margin_mv", warming.margin_min_v * 1e3);
-    print_figure("cooling_margin_mv", cooling.margin_min_v * 1e3);
-    print_figure("outside", warming.outside + cooling.outside);
-    print_figure("cases", warming.cases + cooling.cases);
+    auto outside = [](const std::vector<DriftCase>& cases) {
+        return std::count_if(cases.begin(), cases.end(), [](const DriftCase& item) { return item.margin_v < 0; });
+    };
+    const double warming_worst = worst_margin(warming), cooling_worst = worst_margin(cooling);
+    print_figure("margin_min_mv", std::min(warming_worst, cooling_worst) * 1e3);
+    print_figure("warming_margin_mv", warming_worst * 1e3);
+    print_figure("cooling_margin_mv", cooling_worst * 1e3);
+    print_figure("outside", double(outside(warming) + outside(cooling)));
+    print_figure("cases", double(warming.size() + cooling.size()));
     print_figure("cpu_s", bench.cpu_seconds());
     return 0;
 }

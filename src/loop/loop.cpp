@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace lentick {
 
@@ -70,6 +71,65 @@ double local_gain(int count_a, double volts_a, int count_b, double volts_b) {
         throw std::runtime_error("gain trim needs two positive counts at two voltages");
     const double hz_per_count = 12.0 * reference_hz / 64.0;
     return (count_a - count_b) * hz_per_count / (volts_a - volts_b);
+}
+
+bool guard_accepts(int count_mid, int count_gain, int tile_ratio) {
+    return std::abs(32 * tile_ratio - 3 * count_mid) * 2 <= 5 * std::abs(count_gain - count_mid);
+}
+
+double vctrl_at(const BandSweep& band, double f_hz) {
+    if (band.volts.size() < 2 || band.hz.size() != band.volts.size())
+        throw std::runtime_error("a band sweep needs two or more points, each with a frequency");
+    for (std::size_t k = 1; k < band.hz.size(); ++k)
+        if (!(band.hz[k] > band.hz[k - 1]) || !(band.volts[k] > band.volts[k - 1]))
+            throw std::runtime_error("a band sweep must rise in vctrl and in frequency");
+    std::size_t k = 1;
+    while (k + 1 < band.hz.size() && band.hz[k] < f_hz) ++k;
+    const double slope = (band.volts[k] - band.volts[k - 1]) / (band.hz[k] - band.hz[k - 1]);
+    return band.volts[k - 1] + (f_hz - band.hz[k - 1]) * slope;
+}
+
+namespace {
+
+// frequency of a swept band at one of its swept voltages
+double frequency_at(const BandSweep& band, double volts) {
+    for (std::size_t k = 0; k < band.volts.size() && k < band.hz.size(); ++k)
+        if (std::abs(band.volts[k] - volts) < 1e-6) return band.hz[k];
+    throw std::runtime_error("a band sweep has no point at " + std::to_string(volts) + " V");
+}
+
+}  // namespace
+
+std::vector<DriftCase> drift_cases(const std::vector<BandSweep>& calibrated, const std::vector<BandSweep>& running,
+                                   double vlo, double vmid, double vhi, double window_low_v, double window_high_v) {
+    if (calibrated.size() != running.size() || calibrated.empty())
+        throw std::runtime_error("drift needs the same bands at both temperatures");
+    const double hz_per_count = 12.0 * reference_hz / 64.0;
+    std::vector<DriftCase> cases;
+    for (std::size_t band = 0; band < calibrated.size(); ++band) {
+        const BandSweep& sweep = calibrated[band];
+        const double mid_count = frequency_at(sweep, vmid) / hz_per_count;
+        const double gain_count = frequency_at(sweep, mid_count > gain_split_count ? vlo : vhi) / hz_per_count;
+        for (int tile_ratio = 6; tile_ratio <= 12; ++tile_ratio) {
+            bool accepted = false;
+            for (double m : {std::floor(mid_count), std::ceil(mid_count)})
+                for (double g : {std::floor(gain_count), std::ceil(gain_count)})
+                    accepted = accepted || guard_accepts(int(m), int(g), tile_ratio);
+            if (!accepted) continue;
+            const double target_hz = 2.0 * tile_ratio * reference_hz;
+            const double after = vctrl_at(running[band], target_hz);
+            cases.push_back({int(band), tile_ratio, vctrl_at(sweep, target_hz), after,
+                             std::min(after - window_low_v, window_high_v - after)});
+        }
+    }
+    return cases;
+}
+
+double worst_margin(const std::vector<DriftCase>& cases) {
+    if (cases.empty()) throw std::runtime_error("no band accepts any ratio, so there is no drift case");
+    double worst = cases.front().margin_v;
+    for (const DriftCase& item : cases) worst = std::min(worst, item.margin_v);
+    return worst;
 }
 
 double trim_constant() {

@@ -43,6 +43,32 @@ int trim_code(double kvco_hz_per_v, int ratio);
 // the trim constant G, chosen so that the nominal loop crosses over at the design centre
 double trim_constant();
 
+// the logic's guard on a band's two 64-cycle counts: the straight line through them puts the target within
+// 0.25 V x vdd / 1.8 of Vmid, that is 2 |32 N - 3 Cmid| <= 5 |Cgain - Cmid| for a tile ratio N
+bool guard_accepts(int count_mid, int count_gain, int tile_ratio);
+
+// the logic takes a band's gain point at Vlo when its Vmid count is above this, at Vhi otherwise
+constexpr int gain_split_count = 99;
+
+// a band swept over vctrl, frequencies rising
+struct BandSweep {
+    std::vector<double> volts, hz;
+};
+
+// vctrl at which a swept band runs at f, on straight segments extended past the swept ends
+double vctrl_at(const BandSweep& band, double f_hz);
+
+// Every band and tile ratio that the guard accepts on the counts of one sweep (either integer next to each exact
+// count, as the window's phase decides), locked on the other sweep of the same band. The margin is the distance of
+// that lock point inside [window_low_v, window_high_v], negative outside; the worst case is kept.
+struct DriftCase {
+    int band, tile_ratio;
+    double calibrated_v, running_v, margin_v;
+};
+std::vector<DriftCase> drift_cases(const std::vector<BandSweep>& calibrated, const std::vector<BandSweep>& running,
+                                   double vlo, double vmid, double vhi, double window_low_v, double window_high_v);
+double worst_margin(const std::vector<DriftCase>& cases);
+
 constexpr double design_crossover_hz = 2.9e6;
 
 }  // namespace lentick

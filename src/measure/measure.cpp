@@ -678,4 +678,24 @@ double peak_frequency_shift_pct(const std::vector<double>& edges, const std::vec
     return peak;
 }
 
+std::string with_temperature(const std::string& header, double temp_c)
+{
+    std::istringstream in(header);
+    std::ostringstream out;
+    std::string line;
+    int found = 0;
+    while (std::getline(in, line)) {
+        if (line.rfind(".temp", 0) == 0) {
+            std::ostringstream value;
+            value << ".temp " << temp_c;
+            line = value.str();
+            ++found;
+        }
+        out << line << "\n";
+    }
+    if (found != 1)
+        fail("with_temperature: the header holds " + std::to_string(found) + " .temp lines, not one");
+    return out.str();
+}
+
 }  // namespace lentick

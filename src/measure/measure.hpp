@@ -114,4 +114,7 @@ std::size_t count_errors(const std::vector<double>& reference, const std::vector
 double peak_frequency_shift_pct(const std::vector<double>& edges, const std::vector<double>& reference_edges,
                                 double from, std::size_t cycles);
 
+// a spice header with its one .temp line set to temp_c; a header with no .temp line or with several fails
+std::string with_temperature(const std::string& header, double temp_c);
+
 }  // namespace lentick
