@@ -120,9 +120,10 @@ was then checked against the circuits where a circuit exists.
      - The guard comes from ring sweeps at both temperature extremes, and the table is refreshed before it is
        used again.
      - The ``drift`` bench sweeps every band cold and hot at each corner's process and supply and locks every band
-       and ratio accepted at one extreme on the curves of the other (row ``temperature_drift`` of the project's
-       own). It misses by about 0.3 V at tt, because the ring moves by about one band over temperature; the row is
-       pending (see the design note on temperature drift), and the table is not refreshed after calibration.
+       and ratio accepted at one extreme on the curves of the other, and prints the worst margin on a stretch row
+       (``temperature_drift``, gating nothing). It misses by about 0.3 V at tt, because the ring moves by about one
+       band over temperature (see the design note on temperature drift). The model case and the logic's response
+       are not built, and the case stays on the pending list.
    * - R3
      - The ring buffers run on vreg, so the CML divider's drive depends on the band as well as the frequency. A
        buffer on 0.70 V stopped the divider above 1022 MHz at tt.

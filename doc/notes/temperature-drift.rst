@@ -8,7 +8,8 @@ The drift bench at tt (run ``build/try/drift-tt``, schematic) sweeps every band 
 125 C, takes the bands and ratios that the logic's guard accepts on the counts at one temperature, and locks them on
 the curves of the other. Of 36 such cases 14 lock outside the 0.70 to 1.30 V control window, the worst 301 mV
 outside (band 3 at N = 10 needs 1.535 V hot after calibration at 1.158 V cold), so ``drift.margin_min_mv`` is
--300.9 mV against at least 0.
+-300.9 mV. The figure is printed on a stretch row and gates nothing, because whether the loop must stay inside the
+window over temperature or the logic may recalibrate with the clock gated is not settled.
 
 Cause
 -----
@@ -23,5 +24,6 @@ Fix
 
 Not applied. Two directions remain, and both change the plan: a ring supply whose fixed point ``vfix`` falls with
 temperature so that it cancels most of the ring's drift, or a pair of comparators on ``vctrl`` against the guard's
-edges that ask the logic for a gated hop to the next band before the window is left. The row stays pending with
-this figure; no attempt to meet it has been recorded yet.
+edges that ask the logic for a gated hop to the next band before the window is left. A third, a recalibration
+with the clock gated once lock is lost, keeps the tile clock correct but stops it for a search. The case stays on
+the pending list; no attempt to meet it has been recorded yet.

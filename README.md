@@ -150,9 +150,11 @@ Two commands do all the set-up on a fresh machine:
 and long runs, outside CI: `make lock-full` (the whole transistor loop at tt from the lock bench's start, until the
 lock definition holds or 200 reference cycles pass; about 8 CPU minutes when it locks near cycle 20), `make tuning`
 (tuning curves of every band at three corners), `make locking-range` (the CML divider's locking range against the
-analysis), `make model` and `make logic` (the loop model and the logic bench on the committed cases), `make model-case` (the
-model's tt parameter case and its two derived cases from a model bench run at tt), `make swap` (the lock run with behavioural stand-ins replaced block by block; it has not been run since the lock
-bench became a settle run and a hold run, so whether each step still locks is not known). The plotting targets
+analysis), `make model` and `make logic` (the loop model and the logic bench on the committed cases), `make
+model-case` (the model's tt parameter case and its two derived cases from a model bench run at tt), `make swap`
+(the lock run with behavioural stand-ins replaced block by block; it has not been run since the lock bench became
+a settle run and a hold run, and the quiet-phase detector has no behavioural stand-in, so whether each step still
+locks is not known). The plotting targets
 (`lock`, `lock-full`, `tuning`, `locking-range`) also need gnuplot with its pngcairo terminal (Debian's
 `gnuplot-nox`); `make check` does not.
 
@@ -171,7 +173,7 @@ failed is on the pending list.
 | `rtl/` | the control logic in SystemVerilog, one module a file |
 | `model/` | the event-driven loop model around the Verilated logic, and the logic bench's cases |
 | `src/measure/` | measurement of crossings, frequency, band overlap, phase error, lock and power |
-| `src/loop/` | the loop equations and the gain trim |
+| `src/loop/` | the loop equations, the gain trim, the band guard and the temperature drift cases |
 | `src/bench/` | the bench driver that `signoff` runs for each bench and corner |
 | `src/locking_range/` | the CML divider's locking-range analysis and sweep |
 | `tests/` | unit tests, the RTL's Icarus tests in `tests/rtl/`, planted faults in `tests/faults/`, and inputs in `tests/cases/` |
