@@ -22,8 +22,8 @@ First review
      - The gain count at Vhi in the band chosen for N = 12 drove the ring to 1.6 to 1.9 GHz, far above the CML
        divider's reach, so the count was wrong and release from Vhi ran away.
      - high
-     - The gain point is Vlo for a band above 900 MHz at Vmid and Vhi otherwise, and every probe stays inside the
-       divider's locking range at every corner.
+     - The gain point is Vlo for a band above 900 MHz at Vmid (a count above 99, about 930 MHz, since P6) and Vhi
+       otherwise, and every probe stays inside the divider's locking range at every corner.
      - The lock bench calibrates with this rule at every corner. The ``cml`` bench sweeps past both edges at both
        ends of the buffer supply. The ``model`` bench counts excursions over cold start, the table, every search, hop and
        step (``divider_bound``: 0 at tt and slow; no figure at fast, pending).

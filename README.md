@@ -20,17 +20,11 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet), and each names its
-run. The block benches are from one `signoff run signoff/lentick.toml` of revision a85ba6b in a clean clone
-(`/work/ci-pre`, 2026-12-22), whose cells and block benches this revision keeps unchanged. The lock figures are
-from `signoff sim signoff/lentick.toml lock --corner C --out RUN`: tt and fast from revision 1d52df3 (runs
-`build/me/lock-tt`, `build/me/lock-fast`), the first with the lock bench's current operating-point rule
-(`doc/notes/lock-operating-point-sources.rst`), and slow from revision c27f7cb (run `build/me/lock-slow2`), whose
-hold-run count no longer misplaces output edges level with the feedback edges
-(`doc/notes/lock-count-level-edges.rst`). The tt and fast hold runs, read again with that rule by a short script
-over their waveforms (not by the bench), give no count error either. The CI run of revision 1716b8d in a clean
-clone (`/work/ci-check`, 851 s of wall time on 8 cores) repeated every figure of both tables but the CPU
-seconds, which came to 612, 566 and 641 s for the whole lock bench at tt, slow and fast.
+Every figure below is from the schematic with estimated wire loads (no block is drawn yet), or from the loop model
+on block measurements of that schematic, and each names its run. Unless a line says otherwise they come from one
+`bash .ci/run` of revision 1fd72d5 in a clean clone beside the project (`/work/ci-check`, 2026-12-22, 1081 s of
+wall time on 8 cores), which ended in SIGNOFF OPEN with the planted logic fault caught. The next revision only
+turned `temperature_drift` into a stretch row and changed documents.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -41,77 +35,72 @@ seconds, which came to 612, 566 and 641 s for the whole lock bench at tt, slow a
 | supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.092 | 0.088 | 0.110 |
 | cml_low (`cml.fin_lo_mhz`) | at most 540 MHz | 250 (end of sweep) | 250 (end of sweep) | 250 (end of sweep) |
 | cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1977.3 | 1521.0 | 2500 (end of sweep) |
-| preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 76.0 | 106.1 | 63.6 |
+| preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 74.0 | 86.3 | 57.6 |
 | divider_ratio (`divider.ratio_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
+| detector_threshold_low (`detector.threshold_min_ps`, the project's own row) | at least 150 ps | 272.4 | 352.5 | 204.9 |
+| detector_threshold_high (`detector.threshold_max_ps`, the project's own row) | at most 450 ps | 277.4 | 357.4 | 209.2 |
 | lock_typical (`lock.locked`) | 1 at tt | 1 | | |
 | lock_corners (`lock.locked`) | 1 | 1 | 1 | 1 |
-| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | -7.27 | -5.03 | 3.06 |
-| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 5.80 | 5.96 (not judged) | 6.78 (not judged) |
+| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | -8.11 | -4.26 | 3.67 |
+| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 5.80 | 5.99 (not judged) | 6.80 (not judged) |
+| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 2.64 | 2.61 | 2.67 |
+| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.09 | 3.10 | 3.18 |
+| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 59.4 | 58.1 | 59.7 |
+| step_settling (`model.step_settle_us`, model) | at most 3 us | 2.10 | 2.68 | 1.54 |
+| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.32 | 8.76 | 7.84 |
+| divider_bound (`model.cml_excursions`, model) | at most 0 | 0 | 0 | 0 |
+| logic_bench (`logic.failures`, model and RTL) | at most 0 | 0 | | |
+| calibration_failure (`logic.unreachable_flagged`) | at least 1 | 2 | | |
+| reset_unknowns (`logic.reset_unknowns`, Icarus) | at most 0 | 0 | | |
+| temperature_drift (`drift.margin_min_mv`, stretch row of the project's own, gates nothing) | at least 0 mV | -300.9 | -276.2 | -303.6 |
 
-Figures that no row judges, from the same runs:
+The logic bench and the reset test have no corner: they run the Verilated and Icarus RTL around the model on the
+committed tt parameter case (`tests/cases/model/tt.params`, from a model bench run at tt on revision b060001). The
+drift figure misses by about 0.3 V at every corner: the ring runs 14 to 22 % slower at 125 C than at -40 C at a
+fixed `vctrl` (`doc/notes/temperature-drift.rst`), and the case is on the pending list.
+
+Figures that no row judges, from the same run:
 
 | figure | what it is | tt | slow | fast |
 |---|---|---|---|---|
 | `vco.probe_min_mhz`, `vco.probe_max_mhz` | lowest and highest calibration probe, against the cml edges above | 497 to 1473 | 343 to 1088 | 725 to 1959 |
 | `vco.gain_min_per_v` | lowest gain over frequency over the swept span | 0.57 | 0.54 | 0.57 |
-| `vco.trim_chord_error_pct` | worst log-scale chord of two trim counts against the local gain, 0.75 to 1.25 V | 34.2 | 44.9 | 29.5 |
-| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | -8.43 | 31.2 | 2.14 |
-| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.04 | 0.41 | 0.29 |
-| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.070 | -0.085 | -0.055 |
-| `lock.hold_charge_fc` | hold run: net pump charge of the first cycle after the 200 ps move, against 11.0 fC | 10.87 | 8.45 | 13.67 |
+| `vco.trim_chord_error_pct` | worst straight chord of two trim counts against the local gain, 0.75 to 1.25 V | 3.98 | 7.50 | 4.03 |
+| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | -0.73 | 5.59 | -1.24 |
+| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.01 | 0.09 | 0.29 |
+| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.069 | -0.085 | -0.055 |
+| `lock.hold_charge_fc`, `lock.hold_expected_fc` | hold run: net pump charge of the first cycle after the 200 ps move, and Icp x 200 ps | 10.26 of 10.0 | 10.82 of 13.5 | 14.59 of 11.5 |
 | `lock.hold_count_errors` | hold run: cycles without one feedback edge or without N tile-clock cycles | 0 | 0 | 0 |
-| CPU seconds | calibration / fit, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 58 / 220 / 18 / 26 / 274 / 596 | 58 / 198 / 16 / 29 / 302 / 603 | 54 / 229 / 19 / 36 / 274 / 611 |
+| `lock.hold_late_cycles` | hold run: cycles in which the quiet-phase detector flags, taken on the falling reference edge | 0 | 0 | 0 |
+| `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 5.86 | 6.10 | 5.76 |
+| `model.filter_c1_pf` | C1 as the model bench reads it from the admittance of `vctrl` | 45.1 | 50.5 | 40.0 |
+| `drift.outside`, `drift.cases` | band and ratio cases locked outside the window at the other extreme, of those accepted | 14 of 36 | 10 of 29 | 14 of 36 |
+| CPU seconds, lock bench | calibration / fit, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 61 / 241 / 16 / 27 / 318 / 662 | 59 / 234 / 16 / 26 / 259 / 594 | 58 / 255 / 19 / 46 / 339 / 717 |
+| CPU seconds, other benches | model / drift / vco / ripple | 355 / 374 / 191 / 265 | 359 / 373 / 210 / 188 | 385 / 392 / 278 / 359 |
 
-The trim error at slow, 31.2 %, lies outside the 10 % that the plan's loop budget allows the trim: the plan's
-log-scale chord misreads a ring whose frequency is nearly linear in `vctrl` (`vco.trim_chord_error_pct` shows
-the same). No row judges it yet; the model's bandwidth and phase-margin rows after trim will, and they are
-pending.
+Every bench stays within its CPU budget at every corner (lock 20 minutes, model, drift and vco 10, ripple 15).
 
 Which run makes each lock figure: `lock.spe_ps`, `lock.settle_drift_ps` and the lock definition's part of
 `lock.locked` come from the settle run (bias, PFD, pump, filter and regulator as transistors; ring, bands,
 buffers and dividers as stand-ins fitted in the same bench, 250 reference cycles, judged over the last ten).
-`lock.power_mw`, `lock.hold_charge_fc`, `lock.hold_count_errors` and the count-and-sign part of `lock.locked` come
-from the hold run (the whole transistor loop, ten reference cycles from the settle run's end state).
-`lock.hold_epsilon_pct` comes from the epsilon run and `lock.trim_error_pct` from two ring runs at the settled
-`vctrl`. The bench's CPU time stays within its 20-minute budget at every corner.
+`lock.power_mw`, `lock.hold_charge_fc`, `lock.hold_count_errors`, `lock.hold_late_cycles` and the count-and-sign
+part of `lock.locked` come from the hold run (the whole transistor loop with the quiet-phase detector, ten
+reference cycles from the settle run's end state). `lock.hold_epsilon_pct` comes from the epsilon run and
+`lock.trim_error_pct` from two ring runs at the settled `vctrl`.
 
 The whole transistor loop, outside CI (`make lock-full`, tt, revision 1d52df3's bench, run `build/lock-full`,
 2026-12-22): from a 1 ns reference lead it met the lock definition after 20 reference cycles (mean offset
 -59.6 ps and worst 65.7 ps over the last ten, tile clock -88.6 ppm) in 475 CPU seconds, and stopped there, as the
-target does. Its mean is still inside the loop's undershoot at that point, which is why the lock bench judges its
-settle run over the last ten of 250 cycles. The plot is `doc/lock_full.png`; the lock bench's settle and hold runs
-at tt are in `doc/lock_transient.png` (run `build/me/lock-tt`), and every band's tuning curve at three corners in
+target does. That run predates the 45 pF C1, the linear trim and the detector in the top level, and has not been
+repeated since. Its mean is still inside the loop's undershoot at that point, which is why the lock bench judges
+its settle run over the last ten of 250 cycles. The plot is `doc/lock_full.png`. The lock bench's settle and hold
+runs at tt are in `doc/lock_transient.png`, drawn by `doc/lock_transient.gp` from the CI run above
+(`/work/ci-check/build/signoff/lentick/spec/lock/tt`), and every band's tuning curve at three corners in
 `doc/tuning.png` (`make tuning`).
 
 The cml figures are the last frequency that still divided in a geometric walk with two bisection steps, so the
 true edges lie a little further out. The calibration probes lie inside the divider's measured edges at every
 corner. The vco bench at the two crossings is recorded in `doc/crossings.rst`.
-
-Detector, model and logic figures, from runs of this session's uncommitted work: the detector bench by
-`signoff sim signoff/lentick.toml detector --corner C --out build/detector/C` (schematic), the model bench by
-`signoff sim ... model --corner C --out build/modelbench/C` (block measurements from the schematic, then the
-model), and the logic bench by `signoff sim ... logic --out build/me/logic` (the Verilated and Icarus RTL around
-the model on the committed tt parameter case). The CI run of revision ee2818c in a clean clone (`/work/ci-check`,
-1092 s of wall time on 8 cores, SIGNOFF OPEN, the planted search fault caught) repeated every figure below; its
-model bench took 377, 406 and 427 CPU seconds at tt, slow and fast.
-
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| detector_threshold_low (`detector.threshold_min_ps`, the project's own row) | at least 150 ps | 272.4 | 352.5 | 204.9 |
-| detector_threshold_high (`detector.threshold_max_ps`, the project's own row) | at most 450 ps | 277.4 | 357.4 | 209.2 |
-| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 1.93 (open) | 2.19 (open) | no figure (open) |
-| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.84 (open) | 3.84 (open) | no figure (open) |
-| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 56.7 | 54.0 (open) | no figure (open) |
-| step_settling (`model.step_settle_us`, model) | at most 3 us | 2.7 | 3.02 (open) | no figure (open) |
-| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.7 | 9.22 | no figure (open) |
-| divider_bound (`model.cml_excursions`, model) | at most 0 | 0 | 0 | no figure (open) |
-| logic_bench (`logic.failures`, model and RTL) | at most 0 | 0 | | |
-| calibration_failure (`logic.unreachable_flagged`) | at least 1 | 2 | | |
-| reset_unknowns (`logic.reset_unknowns`, Icarus) | at most 0 | 0 | | |
-
-At fast the model stops on a 7 to 6 step that ends in `cal_fail`, so the model bench prints no figure there. The
-bandwidth and margin misses follow the plan's log-scale trim chord on a ring that is nearly linear in `vctrl`.
-The model bench stays within its 10-minute budget at every corner.
 
 Rows that are not met or whose bench is not built yet are listed with their reasons in `signoff/pending`, which
 CI prints.
