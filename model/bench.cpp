@@ -163,7 +163,7 @@ std::set<int> allowed_codes(const Parameters& parameters, int band, int ratio, s
         return count_window_cycles * curve.frequency(parameters.ladder_v[preset - 1]) / 12.0 * reference_period_s;
     };
     const double mid = exact(preset_vmid);
-    const bool low = mid > 99.0;
+    const bool low = mid > gain_split_count;
     const double gain = exact(low ? 1 : 3);
     std::set<int> allowed;
     for (int m : {int(std::floor(mid)), int(std::ceil(mid))})

@@ -17,7 +17,6 @@ namespace {
 
 constexpr int count_window_cycles = 64;
 constexpr int preset_cycles = 10;
-constexpr int split_count = 99;
 constexpr int count_phases = 8;
 constexpr double window_low_v = 0.75, window_high_v = 1.25;
 
@@ -50,18 +49,11 @@ std::vector<BandTrim> band_trims(const Parameters& parameters) {
     };
     for (int band = 0; band < band_count; ++band) {
         BandTrim trim{band, counts(band, 2), {}, false};
-        trim.gain_at_low = trim.counts_mid.front() > split_count;
+        trim.gain_at_low = trim.counts_mid.front() > gain_split_count;
         trim.counts_gain = counts(band, trim.gain_at_low ? 1 : 3);
         trims.push_back(trim);
     }
     return trims;
-}
-
-// vctrl at which the straight line through a band's two counts reaches the target's count, 32 N / 3, on the
-// nominal ladder that the logic's window assumes
-double predicted_vctrl(const BandTrim& trim, int mid, int gain, int ratio) {
-    const double gain_v = trim.gain_at_low ? 0.7 : 1.3, mid_v = 1.0;
-    return mid_v + (gain_v - mid_v) * (32.0 * ratio / 3.0 - mid) / (gain - mid);
 }
 
 // A ratio counts for a band when its lock point or the logic's prediction from any pair of counts is in the
@@ -78,7 +70,7 @@ std::vector<OperatingPoint> operating_points(const Parameters& parameters) {
             std::set<int> codes;
             for (int mid : trim.counts_mid)
                 for (int gain : trim.counts_gain) {
-                    reached = reached || (gain != mid && inside(predicted_vctrl(trim, mid, gain, ratio)));
+                    reached = reached || (gain != mid && guard_accepts(mid, gain, ratio));
                     codes.insert(trim_code(ratio, mid, gain));
                 }
             if (!reached) continue;

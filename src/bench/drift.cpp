@@ -1,5 +1,4 @@
 #include <algorithm>
-#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iterator>
@@ -11,7 +10,6 @@ namespace lentick {
 
 namespace {
 
-constexpr int band_count = 8;
 constexpr double cold_c = -40.0;
 constexpr double hot_c = 125.0;
 
@@ -33,34 +31,13 @@ std::string header_at(const Bench& bench, double temp_c, const std::string& name
     return path;
 }
 
-// every band at the sweep points, each run bounded by the one before it as the vco bench bounds its own
+// the calibration ladder's span as a sweep of each band
 std::vector<BandSweep> sweep(const Bench& bench, const std::string& prefix) {
-    std::vector<BandSweep> curves;
-    for (int band = 0; band < band_count; ++band) {
-        BandSweep curve;
-        for (double fraction : sweep_fractions) {
-            const double volts = fraction * bench.vdd;
-            char run[48];
-            std::snprintf(run, sizeof run, "%s_band%d_%04.0f", prefix.c_str(), band, volts * 1000);
-            RingPoint point{};
-            if (!curve.hz.empty())
-                point = ring_point(bench, band, volts, run, 0.9 * curve.hz.back(),
-                                   1.05 * curve.hz.back() * std::exp(1.6 * (volts - curve.volts.back())));
-            else if (band > 0)
-                point = ring_point(bench, band, volts, run,
-                                   0.8 * curves.back().hz.front() * (1 + 0.2857 * (band - 1)) / (1 + 0.2857 * band),
-                                   1.05 * curves.back().hz.front());
-            else
-                point = ring_point(bench, band, volts, run);
-            if (!curve.hz.empty() && !(point.frequency_hz > curve.hz.back()))
-                throw MeasureError(run + std::string(": the ring frequency does not rise with vctrl"));
-            curve.volts.push_back(volts);
-            curve.hz.push_back(point.frequency_hz);
-            std::printf("%s band %d at %.4f V: %.1f MHz\n", prefix.c_str(), band, volts, point.frequency_hz / 1e6);
-        }
-        curves.push_back(curve);
-    }
-    return curves;
+    std::vector<double> volts;
+    for (double fraction : sweep_fractions) volts.push_back(fraction * bench.vdd);
+    std::vector<BandSweep> sweeps;
+    for (const RingCurve& curve : measure_ring(bench, volts, prefix)) sweeps.push_back({curve.vctrl, curve.hz});
+    return sweeps;
 }
 
 void print_cases(const std::vector<DriftCase>& cases, const char* direction) {
@@ -78,8 +55,8 @@ int drift_bench(const Bench& bench) {
 
     const auto cold_curves = sweep(cold, "cold");
     const auto hot_curves = sweep(hot, "hot");
-    for (int band = 0; band < band_count; ++band)
-        std::printf("band %d at Vmid: %.1f MHz cold, %.1f MHz hot (%+.1f %%)\n", band,
+    for (std::size_t band = 0; band < cold_curves.size(); ++band)
+        std::printf("band %zu at Vmid: %.1f MHz cold, %.1f MHz hot (%+.1f %%)\n", band,
                     cold_curves[band].hz[vmid_point] / 1e6, hot_curves[band].hz[vmid_point] / 1e6,
                     (hot_curves[band].hz[vmid_point] / cold_curves[band].hz[vmid_point] - 1) * 100);
 

@@ -66,6 +66,16 @@ RingPoint ring_point(const Bench& bench, int band, double vctrl, const std::stri
                      double high_hz);
 double ring_frequency(const Bench& bench, int band, double vctrl, const std::string& run);
 
+// one band swept over vctrl: ring frequency, regulator output and ring supply current at each point
+struct RingCurve {
+    int band = 0;
+    std::vector<double> vctrl, hz, vreg, current;
+};
+
+// every band at the given points, each run bounded by the run before it as the vco bench bounds its own; the runs
+// are named PREFIX_bandB_MILLIVOLTS
+std::vector<RingCurve> measure_ring(const Bench& bench, const std::vector<double>& volts, const std::string& prefix);
+
 // the first rising feedback edge a reference period (within 5 %) after the one before it; the TSPC divider leaves
 // an operating point in the middle of a count and takes its ratio word at the second or third edge, so the first
 // cycles are short. `what` names the run in the error when there is none

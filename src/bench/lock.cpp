@@ -31,7 +31,6 @@ constexpr double phase_error_s = 1e-9;
 // calibration
 constexpr int probe_cycles = 32;
 constexpr int gain_cycles = 64;
-constexpr int split_count = 99;
 constexpr int start_refinements = 2;
 
 // preset ladder taps, as fractions of vdd
@@ -91,7 +90,7 @@ Calibration calibrate(const Bench& bench, double target_hz) {
 
     // gain point below vmid for fast bands, above it for slow ones
     const double f_mid = mid_frequency(result.band);
-    const double v_gain = (count_at(f_mid, gain_cycles) > split_count ? low_fraction : high_fraction) * bench.vdd;
+    const double v_gain = (count_at(f_mid, gain_cycles) > gain_split_count ? low_fraction : high_fraction) * bench.vdd;
     const double f_gain = ring_frequency(bench, result.band, v_gain, "gain_band" + std::to_string(result.band));
 
     result.kvco_hz_per_v = local_gain(count_at(f_mid, gain_cycles), vmid, count_at(f_gain, gain_cycles), v_gain);

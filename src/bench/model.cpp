@@ -65,10 +65,7 @@ constexpr double preset_step_s = 100e-9;
 constexpr double preset_stop_s = 400e-9;
 constexpr double preset_band_v = 5e-3;
 
-struct Curve {
-    int band = 0;
-    std::vector<double> vctrl, hz, vreg, current;
-};
+using Curve = RingCurve;
 
 struct PumpRow {
     int code;
@@ -126,14 +123,15 @@ std::vector<double> sweep_points(double vlo, double vmid, double vhi) {
     return filled;
 }
 
-// every band over the sweep, each run bounded by the run before it as the vco bench bounds its own
-std::vector<Curve> measure_ring(const Bench& bench, const std::vector<double>& volts) {
+}  // namespace
+
+std::vector<RingCurve> measure_ring(const Bench& bench, const std::vector<double>& volts, const std::string& prefix) {
     std::vector<Curve> curves;
     for (int band = 0; band < band_count; ++band) {
         Curve curve;
         curve.band = band;
         for (std::size_t k = 0; k < volts.size(); ++k) {
-            const std::string run = run_name("ring_band%d_%04.0f", band, volts[k] * 1000);
+            const std::string run = prefix + run_name("_band%d_%04.0f", band, volts[k] * 1000);
             RingPoint point{};
             if (k > 0) {
                 const double last = curve.hz.back();
@@ -152,13 +150,15 @@ std::vector<Curve> measure_ring(const Bench& bench, const std::vector<double>& v
             curve.hz.push_back(point.frequency_hz);
             curve.vreg.push_back(point.vreg_v);
             curve.current.push_back(point.current_a);
-            std::printf("band %d at %.4f V: %.1f MHz, vreg %.4f V, %.3f mA\n", band, volts[k], point.frequency_hz / 1e6,
-                        point.vreg_v, point.current_a * 1e3);
+            std::printf("%s band %d at %.4f V: %.1f MHz, vreg %.4f V, %.3f mA\n", prefix.c_str(), band, volts[k],
+                        point.frequency_hz / 1e6, point.vreg_v, point.current_a * 1e3);
         }
         curves.push_back(curve);
     }
     return curves;
 }
+
+namespace {
 
 std::size_t point_at(const Curve& curve, double v) {
     for (std::size_t k = 0; k < curve.vctrl.size(); ++k)
@@ -454,7 +454,7 @@ int model_bench(const Bench& bench) {
     const double vfrom = volts.front(), vto = volts.back();
 
     // ring
-    const std::vector<Curve> curves = measure_ring(bench, volts);
+    const std::vector<Curve> curves = measure_ring(bench, volts, "ring");
     double ring_low = 1e30, ring_high = 0.0;
     for (const Curve& curve : curves) {
         ring_low = std::min(ring_low, curve.hz.front());

@@ -6,6 +6,7 @@
 #include <numeric>
 
 #include "bench/driver.hpp"
+#include "loop/loop.hpp"
 
 namespace lentick {
 
@@ -15,7 +16,6 @@ constexpr double window_low_v = 0.70;
 constexpr double window_high_v = 1.30;
 constexpr double guard_low_v = 0.75;
 constexpr double guard_high_v = 1.25;
-constexpr double gain_point_split_hz = 937.5e6;  // a 64-cycle count above 99
 constexpr std::size_t measured_cycles = 25;
 
 // clk must come within this share of vreg of both rails in every measured cycle
@@ -160,7 +160,7 @@ int vco_bench(const Bench& bench) {
                 gain_min = std::min(gain_min, gain[k]);
 
         const double f_mid = hz[index_of(volts, vmid)];
-        const double v_gain = f_mid > gain_point_split_hz ? vlo : vhi;
+        const double v_gain = count_at(f_mid, 64) > gain_split_count ? vlo : vhi;
         const double f_gain = hz[index_of(volts, v_gain)];
         const double band_chord = chord_error_pct(volts, hz, vmid, v_gain, guard_low_v, guard_high_v);
 

@@ -9,6 +9,13 @@ namespace lentick {
 
 namespace {
 
+// ring frequency of one feedback edge in a 64-cycle count at divide-by-6
+constexpr double hz_per_count = 12.0 * reference_hz / 64.0;
+
+}  // namespace
+
+namespace {
+
 constexpr double pi = 3.14159265358979323846;
 
 std::complex<double> jw(double f_hz) { return {0.0, 2.0 * pi * f_hz}; }
@@ -69,7 +76,6 @@ int count_at(double ring_hz, int window_cycles) {
 double local_gain(int count_a, double volts_a, int count_b, double volts_b) {
     if (count_a <= 0 || count_b <= 0 || volts_a == volts_b)
         throw std::runtime_error("gain trim needs two positive counts at two voltages");
-    const double hz_per_count = 12.0 * reference_hz / 64.0;
     return (count_a - count_b) * hz_per_count / (volts_a - volts_b);
 }
 
@@ -104,7 +110,6 @@ std::vector<DriftCase> drift_cases(const std::vector<BandSweep>& calibrated, con
                                    double vlo, double vmid, double vhi, double window_low_v, double window_high_v) {
     if (calibrated.size() != running.size() || calibrated.empty())
         throw std::runtime_error("drift needs the same bands at both temperatures");
-    const double hz_per_count = 12.0 * reference_hz / 64.0;
     std::vector<DriftCase> cases;
     for (std::size_t band = 0; band < calibrated.size(); ++band) {
         const BandSweep& sweep = calibrated[band];
