@@ -23,8 +23,9 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 Every figure below is from the schematic with estimated wire loads (no block is drawn yet), or from the loop model
 on block measurements of that schematic, and each names its run. Unless a line says otherwise they come from one
 `bash .ci/run` of revision 1fd72d5 in a clean clone beside the project (`/work/ci-check`, 2026-12-22, 1081 s of
-wall time on 8 cores), which ended in SIGNOFF OPEN with the planted logic fault caught. The next revision only
-turned `temperature_drift` into a stretch row and changed documents.
+wall time on 8 cores), which ended in SIGNOFF OPEN with the planted logic fault caught. The later revisions turned `temperature_drift`
+into a stretch row, changed documents and shared code between benches; the CI run of revision 3beccde
+(`/work/ci-check3`, 1151 s) gave the same figures for every row.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
