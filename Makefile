@@ -14,6 +14,7 @@ model_logic_sources := model/logic.cpp model/loop_model.cpp model/scenario.cpp m
 rtl_sources := $(sort $(wildcard rtl/*.sv))
 
 objects = $(patsubst src/%.cpp,$(OBJ)/%.o,$(1))
+model_objects = $(patsubst model/%.cpp,$(OBJ)/model/%.o,$(1))
 
 programs := $(BIN)/lentick-bench $(BIN)/measure-test $(BIN)/loop-test $(BIN)/model-test $(BIN)/lentick-model
 ifneq ($(range_sources),)
@@ -31,7 +32,11 @@ $(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
 
-$(BIN)/lentick-bench: $(call objects,$(bench_sources) $(measure_sources) $(loop_sources))
+# the agree bench runs the model core beside the transistor loop
+$(OBJ)/bench/agree.o: CPPFLAGS += -I.
+$(OBJ)/bench/agree.o: $(wildcard model/*.hpp)
+$(BIN)/lentick-bench: $(call objects,$(bench_sources) $(measure_sources) $(loop_sources)) \
+		$(call model_objects,$(model_core_sources))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -53,7 +58,6 @@ VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
 verilated_tops := lentick_ctrl trim_probe
 verilated_libraries := $(foreach top,$(verilated_tops),$(VERILATED)/$(top)/libV$(top).a) \
 	$(VERILATED)/lentick_ctrl/libverilated.a
-model_objects = $(patsubst model/%.cpp,$(OBJ)/model/%.o,$(1))
 
 $(VERILATED)/%/built: $(rtl_sources) $(wildcard model/*.sv)
 	@test -n "$(VERILATOR_ROOT)" || { echo "error: verilator is not on PATH"; exit 1; }
@@ -78,7 +82,8 @@ $(BIN)/lentick-model: $(call model_objects,$(model_logic_sources) $(model_core_s
 
 $(OBJ)/tests/model_test.o: CPPFLAGS += -I.
 $(OBJ)/tests/model_test.o: $(wildcard model/*.hpp)
-$(BIN)/model-test: $(OBJ)/tests/model_test.o $(call model_objects,$(model_core_sources)) $(call objects,$(loop_sources))
+$(BIN)/model-test: $(OBJ)/tests/model_test.o $(call model_objects,$(model_core_sources)) \
+		$(call objects,$(loop_sources) $(measure_sources))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -105,6 +110,7 @@ test: $(BIN)/measure-test $(BIN)/loop-test $(BIN)/model-test
 	$(BIN)/measure-test tests/cases/measure
 	$(BIN)/loop-test
 	$(BIN)/model-test
+	sh crossings/test.sh
 
 check: test all
 	signoff run signoff/lentick.toml
@@ -141,6 +147,21 @@ tuning: all
 # the lock run with behavioural stand-ins swapped for transistor cells one group at a time
 swap: all
 	benches/behavioural/swap.sh
+
+# each block's shortest bench once at every corner of crossings/lentick.toml, and the ripple bench for the
+# regulator's rejection, CROSSING_JOBS runs at a time, recorded in doc/crossings.rst; the record is written even
+# where a run misses a row or fails, and the target then fails
+crossing_benches := vco cml preset divider detector ripple
+CROSSING_JOBS ?= 2
+.PHONY: crossings
+crossings: $(BIN)/lentick-bench
+	sh crossings/test.sh
+	JOBS=$(CROSSING_JOBS) sh crossings/run.sh crossings/lentick.toml build/crossings $(crossing_benches)
+	@sh crossings/report.sh crossings/lentick.toml build/crossings $(crossing_benches) > build/crossings/crossings.rst; \
+		status=$$?; \
+		if test $$status -le 1; then cp build/crossings/crossings.rst doc/crossings.rst; fi; \
+		if test $$status = 1; then echo "error: some runs missed a row or failed, as doc/crossings.rst records"; fi; \
+		exit $$status
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
 vco bench: regulator, ring and band bank at one band and control voltage
 *@setup
 
-* flow and fhigh bound the ring frequency from below and above: the run holds 32 cycles at flow after the
+* flow and fhigh bound the ring frequency from below and above: the run holds `cycles` cycles at flow after the
 * regulator settles, with 50 steps a cycle at fhigh
-.param tstop = {10n + 32 / flow}
+.param tstop = {10n + cycles / flow}
 .param tmax = {1 / (50 * fhigh)}
 
 * supplies

@@ -26,7 +26,7 @@ First review
        otherwise, and every probe stays inside the divider's locking range at every corner.
      - The lock bench calibrates with this rule at every corner. The ``cml`` bench sweeps past both edges at both
        ends of the buffer supply. The ``model`` bench counts excursions over cold start, the table, every search, hop and
-       step (``divider_bound``: 0 at tt and slow; no figure at fast, pending).
+       step (``divider_bound``: 0 at every corner).
    * - DR2
      - A 3-bit binary search never counts code 000, so at N = 12 and slow the gain count mixed two bands and read
        25 to 35% high.
@@ -60,8 +60,8 @@ First review
      - 23 dB of regulator PSRR turned 20 mV of supply ripple into a 0.18 to 0.25% frequency shift.
      - medium
      - At least 30 dB at 1 MHz across the whole control window at every corner.
-     - The regulator is designed to 30 dB (its notes give the figures). The ``ripple`` bench is later work
-       (pending).
+     - The ``ripple`` bench at every corner at the band and ``vctrl`` of highest gain (``supply_ripple``), and at
+       the slow-and-cold crossing (``doc/crossings.rst``).
    * - DR7
      - At 0.8 GHz/V and N = 12 a 64-cycle count difference is about 13 counts, so one count is 8% of bandwidth.
      - medium
@@ -122,8 +122,10 @@ was then checked against the circuits where a circuit exists.
      - The ``drift`` bench sweeps every band cold and hot at each corner's process and supply and locks every band
        and ratio accepted at one extreme on the curves of the other, and prints the worst margin on a stretch row
        (``temperature_drift``, gating nothing). It misses by about 0.3 V at tt, because the ring moves by about one
-       band over temperature (see the design note on temperature drift). The model case and the logic's response
-       are not built, and the case stays on the pending list.
+       band over temperature (see the design note on temperature drift), so no guard inside the window can hold a
+       band over the range. The logic cannot see ``vctrl``, so a recalibration needs a window detector on
+       ``vctrl`` or a ring with a smaller temperature coefficient. Neither is built, the model case would guard that
+       part and comes with it, and the case stays on the pending list.
    * - R3
      - The ring buffers run on vreg, so the CML divider's drive depends on the band as well as the frequency. A
        buffer on 0.70 V stopped the divider above 1022 MHz at tt.
@@ -146,8 +148,9 @@ was then checked against the circuits where a circuit exists.
      - The divider samples the word at the end of a cycle and at the start of the next and loads it only when the
        two samples agree. The logic will also launch all four bits together half a reference period from the
        load edge.
-     - Scratch runs of the divider at tt with 200 ps of skew in four orders gave only cycles of 7 or 8. The
-       committed step bench at every corner is pending.
+     - ``ratio`` bench at every corner (the project's row ``ratio_step``): 26 steps from 7 to 8 and back, the
+       word launched by four kit flip-flops on the falling reference edge, placed from 400 ps before the divider's
+       load edge to 94 % of the cycle.
    * - R6
      - In lock both PFD outputs last for the reset delay plus the flip-flop's clear time, 470 ps at tt and 659 ps
        at slow, so a test of raw pulses wider than 0.5 ns never sees a quiet phase at slow.
@@ -225,8 +228,17 @@ Review of the follow-on work
      - One transistor ring run with the loop's loads at the settled ``vctrl`` measures the error, the hold run's
        start ``vctrl`` is corrected by ln(1 + error) / K, and the sign is judged on the net pump charge of the first
        reference cycle after the move.
-     - ``lock`` bench hold run (``lock.hold_epsilon_pct``, ``lock.hold_charge_fc``). The ``agree`` bench is not
-       built yet.
+     - ``lock`` bench hold run (``lock.hold_epsilon_pct``, ``lock.hold_charge_fc``), and the ``agree`` bench at
+       every corner, whose model starts from the transistor loop's own filter state after the epsilon run
+       (``agree.epsilon_pct`` and ``agree.residual_pct``, ``model_agreement``).
+   * - F3
+     - Rerunning the model bench's whole measurement set and 21 transistor cycles at 50 s each takes 31 to 33
+       minutes, past the 30-minute limit of a bench.
+     - high
+     - The ``agree`` bench measures only what the step response uses (the chosen band near lock, the pump at the
+       lock code and ``vctrl``, the PFD reset, the regulator pole, the filter and the divider latency), skips the
+       settle run, and runs 12 cycles after the step. A CPU tally of CI is kept.
+     - ``agree`` bench CPU time (``agree.cpu_s``) at every corner, and the CPU tally (``doc/cpu_tally.rst``).
    * - F4
      - At 2.0 /V a gain point 0.3 V above Vmid took a band at 880 MHz to 1556 MHz at slow, past the divider's
        1521 MHz, and Vlo at 1.71 V lay below the window that the ``vco`` bench swept.
@@ -234,7 +246,7 @@ Review of the follow-on work
      - The ``vco`` bench sweeps every band over the ladder's own taps at the corner's supply and prints the lowest
        and highest probe beside the ``cml`` bench's edges, and the worst trim chord error.
      - ``vco`` bench (``probe_min_mhz``, ``probe_max_mhz``, ``trim_chord_error_pct``) against the ``cml`` bench's
-       edges in the README. The model's ``divider_bound`` is not built yet.
+       edges in the README, and the ``model`` bench's ``divider_bound`` at every corner.
    * - F5
      - A design that meets ``ring_low`` and ``ring_high`` reaches every legal ratio, so a committed tt parameter
        case has no target that calibration cannot reach, and ``calibration_failure`` could never be shown.
@@ -270,8 +282,8 @@ the last column names one; the others wait for the work named there.
        binding range: the ``cml`` bench's lowest and highest divided input lie outside the probes at every
        corner (fin_lo 250 MHz, the end of its sweep, and fin_hi 1977, 1521 and 2500 MHz at tt, slow and fast
        against the highest probes of 1473, 1088 and 1959 MHz).
-     - ``vco`` bench (``probe_min_mhz``, ``probe_max_mhz``) beside the ``cml`` bench in the README. The model's
-       ``divider_bound`` is not built yet.
+     - ``vco`` bench (``probe_min_mhz``, ``probe_max_mhz``) beside the ``cml`` bench in the README, and the
+       ``model`` bench's ``divider_bound`` at every corner.
    * - T2
      - ``vfix`` is a diode stack on a bias current, so its temperature drift moves every band; over -40 to 125 C
        it could shift the bands past their overlap.
@@ -294,14 +306,15 @@ the last column names one; the others wait for the work named there.
      - low
      - The trim measures the gain it corrects, so a changed weight moves Icp, not the loop's bandwidth; the
        measured weight d ``vreg`` / d ``vctrl`` is 0.46 to 0.50 on the schematic.
-     - ``lock`` bench (``trim_error_pct``). A mismatch run with fixed seeds is later work with the pump bench.
+     - ``lock`` bench (``trim_error_pct``). The ``pump`` bench's 20 mismatch samples run the trim on each sample's
+       own ring and bands, and their code moves between 20 and 25 at tt.
    * - T5
      - A gain of 0.54 to 1.09 /V gives the gain count fewer counts between Vmid and the gain point, so the trim's
        count resolution could exceed the plan's 10 % budget.
      - medium
      - The count length is the control logic's; it is set there against the lower gain.
-     - The trim's log is exact to 1/4096 and its code within one of the formula (``tests/rtl/trim_test.sh``, not in
-       CI); the ``model`` bench's bandwidth rows are pending.
+     - The trim's code is exact against the linear rule for every ratio and count difference up to 300
+       (``tests/rtl/trim_test.sh``, not in CI), and the ``model`` bench's bandwidth rows are met at every corner.
    * - T6
      - ``vfix`` is filtered by a resistor and a MIM capacitor and takes microseconds to settle after the bias
        starts, so a band count taken early reads a different ring.
@@ -322,7 +335,8 @@ the last column names one; the others wait for the work named there.
      - Left as is: the calibration picks the slowest band that reaches the target at Vmid, so the loop does not
        settle at the top of band 0 for any ratio at the corners run so far. It is written in
        ``doc/oscillator_transfer.rst``.
-     - ``lock`` bench calibration at every corner; the model's bandwidth rows after trim are later work (pending).
+     - ``lock`` bench calibration at every corner, and the ``model`` bench's bandwidth rows after trim at every
+       corner.
    * - T9
      - Noise of the ``vfix`` branch and of the regulator's tails reaches ``vreg`` at half weight and adds to the
        jitter.

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
 #include <tuple>
 
 namespace lentick::model {
@@ -197,6 +198,16 @@ void AnalogLoop::set_feedback_lead(double ring_cycles) {
     falling_next_ = false;
 }
 
+// the shifted edges must stay in order and lie ahead
+void AnalogLoop::shift_reference(double from_s, double shift_s) {
+    if (!(std::abs(shift_s) < 0.5 * reference_period_s) || !(from_s + std::min(shift_s, 0.0) > time_))
+        throw std::invalid_argument("a reference shift of " + std::to_string(shift_s * 1e12) + " ps from " +
+                                    std::to_string(from_s * 1e9) + " ns at " + std::to_string(time_ * 1e9) +
+                                    " ns would reorder the reference edges or move one into the past");
+    shift_from_s_ = from_s;
+    shift_s_ = shift_s;
+}
+
 double AnalogLoop::frequency_at(double control) const {
     if (!controls.bias) return 0.0;
     return curves_[std::clamp(controls.band, 0, band_count - 1)].frequency(control);
@@ -303,7 +314,8 @@ bool AnalogLoop::integrate(double end) {
 
 Edge AnalogLoop::next_edge() {
     while (true) {
-        const double reference_at = double(reference_edges_ + 1) * 0.5 * reference_period_s;
+        double reference_at = double(reference_edges_ + 1) * 0.5 * reference_period_s;
+        if (reference_at >= shift_from_s_) reference_at += shift_s_;
         const double reset_at = detector_.reset_time();
         const double lone_at = lone_flagged_ ? never : detector_.lone_since() + parameters_.detector_threshold_s;
         const double feedback_at = feedback_queue_.empty() ? never : feedback_queue_.front().first;

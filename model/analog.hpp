@@ -137,6 +137,8 @@ public:
     // starting point of a run, and the ring phase still to go to the next feedback edge (in ring cycles)
     void set_state(const FilterState& state);
     void set_feedback_lead(double ring_cycles);
+    // every reference edge due at or after from_s comes shift_s later, or earlier when shift_s is negative
+    void shift_reference(double from_s, double shift_s);
 
 private:
     bool integrate(double end);  // false when it stopped at a divider edge
@@ -162,6 +164,8 @@ private:
     bool reference_high_ = false;
     double phase_at_rise_ = 0.0;
     double cycle_hz_ = 0.0;
+    double shift_from_s_ = never;
+    double shift_s_ = 0.0;
 
     // dividers
     double next_rise_phase_ = 12.0;

@@ -666,6 +666,54 @@ void test_with_temperature()
     check_throws("two temperature lines", "2 .temp lines", [] { with_temperature(".temp 25\n.temp 27\n", 125); });
 }
 
+// 40 uA against the offset, no net charge at +6 ps
+void test_fit_charge_line()
+{
+    const std::vector<double> offsets = {-40e-12, 0.0, 40e-12};
+    std::vector<double> charges;
+    for (double offset : offsets)
+        charges.push_back(40e-6 * (offset - 6e-12));
+    const ChargeLine line = fit_charge_line(offsets, charges);
+    check_near(line.zero_offset_s, 6e-12, 1e-16, "zero offset of a straight line");
+    check_near(line.slope_a, 40e-6, 1e-12, "slope of a straight line");
+    check_near(line.worst_residual_s, 0.0, 1e-16, "no residual on a straight line");
+
+    // the middle point 0.12 fC high: the line rises by a third of it, the point stays two thirds above
+    auto bent = charges;
+    bent[1] += 0.12e-15;
+    const ChargeLine lifted = fit_charge_line(offsets, bent);
+    check_near(lifted.zero_offset_s, 5e-12, 1e-16, "zero offset with a bent middle point");
+    check_near(lifted.slope_a, 40e-6, 1e-12, "slope with a bent middle point");
+    check_near(lifted.worst_residual_s, 2e-12, 1e-16, "residual of a bent middle point");
+
+    const ChargeLine reversed = fit_charge_line({40e-12, 0.0, -40e-12}, {charges[2], charges[1], charges[0]});
+    check_near(reversed.zero_offset_s, 6e-12, 1e-16, "zero offset with the points in reverse order");
+
+    check_throws("charge falling with the offset", "does not rise", [&] {
+        fit_charge_line(offsets, {charges[2], charges[1], charges[0]});
+    });
+    check_throws("two points", "at least 3", [] { fit_charge_line({-40e-12, 40e-12}, {-1e-15, 1e-15}); });
+    check_throws("fewer charges than offsets", "3 offsets but 2 charges", [&] {
+        fit_charge_line(offsets, {charges[0], charges[1]});
+    });
+    check_throws("one offset", "same offset", [] { fit_charge_line({1e-12, 1e-12, 1e-12}, {0.0, 1e-15, 2e-15}); });
+    check_throws("charge not a number", "point 1 is not finite", [&] {
+        fit_charge_line(offsets, {charges[0], std::nan(""), charges[2]});
+    });
+}
+
+void test_worst_signed()
+{
+    check_near(worst_signed({-5.0, 4.0}), -5.0, 0.0, "negative worst first");
+    check_near(worst_signed({4.0, -5.0}), -5.0, 0.0, "negative worst last");
+    check_near(worst_signed({5.0, -4.0}), 5.0, 0.0, "positive worst first");
+    check_near(worst_signed({-4.0, 5.0}), 5.0, 0.0, "positive worst last");
+    check_near(worst_signed({1.0, -3.0, 2.0}), -3.0, 0.0, "negative worst in the middle");
+    check_near(worst_signed({-2.0}), -2.0, 0.0, "single value");
+    check_throws("no values", "no values", [] { worst_signed({}); });
+    check_throws("value not a number", "value 1 is not finite", [] { worst_signed({1.0, std::nan(""), 2.0}); });
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -696,6 +744,8 @@ int main(int argc, char** argv)
     run("rise time", test_rise_time);
     run("count errors", test_count_errors);
     run("with temperature", test_with_temperature);
+    run("fit charge line", test_fit_charge_line);
+    run("worst signed", test_worst_signed);
 
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed > 0 ? 1 : 0;

@@ -1,9 +1,14 @@
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <functional>
 #include <sstream>
+#include <stdexcept>
 #include <string>
+#include <utility>
+#include <vector>
 
+#include "bench/loop_runs.hpp"
 #include "model/analog.hpp"
 #include "model/parameters.hpp"
 #include "model/small_signal.hpp"
@@ -12,6 +17,10 @@ using namespace lentick;
 using namespace lentick::model;
 
 namespace {
+
+// the bench's measurement names sit beside the model's
+using lentick::model::Edge;
+using lentick::model::Parameters;
 
 int passed = 0, failed = 0;
 
@@ -211,6 +220,150 @@ void band_curve() {
     near("band curve beyond its rows (MHz)", curve.frequency(1.4) / 1e6, 1915.0, 1e-6);
 }
 
+// started in lock on the reference edge at 10 ns, with every reference edge from 45 ns on shifted
+std::vector<std::pair<double, double>> shifted_cycles(double shift_s) {
+    const Parameters parameters = nominal();
+    AnalogLoop loop(parameters);
+    loop.controls = {true, true, 0, 0, 20, 12};
+    loop.set_state({0.75, 0.75});
+    loop.set_feedback_lead((0.5 * reference_period_s - parameters.divider_latency_s) * loop.ring_hz());
+    loop.shift_reference(45e-9, shift_s);
+
+    std::vector<double> reference, feedback;
+    while (reference.size() < 4 || loop.time() < reference.back() + 0.5 * reference_period_s) {
+        const Edge edge = loop.next_edge();
+        if (edge == Edge::reference_rise) reference.push_back(loop.time());
+        if (edge == Edge::feedback_rise) feedback.push_back(loop.time());
+    }
+    std::vector<std::pair<double, double>> cycles;
+    for (double at : reference) {
+        double nearest = never;
+        for (double edge : feedback)
+            if (std::abs(edge - at) < std::abs(nearest - at)) nearest = edge;
+        cycles.push_back({at, nearest - at});
+    }
+    return cycles;
+}
+
+void reference_shift() {
+    // the nominal pump's 10 % stronger up current moves the offset by itself, so each run is held to an unshifted one
+    const auto unshifted = shifted_cycles(0.0);
+    check("reference shift: four unshifted cycles", unshifted.size() >= 4);
+    for (double shift : {-500e-12, 300e-12}) {
+        const auto cycles = shifted_cycles(shift);
+        const std::string name = "reference shift " + std::to_string(int(std::lround(shift * 1e12))) + " ps";
+        check(name + ": four cycles", cycles.size() >= 4);
+        if (cycles.size() < 4 || unshifted.size() < 4) continue;
+        near(name + ": edge before the shift (ns)", cycles[1].first * 1e9, 30.0, 1e-6);
+        near(name + ": first shifted edge (ns)", cycles[2].first * 1e9, 50.0 + shift * 1e9, 1e-6);
+        near(name + ": period after the shift (ns)", (cycles[3].first - cycles[2].first) * 1e9, 20.0, 1e-6);
+        near(name + ": offset before the shift (ps)", cycles[1].second * 1e12, unshifted[1].second * 1e12, 1e-3);
+        near(name + ": offset moved by the shift (ps)", (cycles[2].second - unshifted[2].second) * 1e12,
+             -shift * 1e12, 5.0);
+        const double moved = cycles[2].second - unshifted[2].second, next = cycles[3].second - unshifted[3].second;
+        check(name + ": the loop pulls the offset back", next * moved > 0 && std::abs(next) < std::abs(moved));
+    }
+
+    AnalogLoop loop(nominal());
+    loop.controls = {true, true, 0, 0, 20, 12};
+    loop.set_state({0.75, 0.75});
+    while (loop.time() < 25e-9) loop.next_edge();
+    auto refused = [&](double from_s, double shift_s) {
+        try {
+            loop.shift_reference(from_s, shift_s);
+        } catch (const std::invalid_argument&) {
+            return true;
+        }
+        return false;
+    };
+    check("reference shift: an edge moved into the past is refused", refused(25.2e-9, -500e-12));
+    check("reference shift: half a period is refused", refused(45e-9, 10e-9));
+    check("reference shift: an edge ahead is taken", !refused(45e-9, -500e-12));
+}
+
+bool measure_fails(const std::function<void()>& body) {
+    try {
+        body();
+    } catch (const MeasureError&) {
+        return true;
+    }
+    return false;
+}
+
+void step_measures() {
+    // one feedback edge a cycle, 30 ps late, then 470 ps late
+    const std::vector<double> reference = {10e-9, 30e-9, 50e-9};
+    const auto offsets = cycle_offsets(reference, {10.03e-9, 30.03e-9, 50.47e-9}, "known");
+    check("cycle offsets: three", offsets.size() == 3);
+    if (offsets.size() == 3) near("cycle offsets: last (ps)", offsets[2] * 1e12, 470.0, 1e-6);
+    near("cycle offsets: an early edge is negative (ps)", cycle_offsets({10e-9}, {9.98e-9}, "early").front() * 1e12,
+         -20.0, 1e-6);
+    check("cycle offsets: a missing feedback edge fails",
+          measure_fails([&] { cycle_offsets(reference, {10.03e-9, 50.47e-9}, "missing"); }));
+    check("cycle offsets: two feedback edges in a cycle fail",
+          measure_fails([&] { cycle_offsets(reference, {10.03e-9, 25e-9, 30.03e-9, 50.47e-9}, "doubled"); }));
+
+    // each sequence from its own base: differences of 50 ps one cycle after the step and -75 ps two after
+    const std::vector<double> transistor = {0.0, -10e-12, 490e-12, 290e-12, 90e-12};
+    const std::vector<double> model = {0.0, 20e-12, 520e-12, 270e-12, 195e-12};
+    const StepError error = step_error(transistor, model, 2, 3, 500e-12);
+    near("step error: worst of the cycles (%)", error.pct, 15.0, 1e-6);
+    check("step error: worst cycle", error.cycle == 2);
+    const StepError swapped = step_error(model, transistor, 2, 3, 500e-12);
+    near("step error: either order (%)", swapped.pct, 15.0, 1e-6);
+    const std::vector<double> early = {0.0, -10e-12, 490e-12, 155e-12, 90e-12};
+    const StepError first = step_error(early, model, 2, 3, 500e-12);
+    near("step error: a worse earlier cycle (%)", first.pct, 17.0, 1e-6);
+    check("step error: a worse earlier cycle is the one", first.cycle == 1);
+    near("step error: a step twice as large halves it (%)", step_error(transistor, model, 2, 3, 1e-9).pct, 7.5, 1e-6);
+    check("step error: too few cycles fail", measure_fails([&] { step_error(transistor, {0.0, 1e-12}, 2, 3, 500e-12); }));
+    check("step error: a non-number fails",
+          measure_fails([&] { step_error(transistor, {0.0, 0.0, NAN, 0.0, 0.0}, 2, 3, 500e-12); }));
+
+    // a pulse from 12.2 to 12.5 ns on 5 ps samples, after a first one at 2 ns
+    std::vector<double> time, value;
+    for (int i = 0; i <= 3000; ++i) {
+        const double t = i * 5e-12;
+        time.push_back(t);
+        value.push_back((t > 2e-9 && t < 2.4e-9) || (t > 12.2e-9 && t < 12.5e-9) ? 1.8 : 0.0);
+    }
+    near("pulse width: the pulse after 10 ns (ps)", pulse_width(time, value, 0.9, 10e-9) * 1e12, 300.0, 5.0);
+    check("pulse width: no pulse fails", measure_fails([&] { pulse_width(time, value, 0.9, 13e-9); }));
+
+    // a first-order pole at 80 MHz, gain 0.49
+    std::vector<double> hz, re, im;
+    for (int i = 0; i <= 120; ++i) {
+        const double f = 1e4 * std::pow(10.0, i / 20.0);
+        const std::complex<double> h = 0.49 / std::complex<double>(1.0, f / 80e6);
+        hz.push_back(f);
+        re.push_back(h.real());
+        im.push_back(h.imag());
+    }
+    near("falloff: first-order pole (MHz)", falloff_hz(hz, re, im) / 1e6, 80.0, 0.8);
+    check("falloff: a flat response fails",
+          measure_fails([&] { falloff_hz(hz, std::vector<double>(hz.size(), 1.0), std::vector<double>(hz.size(), 0.0)); }));
+
+    // the loop filter behind 10 Mohm, sampled on the deck's decades
+    const double r = 8e3, c1 = 45e-12, c2 = 0.95e-12, hold = 10e6;
+    std::vector<double> fz, zre, zim;
+    for (int i = 0; i <= 60; ++i) {
+        const double f = 1e4 * std::pow(10.0, i / 10.0), w = 2 * std::acos(-1.0) * f;
+        const std::complex<double> j(0.0, 1.0);
+        const std::complex<double> z = 1.0 / (1.0 / hold + j * w * c2 + 1.0 / (r + 1.0 / (j * w * c1)));
+        fz.push_back(i % 10 == 0 ? std::pow(10.0, 4 + i / 10) : f);
+        zre.push_back(z.real());
+        zim.push_back(z.imag());
+    }
+    const FilterFit fit = fit_filter(fz, zre, zim, hold, 1e5, 1e7, 1e8);
+    near("filter fit: R (kohm)", fit.r_ohm / 1e3, 8.0, 0.008);
+    near("filter fit: C1 (pF)", fit.c1_f * 1e12, 45.0, 0.045);
+    near("filter fit: C2 (fF)", fit.c2_f * 1e15, 950.0, 1.0);
+    check("filter fit: a missing decade fails", measure_fails([&] { fit_filter(fz, zre, zim, hold, 1e5, 1e7, 3e8); }));
+    check("filter fit: a plain resistor fails", measure_fails([&] {
+              fit_filter(fz, std::vector<double>(fz.size(), 5e3), std::vector<double>(fz.size(), 0.0), hold, 1e5, 1e7, 1e8);
+          }));
+}
+
 }  // namespace
 
 int main() {
@@ -220,6 +373,8 @@ int main() {
     pfd_pump();
     band_curve();
     divider_range();
+    reference_shift();
+    step_measures();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }

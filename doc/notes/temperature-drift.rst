@@ -25,5 +25,8 @@ Fix
 Not applied. Two directions remain, and both change the plan: a ring supply whose fixed point ``vfix`` falls with
 temperature so that it cancels most of the ring's drift, or a pair of comparators on ``vctrl`` against the guard's
 edges that ask the logic for a gated hop to the next band before the window is left. A third, a recalibration
-with the clock gated once lock is lost, keeps the tile clock correct but stops it for a search. The case stays on
-the pending list; no attempt to meet it has been recorded yet.
+with the clock gated once lock is lost, keeps the tile clock correct but stops it for a search. The logic sees
+``vctrl`` only through a loss of lock, which a loop a little outside the window need not show (not simulated), so
+the first two are the real choices. The model case that calibrates on the curves of one extreme and runs on those of the other
+guards whichever part is built and is written with it. The case stays on the pending list; no attempt to meet it
+has been recorded yet.

@@ -42,6 +42,21 @@ public:
 
 void print_figure(const std::string& name, double value);
 
+// processor time of a bench's runs since the last call
+class Lap {
+public:
+    explicit Lap(const Bench& bench) : bench_(bench) {}
+    double operator()() {
+        const double now = bench_.cpu_seconds(), spent = now - mark_;
+        mark_ = now;
+        return spent;
+    }
+
+private:
+    const Bench& bench_;
+    double mark_ = 0.0;
+};
+
 int vco_bench(const Bench& bench);
 int cml_bench(const Bench& bench);
 int ripple_bench(const Bench& bench);
@@ -52,6 +67,9 @@ int preset_bench(const Bench& bench);
 int divider_bench(const Bench& bench);
 int model_bench(const Bench& bench);
 int drift_bench(const Bench& bench);
+int pump_bench(const Bench& bench);
+int agree_bench(const Bench& bench);
+int ratio_bench(const Bench& bench);
 
 // one settled point of the oscillator (regulator, ring, band bank and divider load) from the vco deck
 struct RingPoint {
@@ -64,6 +82,10 @@ RingPoint ring_point(const Bench& bench, int band, double vctrl, const std::stri
 // the same with the ring frequency bounded by the caller, which shortens the run
 RingPoint ring_point(const Bench& bench, int band, double vctrl, const std::string& run, double low_hz,
                      double high_hz);
+// a shorter run for calibration probes, whose counts are far coarser than its frequency
+RingPoint ring_point_short(const Bench& bench, int band, double vctrl, const std::string& run, double low_hz,
+                           double high_hz, std::size_t cycles);
+RingPoint ring_point_short(const Bench& bench, int band, double vctrl, const std::string& run, std::size_t cycles);
 double ring_frequency(const Bench& bench, int band, double vctrl, const std::string& run);
 
 // one band swept over vctrl: ring frequency, regulator output and ring supply current at each point

@@ -9,11 +9,10 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <map>
-#include <sstream>
 #include <thread>
 
 #include "bench/driver.hpp"
+#include "bench/loop_runs.hpp"
 #include "loop/loop.hpp"
 
 namespace fs = std::filesystem;
@@ -22,284 +21,28 @@ namespace lentick {
 
 namespace {
 
-constexpr int tile_ratio = 12;
-constexpr int loop_ratio = 2 * tile_ratio;
-constexpr double period_s = 1.0 / reference_hz;
 constexpr double pi = 3.14159265358979323846;
 constexpr double phase_error_s = 1e-9;
-
-// calibration
-constexpr int probe_cycles = 32;
-constexpr int gain_cycles = 64;
-constexpr int start_refinements = 2;
-
-// preset ladder taps, as fractions of vdd
-constexpr double low_fraction = 0.70 / 1.80;
-constexpr double mid_fraction = 1.00 / 1.80;
-constexpr double high_fraction = 1.30 / 1.80;
 
 // settle run
 constexpr int settle_cycles = 250;
 constexpr std::size_t judged_cycles = 10;
 constexpr std::size_t drift_cycles = 20;
 constexpr double drift_limit_s = 2e-12;
-constexpr double fit_step_v = 0.03;
 constexpr double trim_step_v = 0.02;
 constexpr double first_feedback_s = 5e-9;
 constexpr double settle_step_s = 250e-12;
 
 // transistor runs
-constexpr double start_stop_s = 3.6 * period_s;
-constexpr double ring_skip_s = 14e-9;
 constexpr double epsilon_stop_s = 30e-9;
 constexpr std::size_t hold_cycles = 10;
 constexpr double hold_move_s = 200e-12;
 constexpr double charge_tolerance = 0.3;
 constexpr double charge_lead_s = 3e-9;
-constexpr double probe_reference_s = 1e-9;
-constexpr double source_ramp_s = 60e-12;
-constexpr double switch_after_fall_s = 200e-12;  // from the feedback's fall to the reference's switch to placed edges
-constexpr double pre_margin_s = 5e-9;            // pre-run past the latency run's first full count
+constexpr double pre_margin_s = 5e-9;  // pre-run past the latency run's first full count
 
 // whole loop outside CI
 constexpr std::size_t full_chunk_cycles = 5;
-
-struct Calibration {
-    int band = 0;
-    int icp_code = 0;
-    double kvco_hz_per_v = 0.0;
-    double vctrl_start = 0.0;
-};
-
-// the band search and gain trim as the control logic performs them, on ring runs at the preset voltages
-Calibration calibrate(const Bench& bench, double target_hz) {
-    const double vmid = mid_fraction * bench.vdd;
-    std::map<int, double> at_mid;
-    auto mid_frequency = [&](int band) {
-        if (!at_mid.count(band)) at_mid[band] = ring_frequency(bench, band, vmid, "probe_band" + std::to_string(band));
-        return at_mid[band];
-    };
-
-    // binary search: the slowest band that still reaches the target at vmid
-    Calibration result;
-    const int target_count = count_at(target_hz, probe_cycles);
-    for (int bit = 2; bit >= 0; --bit) {
-        const int trial = result.band | (1 << bit);
-        if (count_at(mid_frequency(trial), probe_cycles) >= target_count) result.band = trial;
-    }
-
-    // gain point below vmid for fast bands, above it for slow ones
-    const double f_mid = mid_frequency(result.band);
-    const double v_gain = (count_at(f_mid, gain_cycles) > gain_split_count ? low_fraction : high_fraction) * bench.vdd;
-    const double f_gain = ring_frequency(bench, result.band, v_gain, "gain_band" + std::to_string(result.band));
-
-    result.kvco_hz_per_v = local_gain(count_at(f_mid, gain_cycles), vmid, count_at(f_gain, gain_cycles), v_gain);
-    result.icp_code = trim_code(result.kvco_hz_per_v, loop_ratio);
-
-    // the start voltage is the bench's own: secant steps on ln f from the two counted points, so that the run
-    // starts near lock even where the ring's curve bends between them
-    double v_a = vmid, f_a = f_mid, v_b = v_gain, f_b = f_gain;
-    for (int step = 0; step < start_refinements; ++step) {
-        const double v_next = v_a + std::log(target_hz / f_a) / std::log(f_b / f_a) * (v_b - v_a);
-        const double f_next = ring_frequency(bench, result.band, v_next, "start_step" + std::to_string(step));
-        std::printf("start search: %.1f MHz at %.4f V\n", f_next / 1e6, v_next);
-        if (std::abs(f_next - target_hz) < std::abs(f_b - target_hz)) { v_a = v_b; f_a = f_b; }
-        v_b = v_next;
-        f_b = f_next;
-    }
-    result.vctrl_start = v_b + std::log(target_hz / f_b) / std::log(f_a / f_b) * (v_a - v_b);
-
-    std::printf("calibration: band %d, %.1f MHz at %.3f V, %.1f MHz at %.3f V\n", result.band, f_mid / 1e6, vmid,
-                f_gain / 1e6, v_gain);
-    std::printf("trim: K %.3g Hz/V, icp code %d (%.1f uA), vctrl start %.4f V\n", result.kvco_hz_per_v,
-                result.icp_code, result.icp_code * pump_unit_a * 1e6, result.vctrl_start);
-    return result;
-}
-
-// y = y1 + b (x - x1) + c (x - x1)^2 through three points
-struct Parabola {
-    double at = 0.0;
-    double value = 0.0;
-    double slope = 0.0;
-    double curvature = 0.0;
-};
-
-Parabola parabola(const double (&x)[3], const double (&y)[3]) {
-    const double d0 = x[0] - x[1], d2 = x[2] - x[1];
-    if (!(d0 < 0 && d2 > 0)) throw MeasureError("oscillator fit: vreg does not rise with vctrl across the fit points");
-    const double e0 = (y[0] - y[1]) / d0, e2 = (y[2] - y[1]) / d2;
-    const double curvature = (e2 - e0) / (d2 - d0);
-    return {x[1], y[1], e0 - curvature * d0, curvature};
-}
-
-// the ring, bands, buffers and dividers as the settle run's stand-in sees them at one corner
-struct OscillatorFit {
-    Parabola log_frequency;  // ln f against vreg
-    Parabola current;        // ring supply current against vreg
-    double capacitance_f = 0.0;
-    double latency_s = 0.0;
-    double rise_s = 0.0;
-    double vreg_start = 0.0;
-
-    double frequency(double vreg) const {
-        const double d = vreg - log_frequency.at;
-        return std::exp(log_frequency.value + log_frequency.slope * d + log_frequency.curvature * d * d);
-    }
-};
-
-// the state that a transistor run of the whole loop starts from
-struct LoopStart {
-    double vctrl = 0.0;
-    double inner = 0.0;  // the filter's inner node, xdut.xfilter.c1top
-    double vreg = 0.0;
-};
-
-Parameters loop_parameters(const Calibration& calibration, const LoopStart& start, bool pump_on, double stop_s) {
-    return {{"band", calibration.band}, {"icp", calibration.icp_code}, {"ratio", tile_ratio},
-            {"vstart", start.vctrl},    {"vinner", start.inner},       {"vreg0", start.vreg},
-            {"pumpon", pump_on ? 1 : 0}, {"tstop", stop_s}};
-}
-
-// the reference source of a run of the whole loop: a rising edge at the ref node at each given time, each a falling
-// source edge through the inverter, held for half the gap to the next edge or 9.94 ns at most. Until
-// `follow_until_s` the source is the inverse of the feedback instead, so the ref node repeats every feedback edge
-// one inverter delay later: the PFD sees paired edges, however short, while the TSPC divider takes its ratio word,
-// and a run that switches to the placed edges later is the same run as one that never switches, up to the switch.
-void write_reference(const std::string& folder, const std::vector<double>& edges, double inverter_s, double vdd,
-                     double follow_until_s) {
-    std::ofstream out(folder + "/reference.sp");
-    const bool follow = follow_until_s > 0;
-    out << "vreference " << (follow ? "refpwl" : "refsource") << " 0 pwl(0 " << vdd;
-    char point[160];
-    for (std::size_t k = 0; k < edges.size(); ++k) {
-        const double fall = edges[k] - inverter_s;
-        const double gap = k + 1 < edges.size() ? edges[k + 1] - edges[k] : period_s;
-        const double rise = fall + std::min(9.94e-9, 0.5 * gap);
-        if (fall < 0 || (k > 0 && fall <= edges[k - 1] - inverter_s + source_ramp_s) ||
-            (follow && fall < follow_until_s + source_ramp_s))
-            throw MeasureError("reference edge at " + std::to_string(edges[k] * 1e9) + " ns cannot be placed");
-        std::snprintf(point, sizeof point, "\n+ %.6e %g %.6e 0 %.6e 0 %.6e %g", fall, vdd, fall + source_ramp_s, rise,
-                      rise + source_ramp_s, vdd);
-        out << point;
-    }
-    out << ")\n";
-    if (follow) {
-        std::snprintf(point, sizeof point, "vfollow follow 0 pwl(0 1 %.6e 1 %.6e 0)\n", follow_until_s,
-                      follow_until_s + source_ramp_s);
-        out << point << "breference refsource 0 v = v(follow) * (" << vdd
-            << " - v(fb)) + (1 - v(follow)) * v(refpwl)\n";
-    }
-    if (!out) throw MeasureError("cannot write " + folder + "/reference.sp");
-}
-
-// the operating point of the first run of the whole loop, held as .ic in the later ones except for the pump, whose
-// nodes follow its enable, the nodes that each run presets itself, and the bench's own top-level nets other than
-// the loop's outputs: those are driven by sources (enables, codes, the reference) that differ between runs, and an
-// .ic on them would fight the source. This keeps every bistable part (ring, CML latches, TSPC and PFD flip-flops) in
-// the same state, so a pre-run and the run that it places start alike
-void write_operating_point(const Bench& bench, const std::string& run_folder) {
-    std::ifstream log(run_folder + "/run.log");
-    std::string line;
-    while (std::getline(log, line) && line.rfind("Initial Transient Solution", 0) != 0) {}
-    while (std::getline(log, line) && line.rfind("Node", 0) != 0) {}
-    std::getline(log, line);
-
-    std::ofstream out(bench.folder + "/operating_point.sp");
-    out << "* operating point of " << run_folder << "\n";
-    const std::vector<std::string> held = {"vctrl", "xdut.xfilter.c1top", "xdut.vreg", "xdut.xpfd.rstb", "xdut.b0", "xdut.b1"};
-    std::size_t nodes = 0;
-    while (std::getline(log, line)) {
-        std::istringstream fields(line);
-        std::string name, value, extra;
-        if (!(fields >> name >> value) || (fields >> extra)) break;
-        const bool loop_output = name == "fb" || name == "clkout";
-        if (name.find('#') != std::string::npos || name.rfind("xdut.xpump.", 0) == 0 ||
-            (name.rfind("xdut.", 0) != 0 && !loop_output) || std::find(held.begin(), held.end(), name) != held.end())
-            continue;
-        out << ".ic v(" << name << ")=" << value << "\n";
-        ++nodes;
-    }
-    if (nodes == 0) throw MeasureError(run_folder + "/run.log holds no operating point");
-}
-
-// one transient run of the whole transistor loop, checked to have started from its preset
-Table run_loop(const Bench& bench, const std::string& run, const Parameters& parameters, double vctrl,
-               const std::vector<double>& reference_edges, double inverter_s, double follow_until_s = 0.0) {
-    const std::string operating_point = bench.folder + "/operating_point.sp";
-    const bool first = !fs::exists(operating_point);
-    if (first) std::ofstream(operating_point) << "* no operating point yet\n";
-    const std::string folder = bench.prepare("lock", run, parameters);
-    write_reference(folder, reference_edges, inverter_s, bench.vdd, follow_until_s);
-    bench.execute(folder);
-    Table table = bench.waveforms(folder, "lock.dat");
-    if (std::abs(table.column("v(vctrl)").front() - vctrl) > 1e-3)
-        throw MeasureError(run + ": the operating point left vctrl at " + std::to_string(table.column("v(vctrl)").front()) +
-                           " V against a preset of " + std::to_string(vctrl) + " V");
-    if (first) write_operating_point(bench, folder);
-    return table;
-}
-
-std::vector<double> rising(const Table& table, const std::string& column, double level) {
-    return crossings(table.time, table.column(column), level, Edge::rising);
-}
-
-// mean ring frequency of a transistor run after it has settled, at half the ring's own supply
-double ring_frequency_after(const Table& table, double skip_s) {
-    const double level = 0.5 * time_average(table.time, table.column("v(xdut.vreg)"), skip_s, table.time.back());
-    const auto edges = rising(table, "v(xdut.clk)", level);
-    const auto first = std::upper_bound(edges.begin(), edges.end(), skip_s);
-    return mean_frequency(edges, static_cast<std::size_t>(first - edges.begin()));
-}
-
-OscillatorFit fit_oscillator(const Bench& bench, const Calibration& calibration) {
-    double vreg[3], log_frequency[3], current[3];
-    for (int k = 0; k < 3; ++k) {
-        const double vctrl = calibration.vctrl_start + (k - 1) * fit_step_v;
-        const RingPoint point = ring_point(bench, calibration.band, vctrl, "fit" + std::to_string(k));
-        vreg[k] = point.vreg_v;
-        log_frequency[k] = std::log(point.frequency_hz);
-        current[k] = point.current_a;
-        std::printf("fit point: %.1f MHz, vreg %.4f V, %.3f mA at vctrl %.4f V\n", point.frequency_hz / 1e6,
-                    point.vreg_v, point.current_a * 1e3, vctrl);
-    }
-
-    OscillatorFit fit;
-    fit.log_frequency = parabola(vreg, log_frequency);
-    fit.current = parabola(vreg, current);
-    fit.vreg_start = vreg[1];
-    fit.capacitance_f = current[1] / (vreg[1] * std::exp(log_frequency[1]));
-    if (!(fit.log_frequency.slope > 0) || !(fit.current.value > 0))
-        throw MeasureError("oscillator fit: the ring's frequency or current does not rise with vreg");
-    return fit;
-}
-
-struct StartRun {
-    double full_count_s = 0.0;  // first rising feedback edge that ends a full count
-    double inverter_s = 0.0;    // from the reference source to the ref node
-};
-
-// divider chain latency and feedback rise time from the first feedback edge of a short transistor run; its
-// reference edges only show the inverter's delay, because the pump stays off
-StartRun measure_divider(const Bench& bench, const Calibration& calibration, OscillatorFit& fit) {
-    const LoopStart start{calibration.vctrl_start, calibration.vctrl_start, fit.vreg_start};
-    const Table table = run_loop(bench, "latency", loop_parameters(calibration, start, false, start_stop_s), start.vctrl,
-                                 {probe_reference_s}, 0.0);
-    const double half = 0.5 * bench.vdd;
-    const auto reference = rising(table, "v(ref)", half);
-    if (reference.empty()) throw MeasureError("latency run: no reference edge");
-    const auto feedback = rising(table, "v(fb)", half);
-    const double edge = feedback[full_count(feedback, "latency run")];
-
-    const double level = 0.5 * time_average(table.time, table.column("v(xdut.vreg)"), edge - period_s / 2, edge);
-    const double tile = preceding_edge(rising(table, "v(xdut.tile)", half), edge);
-    const double clock = preceding_edge(rising(table, "v(xdut.clk)", level), tile);
-    fit.latency_s = edge - clock;
-    fit.rise_s = rise_time(table.time, table.column("v(fb)"), 0.1 * bench.vdd, 0.9 * bench.vdd, edge - period_s / 4);
-    std::printf("divider chain: latency %.1f ps (tile %.1f ps after the ring, feedback %.1f ps after the tile), "
-                "feedback rise %.1f ps\n", fit.latency_s * 1e12, (tile - clock) * 1e12, (edge - tile) * 1e12,
-                fit.rise_s * 1e12);
-    return {edge, reference.front() - probe_reference_s};
-}
 
 struct SettleResult {
     LockVerdict verdict{};
@@ -387,32 +130,6 @@ SettleResult settle(const Bench& bench, const Calibration& calibration, const Os
     std::printf("settle end: vctrl %.5f V, inner node %.5f V, vreg %.5f V\n", result.end.vctrl, result.end.inner,
                 result.end.vreg);
     return result;
-}
-
-// judged reference edges for a run that repeats a pre-run, whose reference followed the feedback throughout, up to
-// the switch to placed edges: from `lead` ahead of the pre-run's first feedback edge that ends a full count, every
-// reference period. The switch goes just after the feedback's last fall before that edge, where the feedback and the
-// placed source are both low, so the ref node does not move at the switch.
-struct Placement {
-    std::vector<double> edges;
-    double follow_until_s = 0.0;
-};
-
-Placement place_reference(const Table& pre, double vdd, double lead_s, double inverter_s, std::size_t cycles) {
-    const double half = 0.5 * vdd;
-    const auto feedback = rising(pre, "v(fb)", half);
-    const double end_of_count = feedback[full_count(feedback, "pre-run")];
-    const auto falls = crossings(pre.time, pre.column("v(fb)"), half, Edge::falling);
-    const auto after = std::lower_bound(falls.begin(), falls.end(), end_of_count);
-    if (after == falls.begin()) throw MeasureError("pre-run: the feedback does not fall before its first full count");
-    Placement placement;
-    placement.follow_until_s = *(after - 1) + switch_after_fall_s;
-    for (std::size_t k = 0; k <= cycles; ++k) placement.edges.push_back(end_of_count - lead_s + k * period_s);
-    if (placement.follow_until_s + 2 * source_ramp_s > placement.edges.front() - inverter_s)
-        throw MeasureError("pre-run: the feedback falls at " + std::to_string(*(after - 1) * 1e9) +
-                           " ns, too late to switch the reference before its first placed edge at " +
-                           std::to_string(placement.edges.front() * 1e9) + " ns");
-    return placement;
 }
 
 struct HoldResult {

@@ -13,6 +13,7 @@
 #include <sstream>
 
 #include "bench/driver.hpp"
+#include "bench/loop_runs.hpp"
 #include "loop/loop.hpp"
 
 namespace fs = std::filesystem;
@@ -22,7 +23,6 @@ namespace lentick {
 namespace {
 
 constexpr double pi = 3.14159265358979323846;
-constexpr double period_s = 1.0 / reference_hz;
 
 // ladder taps as fractions of vdd, and the nominal control window
 constexpr double low_fraction = 0.70 / 1.80;
@@ -46,7 +46,6 @@ constexpr double hold_ohm = 10e6;
 constexpr double impedance_low_hz = 1e5;
 constexpr double impedance_mid_hz = 1e7;
 constexpr double impedance_high_hz = 1e8;
-constexpr int impedance_iterations = 20;
 
 // divider chain
 constexpr int latency_ratios[] = {6, 12};
@@ -83,21 +82,6 @@ public:
 
 private:
     std::set<std::string> names_;
-};
-
-// processor time of the bench's runs since the last call
-class Lap {
-public:
-    explicit Lap(const Bench& bench) : bench_(bench) {}
-    double operator()() {
-        const double now = bench_.cpu_seconds(), spent = now - mark_;
-        mark_ = now;
-        return spent;
-    }
-
-private:
-    const Bench& bench_;
-    double mark_ = 0.0;
 };
 
 std::string run_name(const char* format, int a, double b = 0.0) {
@@ -221,70 +205,6 @@ std::vector<PumpRow> measure_pump(const Bench& bench, double vfrom, double vto, 
                     vfrom, vto);
     }
     return rows;
-}
-
-// width of the first pulse of a signal that rises after t
-double pulse_width(const Table& table, const std::string& column, double level, double after) {
-    const auto rises = crossings(table.time, table.column(column), level, Edge::rising);
-    const auto falls = crossings(table.time, table.column(column), level, Edge::falling);
-    const auto rise = std::upper_bound(rises.begin(), rises.end(), after);
-    if (rise == rises.end()) throw MeasureError(column + " does not rise after " + std::to_string(after * 1e9) + " ns");
-    const auto fall = std::upper_bound(falls.begin(), falls.end(), *rise);
-    if (fall == falls.end()) throw MeasureError(column + " does not fall after its rise at " + std::to_string(*rise * 1e9) + " ns");
-    return *fall - *rise;
-}
-
-// -3 dB of |H| against its value at the sweep's first point, by log-log interpolation
-double corner_frequency(const Table& table) {
-    const auto& re = table.column("re");
-    const auto& im = table.column("im");
-    const double dc = std::hypot(re.front(), im.front());
-    const double level = dc / std::sqrt(2.0);
-    for (std::size_t k = 1; k < table.time.size(); ++k) {
-        const double now = std::hypot(re[k], im[k]);
-        if (now >= level) continue;
-        const double before = std::hypot(re[k - 1], im[k - 1]);
-        const double share = std::log(before / level) / std::log(before / now);
-        return table.time[k - 1] * std::pow(table.time[k] / table.time[k - 1], share);
-    }
-    throw MeasureError(table.path + ": the response never falls 3 dB below its low-frequency value");
-}
-
-std::complex<double> admittance_at(const Table& table, double f) {
-    for (std::size_t k = 0; k < table.time.size(); ++k)
-        if (std::abs(table.time[k] / f - 1) < 1e-6) {
-            const std::complex<double> impedance(table.column("re")[k], table.column("im")[k]);
-            return 1.0 / impedance - 1.0 / hold_ohm;
-        }
-    throw MeasureError(table.path + " has no point at " + std::to_string(f) + " Hz");
-}
-
-struct Filter {
-    double r_ohm = 0.0, c1_f = 0.0, c2_f = 0.0;
-};
-
-// Y = j w C2 + 1 / (R + 1 / (j w C1)) solved for its three elements: C2 where the capacitors short, R where C1 shorts,
-// C1 where R is negligible, each corrected by the other two until they stop moving
-Filter fit_filter(const Table& table) {
-    const std::complex<double> j(0.0, 1.0);
-    const double w_low = 2 * pi * impedance_low_hz, w_mid = 2 * pi * impedance_mid_hz, w_high = 2 * pi * impedance_high_hz;
-    const auto y_low = admittance_at(table, impedance_low_hz);
-    const auto y_mid = admittance_at(table, impedance_mid_hz);
-    const auto y_high = admittance_at(table, impedance_high_hz);
-
-    Filter filter;
-    filter.c2_f = y_high.imag() / w_high;
-    double change = 1.0;
-    for (int step = 0; step < impedance_iterations && change > 1e-9; ++step) {
-        const Filter last = filter;
-        filter.r_ohm = (1.0 / (y_mid - j * w_mid * filter.c2_f)).real();
-        filter.c1_f = -1.0 / (w_low * (1.0 / (y_low - j * w_low * filter.c2_f)).imag());
-        filter.c2_f = (y_high - 1.0 / (filter.r_ohm + 1.0 / (j * w_high * filter.c1_f))).imag() / w_high;
-        change = std::abs(filter.c2_f / last.c2_f - 1) + std::abs(filter.r_ohm / last.r_ohm - 1);
-    }
-    if (change > 1e-9 || !(filter.r_ohm > 0) || !(filter.c1_f > 0) || !(filter.c2_f > 0))
-        throw MeasureError(table.path + ": no series R and C1 with a shunt C2 fits the impedance of vctrl");
-    return filter;
 }
 
 // the first rising feedback edge a reference period after the one before it, and the tile and ring clock edges
@@ -475,8 +395,8 @@ int model_bench(const Bench& bench) {
     // pfd
     const Table pfd = bench.waveforms(bench.simulate("model_pfd", "pfd", {{"icp", load_code}, {"vmid", vmid}}), "pfd.dat");
     const double second_edge = pfd_reference_s + period_s / 2;
-    const double up_s = pulse_width(pfd, "v(up)", 0.5 * bench.vdd, second_edge);
-    const double down_s = pulse_width(pfd, "v(dn)", 0.5 * bench.vdd, second_edge);
+    const double up_s = pulse_width(pfd.time, pfd.column("v(up)"), 0.5 * bench.vdd, second_edge);
+    const double down_s = pulse_width(pfd.time, pfd.column("v(dn)"), 0.5 * bench.vdd, second_edge);
     const double pfd_reset_s = 0.5 * (up_s + down_s);
     record.figure("pfd_up_ps", up_s * 1e12);
     record.figure("pfd_down_ps", down_s * 1e12);
@@ -491,7 +411,7 @@ int model_bench(const Bench& bench) {
         const Table table = bench.waveforms(
             bench.simulate("model_regulator", run_name("regulator_band%d", band), {{"band", band}, {"vmid", vmid}, {"iring", current}}),
             "regulator.dat");
-        const double pole = corner_frequency(table);
+        const double pole = falloff_hz(table.time, table.column("re"), table.column("im"));
         regulator_pole = std::min(regulator_pole, pole);
         record.figure("regulator_gain_band" + std::to_string(band), std::hypot(table.column("re").front(), table.column("im").front()));
         record.figure("regulator_pole_band" + std::to_string(band) + "_mhz", pole / 1e6);
@@ -501,7 +421,8 @@ int model_bench(const Bench& bench) {
     // vctrl and the filter
     const Table impedance = bench.waveforms(
         bench.simulate("model_vctrl", "vctrl", {{"band", 0}, {"icp", load_code}, {"vmid", vmid}, {"rhold", hold_ohm}}), "vctrl.dat");
-    const Filter filter = fit_filter(impedance);
+    const FilterFit filter = fit_filter(impedance.time, impedance.column("re"), impedance.column("im"), hold_ohm,
+                                        impedance_low_hz, impedance_mid_hz, impedance_high_hz);
     record.figure("filter_r_kohm", filter.r_ohm / 1e3);
     record.figure("filter_c1_pf", filter.c1_f * 1e12);
     record.figure("vctrl_c_ff", filter.c2_f * 1e15);

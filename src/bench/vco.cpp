@@ -16,6 +16,7 @@ constexpr double window_low_v = 0.70;
 constexpr double window_high_v = 1.30;
 constexpr double guard_low_v = 0.75;
 constexpr double guard_high_v = 1.25;
+constexpr std::size_t run_cycles = 32;
 constexpr std::size_t measured_cycles = 25;
 
 // clk must come within this share of vreg of both rails in every measured cycle
@@ -33,9 +34,12 @@ double frequency_floor_hz(int band, double vctrl) {
 }
 
 // The run length follows the lower bound and the time step the upper bound of the ring frequency.
-RingRun run_ring(const Bench& bench, int band, double vctrl, double low_hz, double high_hz, const std::string& run) {
-    const std::string folder =
-        bench.simulate("vco", run, {{"band", band}, {"vctrl", vctrl}, {"flow", low_hz}, {"fhigh", high_hz}});
+// A short run measures its last cycles - 7.
+RingRun run_ring(const Bench& bench, int band, double vctrl, double low_hz, double high_hz, const std::string& run,
+                 std::size_t cycles = run_cycles) {
+    const std::size_t measured = cycles - (run_cycles - measured_cycles);
+    const std::string folder = bench.simulate(
+        "vco", run, {{"band", band}, {"vctrl", vctrl}, {"flow", low_hz}, {"fhigh", high_hz}, {"cycles", double(cycles)}});
     const Table table = bench.waveforms(folder, "vco.dat");
     const auto& clk = table.column("v(clk)");
     const auto& vreg = table.column("v(vreg)");
@@ -46,9 +50,9 @@ RingRun run_ring(const Bench& bench, int band, double vctrl, double low_hz, doub
     const double level = 0.5 * std::accumulate(vreg.begin() + half, vreg.end(), 0.0) / double(vreg.size() - half);
 
     const auto edges = crossings(table.time, clk, level, Edge::rising);
-    if (edges.size() < measured_cycles + 5)
+    if (edges.size() < measured + 5)
         throw MeasureError(run + ": the ring gave " + std::to_string(edges.size()) + " edges, too few to measure");
-    const std::size_t first = edges.size() - measured_cycles - 1;
+    const std::size_t first = edges.size() - measured - 1;
     const double begin = edges[first], end = edges.back();
 
     // the shallowest swing of any measured cycle
@@ -100,6 +104,18 @@ RingPoint ring_point(const Bench& bench, int band, double vctrl, const std::stri
 RingPoint ring_point(const Bench& bench, int band, double vctrl, const std::string& run, double low_hz,
                      double high_hz) {
     return run_ring(bench, band, vctrl, low_hz, high_hz, run).point;
+}
+
+RingPoint ring_point_short(const Bench& bench, int band, double vctrl, const std::string& run, double low_hz,
+                           double high_hz, std::size_t cycles) {
+    if (cycles < 12 || cycles > run_cycles)
+        throw MeasureError(run + ": a short ring run holds 12 to " + std::to_string(run_cycles) + " cycles");
+    return run_ring(bench, band, vctrl, low_hz, high_hz, run, cycles).point;
+}
+
+RingPoint ring_point_short(const Bench& bench, int band, double vctrl, const std::string& run, std::size_t cycles) {
+    const double floor_hz = frequency_floor_hz(band, vctrl);
+    return ring_point_short(bench, band, vctrl, run, floor_hz, 3.5 * floor_hz, cycles);
 }
 
 double ring_frequency(const Bench& bench, int band, double vctrl, const std::string& run) {

@@ -699,3 +699,54 @@ std::string with_temperature(const std::string& header, double temp_c)
 }
 
 }  // namespace lentick
+
+namespace lentick {
+
+ChargeLine fit_charge_line(const std::vector<double>& offsets_s, const std::vector<double>& charges_c)
+{
+    const std::size_t count = offsets_s.size();
+    if (count != charges_c.size())
+        fail("fit_charge_line: " + text(count) + " offsets but " + text(charges_c.size()) + " charges");
+    if (count < 3)
+        fail("fit_charge_line: " + text(count) + " points, at least 3 are needed for a residual");
+    double mean_offset = 0, mean_charge = 0;
+    for (std::size_t i = 0; i < count; ++i) {
+        if (!std::isfinite(offsets_s[i]) || !std::isfinite(charges_c[i]))
+            fail("fit_charge_line: point " + text(i) + " is not finite");
+        mean_offset += offsets_s[i] / count;
+        mean_charge += charges_c[i] / count;
+    }
+    double spread = 0, covariance = 0;
+    for (std::size_t i = 0; i < count; ++i) {
+        spread += (offsets_s[i] - mean_offset) * (offsets_s[i] - mean_offset);
+        covariance += (offsets_s[i] - mean_offset) * (charges_c[i] - mean_charge);
+    }
+    if (!(spread > 0))
+        fail("fit_charge_line: every point has the same offset");
+    const double slope = covariance / spread;
+    if (!(slope > 0))
+        fail("fit_charge_line: the charge does not rise with the feedback offset (slope " + text(slope) + " A)");
+
+    ChargeLine line{mean_offset - mean_charge / slope, slope, 0.0};
+    for (std::size_t i = 0; i < count; ++i) {
+        const double residual = charges_c[i] - mean_charge - slope * (offsets_s[i] - mean_offset);
+        line.worst_residual_s = std::max(line.worst_residual_s, std::abs(residual) / slope);
+    }
+    return line;
+}
+
+double worst_signed(const std::vector<double>& values)
+{
+    if (values.empty())
+        fail("worst_signed: no values");
+    double worst = values.front();
+    for (std::size_t i = 0; i < values.size(); ++i) {
+        if (!std::isfinite(values[i]))
+            fail("worst_signed: value " + text(i) + " is not finite");
+        if (std::abs(values[i]) > std::abs(worst))
+            worst = values[i];
+    }
+    return worst;
+}
+
+}  // namespace lentick

@@ -118,3 +118,20 @@ double peak_frequency_shift_pct(const std::vector<double>& edges, const std::vec
 std::string with_temperature(const std::string& header, double temp_c);
 
 }  // namespace lentick
+
+namespace lentick {
+
+// least-squares line of the net charge per reference cycle against the feedback offset (positive: feedback late)
+struct ChargeLine {
+    double zero_offset_s;    // offset at which the line gives no net charge
+    double slope_a;          // charge per second of offset, the pump current seen by the line
+    double worst_residual_s; // largest distance of a point from the line, as an offset
+};
+
+// needs three or more points over a span of offsets, and a charge that rises with the offset
+ChargeLine fit_charge_line(const std::vector<double>& offsets_s, const std::vector<double>& charges_c);
+
+// the value of largest magnitude, with its sign; on a tie the first
+double worst_signed(const std::vector<double>& values);
+
+}  // namespace lentick
