@@ -22,10 +22,9 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 
 Every figure below is from the schematic with estimated wire loads (no block is drawn yet), or from the loop model
 on block measurements of that schematic, and each names its run. Unless a line says otherwise they come from one
-`bash .ci/run` of revision 1fd72d5 in a clean clone beside the project (`/work/ci-check`, 2026-12-22, 1081 s of
-wall time on 8 cores), which ended in SIGNOFF OPEN with the planted logic fault caught. The later revisions turned `temperature_drift`
-into a stretch row, changed documents and shared code between benches; the CI run of revision 3beccde
-(`/work/ci-check3`, 1151 s) gave the same figures for every row.
+`bash .ci/run` of revision 89bca62 in a clean clone beside the project (`/work/ci-check4`, 2026-12-23, 2078 s of
+wall time on 8 cores), which ended in SIGNOFF OPEN with the three planted faults caught. The CPU time of every bench
+and fault is in `doc/cpu_tally.rst`.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -38,11 +37,14 @@ into a stretch row, changed documents and shared code between benches; the CI ru
 | cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1977.3 | 1521.0 | 2500 (end of sweep) |
 | preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 74.0 | 86.3 | 57.6 |
 | divider_ratio (`divider.ratio_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
+| ratio_step (`ratio.step_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
 | detector_threshold_low (`detector.threshold_min_ps`, the project's own row) | at least 150 ps | 272.4 | 352.5 | 204.9 |
 | detector_threshold_high (`detector.threshold_max_ps`, the project's own row) | at most 450 ps | 277.4 | 357.4 | 209.2 |
 | lock_typical (`lock.locked`) | 1 at tt | 1 | | |
 | lock_corners (`lock.locked`) | 1 | 1 | 1 | 1 |
 | phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | -8.11 | -4.26 | 3.67 |
+| phase_error_pump (`pump.spe_ps`, 20 mismatch samples at tt) | within 100 ps, every sample | -62.8 to +61.4 | | |
+| model_agreement (`agree.step_error_pct`, transistor loop against the model) | at most 20% | 3.01 | 2.89 | 1.80 |
 | power (`lock.power_mw`, hold run) | at most 14 mW at tt | 5.80 | 5.99 (not judged) | 6.80 (not judged) |
 | bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 2.64 | 2.61 | 2.67 |
 | bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.09 | 3.10 | 3.18 |
@@ -76,10 +78,17 @@ Figures that no row judges, from the same run:
 | `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 5.86 | 6.10 | 5.76 |
 | `model.filter_c1_pf` | C1 as the model bench reads it from the admittance of `vctrl` | 45.1 | 50.5 | 40.0 |
 | `drift.outside`, `drift.cases` | band and ratio cases locked outside the window at the other extreme, of those accepted | 14 of 36 | 10 of 29 | 14 of 36 |
-| CPU seconds, lock bench | calibration / fit, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 61 / 241 / 16 / 27 / 318 / 662 | 59 / 234 / 16 / 26 / 259 / 594 | 58 / 255 / 19 / 46 / 339 / 717 |
-| CPU seconds, other benches | model / drift / vco / ripple | 355 / 374 / 191 / 265 | 359 / 373 / 210 / 188 | 385 / 392 / 278 / 359 |
+| `pump.spe_low_ps`, `_mid_ps`, `_high_ps` | zero-charge offset at Vlo, Vmid and Vhi over the 20 samples (the worst of the three is the row) | -62.8 to 29.9, -32.0 to 53.0, -25.7 to 61.4 | | |
+| `pump.icp_code` | the trim's code at N = 12 on each sample's own ring | 20 (16 samples), 25 (4) | | |
+| `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start, and what is left after the start is moved | -0.065, -0.011 | -0.086, -0.007 | -0.051, -0.018 |
+| `agree.step_error_cycle` | the cycle after the step at which the two phase sequences differ most | 11 | 11 | 5 |
+| `ratio.steps`, `ratio.phase_min_pct` to `_max_pct` | ratio steps and the spread of their launch against the feedback cycle | 26, 7.3 to 93.9 | 26, 7.5 to 94.2 | 26, 7.2 to 93.7 |
+| CPU seconds, lock bench | calibration / fit, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 58 / 233 / 16 / 24 / 311 / 641 | 54 / 209 / 16 / 24 / 263 / 566 | 58 / 227 / 18 / 40 / 302 / 646 |
+| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio | 560 / 327 / 366 / 180 / 246 / 222 | 486 / 347 / 360 / 200 / 180 / 213 | 550 / 376 / 379 / 257 / 332 / 242 |
 
-Every bench stays within its CPU budget at every corner (lock 20 minutes, model, drift and vco 10, ripple 15).
+Every bench stays within its CPU limit at every corner. The pump bench's 20 samples took 423 CPU seconds, over the
+5 minutes aimed at (`doc/notes/pump-bench-run-time.rst`). In the pump bench every sample holds well inside 100 ps,
+and the zero-charge offset rises with `vctrl` by about 32 ps from Vlo to Vhi on average over the samples.
 
 Which run makes each lock figure: `lock.spe_ps`, `lock.settle_drift_ps` and the lock definition's part of
 `lock.locked` come from the settle run (bias, PFD, pump, filter and regulator as transistors; ring, bands,
@@ -101,7 +110,14 @@ runs at tt are in `doc/lock_transient.png`, drawn by `doc/lock_transient.gp` fro
 
 The cml figures are the last frequency that still divided in a geometric walk with two bisection steps, so the
 true edges lie a little further out. The calibration probes lie inside the divider's measured edges at every
-corner. The vco bench at the two crossings is recorded in `doc/crossings.rst`.
+corner. Every block's shortest bench and the ripple bench at the four crossings of process, supply, temperature and
+passives are recorded in `doc/crossings.rst` (`make crossings`).
+
+The agree bench starts the whole transistor loop in lock at N = 12 from the calibration's start voltage, moved by
+one epsilon run, steps the reference 500 ps early and follows 12 cycles. The model runs the same step on the band,
+pump, PFD, regulator, filter and divider figures that the bench measures at that corner, from the transistor loop's
+filter state. The two phase sequences at tt, in ps relative to the cycle before the step, are 520, 376, 246, 155,
+92, 51, 26, 11, 2, -3, -6, -7 (transistors) and 524, 373, 248, 162, 104, 66, 41, 26, 17, 11, 9, 8 (model).
 
 Rows that are not met or whose bench is not built yet are listed with their reasons in `signoff/pending`, which
 CI prints.
@@ -134,12 +150,14 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make lock` | builds the bench driver and runs the lock run at tt, printing its figures and writing `doc/lock_transient.png` |
-| `make check` | builds everything, runs the C++ unit tests, then `signoff run signoff/lentick.toml` |
+| `make check` | builds everything, runs the C++ unit tests and the crossing report's test, then `signoff run signoff/lentick.toml` |
 
 `make check` is the test command, and `.ci/run` installs the compiler and calls it. Further targets record curves
 and long runs, outside CI: `make lock-full` (the whole transistor loop at tt from the lock bench's start, until the
 lock definition holds or 200 reference cycles pass; about 8 CPU minutes when it locks near cycle 20), `make tuning`
-(tuning curves of every band at three corners), `make locking-range` (the CML divider's locking range against the
+(tuning curves of every band at three corners), `make crossings` (each block's shortest bench and the ripple
+bench at the four crossings of process, supply, temperature and passives that the sign-off corners leave out,
+written to `doc/crossings.rst`; `CROSSING_JOBS` runs at a time), `make locking-range` (the CML divider's locking range against the
 analysis), `make model` and `make logic` (the loop model and the logic bench on the committed cases), `make
 model-case` (the model's tt parameter case and its two derived cases from a model bench run at tt), `make swap`
 (the lock run with behavioural stand-ins replaced block by block; it has not been run since the lock bench became
@@ -169,3 +187,4 @@ failed is on the pending list.
 | `tests/` | unit tests, the RTL's Icarus tests in `tests/rtl/`, planted faults in `tests/faults/`, and inputs in `tests/cases/` |
 | `doc/` | design notes, the design review, failure notes and plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | the crossing corners as a configuration that includes the sign-off one, and the scripts of `make crossings` |
