@@ -56,6 +56,8 @@ and fault is in `doc/cpu_tally.rst`.
 | calibration_failure (`logic.unreachable_flagged`) | at least 1 | 2 | | |
 | reset_unknowns (`logic.reset_unknowns`, Icarus) | at most 0 | 0 | | |
 | temperature_drift (`drift.margin_min_mv`, stretch row of the project's own, gates nothing) | at least 0 mV | -300.9 | -276.2 | -303.6 |
+| jitter (`model.jitter_ps`), reference_spur (`model.spur_dbc`, stretch) | at most 12 ps rms, at most -35 dBc | not built (pending) | | |
+| route_violations, setup_slow, hold_slow, setup_fast, hold_fast (`flow.*`) | 0, and no negative slack | not built (pending) | | |
 
 The logic bench and the reset test have no corner: they run the Verilated and Icarus RTL around the model on the
 committed tt parameter case (`tests/cases/model/tt.params`, from a model bench run at tt on revision b060001). The
