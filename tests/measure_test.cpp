@@ -716,6 +716,53 @@ void test_worst_signed()
 
 }  // namespace
 
+void test_ratio_steps()
+{
+    std::vector<double> clk;
+    for (int k = 1; k <= 120; ++k)
+        clk.push_back(k * 1e-9);
+    auto feedback = [](const std::vector<int>& lengths) {
+        std::vector<double> edges = {0.5e-9};
+        for (int length : lengths)
+            edges.push_back(edges.back() + length * 1e-9);
+        return edges;
+    };
+    struct Case {
+        std::vector<int> lengths;
+        std::vector<double> launches;
+        int wrong, missing;
+    };
+    const std::vector<Case> cases = {
+        {{7, 7, 7, 8, 8, 8, 7, 7}, {10e-9, 33e-9}, 0, 0},
+        {{7, 7, 7, 15, 8, 8, 7, 7}, {10e-9, 41e-9}, 1, 0},
+        {{7, 7, 7, 7, 7, 7, 7, 7}, {10e-9, 33e-9}, 0, 1},
+        {{7, 7, 7, 8, 8, 8, 8, 8}, {10e-9, 33e-9}, 0, 1},
+        {{7, 6, 7, 8, 8, 9, 7, 7}, {10e-9, 36e-9}, 2, 0},
+    };
+    for (std::size_t k = 0; k < cases.size(); ++k) {
+        const RatioSteps result = check_ratio_steps(clk, feedback(cases[k].lengths), 0.0, cases[k].launches, {8, 7});
+        check(result.wrong_cycles == cases[k].wrong, "ratio steps case " + std::to_string(k) + " wrong cycles");
+        check(result.missing_steps == cases[k].missing, "ratio steps case " + std::to_string(k) + " missing steps");
+    }
+    check(check_ratio_steps(clk, feedback({7, 7, 15}), 8e-9, {}, {}).wrong_cycles == 1,
+          "ratio steps start at from");
+    check(check_ratio_steps(clk, feedback({7, 15, 7}), 8e-9, {}, {}).wrong_cycles == 0,
+          "ratio steps cycle before from not judged");
+    bool refused = false;
+    try {
+        check_ratio_steps(clk, feedback({7, 8}), 0.0, {1e-9}, {8, 7});
+    } catch (const std::exception&) {
+        refused = true;
+    }
+    check(refused, "ratio steps refuse launches without words");
+
+    check(count_between({1e-9, 2e-9, 3e-9}, 1e-9, 3e-9) == 2, "count between is open below and closed above");
+    check_near(offset_to_nearest({1e-9, 3e-9}, 2.4e-9), -0.6e-9, 1e-15, "offset to nearest, edge after");
+    check_near(offset_to_nearest({3e-9, 1e-9}, 2.4e-9), -0.6e-9, 1e-15, "offset to nearest, edges in either order");
+    check_near(offset_to_nearest({1e-9, 3e-9}, 1.6e-9), 0.6e-9, 1e-15, "offset to nearest, edge before");
+    check(std::isinf(offset_to_nearest({}, 1e-9)), "offset to nearest with no edges");
+}
+
 int main(int argc, char** argv)
 {
     if (argc < 2) {
@@ -746,6 +793,7 @@ int main(int argc, char** argv)
     run("with temperature", test_with_temperature);
     run("fit charge line", test_fit_charge_line);
     run("worst signed", test_worst_signed);
+    run("ratio steps", test_ratio_steps);
 
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed > 0 ? 1 : 0;

@@ -21,69 +21,18 @@ constexpr std::size_t after_cycles = 12;
 constexpr double epsilon_stop_s = 30e-9;
 constexpr double pre_margin_s = 5e-9;  // pre-run past the latency run's first full count
 
-// block decks of the model bench, at the lock point
+// pump sweep about the lock point
 constexpr double pump_span_v = 0.06;
 constexpr int pump_intervals = 4;
-constexpr double pfd_reference_s = 2e-9;
-constexpr double hold_ohm = 10e6;
-constexpr double impedance_low_hz = 1e5;
-constexpr double impedance_mid_hz = 1e7;
-constexpr double impedance_high_hz = 1e8;
 
 // the model's first reference edge
 constexpr double model_first_edge_s = 0.5 * model::reference_period_s;
 
 std::vector<model::PumpPoint> measure_pump(const Bench& bench, int code, double vctrl) {
-    const double from = vctrl - pump_span_v, to = vctrl + pump_span_v;
-    const std::string folder = bench.simulate(
-        "model_pump", "pump", {{"icp", code}, {"vmid", vctrl}, {"vfrom", from}, {"vto", to}, {"vstep", (to - from) / pump_intervals}});
-    const Table table = bench.waveforms(folder, "pump.dat");
-    const auto& up = table.column("iup");
-    const auto& down = table.column("idown");
-    if (table.time.size() != pump_intervals + 1)
-        throw MeasureError(folder + ": " + std::to_string(table.time.size()) + " pump points, not " +
-                           std::to_string(pump_intervals + 1));
     std::vector<model::PumpPoint> rows;
-    for (std::size_t k = 0; k < table.time.size(); ++k) {
-        if (!(up[k] > 0) || !(down[k] > 0))
-            throw MeasureError(folder + ": up " + std::to_string(up[k]) + " A and down " + std::to_string(down[k]) +
-                               " A at " + std::to_string(table.time[k]) + " V");
-        rows.push_back({code, table.time[k], up[k], down[k]});
-    }
-    std::printf("pump code %d: up %.3f uA, down %.3f uA at %.4f V\n", code, up[pump_intervals / 2] * 1e6,
-                down[pump_intervals / 2] * 1e6, table.time[pump_intervals / 2]);
+    for (const PumpRow& row : pump_sweep(bench, code, vctrl, vctrl - pump_span_v, vctrl + pump_span_v, pump_intervals, "pump"))
+        rows.push_back({row.code, row.vctrl, row.up_a, row.down_a});
     return rows;
-}
-
-double measure_pfd_reset(const Bench& bench, int code, double vctrl) {
-    const Table table = bench.waveforms(bench.simulate("model_pfd", "pfd", {{"icp", code}, {"vmid", vctrl}}), "pfd.dat");
-    const double second_edge = pfd_reference_s + period_s / 2;
-    const double half = 0.5 * bench.vdd;
-    const double up = pulse_width(table.time, table.column("v(up)"), half, second_edge);
-    const double down = pulse_width(table.time, table.column("v(dn)"), half, second_edge);
-    std::printf("pfd: up %.1f ps, down %.1f ps at zero phase error\n", up * 1e12, down * 1e12);
-    return 0.5 * (up + down);
-}
-
-double measure_regulator_pole(const Bench& bench, int band, double vctrl, double ring_a) {
-    const Table table = bench.waveforms(
-        bench.simulate("model_regulator", "regulator", {{"band", band}, {"vmid", vctrl}, {"iring", ring_a}}),
-        "regulator.dat");
-    return falloff_hz(table.time, table.column("re"), table.column("im"));
-}
-
-FilterFit measure_filter(const Bench& bench, int band, int code, double vctrl) {
-    const Table table = bench.waveforms(
-        bench.simulate("model_vctrl", "vctrl", {{"band", band}, {"icp", code}, {"vmid", vctrl}, {"rhold", hold_ohm}}),
-        "vctrl.dat");
-    return fit_filter(table.time, table.column("re"), table.column("im"), hold_ohm, impedance_low_hz, impedance_mid_hz,
-                      impedance_high_hz);
-}
-
-double value_at(const Table& table, const std::string& column, double t) {
-    const auto at = std::lower_bound(table.time.begin(), table.time.end(), t);
-    if (at == table.time.end()) throw MeasureError(table.path + " ends before " + std::to_string(t * 1e9) + " ns");
-    return table.column(column)[static_cast<std::size_t>(at - table.time.begin())];
 }
 
 // the model from the transistor run's state half a period before its first placed edge: the same filter state,
@@ -141,9 +90,12 @@ int agree_bench(const Bench& bench) {
     parameters.corner = bench.corner;
     parameters.vdd_v = bench.vdd;
     parameters.pump = measure_pump(bench, calibration.icp_code, v0);
-    parameters.pfd_reset_s = measure_pfd_reset(bench, calibration.icp_code, v0);
-    parameters.regulator_pole_hz = measure_regulator_pole(bench, calibration.band, v0, fit.points[1].current_a);
-    const FilterFit filter = measure_filter(bench, calibration.band, calibration.icp_code, v0);
+    const PfdPulses pfd = pfd_pulses(bench, calibration.icp_code, v0);
+    std::printf("pfd: up %.1f ps, down %.1f ps at zero phase error\n", pfd.up_s * 1e12, pfd.down_s * 1e12);
+    parameters.pfd_reset_s = pfd.reset_s();
+    parameters.regulator_pole_hz =
+        regulator_response(bench, calibration.band, v0, fit.points[1].current_a, "regulator").pole_hz;
+    const FilterFit filter = vctrl_filter(bench, calibration.band, calibration.icp_code, v0);
     parameters.filter_r_ohm = filter.r_ohm;
     parameters.filter_c1_f = filter.c1_f;
     parameters.vctrl_c_f = filter.c2_f;

@@ -24,12 +24,6 @@ std::vector<double> after(const std::vector<double>& edges, double start) {
     return kept;
 }
 
-int count_between(const std::vector<double>& edges, double from, double to) {
-    int count = 0;
-    for (double edge : edges) count += edge > from && edge <= to;
-    return count;
-}
-
 }  // namespace
 
 int divider_bench(const Bench& bench) {

@@ -25,6 +25,13 @@ constexpr double mid_fraction = 1.00 / 1.80;
 constexpr double high_fraction = 1.30 / 1.80;
 
 constexpr double fit_step_v = 0.03;
+
+// block decks
+constexpr double pfd_reference_s = 2e-9;
+constexpr double hold_ohm = 10e6;
+constexpr double impedance_low_hz = 1e5;
+constexpr double impedance_mid_hz = 1e7;
+constexpr double impedance_high_hz = 1e8;
 constexpr double probe_reference_s = 1e-9;
 constexpr double source_ramp_s = 60e-12;
 constexpr double switch_after_fall_s = 200e-12;  // from the feedback's fall to the reference's switch to placed edges
@@ -69,16 +76,21 @@ void write_operating_point(const Bench& bench, const std::string& run_folder) {
 
 }  // namespace
 
-Calibration calibrate(const Bench& bench, double target_hz) {
-    const double vmid = mid_fraction * bench.vdd;
-    std::map<int, double> at_mid;
+BandTrim search_band(double vdd, double target_hz,
+                     const std::function<double(int, double, const std::map<int, double>&)>& at_vmid,
+                     const std::function<double(int, double, double)>& at_gain) {
+    BandTrim result;
+    result.vmid = mid_fraction * vdd;
+    std::map<int, double> measured;
     auto mid_frequency = [&](int band) {
-        if (!at_mid.count(band)) at_mid[band] = ring_frequency(bench, band, vmid, "probe_band" + std::to_string(band));
-        return at_mid[band];
+        if (!measured.count(band)) {
+            const double hz = at_vmid(band, result.vmid, measured);
+            measured[band] = hz;
+        }
+        return measured[band];
     };
 
     // binary search: the slowest band that still reaches the target at vmid
-    Calibration result;
     const int target_count = count_at(target_hz, probe_cycles);
     for (int bit = 2; bit >= 0; --bit) {
         const int trial = result.band | (1 << bit);
@@ -86,12 +98,30 @@ Calibration calibrate(const Bench& bench, double target_hz) {
     }
 
     // gain point below vmid for fast bands, above it for slow ones
-    const double f_mid = mid_frequency(result.band);
-    const double v_gain = (count_at(f_mid, gain_cycles) > gain_split_count ? low_fraction : high_fraction) * bench.vdd;
-    const double f_gain = ring_frequency(bench, result.band, v_gain, "gain_band" + std::to_string(result.band));
+    result.f_mid = mid_frequency(result.band);
+    result.v_gain = (count_at(result.f_mid, gain_cycles) > gain_split_count ? low_fraction : high_fraction) * vdd;
+    result.f_gain = at_gain(result.band, result.v_gain, result.f_mid);
 
-    result.kvco_hz_per_v = local_gain(count_at(f_mid, gain_cycles), vmid, count_at(f_gain, gain_cycles), v_gain);
+    result.kvco_hz_per_v =
+        local_gain(count_at(result.f_mid, gain_cycles), result.vmid, count_at(result.f_gain, gain_cycles), result.v_gain);
     result.icp_code = trim_code(result.kvco_hz_per_v, loop_ratio);
+    return result;
+}
+
+Calibration calibrate(const Bench& bench, double target_hz) {
+    const BandTrim trim = search_band(
+        bench.vdd, target_hz,
+        [&](int band, double vmid, const std::map<int, double>&) {
+            return ring_frequency(bench, band, vmid, "probe_band" + std::to_string(band));
+        },
+        [&](int band, double v_gain, double) {
+            return ring_frequency(bench, band, v_gain, "gain_band" + std::to_string(band));
+        });
+    Calibration result;
+    result.band = trim.band;
+    result.kvco_hz_per_v = trim.kvco_hz_per_v;
+    result.icp_code = trim.icp_code;
+    const double vmid = trim.vmid, f_mid = trim.f_mid, v_gain = trim.v_gain, f_gain = trim.f_gain;
 
     // the start voltage is the bench's own: secant steps on ln f from the two counted points, so that the run
     // starts near lock even where the ring's curve bends between them
@@ -111,6 +141,63 @@ Calibration calibrate(const Bench& bench, double target_hz) {
     std::printf("trim: K %.3g Hz/V, icp code %d (%.1f uA), vctrl start %.4f V\n", result.kvco_hz_per_v,
                 result.icp_code, result.icp_code * pump_unit_a * 1e6, result.vctrl_start);
     return result;
+}
+
+std::vector<PumpRow> pump_sweep(const Bench& bench, int code, double vmid, double vfrom, double vto, int intervals,
+                                const std::string& run) {
+    const std::string folder = bench.simulate(
+        "model_pump", run, {{"icp", code}, {"vmid", vmid}, {"vfrom", vfrom}, {"vto", vto}, {"vstep", (vto - vfrom) / intervals}});
+    const Table table = bench.waveforms(folder, "pump.dat");
+    const auto& up = table.column("iup");
+    const auto& down = table.column("idown");
+    if (table.time.size() != std::size_t(intervals) + 1 || std::abs(table.time.front() - vfrom) > 1e-4 ||
+        std::abs(table.time.back() - vto) > 1e-4)
+        throw MeasureError(run + ": the sweep holds " + std::to_string(table.time.size()) + " points, not " +
+                           std::to_string(intervals + 1) + " from " + std::to_string(vfrom) + " to " +
+                           std::to_string(vto) + " V");
+    std::vector<PumpRow> rows;
+    for (std::size_t k = 0; k < table.time.size(); ++k) {
+        if (!(up[k] > 0) || !(down[k] > 0))
+            throw MeasureError(run + ": up " + std::to_string(up[k]) + " A and down " + std::to_string(down[k]) +
+                               " A at " + std::to_string(table.time[k]) + " V, both must flow the right way");
+        rows.push_back({code, table.time[k], up[k], down[k]});
+    }
+    std::printf("pump code %d: up %.3f to %.3f uA, down %.3f to %.3f uA over %.3f to %.3f V\n", code,
+                *std::min_element(up.begin(), up.end()) * 1e6, *std::max_element(up.begin(), up.end()) * 1e6,
+                *std::min_element(down.begin(), down.end()) * 1e6, *std::max_element(down.begin(), down.end()) * 1e6,
+                vfrom, vto);
+    return rows;
+}
+
+PfdPulses pfd_pulses(const Bench& bench, int code, double vctrl) {
+    const Table table = bench.waveforms(bench.simulate("model_pfd", "pfd", {{"icp", code}, {"vmid", vctrl}}), "pfd.dat");
+    const double second_edge = pfd_reference_s + period_s / 2;
+    const double half = 0.5 * bench.vdd;
+    return {pulse_width(table.time, table.column("v(up)"), half, second_edge),
+            pulse_width(table.time, table.column("v(dn)"), half, second_edge)};
+}
+
+RegulatorResponse regulator_response(const Bench& bench, int band, double vctrl, double ring_a, const std::string& run) {
+    const Table table = bench.waveforms(
+        bench.simulate("model_regulator", run, {{"band", band}, {"vmid", vctrl}, {"iring", ring_a}}), "regulator.dat");
+    const auto& re = table.column("re");
+    const auto& im = table.column("im");
+    return {std::hypot(re.front(), im.front()), falloff_hz(table.time, re, im)};
+}
+
+FilterFit vctrl_filter(const Bench& bench, int band, int code, double vctrl) {
+    const Table table = bench.waveforms(
+        bench.simulate("model_vctrl", "vctrl", {{"band", band}, {"icp", code}, {"vmid", vctrl}, {"rhold", hold_ohm}}),
+        "vctrl.dat");
+    return fit_filter(table.time, table.column("re"), table.column("im"), hold_ohm, impedance_low_hz, impedance_mid_hz,
+                      impedance_high_hz);
+}
+
+double value_at(const Table& table, const std::string& column, double t) {
+    const auto& value = table.column(column);
+    const auto at = std::lower_bound(table.time.begin(), table.time.end(), t);
+    if (at == table.time.end()) throw MeasureError(table.path + " ends before " + std::to_string(t) + " s");
+    return value[static_cast<std::size_t>(at - table.time.begin())];
 }
 
 double OscillatorFit::frequency(double vreg) const {

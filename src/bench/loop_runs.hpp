@@ -4,6 +4,8 @@
 #include <cmath>
 #include <complex>
 #include <cstddef>
+#include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -25,7 +27,21 @@ struct Calibration {
     double vctrl_start = 0.0;
 };
 
-// the band search and gain trim as the control logic performs them, on ring runs at the preset voltages
+// the band search at Vmid and the gain trim as the control logic performs them, on ring frequencies that the caller
+// measures: at_vmid(band, vmid, bands measured so far) and at_gain(band, v_gain, f_mid)
+struct BandTrim {
+    int band = 0;
+    int icp_code = 0;
+    double kvco_hz_per_v = 0.0;
+    double vmid = 0.0, f_mid = 0.0;
+    double v_gain = 0.0, f_gain = 0.0;
+};
+
+BandTrim search_band(double vdd, double target_hz,
+                     const std::function<double(int, double, const std::map<int, double>&)>& at_vmid,
+                     const std::function<double(int, double, double)>& at_gain);
+
+// the same on ring runs at the preset voltages, and a start voltage near lock
 Calibration calibrate(const Bench& bench, double target_hz);
 
 // y = y1 + b (x - x1) + c (x - x1)^2 through three points
@@ -76,6 +92,9 @@ Table run_loop(const Bench& bench, const std::string& run, const Parameters& par
                const std::vector<double>& reference_edges, double inverter_s, double follow_until_s = 0.0);
 
 std::vector<double> rising(const Table& table, const std::string& column, double level);
+
+// a column's value at the first sample at or after t
+double value_at(const Table& table, const std::string& column, double t);
 
 // mean ring frequency of a transistor run after it has settled, at half the ring's own supply
 double ring_frequency_after(const Table& table, double skip_s);
@@ -195,5 +214,31 @@ inline FilterFit fit_filter(const std::vector<double>& hz, const std::vector<dou
     }
     throw MeasureError("filter fit: no series R and C1 with a shunt C2 fits the impedance");
 }
+
+// block decks of the model bench at one point, shared with the agree bench
+struct PumpRow {
+    int code;
+    double vctrl, up_a, down_a;
+};
+
+// up and down currents of one code, swept from vfrom to vto in `intervals` steps by a source that sits at vmid
+std::vector<PumpRow> pump_sweep(const Bench& bench, int code, double vmid, double vfrom, double vto, int intervals,
+                                const std::string& run);
+
+// pfd pulse widths at zero phase error, against the pump at `code` and vctrl
+struct PfdPulses {
+    double up_s = 0.0, down_s = 0.0;
+    double reset_s() const { return 0.5 * (up_s + down_s); }
+};
+PfdPulses pfd_pulses(const Bench& bench, int code, double vctrl);
+
+// regulator from vctrl to vreg, loaded by the band's ring current
+struct RegulatorResponse {
+    double gain = 0.0, pole_hz = 0.0;
+};
+RegulatorResponse regulator_response(const Bench& bench, int band, double vctrl, double ring_a, const std::string& run);
+
+// the filter and every parasitic on vctrl from its impedance
+FilterFit vctrl_filter(const Bench& bench, int band, int code, double vctrl);
 
 }  // namespace lentick

@@ -42,10 +42,6 @@ constexpr int load_code = 22;
 
 // regulator and vctrl
 constexpr int regulator_bands[] = {0, 7};
-constexpr double hold_ohm = 10e6;
-constexpr double impedance_low_hz = 1e5;
-constexpr double impedance_mid_hz = 1e7;
-constexpr double impedance_high_hz = 1e8;
 
 // divider chain
 constexpr int latency_ratios[] = {6, 12};
@@ -59,17 +55,11 @@ constexpr int cml_bisections = 4;
 constexpr std::size_t cml_judged_cycles = 20;
 
 // pfd and preset
-constexpr double pfd_reference_s = 2e-9;
 constexpr double preset_step_s = 100e-9;
 constexpr double preset_stop_s = 400e-9;
 constexpr double preset_band_v = 5e-3;
 
 using Curve = RingCurve;
-
-struct PumpRow {
-    int code;
-    double vctrl, up_a, down_a;
-};
 
 // the record of the run: every scalar goes to stdout as a figure and, where the model reads it, to params.txt
 class Record {
@@ -181,28 +171,8 @@ double running_vreg(const std::vector<Curve>& curves, double f, double vmid) {
 std::vector<PumpRow> measure_pump(const Bench& bench, double vfrom, double vto, double vmid) {
     std::vector<PumpRow> rows;
     for (int code : pump_codes) {
-        const std::string run = run_name("pump_code%02d", code);
-        const std::string folder = bench.simulate(
-            "model_pump", run,
-            {{"icp", code}, {"vmid", vmid}, {"vfrom", vfrom}, {"vto", vto}, {"vstep", (vto - vfrom) / pump_intervals}});
-        const Table table = bench.waveforms(folder, "pump.dat");
-        const auto& up = table.column("iup");
-        const auto& down = table.column("idown");
-        if (table.time.size() != pump_intervals + 1 || std::abs(table.time.front() - vfrom) > 1e-4 ||
-            std::abs(table.time.back() - vto) > 1e-4)
-            throw MeasureError(run + ": the sweep holds " + std::to_string(table.time.size()) + " points, not " +
-                               std::to_string(pump_intervals + 1) + " from " + std::to_string(vfrom) + " to " +
-                               std::to_string(vto) + " V");
-        for (std::size_t k = 0; k < table.time.size(); ++k) {
-            if (!(up[k] > 0) || !(down[k] > 0))
-                throw MeasureError(run + ": up " + std::to_string(up[k]) + " A and down " + std::to_string(down[k]) +
-                                   " A at " + std::to_string(table.time[k]) + " V, both must flow the right way");
-            rows.push_back({code, table.time[k], up[k], down[k]});
-        }
-        std::printf("pump code %d: up %.3f to %.3f uA, down %.3f to %.3f uA over %.3f to %.3f V\n", code,
-                    *std::min_element(up.begin(), up.end()) * 1e6, *std::max_element(up.begin(), up.end()) * 1e6,
-                    *std::min_element(down.begin(), down.end()) * 1e6, *std::max_element(down.begin(), down.end()) * 1e6,
-                    vfrom, vto);
+        const auto sweep = pump_sweep(bench, code, vmid, vfrom, vto, pump_intervals, run_name("pump_code%02d", code));
+        rows.insert(rows.end(), sweep.begin(), sweep.end());
     }
     return rows;
 }
@@ -285,13 +255,6 @@ double settling(const Table& table, const std::string& column, double from) {
             settled = table.time[std::min(i + 1, table.time.size() - 1)];
     if (settled >= table.time.back()) throw MeasureError(table.path + ": " + column + " has not settled by the end of the run");
     return settled - from;
-}
-
-double value_at(const Table& table, const std::string& column, double t) {
-    const auto& value = table.column(column);
-    const auto at = std::lower_bound(table.time.begin(), table.time.end(), t);
-    if (at == table.time.end()) throw MeasureError(table.path + " ends before " + std::to_string(t) + " s");
-    return value[static_cast<std::size_t>(at - table.time.begin())];
 }
 
 // The detector's deck is a plain deck of signoff's, so the corner's header and cells go in under its title line,
@@ -393,14 +356,10 @@ int model_bench(const Bench& bench) {
     record.figure("pump_cpu_s", lap());
 
     // pfd
-    const Table pfd = bench.waveforms(bench.simulate("model_pfd", "pfd", {{"icp", load_code}, {"vmid", vmid}}), "pfd.dat");
-    const double second_edge = pfd_reference_s + period_s / 2;
-    const double up_s = pulse_width(pfd.time, pfd.column("v(up)"), 0.5 * bench.vdd, second_edge);
-    const double down_s = pulse_width(pfd.time, pfd.column("v(dn)"), 0.5 * bench.vdd, second_edge);
-    const double pfd_reset_s = 0.5 * (up_s + down_s);
-    record.figure("pfd_up_ps", up_s * 1e12);
-    record.figure("pfd_down_ps", down_s * 1e12);
-    record.figure("pfd_reset_ps", pfd_reset_s * 1e12);
+    const PfdPulses pfd = pfd_pulses(bench, load_code, vmid);
+    record.figure("pfd_up_ps", pfd.up_s * 1e12);
+    record.figure("pfd_down_ps", pfd.down_s * 1e12);
+    record.figure("pfd_reset_ps", pfd.reset_s() * 1e12);
     record.figure("pfd_cpu_s", lap());
 
     // regulator, the lower pole of the fastest and the slowest band
@@ -408,21 +367,16 @@ int model_bench(const Bench& bench) {
     for (int band : regulator_bands) {
         const Curve& curve = curves[band];
         const double current = curve.current[point_at(curve, vmid)];
-        const Table table = bench.waveforms(
-            bench.simulate("model_regulator", run_name("regulator_band%d", band), {{"band", band}, {"vmid", vmid}, {"iring", current}}),
-            "regulator.dat");
-        const double pole = falloff_hz(table.time, table.column("re"), table.column("im"));
-        regulator_pole = std::min(regulator_pole, pole);
-        record.figure("regulator_gain_band" + std::to_string(band), std::hypot(table.column("re").front(), table.column("im").front()));
-        record.figure("regulator_pole_band" + std::to_string(band) + "_mhz", pole / 1e6);
+        const RegulatorResponse response =
+            regulator_response(bench, band, vmid, current, run_name("regulator_band%d", band));
+        regulator_pole = std::min(regulator_pole, response.pole_hz);
+        record.figure("regulator_gain_band" + std::to_string(band), response.gain);
+        record.figure("regulator_pole_band" + std::to_string(band) + "_mhz", response.pole_hz / 1e6);
     }
     record.figure("regulator_pole_mhz", regulator_pole / 1e6);
 
     // vctrl and the filter
-    const Table impedance = bench.waveforms(
-        bench.simulate("model_vctrl", "vctrl", {{"band", 0}, {"icp", load_code}, {"vmid", vmid}, {"rhold", hold_ohm}}), "vctrl.dat");
-    const FilterFit filter = fit_filter(impedance.time, impedance.column("re"), impedance.column("im"), hold_ohm,
-                                        impedance_low_hz, impedance_mid_hz, impedance_high_hz);
+    const FilterFit filter = vctrl_filter(bench, 0, load_code, vmid);
     record.figure("filter_r_kohm", filter.r_ohm / 1e3);
     record.figure("filter_c1_pf", filter.c1_f * 1e12);
     record.figure("vctrl_c_ff", filter.c2_f * 1e15);
@@ -492,7 +446,7 @@ int model_bench(const Bench& bench) {
     std::snprintf(line, sizeof line, "filter_r_ohm %.6g\nfilter_c1_f %.6g\nvctrl_c_f %.6g\n", filter.r_ohm, filter.c1_f, filter.c2_f);
     out << line;
     std::snprintf(line, sizeof line, "regulator_pole_hz %.6g\npfd_reset_s %.6g\ndivider_latency_s %.6g\n", regulator_pole,
-                  pfd_reset_s, latency);
+                  pfd.reset_s(), latency);
     out << line;
     std::snprintf(line, sizeof line, "cml_range_hz %.6g %.6g\npreset_settle_s %.6g\n", cml_low, cml_high, preset_settle);
     out << line;

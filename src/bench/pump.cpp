@@ -8,19 +8,12 @@
 #include <vector>
 
 #include "bench/driver.hpp"
+#include "bench/loop_runs.hpp"
 #include "loop/loop.hpp"
 
 namespace lentick {
 
 namespace {
-
-constexpr int tile_ratio = 12;
-constexpr int loop_ratio = 2 * tile_ratio;
-constexpr double period_s = 1.0 / reference_hz;
-
-// calibration counts
-constexpr int probe_cycles = 32;
-constexpr int gain_cycles = 64;
 
 // preset ladder taps, as fractions of vdd
 constexpr double tap_fractions[] = {0.70 / 1.80, 1.00 / 1.80, 1.30 / 1.80};
@@ -49,28 +42,17 @@ constexpr double start_tolerance_v = 1e-3;
 // a count step is 0.8 % of the ring at N = 12, and 14 cycles measure the frequency far finer
 constexpr std::size_t probe_run_cycles = 14;
 
-struct Trim {
-    int band = 0;
-    int code = 0;
-    double kvco_hz_per_v = 0.0;
-};
-
-// the logic's band search at Vmid and its gain trim for N = 12, on ring runs of this sample
-Trim trim(const Bench& bench) {
-    const double vmid = tap_fractions[1] * bench.vdd;
-    std::map<int, double> at_mid;
-
-    // the first probe runs between the vco bench's own bounds, every later one around the nearest band measured
-    auto mid_frequency = [&](int band) {
-        const auto known = at_mid.find(band);
-        if (known != at_mid.end()) return known->second;
+// the logic's band search at Vmid and its gain trim for N = 12, on short ring runs of this sample, each bounded from
+// the nearest band measured so far or from the band's Vmid frequency
+BandTrim trim(const Bench& bench) {
+    auto at_vmid = [&](int band, double vmid, const std::map<int, double>& measured) {
         const std::string run = "probe_band" + std::to_string(band);
         double hz = 0.0;
-        if (at_mid.empty()) {
+        if (measured.empty()) {
             hz = ring_point_short(bench, band, vmid, run, probe_run_cycles).frequency_hz;
         } else {
-            auto nearest = at_mid.begin();
-            for (auto item = at_mid.begin(); item != at_mid.end(); ++item)
+            auto nearest = measured.begin();
+            for (auto item = measured.begin(); item != measured.end(); ++item)
                 if (std::abs(item->first - band) < std::abs(nearest->first - band)) nearest = item;
             const double expected = nearest->second * (1 + band_step * nearest->first) / (1 + band_step * band);
             hz = ring_point_short(bench, band, vmid, run, (1 - band_margin) * expected, (1 + band_margin) * expected,
@@ -79,33 +61,21 @@ Trim trim(const Bench& bench) {
         }
         std::printf("probe: band %d at %.4f V, %.1f MHz (%.1f CPU s so far)\n", band, vmid, hz / 1e6,
                     bench.cpu_seconds());
-        at_mid[band] = hz;
         return hz;
     };
-
-    Trim result;
-    const int target_count = count_at(loop_ratio * reference_hz, probe_cycles);
-    for (int bit = 2; bit >= 0; --bit) {
-        const int trial = result.band | (1 << bit);
-        if (count_at(mid_frequency(trial), probe_cycles) >= target_count) result.band = trial;
-    }
-
-    // gain point below Vmid for fast bands, above it for slow ones
-    const double f_mid = mid_frequency(result.band);
-    const bool below = count_at(f_mid, gain_cycles) > gain_split_count;
-    const double v_gain = tap_fractions[below ? 0 : 2] * bench.vdd;
-    const double reach = std::exp(gain_limit_per_v * std::abs(v_gain - vmid));
-    const double low_hz = below ? f_mid / reach : f_mid;
-    const double high_hz = below ? f_mid : f_mid * reach;
-    const double f_gain =
-        ring_point_short(bench, result.band, v_gain, "gain_band" + std::to_string(result.band), low_hz, high_hz,
-                         probe_run_cycles)
+    auto at_gain = [&](int band, double v_gain, double f_mid) {
+        const double vmid = tap_fractions[1] * bench.vdd;
+        const double reach = std::exp(gain_limit_per_v * std::abs(v_gain - vmid));
+        const bool below = v_gain < vmid;
+        return ring_point_short(bench, band, v_gain, "gain_band" + std::to_string(band), below ? f_mid / reach : f_mid,
+                                below ? f_mid : f_mid * reach, probe_run_cycles)
             .frequency_hz;
+    };
 
-    result.kvco_hz_per_v = local_gain(count_at(f_mid, gain_cycles), vmid, count_at(f_gain, gain_cycles), v_gain);
-    result.code = trim_code(result.kvco_hz_per_v, loop_ratio);
+    const BandTrim result = search_band(bench.vdd, loop_ratio * reference_hz, at_vmid, at_gain);
     std::printf("trim: band %d, %.1f MHz at %.4f V and %.1f MHz at %.4f V, K %.4g Hz/V, icp code %d\n", result.band,
-                f_mid / 1e6, vmid, f_gain / 1e6, v_gain, result.kvco_hz_per_v, result.code);
+                result.f_mid / 1e6, result.vmid, result.f_gain / 1e6, result.v_gain, result.kvco_hz_per_v,
+                result.icp_code);
     return result;
 }
 
@@ -166,14 +136,9 @@ TapResult measure_tap(const Bench& bench, const std::string& folder, int tap, do
 }  // namespace
 
 int pump_bench(const Bench& bench) {
-    double cpu_mark = 0.0;
-    const auto lap = [&] {
-        const double now = bench.cpu_seconds(), spent = now - cpu_mark;
-        cpu_mark = now;
-        return spent;
-    };
+    Lap lap(bench);
 
-    const Trim trimmed = trim(bench);
+    const BandTrim trimmed = trim(bench);
     const double trim_cpu = lap();
 
     // feedback source edges, the warm-up one level with the reference's
@@ -181,7 +146,7 @@ int pump_bench(const Bench& bench) {
     std::vector<double> feedback = {reference[0]};
     for (std::size_t k = 1; k < cycles; ++k) feedback.push_back(reference[k] + offsets_s[k - 1]);
 
-    Parameters parameters = {{"icp", trimmed.code},
+    Parameters parameters = {{"icp", trimmed.icp_code},
                              {"tstop", reference.back() + period_s - window_lead_s + 1e-9},
                              {"tmax", step_limit_s}};
     for (int tap = 0; tap < 3; ++tap)
@@ -218,7 +183,7 @@ int pump_bench(const Bench& bench) {
 
     print_figure("spe_ps", worst_signed(zeros) * 1e12);
     for (int tap = 0; tap < 3; ++tap) print_figure(std::string("spe_") + tap_names[tap] + "_ps", zeros[tap] * 1e12);
-    print_figure("icp_code", trimmed.code);
+    print_figure("icp_code", trimmed.icp_code);
     print_figure("band", trimmed.band);
     print_figure("fit_residual_ps", worst_residual * 1e12);
     print_figure("trim_cpu_s", trim_cpu);

@@ -60,20 +60,6 @@ Edges read_edges(const Bench& bench, const std::string& folder) {
     return edges;
 }
 
-double nearest_distance(const std::vector<double>& edges, double t) {
-    double best = std::numeric_limits<double>::infinity();
-    for (double edge : edges) best = std::min(best, std::abs(edge - t));
-    return best;
-}
-
-// signed time from t to the nearest edge, negative when t comes first
-double to_nearest(const std::vector<double>& edges, double t) {
-    double best = std::numeric_limits<double>::infinity();
-    for (double edge : edges)
-        if (std::abs(t - edge) < std::abs(best)) best = t - edge;
-    return best;
-}
-
 struct Launch {
     double mean_s = 0.0;
     std::vector<double> bits_s;
@@ -94,73 +80,6 @@ Launch find_launch(const Edges& edges, double ref_edge, const std::string& what)
     launch.skew_s = *high - *low;
     for (double t : launch.bits_s) launch.mean_s += t / launch.bits_s.size();
     return launch;
-}
-
-struct StepResult {
-    int wrong_cycles = 0;
-    int missing_steps = 0;
-};
-
-// cycles that start at or after `from` and hold other than 7 or 8 clock edges, and steps whose word never shows as
-// a whole cycle that starts after the step and before the next one (or before the last feedback edge)
-StepResult check_steps(const std::vector<double>& clk, const std::vector<double>& fb, double from,
-                       const std::vector<double>& launches, const std::vector<int>& words) {
-    StepResult result;
-    std::vector<int> lengths;
-    std::vector<double> starts;
-    for (std::size_t k = 0; k + 1 < fb.size(); ++k) {
-        if (fb[k] < from) continue;
-        int count = 0;
-        for (double edge : clk) count += edge > fb[k] && edge <= fb[k + 1];
-        starts.push_back(fb[k]);
-        lengths.push_back(count);
-        result.wrong_cycles += count != 7 && count != 8;
-    }
-    for (std::size_t j = 0; j < launches.size(); ++j) {
-        const double until = j + 1 < launches.size() ? launches[j + 1] : fb.back();
-        bool seen = false;
-        for (std::size_t k = 0; k < starts.size(); ++k)
-            seen = seen || (starts[k] > launches[j] && starts[k] < until && lengths[k] == words[j]);
-        result.missing_steps += !seen;
-    }
-    return result;
-}
-
-// the step check on edges with a known answer
-void check_the_check() {
-    auto clock = [](int cycles) {
-        std::vector<double> edges;
-        for (int k = 1; k <= cycles; ++k) edges.push_back(k * 1e-9);
-        return edges;
-    };
-    auto feedback = [](const std::vector<int>& lengths) {
-        std::vector<double> edges = {0.5e-9};
-        for (int length : lengths) edges.push_back(edges.back() + length * 1e-9);
-        return edges;
-    };
-    const auto clk = clock(120);
-    struct Case {
-        std::vector<int> lengths;
-        std::vector<double> launches;
-        int wrong, missing;
-    };
-    const std::vector<Case> cases = {
-        {{7, 7, 7, 8, 8, 8, 7, 7}, {10e-9, 33e-9}, 0, 0},
-        {{7, 7, 7, 15, 8, 8, 7, 7}, {10e-9, 41e-9}, 1, 0},
-        {{7, 7, 7, 7, 7, 7, 7, 7}, {10e-9, 33e-9}, 0, 1},
-        {{7, 7, 7, 8, 8, 8, 8, 8}, {10e-9, 33e-9}, 0, 1},
-        {{7, 6, 7, 8, 8, 9, 7, 7}, {10e-9, 36e-9}, 2, 0},
-    };
-    for (const auto& example : cases) {
-        const auto result = check_steps(clk, feedback(example.lengths), 0.0, example.launches, {8, 7});
-        if (result.wrong_cycles != example.wrong || result.missing_steps != example.missing)
-            throw MeasureError("the ratio step check gives " + std::to_string(result.wrong_cycles) + " wrong and " +
-                               std::to_string(result.missing_steps) + " missing on a case with " +
-                               std::to_string(example.wrong) + " and " + std::to_string(example.missing));
-    }
-    if (to_nearest({1e-9, 3e-9}, 2.4e-9) != to_nearest({3e-9, 1e-9}, 2.4e-9) ||
-        std::abs(to_nearest({1e-9, 3e-9}, 2.4e-9) + 0.6e-9) > 1e-15)
-        throw MeasureError("the ratio bench's nearest-edge offset is wrong on a known case");
 }
 
 struct Grid {
@@ -186,7 +105,6 @@ struct Plan {
 }  // namespace
 
 int ratio_bench(const Bench& bench) {
-    check_the_check();
     const double clock_s = 1.0 / clock_hz;
     const double seven_s = 7 * clock_s;
     const double eight_s = 8 * clock_s;
@@ -292,7 +210,7 @@ int ratio_bench(const Bench& bench) {
         if (edges.fb.size() < 2 || edges.fb.back() < back.mean_s)
             throw MeasureError(name + ": the feedback stops before the step back");
 
-        const auto result = check_steps(edges.clk, edges.fb, grid.check_from_s, {out.mean_s, back.mean_s}, {8, 7});
+        const auto result = check_ratio_steps(edges.clk, edges.fb, grid.check_from_s, {out.mean_s, back.mean_s}, {8, 7});
         wrong_cycles += result.wrong_cycles;
         missing_steps += result.missing_steps;
         steps += 2;
@@ -302,11 +220,11 @@ int ratio_bench(const Bench& bench) {
         for (int j = 0; j < 2; ++j) {
             const Launch& launch = *launches[j];
             for (double t : launch.bits_s) {
-                fb_distance = std::min(fb_distance, nearest_distance(edges.fb, t));
-                load_distance = std::min(load_distance, nearest_distance(edges.load, t));
+                fb_distance = std::min(fb_distance, std::abs(offset_to_nearest(edges.fb, t)));
+                load_distance = std::min(load_distance, std::abs(offset_to_nearest(edges.load, t)));
             }
             worst_skew = std::max(worst_skew, launch.skew_s);
-            offsets[j] = to_nearest(edges.load, launch.mean_s);
+            offsets[j] = offset_to_nearest(edges.load, launch.mean_s);
             const double start = preceding_edge(edges.fb, launch.mean_s);
             const auto next = std::upper_bound(edges.fb.begin(), edges.fb.end(), launch.mean_s);
             if (next == edges.fb.end()) throw MeasureError(name + ": no feedback edge after a step");

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <limits>
 #include <sstream>
 #include <system_error>
 
@@ -698,10 +699,6 @@ std::string with_temperature(const std::string& header, double temp_c)
     return out.str();
 }
 
-}  // namespace lentick
-
-namespace lentick {
-
 ChargeLine fit_charge_line(const std::vector<double>& offsets_s, const std::vector<double>& charges_c)
 {
     const std::size_t count = offsets_s.size();
@@ -747,6 +744,49 @@ double worst_signed(const std::vector<double>& values)
             worst = values[i];
     }
     return worst;
+}
+
+int count_between(const std::vector<double>& edges, double from, double to)
+{
+    int count = 0;
+    for (double edge : edges)
+        count += edge > from && edge <= to;
+    return count;
+}
+
+double offset_to_nearest(const std::vector<double>& edges, double t)
+{
+    double best = std::numeric_limits<double>::infinity();
+    for (double edge : edges)
+        if (std::abs(t - edge) < std::abs(best))
+            best = t - edge;
+    return best;
+}
+
+RatioSteps check_ratio_steps(const std::vector<double>& clk, const std::vector<double>& fb, double from,
+                             const std::vector<double>& launches, const std::vector<int>& words)
+{
+    if (launches.size() != words.size())
+        fail("check_ratio_steps: " + text(launches.size()) + " launches but " + text(words.size()) + " words");
+    RatioSteps result;
+    std::vector<int> lengths;
+    std::vector<double> starts;
+    for (std::size_t k = 0; k + 1 < fb.size(); ++k) {
+        if (fb[k] < from)
+            continue;
+        const int count = count_between(clk, fb[k], fb[k + 1]);
+        starts.push_back(fb[k]);
+        lengths.push_back(count);
+        result.wrong_cycles += count != 7 && count != 8;
+    }
+    for (std::size_t j = 0; j < launches.size(); ++j) {
+        const double until = j + 1 < launches.size() ? launches[j + 1] : fb.back();
+        bool seen = false;
+        for (std::size_t k = 0; k < starts.size(); ++k)
+            seen = seen || (starts[k] > launches[j] && starts[k] < until && lengths[k] == words[j]);
+        result.missing_steps += !seen;
+    }
+    return result;
 }
 
 }  // namespace lentick

@@ -114,6 +114,22 @@ std::size_t count_errors(const std::vector<double>& reference, const std::vector
 double peak_frequency_shift_pct(const std::vector<double>& edges, const std::vector<double>& reference_edges,
                                 double from, std::size_t cycles);
 
+// edges in (from, to]
+int count_between(const std::vector<double>& edges, double from, double to);
+
+// t less the nearest edge, negative when t comes first; infinite with no edges
+double offset_to_nearest(const std::vector<double>& edges, double t);
+
+// ratio steps: feedback cycles that start at or after `from` and hold other than 7 or 8 clock edges, and steps whose
+// word never shows as a whole cycle that starts after its launch and before the next launch (or the last feedback
+// edge)
+struct RatioSteps {
+    int wrong_cycles = 0;
+    int missing_steps = 0;
+};
+RatioSteps check_ratio_steps(const std::vector<double>& clk, const std::vector<double>& fb, double from,
+                             const std::vector<double>& launches, const std::vector<int>& words);
+
 // a spice header with its one .temp line set to temp_c; a header with no .temp line or with several fails
 std::string with_temperature(const std::string& header, double temp_c);
 
