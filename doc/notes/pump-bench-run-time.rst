@@ -8,7 +8,7 @@ of which 585 s went to the trim's five ring runs a sample, against 5 minutes aim
 
 The trim's probes now hold 14 cycles after the regulator settles instead of 32. A count step of the trim is 0.8 % of
 the ring at N = 12, far coarser than a 14-cycle frequency. On samples 1 and 2 the probe frequencies moved by 0.1 MHz
-at most and the codes stayed at 20, and a sample now takes 22.3 CPU seconds, 15.2 of them in the trim (run
+at most and the codes stayed at 20, and a sample now takes 22.3 CPU seconds, 15.2 of them in the trim (schematic, run
 ``build/me/pump-short``), so the 20 samples take about 7.4 minutes. The remaining cost is five ring runs of about
 23 ns of simulated time each, most of it the regulator's 10 ns start, and the three pump runs, so the bench stays
 over the 5 minutes aimed for. The figure of the full row from CI is in the CPU tally.
