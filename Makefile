@@ -21,7 +21,7 @@ ifneq ($(range_sources),)
 programs += $(BIN)/locking-range
 endif
 
-.PHONY: all test check lock lock-full locking-range tuning swap model logic model-case clean
+.PHONY: all test check lock lock-full locking-range tuning model logic model-case clean
 all: $(programs)
 
 $(OBJ)/%.o: src/%.cpp $(wildcard src/*/*.hpp)
@@ -143,10 +143,6 @@ locking-range: all
 tuning: all
 	for corner in tt slow fast; do signoff sim signoff/lentick.toml vco --corner $$corner --out build/tuning-$$corner || exit 1; done
 	gnuplot doc/tuning.gp
-
-# the lock run with behavioural stand-ins swapped for transistor cells one group at a time
-swap: all
-	benches/behavioural/swap.sh
 
 # each block's shortest bench once at every corner of crossings/lentick.toml, and the ripple bench for the
 # regulator's rejection, CROSSING_JOBS runs at a time, recorded in doc/crossings.rst; the record is written even

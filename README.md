@@ -161,10 +161,7 @@ lock definition holds or 200 reference cycles pass; about 8 CPU minutes when it 
 bench at the four crossings of process, supply, temperature and passives that the sign-off corners leave out,
 written to `doc/crossings.rst`; `CROSSING_JOBS` runs at a time), `make locking-range` (the CML divider's locking range against the
 analysis), `make model` and `make logic` (the loop model and the logic bench on the committed cases), `make
-model-case` (the model's tt parameter case and its two derived cases from a model bench run at tt), `make swap`
-(the lock run with behavioural stand-ins replaced block by block; it has not been run since the lock bench became
-a settle run and a hold run, and the quiet-phase detector has no behavioural stand-in, so whether each step still
-locks is not known). The plotting targets
+model-case` (the model's tt parameter case and its two derived cases from a model bench run at tt). The plotting targets
 (`lock`, `lock-full`, `tuning`, `locking-range`) also need gnuplot with its pngcairo terminal (Debian's
 `gnuplot-nox`); `make check` does not.
 
@@ -179,7 +176,7 @@ failed is on the pending list.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the loop top level |
-| `benches/` | ngspice testbench templates, the logic bench's script, and behavioural stand-ins under `benches/behavioural/` |
+| `benches/` | ngspice testbench templates, the logic bench's script, and the settle run's fitted oscillator under `benches/behavioural/` |
 | `rtl/` | the control logic in SystemVerilog, one module a file |
 | `model/` | the event-driven loop model around the Verilated logic, and the logic bench's cases |
 | `src/measure/` | measurement of crossings, frequency, band overlap, phase error, lock and power |
