@@ -10,7 +10,7 @@ is a 110/1 um mirror of ``nbias``, which carries 0.55 mA when the bias block del
 
 The loads are res_high_po resistors of 1.36 kohm (1 um wide, 3 um long) with a 238 fF MIM capacitor on each output.
 The full tail current gives a single-ended swing of about 0.8 V. With the device, wire and converter capacitance
-the output node carries 277 fF, and the load RC sets the self-oscillation frequency to 424 MHz at the output (847
+the output node carries 278 fF, and the load RC sets the self-oscillation frequency to 423 MHz at the output (845
 MHz at the input) at tt.
 
 The ring buffers run on ``vreg`` (0.70 to 1.30 V), whose level at a given ring frequency depends on the band. Their
@@ -22,7 +22,7 @@ presents about 15 fF to the buffer.
 
 Each injection device carries a current of the form I_D + I_inj cos(w_in t), so the injection ratio of the paper,
 eta = I_inj/I_D, is the fundamental amplitude of its drain current over its DC. A 0.65 V sine at the clock pins
-(the swing of a buffer on 1.30 V) switches the pair completely and gives eta of 1.28 to 1.33 across the sweep,
+(the swing of a buffer on 1.30 V) switches the pair completely and gives eta of 1.28 to 1.32 across the sweep,
 close to the 4/pi of a square wave.
 
 Minimum injection
@@ -49,7 +49,7 @@ steps per input cycle. The ratio is read from the drain current of the master's 
 last 40 input cycles of the smallest run that divides.
 
 Note that the latch's own switching modulates that current at twice the output frequency even with no injection, by
-0.074 of its DC. The measured points near 840 MHz therefore sit on this floor and not on the model's zero.
+0.076 of its DC. The measured points near 840 MHz therefore sit on this floor and not on the model's zero.
 
 Results
 -------
@@ -64,36 +64,36 @@ Results
      - eta, transistors
      - sine amplitude (mV)
    * - 500
-     - 0.529
-     - 0.268
-     - 63
+     - 0.527
+     - 0.289
+     - 66
    * - 540
-     - 0.458
-     - 0.246
-     - 56
+     - 0.456
+     - 0.266
+     - 58
    * - 840
-     - 0.009
-     - 0.085
+     - 0.006
+     - 0.087
      - 2.5
    * - 1320
-     - 0.452
-     - 0.401
-     - 81
+     - 0.455
+     - 0.406
+     - 84
    * - 1450
-     - 0.539
-     - 0.542
-     - 114
+     - 0.541
+     - 0.544
+     - 117
 
 The equation follows the transistors closely above the self-oscillation frequency and overstates the need below it,
 most likely because the latches there hold their state between clock edges as in a static divider. Across 540 to
-1320 MHz the divider needs at most eta = 0.40, which a full buffer swing exceeds about three times. The full sweep
+1320 MHz the divider needs at most eta = 0.41, which a full buffer swing exceeds about three times. The full sweep
 is in ``doc/locking_range.csv``.
 
 Reproduction
 ------------
 
-The figure and the CSV were made at tt on the schematic netlist with estimated wire loads, by the command in the
-first line of the CSV. ``make locking-range`` runs the same program on the header and netlist that signoff writes
+The figure and the CSV were made at tt on the schematic netlist with estimated wire loads by ``make
+locking-range`` at revision c886275 (runs in ``build/locking-range``), whose command is the first line of the CSV. ``make locking-range`` runs the same program on the header and netlist that signoff writes
 for the vco bench, with its runs under ``build/locking-range``, one ngspice run and one thread at a time. The
 program fails on a missing input, an ngspice error or an unreadable waveform. ``gnuplot doc/locking_range.gp``
 redraws the figure from the CSV.
