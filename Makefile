@@ -94,15 +94,21 @@ logic: $(BIN)/lentick-model
 	rm -rf build/logic && mkdir -p build/logic
 	bash -o pipefail -c "$(BIN)/lentick-model logic tests/cases/model build/logic | tee build/logic/command.log"
 
-# the model's tt parameter case from a model bench run at tt, and the two cases derived from it
+# the model's parameter cases from model bench runs at tt (25 C, -40 C and 125 C), and the two cases derived from
+# the 25 C one
 model-case: $(BIN)/lentick-model
 	@# signoff sim exits non-zero while a model row is unmet or unmeasured; only the parameter file counts here
-	signoff sim signoff/lentick.toml model --corner tt --out build/model-case || true
-	@set -- build/model-case/spec/model/tt/params.txt; test $$# = 1 -a -s "$$1" || \
-		{ echo "error: the model bench's run folder holds no single parameter file"; exit 1; }
-	{ echo "# fixed test input: the model bench's parameters from signoff sim ... model --corner tt" \
-		"(build/model-case, revision $$(git rev-parse --short HEAD)), copied by make model-case"; \
-		cat build/model-case/spec/model/tt/params.txt; } > tests/cases/model/tt.params
+	@set -e; for entry in "tt|" "tt_cold|--at temp=-40" "tt_hot|--at temp=125"; do \
+		name=$${entry%%|*}; options=$${entry#*|}; out=build/model-case/$$name; \
+		rm -rf $$out && mkdir -p build/model-case; \
+		echo "signoff sim signoff/lentick.toml model --corner tt $$options --out $$out"; \
+		signoff sim signoff/lentick.toml model --corner tt $$options --out $$out > $$out.log 2>&1 || true; \
+		set -- $$out/spec/model/*/params.txt; test $$# = 1 -a -s "$$1" || \
+			{ echo "error: $$out holds no single parameter file, see $$out.log"; exit 1; }; \
+		{ echo "# fixed test input: the model bench's parameters from signoff sim ... model --corner tt$${options:+ $$options}" \
+			"($$out, revision $$(git rev-parse --short HEAD)), copied by make model-case"; \
+			cat "$$1"; } > tests/cases/model/$$name.params; \
+	done
 	$(BIN)/lentick-model derive tests/cases/model/tt.params tests/cases/model
 
 # unit tests, then every check of the sign-off configuration

@@ -438,8 +438,8 @@ int model_bench(const Bench& bench) {
     const std::string params = bench.folder + "/params.txt";
     std::ofstream out(params);
     char line[160];
-    out << "# lentick loop model parameters, corner " << bench.corner << ", run " << bench.folder
-        << ", written by lentick-bench model\n";
+    out << "# lentick loop model parameters, corner " << bench.corner << ", run "
+        << fs::path(bench.folder).lexically_proximate(bench.root).string() << ", written by lentick-bench model\n";
     out << "corner " << bench.corner << "\n";
     std::snprintf(line, sizeof line, "vdd_v %.6g\nladder_v %.6g %.6g %.6g\n", bench.vdd, vlo, vmid, vhi);
     out << line;
