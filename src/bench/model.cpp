@@ -46,6 +46,7 @@ constexpr int regulator_bands[] = {0, 7};
 // divider chain
 constexpr int latency_ratios[] = {6, 12};
 constexpr double latency_stop_s = 90e-9;
+constexpr double latency_retry_s = 40e-9;
 
 // cml divider
 constexpr double cml_lowest_hz = 250e6;
@@ -179,15 +180,31 @@ std::vector<PumpRow> measure_pump(const Bench& bench, double vfrom, double vto, 
 
 // the first rising feedback edge a reference period after the one before it, and the tile and ring clock edges
 // that launched it
+// The cml divider starts about 20 ns later at -40 C than at 25 C, so a run that ends before a full count is
+// repeated once, longer.
 double divider_latency(const Bench& bench, int ratio, double vbuf, double& tile_s) {
     const double fin = 2.0 * ratio * reference_hz;
-    const std::string run = run_name("divider_n%02d", ratio);
-    const std::string folder = bench.simulate("model_divider", run,
-                                              {{"fin", fin}, {"vbuf", vbuf}, {"ratio", ratio}, {"tstop", latency_stop_s}});
-    const Table table = bench.waveforms(folder, "divider.dat");
     const double half = 0.5 * bench.vdd;
-    const auto feedback = crossings(table.time, table.column("v(fb)"), half, Edge::rising);
-    const double edge = feedback[full_count(feedback, run)];
+    std::string run = run_name("divider_n%02d", ratio);
+    Table table;
+    std::vector<double> feedback;
+    std::size_t full = 0;
+    for (double stop : {latency_stop_s, latency_stop_s + latency_retry_s}) {
+        const std::string folder =
+            bench.simulate("model_divider", run, {{"fin", fin}, {"vbuf", vbuf}, {"ratio", ratio}, {"tstop", stop}});
+        table = bench.waveforms(folder, "divider.dat");
+        feedback = crossings(table.time, table.column("v(fb)"), half, Edge::rising);
+        try {
+            full = full_count(feedback, run);
+            break;
+        } catch (const MeasureError&) {
+            if (stop > latency_stop_s) throw;
+            std::printf("%s: no full count within %.0f ns, repeated %.0f ns longer\n", run.c_str(), stop * 1e9,
+                        latency_retry_s * 1e9);
+            run += "_long";
+        }
+    }
+    const double edge = feedback[full];
     const double tile = preceding_edge(crossings(table.time, table.column("v(tile)"), half, Edge::rising), edge);
     const double clock = preceding_edge(crossings(table.time, table.column("v(clk)"), 0.5 * vbuf, Edge::rising), tile);
     tile_s = tile - clock;
