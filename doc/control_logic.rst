@@ -57,10 +57,14 @@ Sequences
 Setting the enable bit turns on the bias and regulator with the filter at Vmid and waits 800 reference cycles for
 ``vfix``. The band table then counts every band at Vmid and at its gain point for 64 cycles each, Vlo for a band
 whose Vmid count is above 99 (a ring above about 930 MHz) and Vhi for the others. The search probes the three band bits
-for 32 cycles each at Vmid, keeping a bit when the band still reaches the target, and then counts the chosen band
-at Vmid and at its gain point, code 000 included. Those two counts replace the band's table entry and set the
-gain trim. When the chosen band cannot hold the target inside its guarded window, the nearest band of the table
-that can is taken, and a target that no band holds sets ``cal_fail``.
+for 32 cycles each at Vmid, keeping a bit when the band still reaches the target, and then counts the band it found
+at Vmid and at its gain point, code 000 included. Those two counts replace the band's table entry. The band taken
+is then the one of the table whose predicted ``vctrl`` for the target lies nearest Vmid among those that the guard
+accepts, and its entry sets the gain trim. A target that no band holds sets ``cal_fail``.
+
+The slowest band that reaches the target at Vmid always locks between the guard's lower edge and Vmid, and the
+next slower band locks above Vmid, so the centred choice takes one of the two. At tt a 1200 MHz ring searches to
+band 0, which would lock at 0.750 V, and takes band 1 at 1.04 V.
 
 After the trim the filter is held at Vmid for 10 cycles and released with the pump on and the ratio launched.
 ``out_en`` follows 16 consecutive quiet cycles. No quiet phase within 400 cycles of release sets ``cal_fail``,
@@ -68,12 +72,12 @@ parks the filter at Vmid and keeps the clock gated. Lock is declared after 4 cou
 exactly the expected count and no late pulse. Two missed windows or two late pulses after lock, or no lock within
 1024 cycles of release, gate the clock and start a new search.
 
-A new ratio while locked is reached one 50 MHz step at a time. A step whose predicted ``vctrl`` stays inside the
-band's guarded window (0.75 to 1.25 V) changes the ratio and the trim with the clock running. A step that leaves
-it is a hop: the clock is gated for one cycle, the next band from the table and the new ratio are loaded with the
-pump still running and ``vctrl`` where it was, the trim is recomputed, and the clock is ungated after the quiet
-phase. A larger change towards a target outside the window searches again with the clock gated. A step or hop
-with no quiet phase within 400 cycles counts as a loss of lock.
+A new ratio while locked is reached one 50 MHz step at a time. A step that the band's guard accepts changes the
+ratio and the trim with the clock running. A step that leaves the guard is a hop: the clock is gated for one cycle,
+the band of the table that the guard accepts nearest Vmid on the side of the new ratio (a faster band for a higher
+ratio) and the new ratio are loaded with the pump still running and ``vctrl`` where it was, the trim is
+recomputed, and the clock is ungated after the quiet phase. A larger change towards a target outside the guard
+searches again with the clock gated. A step or hop with no quiet phase within 400 cycles counts as a loss of lock.
 
 A hop does not preset ``vctrl``. Adjacent bands are about as far apart in frequency as two neighbouring ratios, so
 the next band at the old ``vctrl`` starts within about 10 % of the new target, where a preset to Vmid started up to
@@ -93,13 +97,17 @@ quiet phase                     16 cycles with ``late`` low
 quiet time-out                  400 cycles
 lock window                     32 cycles, exact count 32, lock after 4 windows
 gain point split                Vlo when the Vmid count is above 99, Vhi otherwise
-guarded window                  2 abs(32 N - 3 Cmid) <= 5 abs(Cgain - Cmid), that is 0.75 to 1.25 V on the
-                                straight line through the two counts
+guard                           T (1 + lambda) - Cmid <= S and Cmid - T (1 - lambda) <= S, with T = 32 N / 3,
+                                S = abs(Cgain - Cmid) and lambda = 2/25 (``DRIFT_NUMERATOR`` and
+                                ``DRIFT_DENOMINATOR``), computed as 864 N <= 75 (S + Cmid) and
+                                75 Cmid <= 75 S + 736 N
+centred choice                  least abs(32 N - 3 Cmid) / S among the accepted bands, compared crosswise, the
+                                lower code on a tie, one band a cycle
 gain trim                       code = round(59.4 N / abs(Cmid - Cgain)), limited to 1 to 31
 =============================== ===============================================================================
 
-The ring is close to linear in ``vctrl`` over the window, so both the trim and the guard take the straight line
-through the band's two counts (see the trim transfer). Its gain K = (Fmid - Fgain) / 0.3 V is the same at every
+The ring is close to linear in ``vctrl`` over the window, so the trim, the guard and the centred choice take the
+straight line through the band's two counts (see the trim transfer, which also derives the guard). Its gain K = (Fmid - Fgain) / 0.3 V is the same at every
 ratio in the band, so the code grows with N. The trim constant 59.4 is 2 G x 0.3 V / (600 MHz / 64 x 2.5 uA) with
 G from the loop equations, and because the ladder and the pump unit both scale with ``vdd``, the supply cancels.
 The code is found one bit a cycle as the largest c with 5 D (2 c - 1) <= 594 N, which is exact rounding. The
@@ -112,9 +120,11 @@ Tests
 ``tests/rtl/reset_test.sh`` runs 30000 reference cycles from reset in Icarus with seeded random inputs and counts
 the cycles with any unknown output (``logic.reset_unknowns``). ``tests/rtl/synth_check.sh`` synthesises the logic
 in Yosys and fails on an inferred latch. ``tests/rtl/trim_test.sh`` compares the trim code with its formula for
-every ratio and every count difference up to 300, and the guarded window with the straight-line prediction.
-``tests/rtl/sequence_test.sh`` runs a start-up, a search ending in band 000, steps, a hop and the failure cases
-against a crude ring. CI runs only the reset test, inside the logic bench, where the loop model runs the
+every ratio and every count difference up to 300, the guard with its two edges in real numbers, and the table's
+centred find with a reference over 200 seeded tables, every ratio and every direction, with repeated entries for
+the ties. ``tests/rtl/sequence_test.sh`` runs a start-up, a search ending in band 000, steps, a hop, a change of
+three ratios inside the guard with the clock running, a search after loss of lock, a full-range search and the
+failure cases against a crude ring. CI runs only the reset test, inside the logic bench, where the loop model runs the
 self-checking cases (``logic.failures``, ``logic.unreachable_flagged``).
 
 Design rules
@@ -139,9 +149,14 @@ calibration. The guard must be derived from ring sweeps at both temperature extr
 cold still locks inside 0.70 to 1.30 V hot, and the table counts must be refreshed before a later step relies on
 them. The model must cover calibration at one extreme and operation at the other.
 
-The drift bench checks this rule on the schematic's bands and finds it out of reach with a guard alone: the ring
-runs 14 to 22 % slower at 125 C than at -40 C at a fixed ``vctrl`` (see the design note on temperature drift).
-The logic keeps the 0.75 to 1.25 V guard and does not refresh its table after calibration.
+The guard's edges sit inside the window by the shift of the lock point that a ring faster or slower by a factor
+1 + lambda at a fixed ``vctrl`` causes, and the centred choice keeps every lock point as far from both edges as the
+bands allow. lambda is 2/25, for a ring whose frequency at a fixed ``vctrl`` moves by at most 8 % between -40 and
+125 C. The logic does not refresh its table after calibration, so a later step or hop relies on counts taken at
+the other temperature, which the guard covers. The drift bench checks the rule on the schematic's bands, and the
+logic bench runs calibration at each extreme with the bands moved to the other while locked, then steps through
+every ratio (see the loop model). The ring of this revision drifts 14 to 22 % (see the design note on temperature
+drift), more than lambda allows.
 
 Ratio changes
 ~~~~~~~~~~~~~

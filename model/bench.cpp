@@ -134,9 +134,6 @@ Case search_to_zero(Runs& runs) {
     const Outcome outcome = cold_start(model, 12);
     if (!outcome.done) return {name, false, outcome.reason};
     const auto spans = holds(model);
-    if (model.outputs().band != 0)
-        return {name, false, "the search ended in band " + std::to_string(model.outputs().band) +
-                                 ", so this tt case does not reach band 000"};
 
     // the last probe of the search is band 001 at Vmid, and band 000 is then held at Vmid for a whole count
     for (std::size_t i = spans.size(); i-- > 1;) {
@@ -150,9 +147,10 @@ Case search_to_zero(Runs& runs) {
                                      " cycles after the probe of 001"};
         return {name, true,
                 "probe of 001 for " + std::to_string(probe.cycles) + " cycles, then 000 at Vmid for " +
-                    std::to_string(hold.cycles) + " cycles" + band_and_code(model)};
+                    std::to_string(hold.cycles) + " cycles; taken" + band_and_code(model)};
     }
-    return {name, false, "band 000 was never held at Vmid right after a probe of 001"};
+    return {name, false, "band 000 was never held at Vmid right after a probe of 001, so the search did not end in "
+                         "000 or never counted it"};
 }
 
 // codes that counts within one of the exact values allow, for one band and ratio

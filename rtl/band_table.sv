@@ -25,7 +25,7 @@ module band_table (
     output logic        query_in_window,
     output logic [8:0]  query_difference,
 
-    // nearest band whose window holds a ratio
+    // accepted band nearest Vmid for a ratio, in any direction, faster or slower than find_center
     input  logic        find_start,
     input  logic [3:0]  find_ratio,
     input  logic [2:0]  find_center,
@@ -39,7 +39,7 @@ module band_table (
     localparam logic [1:0] PRESET_VHI       = 2'b11;
     localparam int         PRESET_SETTLE    = 10;
     localparam logic [8:0] SPLIT_COUNT      = 9'd99;
-    localparam logic [1:0] FIND_NEAREST     = 2'd0;
+    localparam logic [1:0] FIND_ANY         = 2'd0;
     localparam logic [1:0] FIND_FASTER      = 2'd1;
     localparam logic [1:0] FIND_SLOWER      = 2'd2;
 
@@ -53,19 +53,33 @@ module band_table (
         for (int entry = 0; entry < 8; entry++)
             valid[entry] = count_mid[entry] != 9'd0 && count_gain[entry] != 9'd0;
 
-    // The ring is close to linear in vctrl, so the predicted vctrl of a target count T is
-    // Vmid + 0.3 V (T - Cmid) / (Cgain - Cmid). It lies in 0.75 to 1.25 V when 6 |T - Cmid| <= 5 |Cgain - Cmid|,
-    // and with T = 32 N / 3 that is 2 |32 N - 3 Cmid| <= 5 |Cgain - Cmid|.
+    // The ring is close to linear in vctrl, so a band's predicted lock vctrl for a target count T = 32 N / 3 is
+    // Vmid + 0.3 V (T - Cmid) / (Cgain - Cmid). Each guard edge sits inside the window by the shift that a ring
+    // faster or slower by 1 + lambda moves the lock point, so the guard holds T (1 + lambda) - Cmid <= S and
+    // Cmid - T (1 - lambda) <= S with S = |Cgain - Cmid|, here times 3 and times lambda's denominator.
+    localparam int DRIFT_NUMERATOR   = 2;
+    localparam int DRIFT_DENOMINATOR = 25;
+
     function automatic logic in_window(input logic [8:0] mid, input logic [8:0] gain, input logic [3:0] loop_ratio);
-        logic [10:0] target_span;
+        logic [17:0] target;
+        logic [17:0] mid_scaled;
+        logic [17:0] span_scaled;
         logic [8:0]  gain_span;
+        gain_span   = gain > mid ? gain - mid : mid - gain;
+        target      = 18'(loop_ratio) * 18'd32;
+        mid_scaled  = 18'(mid) * 18'(3 * DRIFT_DENOMINATOR);
+        span_scaled = 18'(gain_span) * 18'(3 * DRIFT_DENOMINATOR);
+        in_window   = target * 18'(DRIFT_DENOMINATOR + DRIFT_NUMERATOR) <= mid_scaled + span_scaled &&
+                      mid_scaled <= span_scaled + target * 18'(DRIFT_DENOMINATOR - DRIFT_NUMERATOR);
+    endfunction
+
+    // distance of the predicted vctrl from Vmid, |32 N - 3 Cmid| over S, kept as its two parts
+    function automatic logic [10:0] centre_offset(input logic [8:0] mid, input logic [3:0] loop_ratio);
         logic [10:0] target3;
         logic [10:0] mid3;
-        target3     = 11'(loop_ratio) * 11'd32;
-        mid3        = 11'(mid) * 11'd3;
-        target_span = target3 > mid3 ? target3 - mid3 : mid3 - target3;
-        gain_span   = gain > mid ? gain - mid : mid - gain;
-        in_window   = 13'(target_span) * 13'd2 <= 13'(gain_span) * 13'd5;
+        target3       = 11'(loop_ratio) * 11'd32;
+        mid3          = 11'(mid) * 11'd3;
+        centre_offset = target3 > mid3 ? target3 - mid3 : mid3 - target3;
     endfunction
 
     // build sequence
@@ -170,22 +184,27 @@ module band_table (
                            count_mid[query_band] - count_gain[query_band] : count_gain[query_band] - count_mid[query_band];
     end
 
-    // find: one band a cycle, keeping the candidate nearest the centre
-    logic       finding;
-    logic [2:0] find_index;
-    logic [3:0] held_ratio;
-    logic [2:0] held_center;
-    logic [1:0] held_direction;
-    logic [2:0] distance;
-    logic [2:0] best_distance;
-    logic       candidate;
+    // find: one band a cycle, keeping the accepted band whose predicted vctrl lies nearest Vmid; a later band
+    // must be strictly nearer, so a tie keeps the lower code
+    logic        finding;
+    logic [2:0]  find_index;
+    logic [3:0]  held_ratio;
+    logic [2:0]  held_center;
+    logic [1:0]  held_direction;
+    logic [10:0] offset;
+    logic [8:0]  span;
+    logic [10:0] best_offset;
+    logic [8:0]  best_span;
+    logic        candidate;
 
     always_comb begin
-        distance  = find_index > held_center ? find_index - held_center : held_center - find_index;
+        offset    = centre_offset(count_mid[find_index], held_ratio);
+        span      = count_mid[find_index] > count_gain[find_index] ? count_mid[find_index] - count_gain[find_index] :
+                                                                     count_gain[find_index] - count_mid[find_index];
         candidate = valid[find_index] && in_window(count_mid[find_index], count_gain[find_index], held_ratio);
         if (held_direction == FIND_FASTER && find_index >= held_center) candidate = 1'b0;
         if (held_direction == FIND_SLOWER && find_index <= held_center) candidate = 1'b0;
-        if (find_found && distance >= best_distance) candidate = 1'b0;
+        if (find_found && 20'(offset) * 20'(best_span) >= 20'(best_offset) * 20'(span)) candidate = 1'b0;
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -194,8 +213,9 @@ module band_table (
             find_index     <= 3'd0;
             held_ratio     <= 4'd6;
             held_center    <= 3'd0;
-            held_direction <= FIND_NEAREST;
-            best_distance  <= 3'd0;
+            held_direction <= FIND_ANY;
+            best_offset    <= 11'd0;
+            best_span      <= 9'd0;
             find_found     <= 1'b0;
             find_band      <= 3'd0;
             find_done      <= 1'b0;
@@ -212,9 +232,10 @@ module band_table (
                 find_found     <= 1'b0;
             end else if (finding) begin
                 if (candidate) begin
-                    find_found    <= 1'b1;
-                    find_band     <= find_index;
-                    best_distance <= distance;
+                    find_found  <= 1'b1;
+                    find_band   <= find_index;
+                    best_offset <= offset;
+                    best_span   <= span;
                 end
                 if (find_index == 3'd7) begin
                     finding   <= 1'b0;

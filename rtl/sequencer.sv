@@ -35,7 +35,6 @@ module sequencer (
     output logic        table_owned_by_scaling,
     output logic [2:0]  query_band,
     output logic [3:0]  query_ratio,
-    input  logic        query_in_window,
     output logic        find_start,
     output logic [3:0]  find_ratio,
     output logic [2:0]  find_center,
@@ -47,7 +46,6 @@ module sequencer (
     output logic        search_start,
     output logic [3:0]  search_ratio,
     input  logic        search_done,
-    input  logic [2:0]  search_band,
     input  logic [2:0]  search_band_request,
     input  logic [1:0]  search_preset_request,
 
@@ -79,7 +77,7 @@ module sequencer (
     localparam logic [1:0] ACTION_HOP      = 2'd1;
 
     typedef enum logic [4:0] {
-        OFF, BIAS, TABLE, SEARCH, CHECK, FIND, TRIM_START, TRIM_WAIT, SETTLE, QUIET, RUN, DECIDE, STEP_TRIM,
+        OFF, BIAS, TABLE, SEARCH, FIND, TRIM_START, TRIM_WAIT, SETTLE, QUIET, RUN, DECIDE, STEP_TRIM,
         STEP_QUIET, GATE, HOP_TRIM, HOP_QUIET, FAIL
     } state_t;
 
@@ -147,15 +145,10 @@ module sequencer (
                         search_start = 1'b1;
                         active_next  = target_ratio;
                     end
+                // the search refreshes the table entry of the band it found, and the band taken is the table's
+                // accepted band nearest Vmid
                 SEARCH:
                     if (search_done) begin
-                        next          = CHECK;
-                        seq_band_next = search_band;
-                    end
-                CHECK:
-                    if (query_in_window) begin
-                        next = TRIM_START;
-                    end else begin
                         next       = FIND;
                         find_start = 1'b1;
                     end

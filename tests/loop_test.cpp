@@ -1,6 +1,10 @@
+#include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
+#include <fstream>
 #include <functional>
+#include <iterator>
 #include <stdexcept>
 #include <string>
 
@@ -93,8 +97,112 @@ int main() {
     // the guard: N = 9 against counts 101 and 77 predicts 0.917 V, inside; N = 12 predicts 0.583 V, outside
     check("guard accepts a target near Vmid", guard_accepts(101, 77, 9));
     check("guard refuses a target past Vlo", !guard_accepts(101, 77, 12));
-    check("guard at exactly 0.25 V below", guard_accepts(100, 92, 10) && !guard_accepts(100, 93, 10));
-    check("guard at exactly 0.25 V above", guard_accepts(100, 108, 10) && !guard_accepts(100, 107, 10));
+
+    // N = 10: the upper edge holds while S + Cmid >= 11.52 N, the lower one while Cmid - S <= 9.8133 N
+    check("guard's upper edge, one count in", guard_accepts(100, 116, 10));
+    check("guard's upper edge, one count out", !guard_accepts(100, 115, 10));
+    check("guard's lower edge, one count in", guard_accepts(110, 98, 10));
+    check("guard's lower edge, one count out", !guard_accepts(110, 99, 10));
+    check("guard's lower edge on a Vhi band, one count in", guard_accepts(95, 112, 8));
+    check("guard's lower edge on a Vhi band, one count out", !guard_accepts(95, 111, 8));
+    check("guard's upper edge on a Vlo band, one count in", guard_accepts(110, 81, 12));
+    check("guard's upper edge on a Vlo band, one count out", !guard_accepts(110, 82, 12));
+    near("lambda is 8 %", drift_allowance, 0.08, 1e-12);
+
+    // the guard's margin on the same line: 0 at each edge, half the window's step less lambda T / S at T = Cmid
+    near("margin at the upper edge", guard_margin(100, 115.2, 320.0 / 3.0) * 15.2, 0.0, 1e-9);
+    near("margin at the lower edge", guard_margin(110, 110 - (110 - 9.8133333333 * 10), 320.0 / 3.0), 0.0, 1e-9);
+    near("margin of a centred target", guard_margin(100, 120, 100), (20 - 8.0) / 20, 1e-12);
+    near("margin, gain point swapped to Vlo", guard_margin(100, 80, 100), (20 - 8.0) / 20, 1e-12);
+    bool agree = true;
+    for (int mid = 40; mid <= 200; mid += 3)
+        for (int gain = 30; gain <= 260; gain += 7)
+            for (int ratio = 6; ratio <= 12; ++ratio)
+                if (gain != mid) agree = agree && guard_accepts(mid, gain, ratio) == (guard_margin(mid, gain, 32.0 * ratio / 3) >= 0);
+    check("guard and its margin agree on every count pair", agree);
+    throws("margin with equal counts", [] { guard_margin(100, 100, 100); });
+    throws("margin with no count", [] { guard_margin(0, 20, 100); });
+
+    // the rtl holds the same lambda
+    {
+        std::ifstream rtl("rtl/band_table.sv");
+        const std::string text((std::istreambuf_iterator<char>(rtl)), std::istreambuf_iterator<char>());
+        auto constant = [&](const std::string& name) {
+            const auto at = text.find("localparam int " + name);
+            if (at == std::string::npos) return -1;
+            return std::atoi(text.c_str() + text.find('=', at) + 1);
+        };
+        check("rtl lambda numerator", constant("DRIFT_NUMERATOR") == drift_numerator);
+        check("rtl lambda denominator", constant("DRIFT_DENOMINATOR") == drift_denominator);
+    }
+
+    // centred choice: |32 N - 3 Cmid| / S, so at N = 10 a band at 101 and 125 (17 / 24) beats one at 124 and 95 (52 / 29)
+    const BandCounts near_centre{101, 125}, off_centre{124, 95};
+    check("nearer centre, first argument nearer", nearer_centre(near_centre, off_centre, 10));
+    check("nearer centre, second argument nearer", !nearer_centre(off_centre, near_centre, 10));
+    check("nearer centre is strict", !nearer_centre(near_centre, near_centre, 10));
+    BandTable table{};
+    table[1] = off_centre;
+    table[2] = near_centre;
+    check("centred band, the nearer one slower", centred_band(table, 10) == 2);
+    std::swap(table[1], table[2]);
+    check("centred band, the nearer one faster", centred_band(table, 10) == 1);
+    check("centred band, faster than band 2 only", centred_band(table, 10, Direction::faster, 2) == 1);
+    check("centred band, slower than band 1 only", centred_band(table, 10, Direction::slower, 1) == 2);
+    check("centred band, nothing slower than band 2 accepted", centred_band(table, 10, Direction::slower, 2) == -1);
+
+    // a tie, 20 / 20 against 40 / 40, keeps the lower code in either order
+    BandTable tied{};
+    tied[3] = {100, 120};
+    tied[5] = {120, 80};
+    check("tie between two bands keeps the lower code", centred_band(tied, 10) == 3);
+    std::swap(tied[3], tied[5]);
+    check("tie, bands swapped, keeps the lower code", centred_band(tied, 10) == 3);
+    tied[4] = tied[3];
+    check("tie of equal counts keeps the lower code", centred_band(tied, 10) == 3);
+
+    // a band with a zero count never counts, and garbled tables and ratios fail
+    BandTable dead{};
+    dead[2] = {101, 0};
+    check("a band with a zero count is never taken", centred_band(dead, 10) == -1);
+    throws("centred band at ratio 13", [&] { centred_band(table, 13); });
+    throws("centred band with a count above 511", [] {
+        BandTable wide{};
+        wide[0] = {600, 100};
+        centred_band(wide, 10);
+    });
+    throws("centred band with a negative count", [] {
+        BandTable negative{};
+        negative[7] = {-1, 100};
+        centred_band(negative, 10);
+    });
+
+    // trim code: the largest c with 5 D (2 c - 1) <= 594 N, that is round(59.4 N / D)
+    check("trim of counts, N 12 and 29 apart", trim_code_of_counts(12, 29) == 25);
+    check("trim of counts, N 10 and 24 apart", trim_code_of_counts(10, 24) == 25);
+    check("trim of counts, no difference", trim_code_of_counts(6, 0) == 31);
+    check("trim of counts, a large difference", trim_code_of_counts(6, 400) == 1);
+    bool rounds = true;
+    for (int ratio = 6; ratio <= 12; ++ratio)
+        for (int difference = 1; difference <= 300; ++difference) {
+            const int exact = std::clamp((594 * ratio + 5 * difference) / (10 * difference), 1, 31);
+            rounds = rounds && trim_code_of_counts(ratio, difference) == exact;
+        }
+    check("trim of counts rounds 59.4 N / D at every ratio and difference", rounds);
+    throws("trim of counts, a negative difference", [] { trim_code_of_counts(8, -3); });
+    throws("trim of counts, ratio 5", [] { trim_code_of_counts(5, 20); });
+
+    // the search on the tt case's counts (rounded down): at N 12 the probes end in 000, which the guard refuses,
+    // and band 1 is taken; at N 10 they end in 001 and band 2, nearer Vmid, is taken
+    const BandTable typical{{{157, 122}, {124, 95}, {101, 77}, {85, 106}, {74, 92}, {65, 81}, {58, 72}, {53, 65}}};
+    const BandChoice at_12 = choose_band(typical, 12), at_10 = choose_band(typical, 10);
+    check("search at N 12 ends in 000", at_12.searched == 0);
+    check("band 1 taken at N 12", at_12.band == 1 && at_12.code == 25);
+    check("search at N 10 ends in 001", at_10.searched == 1);
+    check("band 2 taken at N 10", at_10.band == 2 && at_10.code == 25);
+    BandTable slow = typical;
+    for (auto& entry : slow) entry = {entry.mid / 2, entry.gain / 2};
+    check("no band holds N 12 on bands at half speed", choose_band(slow, 12).band == -1);
 
     // straight segments, and their extension past the swept ends
     const BandSweep band{{0.7, 1.0, 1.3}, {600e6, 900e6, 1500e6}};
@@ -118,8 +226,8 @@ int main() {
             near("margin inside the window", item.margin_v, 0.0237, 1e-3);
         }
     check("N = 9 is accepted cold", found);
-    check("N = 8 to 11 accepted cold, 6, 7 and 12 not", warming.size() == 4);
-    near("worst margin of the warming cases, N = 11", worst_margin(warming) * 1e3, -371.1, 0.5);
+    check("N = 9 and 10 accepted cold, the others not", warming.size() == 2);
+    near("worst margin of the warming cases, N = 10", worst_margin(warming) * 1e3, -173.7, 0.5);
     const std::vector<DriftCase> pair_a = {{0, 6, 1.0, 1.0, 0.05}, {0, 7, 1.0, 1.0, -0.02}};
     const std::vector<DriftCase> pair_b = {{0, 7, 1.0, 1.0, -0.02}, {0, 6, 1.0, 1.0, 0.05}};
     near("worst margin, worse case last", worst_margin(pair_a), -0.02, 1e-12);
@@ -127,6 +235,37 @@ int main() {
     throws("worst margin of no cases", [] { worst_margin({}); });
     throws("drift with bands missing at one temperature", [&] { drift_cases({cold, cold}, {hot}, 0.7, 1.0, 1.3, 0.7, 1.3); });
     throws("drift with the ladder off the sweep", [&] { drift_cases({cold}, {hot}, 0.75, 1.0, 1.3, 0.7, 1.3); });
+
+    // coverage: a straight band of counts 80, 100 and 120 holds T = 100 at 0.6 and T = 101.33 at 0.528 of the
+    // 0.3 V step inside the guard, so 950 MHz is the worse target at 158.4 mV
+    auto line = [](double low, double mid, double high) {
+        return BandSweep{{0.7, 1.0, 1.3}, {low * 9.375e6, mid * 9.375e6, high * 9.375e6}};
+    };
+    const GuardCoverage one = guard_coverage({line(80, 100, 120)}, 0.7, 1.0, 1.3, 937.5e6, 950e6, 1);
+    near("coverage of one band", one.margin_v * 1e3, 158.4, 0.05);
+    near("coverage, worst target", one.target_hz / 1e6, 950.0, 1e-9);
+    check("coverage, band", one.band == 0);
+
+    // two bands, each the better one for one of two targets: the worse of the two bests, in either band order, with
+    // the worse target first or last
+    const BandSweep upper = line(80, 100, 120);
+    for (double high : {97.0, 95.0}) {
+        const BandSweep lower = line(64, 80, high);
+        const bool last = high == 97.0;
+        const double expected = last ? 0.3 * 12 / 20 : 0.3 * (high - 80 - 6.4) / (high - 80);
+        const std::string label = last ? "coverage, the worse target last" : "coverage, the worse target first";
+        const GuardCoverage ab = guard_coverage({upper, lower}, 0.7, 1.0, 1.3, 750e6, 937.5e6, 1);
+        const GuardCoverage ba = guard_coverage({lower, upper}, 0.7, 1.0, 1.3, 750e6, 937.5e6, 1);
+        near(label, ab.margin_v * 1e3, expected * 1e3, 0.05);
+        near(label + ", bands swapped", ba.margin_v * 1e3, expected * 1e3, 0.05);
+        near(label + ", target", ab.target_hz / 1e6, last ? 937.5 : 750.0, 1e-9);
+        check(label + ", band", ab.band == (last ? 0 : 1) && ba.band == (last ? 1 : 0));
+    }
+    check("coverage: a target that no band holds is negative",
+          guard_coverage({upper}, 0.7, 1.0, 1.3, 750e6, 937.5e6, 1).margin_v < 0);
+    throws("coverage with no band", [] { guard_coverage({}, 0.7, 1.0, 1.3, 600e6, 1200e6, 10); });
+    throws("coverage with the ladder off the sweep", [&] { guard_coverage({upper}, 0.75, 1.0, 1.3, 600e6, 1200e6, 10); });
+    throws("coverage of a falling span", [&] { guard_coverage({upper}, 0.7, 1.0, 1.3, 1200e6, 600e6, 10); });
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;

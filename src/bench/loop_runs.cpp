@@ -15,9 +15,15 @@ namespace lentick {
 namespace {
 
 // calibration
-constexpr int probe_cycles = 32;
 constexpr int gain_cycles = 64;
 constexpr int start_refinements = 2;
+
+// table runs: a count step is 0.8 % of the ring at N = 12, and 14 cycles measure the frequency far finer. Band b
+// runs at about band 0's frequency over 1 + 2/7 b, and no band's gain exceeds the ring_gain row's limit.
+constexpr std::size_t table_run_cycles = 14;
+constexpr double band_step = 0.2857;
+constexpr double band_margin = 0.15;
+constexpr double gain_limit_per_v = 2.0;
 
 // preset ladder taps, as fractions of vdd
 constexpr double low_fraction = 0.70 / 1.80;
@@ -79,44 +85,63 @@ void write_operating_point(const Bench& bench, const std::string& run_folder) {
 BandTrim search_band(double vdd, double target_hz,
                      const std::function<double(int, double, const std::map<int, double>&)>& at_vmid,
                      const std::function<double(int, double, double)>& at_gain) {
+    const int tile = int(std::lround(target_hz / (2 * reference_hz)));
+    if (std::abs(target_hz - 2 * tile * reference_hz) > 1.0 || tile < 6 || tile > 12)
+        throw MeasureError("the band search needs a ring target of 2 N x 50 MHz with N from 6 to 12");
+
+    // start-up table, band by band as the logic counts it
     BandTrim result;
     result.vmid = mid_fraction * vdd;
-    std::map<int, double> measured;
-    auto mid_frequency = [&](int band) {
-        if (!measured.count(band)) {
-            const double hz = at_vmid(band, result.vmid, measured);
-            measured[band] = hz;
-        }
-        return measured[band];
-    };
-
-    // binary search: the slowest band that still reaches the target at vmid
-    const int target_count = count_at(target_hz, probe_cycles);
-    for (int bit = 2; bit >= 0; --bit) {
-        const int trial = result.band | (1 << bit);
-        if (count_at(mid_frequency(trial), probe_cycles) >= target_count) result.band = trial;
+    std::map<int, double> mid_hz, gain_hz;
+    std::map<int, double> gain_v;
+    BandTable table;
+    for (int band = 0; band < band_codes; ++band) {
+        const double hz = at_vmid(band, result.vmid, mid_hz);
+        mid_hz[band] = hz;
+        table[band].mid = count_at(mid_hz[band], gain_cycles);
+        gain_v[band] = (table[band].mid > gain_split_count ? low_fraction : high_fraction) * vdd;
+        gain_hz[band] = at_gain(band, gain_v[band], mid_hz[band]);
+        table[band].gain = count_at(gain_hz[band], gain_cycles);
     }
 
-    // gain point below vmid for fast bands, above it for slow ones
-    result.f_mid = mid_frequency(result.band);
-    result.v_gain = (count_at(result.f_mid, gain_cycles) > gain_split_count ? low_fraction : high_fraction) * vdd;
-    result.f_gain = at_gain(result.band, result.v_gain, result.f_mid);
-
-    result.kvco_hz_per_v =
-        local_gain(count_at(result.f_mid, gain_cycles), result.vmid, count_at(result.f_gain, gain_cycles), result.v_gain);
-    result.icp_code = trim_code(result.kvco_hz_per_v, loop_ratio);
+    // a search's fresh counts read the same ring as the table, so the table stands as the logic leaves it
+    const BandChoice choice = choose_band(table, tile);
+    if (choice.band < 0)
+        throw MeasureError("no band holds N = " + std::to_string(tile) + " inside the guard, so the logic would set "
+                           "cal_fail");
+    result.band = choice.band;
+    result.f_mid = mid_hz[choice.band];
+    result.v_gain = gain_v[choice.band];
+    result.f_gain = gain_hz[choice.band];
+    const BandCounts& counts = table[choice.band];
+    result.kvco_hz_per_v = local_gain(counts.mid, result.vmid, counts.gain, result.v_gain);
+    result.icp_code = choice.code;
+    std::printf("band search: probes end in band %d, band %d taken (counts %d and %d), icp code %d\n",
+                choice.searched, choice.band, counts.mid, counts.gain, choice.code);
     return result;
 }
 
 Calibration calibrate(const Bench& bench, double target_hz) {
-    const BandTrim trim = search_band(
-        bench.vdd, target_hz,
-        [&](int band, double vmid, const std::map<int, double>&) {
-            return ring_frequency(bench, band, vmid, "probe_band" + std::to_string(band));
-        },
-        [&](int band, double v_gain, double) {
-            return ring_frequency(bench, band, v_gain, "gain_band" + std::to_string(band));
-        });
+    // short table runs, each bounded from the band above it or from the band's own Vmid frequency
+    auto at_vmid = [&](int band, double vmid, const std::map<int, double>& measured) {
+        const std::string run = "table_band" + std::to_string(band) + "_mid";
+        if (measured.empty()) return ring_point_short(bench, band, vmid, run, table_run_cycles).frequency_hz;
+        auto nearest = measured.begin();
+        for (auto item = measured.begin(); item != measured.end(); ++item)
+            if (std::abs(item->first - band) < std::abs(nearest->first - band)) nearest = item;
+        const double expected = nearest->second * (1 + band_step * nearest->first) / (1 + band_step * band);
+        return ring_point_short(bench, band, vmid, run, (1 - band_margin) * expected, (1 + band_margin) * expected,
+                                table_run_cycles)
+            .frequency_hz;
+    };
+    auto at_gain = [&](int band, double v_gain, double f_mid) {
+        const double reach = std::exp(gain_limit_per_v * std::abs(v_gain - mid_fraction * bench.vdd));
+        const bool below = v_gain < mid_fraction * bench.vdd;
+        return ring_point_short(bench, band, v_gain, "table_band" + std::to_string(band) + "_gain",
+                                below ? f_mid / reach : f_mid, below ? f_mid : f_mid * reach, table_run_cycles)
+            .frequency_hz;
+    };
+    const BandTrim trim = search_band(bench.vdd, target_hz, at_vmid, at_gain);
     Calibration result;
     result.band = trim.band;
     result.kvco_hz_per_v = trim.kvco_hz_per_v;

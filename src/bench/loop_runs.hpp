@@ -27,8 +27,9 @@ struct Calibration {
     double vctrl_start = 0.0;
 };
 
-// the band search at Vmid and the gain trim as the control logic performs them, on ring frequencies that the caller
-// measures: at_vmid(band, vmid, bands measured so far) and at_gain(band, v_gain, f_mid)
+// the start-up table, the band search and the gain trim as the control logic performs them (choose_band), on ring
+// frequencies that the caller measures for every band in turn: at_vmid(band, vmid, bands measured so far) and
+// at_gain(band, v_gain, f_mid); a target that no band holds fails, as cal_fail would
 struct BandTrim {
     int band = 0;
     int icp_code = 0;
@@ -41,7 +42,7 @@ BandTrim search_band(double vdd, double target_hz,
                      const std::function<double(int, double, const std::map<int, double>&)>& at_vmid,
                      const std::function<double(int, double, double)>& at_gain);
 
-// the same on ring runs at the preset voltages, and a start voltage near lock
+// the same on short ring runs at the preset voltages, and a start voltage near lock
 Calibration calibrate(const Bench& bench, double target_hz);
 
 // y = y1 + b (x - x1) + c (x - x1)^2 through three points

@@ -14,8 +14,9 @@ namespace {
 
 constexpr double window_low_v = 0.70;
 constexpr double window_high_v = 1.30;
-constexpr double guard_low_v = 0.75;
-constexpr double guard_high_v = 1.25;
+// the guard lies at least lambda / K inside the window, with K at most the ring_gain row's 2.0 /V
+constexpr double guard_low_v = window_low_v + drift_allowance / 2.0;
+constexpr double guard_high_v = window_high_v - drift_allowance / 2.0;
 constexpr std::size_t run_cycles = 32;
 constexpr std::size_t measured_cycles = 25;
 
@@ -133,6 +134,7 @@ int vco_bench(const Bench& bench) {
     curves << "# band vctrl_v frequency_hz vreg_v current_a\n";
 
     std::vector<BandRange> bands;
+    std::vector<BandSweep> sweeps;
     double gain_max = 0, gain_min = std::numeric_limits<double>::infinity(), chord_error = 0;
     double probe_min = 0, probe_max = 0, first_hz = 0;
     for (int band = 0; band < 8; ++band) {
@@ -166,6 +168,7 @@ int vco_bench(const Bench& bench) {
                         result.clk_high_v);
         }
         curves << "\n\n";
+        sweeps.push_back({volts, hz});
 
         bands.push_back({hz[index_of(volts, window_low_v)], hz[index_of(volts, window_high_v)]});
 
@@ -197,6 +200,11 @@ int vco_bench(const Bench& bench) {
     print_figure("probe_min_mhz", probe_min / 1e6);
     print_figure("probe_max_mhz", probe_max / 1e6);
     print_figure("trim_chord_error_pct", chord_error);
+
+    // every ring target of the range, each N and 1 MHz steps between, inside the guard of its best band
+    const GuardCoverage coverage = guard_coverage(sweeps, vlo, vmid, vhi, 600e6, 1200e6, 600);
+    std::printf("guard coverage: the least margin is at %.0f MHz in band %d\n", coverage.target_hz / 1e6, coverage.band);
+    print_figure("guard_margin_mv", coverage.margin_v * 1e3);
     print_figure("cpu_s", bench.cpu_seconds());
     return 0;
 }

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 #include <string>
 
@@ -79,8 +80,72 @@ double local_gain(int count_a, double volts_a, int count_b, double volts_b) {
     return (count_a - count_b) * hz_per_count / (volts_a - volts_b);
 }
 
+// Both edges are multiplied by 3 for T and by the allowance's denominator, so they stay in integers.
 bool guard_accepts(int count_mid, int count_gain, int tile_ratio) {
-    return std::abs(32 * tile_ratio - 3 * count_mid) * 2 <= 5 * std::abs(count_gain - count_mid);
+    const int span = 3 * drift_denominator * std::abs(count_gain - count_mid);
+    const int target = 32 * tile_ratio, mid = 3 * drift_denominator * count_mid;
+    return target * (drift_denominator + drift_numerator) - mid <= span &&
+           mid - target * (drift_denominator - drift_numerator) <= span;
+}
+
+double guard_margin(double count_mid, double count_gain, double target_count) {
+    const double span = std::abs(count_gain - count_mid);
+    if (!(span > 0) || !(count_mid > 0) || !(target_count > 0))
+        throw std::runtime_error("the guard needs two different positive counts and a positive target");
+    const double upper = span - target_count * (1 + drift_allowance) + count_mid;
+    const double lower = span - count_mid + target_count * (1 - drift_allowance);
+    return std::min(upper, lower) / span;
+}
+
+namespace {
+
+void check_ratio(int tile_ratio) {
+    if (tile_ratio < 6 || tile_ratio > 12) throw std::runtime_error("the tile ratio must lie in 6 to 12");
+}
+
+bool usable(const BandCounts& entry) { return entry.mid > 0 && entry.gain > 0; }
+
+}  // namespace
+
+bool nearer_centre(const BandCounts& a, const BandCounts& b, int tile_ratio) {
+    const long distance_a = std::abs(32 * tile_ratio - 3 * a.mid), distance_b = std::abs(32 * tile_ratio - 3 * b.mid);
+    return distance_a * std::abs(b.gain - b.mid) < distance_b * std::abs(a.gain - a.mid);
+}
+
+int centred_band(const BandTable& table, int tile_ratio, Direction direction, int from) {
+    check_ratio(tile_ratio);
+    int best = -1;
+    for (int band = 0; band < band_codes; ++band) {
+        const BandCounts& entry = table[band];
+        if (entry.mid < 0 || entry.gain < 0 || entry.mid > 511 || entry.gain > 511)
+            throw std::runtime_error("band " + std::to_string(band) + ": a count outside 0 to 511");
+        if ((direction == Direction::faster && band >= from) || (direction == Direction::slower && band <= from)) continue;
+        if (!usable(entry) || !guard_accepts(entry.mid, entry.gain, tile_ratio)) continue;
+        if (best < 0 || nearer_centre(entry, table[best], tile_ratio)) best = band;
+    }
+    return best;
+}
+
+int trim_code_of_counts(int tile_ratio, int count_difference) {
+    check_ratio(tile_ratio);
+    if (count_difference < 0) throw std::runtime_error("a count difference cannot be negative");
+    if (count_difference == 0) return pump_code_max;
+    int code = 1;
+    while (code < pump_code_max && 5 * count_difference * (2 * (code + 1) - 1) <= 594 * tile_ratio) ++code;
+    return code;
+}
+
+BandChoice choose_band(const BandTable& table, int tile_ratio) {
+    check_ratio(tile_ratio);
+    BandChoice choice;
+    for (int bit = 2; bit >= 0; --bit) {
+        const int trial = choice.searched | (1 << bit);
+        if (3 * (table[trial].mid / 2) >= 16 * tile_ratio) choice.searched = trial;
+    }
+    choice.band = centred_band(table, tile_ratio);
+    if (choice.band >= 0)
+        choice.code = trim_code_of_counts(tile_ratio, std::abs(table[choice.band].mid - table[choice.band].gain));
+    return choice;
 }
 
 double vctrl_at(const BandSweep& band, double f_hz) {
@@ -134,6 +199,43 @@ double worst_margin(const std::vector<DriftCase>& cases) {
     if (cases.empty()) throw std::runtime_error("no band accepts any ratio, so there is no drift case");
     double worst = cases.front().margin_v;
     for (const DriftCase& item : cases) worst = std::min(worst, item.margin_v);
+    return worst;
+}
+
+GuardCoverage guard_coverage(const std::vector<BandSweep>& bands, double vlo, double vmid, double vhi, double low_hz,
+                             double high_hz, int steps) {
+    if (bands.empty() || steps < 1 || !(low_hz > 0) || !(high_hz > low_hz) || !(vlo < vmid && vmid < vhi))
+        throw std::runtime_error("guard coverage needs bands, a rising span of targets and the ladder's three taps");
+    struct Reading {
+        double mid, gain;
+    };
+    std::vector<std::vector<Reading>> readings;
+    for (const BandSweep& sweep : bands) {
+        const double mid = frequency_at(sweep, vmid) / hz_per_count;
+        const double gain = frequency_at(sweep, mid > gain_split_count ? vlo : vhi) / hz_per_count;
+        std::vector<Reading> band;
+        for (double m : {std::floor(mid), std::ceil(mid)})
+            for (double g : {std::floor(gain), std::ceil(gain)}) band.push_back({m, g});
+        readings.push_back(band);
+    }
+
+    const double step_v = 0.5 * (vhi - vlo);
+    GuardCoverage worst;
+    for (int k = 0; k <= steps; ++k) {
+        const double target_hz = low_hz + (high_hz - low_hz) * k / steps;
+        const double target = target_hz / hz_per_count;
+        GuardCoverage best{-std::numeric_limits<double>::infinity(), target_hz, -1};
+        for (std::size_t band = 0; band < readings.size(); ++band) {
+            double margin = std::numeric_limits<double>::infinity();
+            for (const Reading& reading : readings[band])
+                margin = reading.mid > 0 && reading.gain != reading.mid
+                             ? std::min(margin, guard_margin(reading.mid, reading.gain, target))
+                             : -std::numeric_limits<double>::infinity();
+            if (margin > best.margin_v) best = {margin, target_hz, int(band)};
+        }
+        best.margin_v *= step_v;
+        if (k == 0 || best.margin_v < worst.margin_v) worst = best;
+    }
     return worst;
 }
 

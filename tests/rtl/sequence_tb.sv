@@ -246,7 +246,8 @@ module sequence_tb;
         if (ratio != 4'd10 || band != 3'd0 || !out_en) fail("second in-band step ended wrong");
         `WAIT_FOR("lock after the second in-band step", 600, locked)
 
-        // 10 to 9 leaves band 0's window, so it hops to band 1, the nearest slower band, with the clock gated
+        // 10 to 9 leaves band 0's guard, so it hops with the clock gated to band 3, the slower band whose predicted
+        // vctrl lies nearest Vmid
         gated = 1'b0;
         write_register(2'd1, 8'd9);
         fork
@@ -257,26 +258,41 @@ module sequence_tb;
         join_any
         disable fork;
         if (!gated) fail("band hop did not gate the clock");
-        if (ratio != 4'd9 || band != 3'd1) fail($sformatf("hop ended at ratio %0d band %0d", ratio, band));
+        if (ratio != 4'd9 || band != 3'd3) fail($sformatf("hop ended at ratio %0d band %0d", ratio, band));
         if (!out_en) fail("clock not ungated after the hop");
         `WAIT_FOR("lock after the hop", 600, locked)
 
-        // 9 to 6 is outside band 1's window, so it searches again
-        start_cycle = cycle;
+        // band 3's guard holds 6 as well, so 9 to 6 steps there one ratio at a time with the clock running
+        gated = 1'b0;
         write_register(2'd1, 8'd6);
-        @(negedge out_en);
-        `WAIT_FOR("out_en after the full-range change", 1000, out_en)
-        $display("sequence_tb full-range change 9 to 6: out_en after %0d cycles, band %0d", cycle - start_cycle, band);
-        if (ratio != 4'd6) fail("full-range change ended at the wrong ratio");
-        `WAIT_FOR("lock after the full-range change", 600, locked)
+        fork
+            begin
+                repeat (2000) @(posedge ref_clk);
+            end
+            forever @(negedge out_en) gated = 1'b1;
+        join_any
+        disable fork;
+        if (gated) fail("a change inside the band's guard gated the clock");
+        if (ratio != 4'd6 || band != 3'd3) fail($sformatf("change 9 to 6 ended at ratio %0d band %0d", ratio, band));
+        `WAIT_FOR("lock after the change 9 to 6", 600, locked)
 
-        // loss of lock searches again with the clock gated
+        // loss of lock searches again with the clock gated, and band 7 holds 6 nearest Vmid
         disturb = 1'b1;
         @(negedge out_en);
         if (locked) fail("locked still set after loss of lock");
         disturb = 1'b0;
         `WAIT_FOR("out_en after loss of lock", 1000, out_en)
         `WAIT_FOR("lock after loss of lock", 600, locked)
+        if (band != 3'd7) fail($sformatf("search after loss of lock ended in band %0d", band));
+
+        // 6 to 12 is outside band 7's guard, so it searches again
+        start_cycle = cycle;
+        write_register(2'd1, 8'd12);
+        @(negedge out_en);
+        `WAIT_FOR("out_en after the full-range change", 1000, out_en)
+        $display("sequence_tb full-range change 6 to 12: out_en after %0d cycles, band %0d", cycle - start_cycle, band);
+        if (ratio != 4'd12 || band != 3'd0) fail("full-range change ended at the wrong ratio or band");
+        `WAIT_FOR("lock after the full-range change", 600, locked)
 
         // a band override moves the band only with the clock gated
         write_register(2'd2, 8'(band == 3'd7 ? 3'd6 : band + 3'd1));

@@ -18,6 +18,15 @@ module trim_tb;
     logic        query_in_window;
     logic [8:0]  query_difference;
 
+    // find port
+    logic        find_start = 1'b0;
+    logic [3:0]  find_ratio = 4'd6;
+    logic [2:0]  find_center = 3'd0;
+    logic [1:0]  find_direction = 2'd0;
+    logic        find_done;
+    logic        find_found;
+    logic [2:0]  find_band;
+
     always #10 clk = !clk;
 
     gain_trim trim (
@@ -32,14 +41,17 @@ module trim_tb;
         .refresh(refresh), .refresh_band(refresh_band), .refresh_mid(refresh_mid), .refresh_gain(refresh_gain),
         .query_band(refresh_band), .query_ratio(query_ratio), .query_in_window(query_in_window),
         .query_difference(query_difference),
-        .find_start(1'b0), .find_ratio(4'd6), .find_center(3'd0), .find_direction(2'd0),
-        .find_done(), .find_found(), .find_band()
+        .find_start(find_start), .find_ratio(find_ratio), .find_center(find_center), .find_direction(find_direction),
+        .find_done(find_done), .find_found(find_found), .find_band(find_band)
     );
 
     integer failures = 0;
     integer checks = 0;
     integer window_checks = 0;
     integer window_near_edge = 0;
+    integer find_checks = 0;
+    integer find_hits = 0;
+    integer seed = 20261223;
 
     // round(59.4 N / D) in integers, limited to 1 to 31
     function automatic integer expected_code(input integer loop_ratio, input integer count_difference);
@@ -53,7 +65,6 @@ module trim_tb;
 
     initial begin
         integer expected;
-        real predicted;
         real target;
         #25 rst_n = 1'b1;
 
@@ -76,10 +87,14 @@ module trim_tb;
                 end
             end
 
-        // the guarded window against the predicted vctrl, a Vlo and a Vhi band over a spread of counts
+        // the guard against its two edges on the straight line, T (1 + 2/25) - Cmid <= S and Cmid - T (1 - 2/25) <= S,
+        // over a Vlo and a Vhi band and a spread of counts
         for (integer mid = 60; mid <= 200; mid += 7)
             for (integer gain = 30; gain <= 260; gain += 11)
                 for (integer ratio_value = 6; ratio_value <= 12; ratio_value++) begin
+                    real upper;
+                    real lower;
+                    real span;
                     @(negedge clk);
                     refresh      = 1'b1;
                     refresh_band = 3'(mid % 8);
@@ -95,20 +110,91 @@ module trim_tb;
                                                     query_difference);
                     end
                     if (gain == mid) continue;
-                    target    = 32.0 * ratio_value / 3.0;
-                    predicted = 1.0 + (gain < mid ? -0.3 : 0.3) * (target - mid) / (gain - mid);
+                    target = 32.0 * ratio_value / 3.0;
+                    span   = gain > mid ? gain - mid : mid - gain;
+                    upper  = target * 1.08 - mid - span;
+                    lower  = mid - target * 0.92 - span;
                     window_checks++;
-                    if ((predicted > 0.7495 && predicted < 0.7505) || (predicted > 1.2495 && predicted < 1.2505)) begin
+                    if ((upper > -1e-6 && upper < 1e-6) || (lower > -1e-6 && lower < 1e-6)) begin
                         window_near_edge++;
-                    end else if (query_in_window != (predicted >= 0.75 && predicted <= 1.25)) begin
+                    end else if (query_in_window != (upper <= 0.0 && lower <= 0.0)) begin
                         failures++;
-                        if (failures < 10) $display("trim_tb: counts %0d and %0d at N = %0d predict %f V, window %b",
-                                                    mid, gain, ratio_value, predicted, query_in_window);
+                        if (failures < 10) $display("trim_tb: counts %0d and %0d at N = %0d, edges %f and %f, window %b",
+                                                    mid, gain, ratio_value, upper, lower, query_in_window);
                     end
                 end
 
-        $display("trim_tb checks %0d window_checks %0d near_edge %0d failures %0d", checks, window_checks,
-                 window_near_edge, failures);
+        // find against a reference: the accepted band with the least |32 N - 3 Cmid| / S, the lower code on a tie,
+        // over seeded tables, every ratio and every direction
+        for (integer trial = 0; trial < 200; trial++) begin
+            integer mids [8];
+            integer gains [8];
+            for (integer entry = 0; entry < 8; entry++) begin
+                seed = (seed * 1103515245 + 12345) & 32'h7fffffff;
+                mids[entry] = 40 + (seed / 65536) % 140;
+                seed = (seed * 1103515245 + 12345) & 32'h7fffffff;
+                gains[entry] = mids[entry] + ((seed / 65536) % 81) - 40;
+                // every tenth table repeats each even entry in the odd one above it, so ties must keep the lower code
+                if (trial % 10 == 0 && entry % 2 == 1) begin
+                    mids[entry]  = mids[entry - 1];
+                    gains[entry] = gains[entry - 1];
+                end
+                @(negedge clk);
+                refresh      = 1'b1;
+                refresh_band = 3'(entry);
+                refresh_mid  = 9'(mids[entry]);
+                refresh_gain = 9'(gains[entry]);
+                @(negedge clk);
+                refresh = 1'b0;
+            end
+            for (integer ratio_value = 6; ratio_value <= 12; ratio_value++)
+                for (integer direction = 0; direction < 3; direction++) begin
+                    integer best;
+                    integer center;
+                    center = trial % 8;
+                    best   = -1;
+                    for (integer entry = 0; entry < 8; entry++) begin
+                        integer span_entry;
+                        integer offset;
+                        logic   accepted;
+                        span_entry = gains[entry] > mids[entry] ? gains[entry] - mids[entry] : mids[entry] - gains[entry];
+                        offset     = 32 * ratio_value > 3 * mids[entry] ? 32 * ratio_value - 3 * mids[entry] :
+                                                                          3 * mids[entry] - 32 * ratio_value;
+                        accepted   = mids[entry] != 0 && gains[entry] != 0 &&
+                                     864 * ratio_value <= 75 * (span_entry + mids[entry]) &&
+                                     75 * mids[entry] <= 75 * span_entry + 736 * ratio_value;
+                        if (direction == 1 && entry >= center) accepted = 1'b0;
+                        if (direction == 2 && entry <= center) accepted = 1'b0;
+                        if (accepted && best >= 0) begin
+                            integer best_span;
+                            integer best_offset;
+                            best_span   = gains[best] > mids[best] ? gains[best] - mids[best] : mids[best] - gains[best];
+                            best_offset = 32 * ratio_value > 3 * mids[best] ? 32 * ratio_value - 3 * mids[best] :
+                                                                              3 * mids[best] - 32 * ratio_value;
+                            if (offset * best_span >= best_offset * span_entry) accepted = 1'b0;
+                        end
+                        if (accepted) best = entry;
+                    end
+                    @(negedge clk);
+                    find_start     = 1'b1;
+                    find_ratio     = 4'(ratio_value);
+                    find_center    = 3'(center);
+                    find_direction = 2'(direction);
+                    @(negedge clk);
+                    find_start = 1'b0;
+                    while (!find_done) @(negedge clk);
+                    find_checks++;
+                    if (best >= 0) find_hits++;
+                    if (find_found != (best >= 0) || (best >= 0 && integer'(find_band) != best)) begin
+                        failures++;
+                        if (failures < 10) $display("trim_tb: find at N = %0d, direction %0d from %0d gives %b %0d, not %0d",
+                                                    ratio_value, direction, center, find_found, find_band, best);
+                    end
+                end
+        end
+
+        $display("trim_tb checks %0d window_checks %0d near_edge %0d find_checks %0d find_hits %0d failures %0d",
+                 checks, window_checks, window_near_edge, find_checks, find_hits, failures);
         $display("trim_tb done");
         $finish;
     end

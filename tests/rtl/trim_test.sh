@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# trim codes for every ratio and count difference up to 300, and the guarded window
+# trim codes for every ratio and count difference up to 300, the guard, and the band table's centred find
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 work=build/rtl
