@@ -59,10 +59,10 @@ verilated_tops := lentick_ctrl trim_probe
 verilated_libraries := $(foreach top,$(verilated_tops),$(VERILATED)/$(top)/libV$(top).a) \
 	$(VERILATED)/lentick_ctrl/libverilated.a
 
-$(VERILATED)/%/built: $(rtl_sources) $(wildcard model/*.sv)
+$(VERILATED)/%/built: $(rtl_sources) $(wildcard model/*.sv) $(wildcard model/*.vlt)
 	@test -n "$(VERILATOR_ROOT)" || { echo "error: verilator is not on PATH"; exit 1; }
 	rm -rf $(VERILATED)/$* && mkdir -p $(VERILATED)/$*
-	verilator --cc --top-module $* -Mdir $(VERILATED)/$* $(rtl_sources) $(wildcard model/$*.sv)
+	verilator --cc --top-module $* -Mdir $(VERILATED)/$* $(rtl_sources) $(wildcard model/$*.sv) $(wildcard model/$*.vlt)
 	env -u MAKEFLAGS -u MFLAGS -u CXXFLAGS -u CPPFLAGS $(MAKE) -C $(VERILATED)/$* -f V$*.mk \
 		OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2 > $(VERILATED)/$*.log || { cat $(VERILATED)/$*.log; exit 1; }
 	touch $@

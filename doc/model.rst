@@ -38,7 +38,8 @@ Parameters
 ----------
 
 The model bench measures every parameter at its corner on the schematic and writes them to ``params.txt`` in its
-run folder. The same file format holds the committed cases in ``tests/cases/model``.
+run folder, whose first line names the run relative to the project. The same file format holds the committed cases
+in ``tests/cases/model``.
 
 ======================== ======================================================================================
 record                   source
@@ -68,12 +69,36 @@ down, each settled to 100 ppm with the tile clock ungated, ``range_settle_us`` f
 the search, and ``cml_excursions``, the moments at which the ring leaves the divider's range over cold start, the
 table, searches, hops and steps. A run that does not settle within its cycle limit prints no figure and fails.
 
-``logic CASES OUT`` runs the logic bench's self-checking cases on ``tests/cases/model/tt.params`` and on the two
-cases that ``derive`` writes from it, with every band scaled so that 1200 MHz, and then 600 MHz, is out of reach.
-It prints ``failures`` and ``unreachable_flagged`` and lists every case with its verdict in OUT.
+``logic CASES OUT`` runs the logic bench's self-checking cases on ``tests/cases/model/tt.params``, on the two
+cases that ``derive`` writes from it, with every band scaled so that 1200 MHz, and then 600 MHz, is out of reach,
+and on the two temperature cases below. It prints ``failures`` and ``unreachable_flagged`` and lists every case
+with its verdict in OUT.
+
+Two of the cases compare the logic's choice with the rule that the benches calibrate with. After a cold start to
+every ratio 6 to 12 on each of the tt, -40 C and 125 C cases, the band table that the Verilated logic holds is read
+back (``model/lentick_ctrl.vlt`` makes it public), every count must lie within one of its exact value from the
+band's curve, and ``centred_band`` and ``trim_code_of_counts`` of ``src/loop`` on that table must give the logic's
+band and code. Another case cold-starts to N = 10 and 12 on the tt case and requires the band, among those that the
+guard accepts on every count next to the exact ones, whose lock point on its curve lies nearest Vmid. The rule
+before the centred choice locked those in band 1 at 0.818 V and in band 0 at 0.751 V, and failed the case.
+
+Temperature cases
+-----------------
+
+``make model-case`` runs the model bench at tt three times, at 25, -40 and 125 C (``--at temp=``), and copies each
+run's parameters to ``tt.params``, ``tt_cold.params`` and ``tt_hot.params`` with a first line that names the run
+and the revision. In each direction the logic bench cold-starts on one temperature's case at N = 6, 9 and 12, then
+moves every band's frequency at each ``vctrl`` linearly to the other case's curve over 200 us of loop time while
+locked, and then steps one ratio at a time up to 12, down to 6 and back to 12, so that the steps and hops rely on
+the table counted at the first temperature. Only the band curves move. The case fails on a lost lock during the
+drift, on a preset after calibration (which only a loss of lock or a failed step or hop would start), on a change
+that does not lock again, and on ``vctrl`` outside 0.70 to 1.30 V x vdd / 1.8. The window is judged on C1's plate,
+which carries the operating point, because a step's pump pulses put up to Icp R (about 0.45 V) on ``vctrl`` itself
+for a few nanoseconds of each cycle. The line also gives the range at the reference edges, the gated hops and the
+divider excursions.
 
 Not modelled
 ------------
 
-Jitter and the reference spur are not modelled yet. Neither is calibration at one temperature extreme with
-operation at the other.
+Jitter and the reference spur are not modelled yet. In the temperature cases the pump, filter, regulator, divider
+and detector keep the calibration temperature's values.

@@ -208,9 +208,25 @@ void AnalogLoop::shift_reference(double from_s, double shift_s) {
     shift_s_ = shift_s;
 }
 
+void AnalogLoop::morph_bands(const Parameters& other, double start_s, double span_s) {
+    if (!(span_s > 0.0) || !std::isfinite(start_s))
+        throw std::invalid_argument("a band morph needs a start and a positive span");
+    morph_curves_.clear();
+    for (const auto& rows : other.bands) morph_curves_.emplace_back(rows);
+    morph_start_s_ = start_s;
+    morph_span_s_ = span_s;
+}
+
+double AnalogLoop::band_frequency(int band, double control) const {
+    const double own = curves_.at(band).frequency(control);
+    if (morph_curves_.empty() || time_ <= morph_start_s_) return own;
+    const double share = std::min(1.0, (time_ - morph_start_s_) / morph_span_s_);
+    return (1.0 - share) * own + share * morph_curves_.at(band).frequency(control);
+}
+
 double AnalogLoop::frequency_at(double control) const {
     if (!controls.bias) return 0.0;
-    return curves_[std::clamp(controls.band, 0, band_count - 1)].frequency(control);
+    return band_frequency(std::clamp(controls.band, 0, band_count - 1), control);
 }
 
 double AnalogLoop::ring_hz() const { return frequency_at(ring_control_); }

@@ -139,6 +139,11 @@ public:
     void set_feedback_lead(double ring_cycles);
     // every reference edge due at or after from_s comes shift_s later, or earlier when shift_s is negative
     void shift_reference(double from_s, double shift_s);
+    // from start_s on, every band's frequency at a given ring control moves linearly in time to the other case's,
+    // which it reaches span_s later
+    void morph_bands(const Parameters& other, double start_s, double span_s);
+    // a band's frequency at a ring control, at the present time
+    double band_frequency(int band, double control) const;
 
 private:
     bool integrate(double end);  // false when it stopped at a divider edge
@@ -148,6 +153,9 @@ private:
 
     Parameters parameters_;
     std::vector<BandCurve> curves_;
+    std::vector<BandCurve> morph_curves_;
+    double morph_start_s_ = never;
+    double morph_span_s_ = 0.0;
     PumpTable pump_;
     Filter filter_;
     double regulator_tau_s_;

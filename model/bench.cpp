@@ -153,16 +153,27 @@ Case search_to_zero(Runs& runs) {
                          "000 or never counted it"};
 }
 
-// codes that counts within one of the exact values allow, for one band and ratio
-std::set<int> allowed_codes(const Parameters& parameters, int band, int ratio, std::string* counts) {
+// a band's 64-cycle counts at Vmid and at its gain point as exact numbers, from its curve
+struct ExactCounts {
+    double mid, gain;
+    int gain_preset;
+};
+
+ExactCounts exact_counts(const Parameters& parameters, int band) {
     const AnalogLoop loop(parameters);
     const BandCurve& curve = loop.band_curve(band);
     auto exact = [&](int preset) {
         return count_window_cycles * curve.frequency(parameters.ladder_v[preset - 1]) / 12.0 * reference_period_s;
     };
     const double mid = exact(preset_vmid);
-    const bool low = mid > gain_split_count;
-    const double gain = exact(low ? 1 : 3);
+    const int gain_preset = mid > gain_split_count ? 1 : 3;
+    return {mid, exact(gain_preset), gain_preset};
+}
+
+// codes that counts within one of the exact values allow, for one band and ratio
+std::set<int> allowed_codes(const Parameters& parameters, int band, int ratio, std::string* counts) {
+    const auto [mid, gain, gain_preset] = exact_counts(parameters, band);
+    (void)gain_preset;
     std::set<int> allowed;
     for (int m : {int(std::floor(mid)), int(std::ceil(mid))})
         for (int g : {int(std::floor(gain)), int(std::ceil(gain))})
@@ -241,12 +252,194 @@ Case refused_write(Runs& runs) {
     return {name, true, "three writes refused, target and lock kept, refused cleared by a legal write" + faults(*model)};
 }
 
+// predicted lock vctrl of a ratio on the straight line through a band's two counts
+double predicted_vctrl(const Parameters& parameters, const BandCounts& counts, int tile_ratio) {
+    const double vmid = parameters.ladder_v[1];
+    const double vgain = parameters.ladder_v[counts.mid > gain_split_count ? 0 : 2];
+    return vmid + (32.0 * tile_ratio / 3.0 - counts.mid) * (vgain - vmid) / (counts.gain - counts.mid);
+}
+
+// The logic's band and code after a cold start against the C++ rule on the table that the logic holds, whose
+// counts must lie within one of the exact ones, at every ratio.
+Case same_choice(const std::string& case_name, const Parameters& parameters, Runs& runs) {
+    const std::string name = "logic and C++ rule take the same band and code (" + case_name + ", N 6 to 12)";
+    std::string detail, problems;
+    for (int ratio = 6; ratio <= 12; ++ratio) {
+        LoopModel& model = runs.fresh();
+        const Outcome outcome = cold_start(model, ratio);
+        const std::string at = "N " + std::to_string(ratio);
+        if (!outcome.done) {
+            problems += "; " + outcome.reason;
+            continue;
+        }
+        const BandTable table = model.band_table();
+        for (int band = 0; band < band_codes; ++band) {
+            const ExactCounts exact = exact_counts(parameters, band);
+            if (std::abs(table[band].mid - exact.mid) >= 1.0 || std::abs(table[band].gain - exact.gain) >= 1.0)
+                problems += "; " + at + ": the logic's table holds " + std::to_string(table[band].mid) + " and " +
+                            std::to_string(table[band].gain) + " for band " + std::to_string(band) + " against " +
+                            fixed(exact.mid, 2) + " and " + fixed(exact.gain, 2) + " from its curve";
+        }
+        const int band = centred_band(table, ratio);
+        const int code = band < 0 ? 0 : trim_code_of_counts(ratio, std::abs(table[band].mid - table[band].gain));
+        const Outputs out = model.outputs();
+        if (band != out.band || code != out.icp)
+            problems += "; " + at + ": the logic takes band " + std::to_string(out.band) + " code " +
+                        std::to_string(out.icp) + ", the rule band " + std::to_string(band) + " code " +
+                        std::to_string(code);
+        if (band >= 0)
+            detail += (detail.empty() ? "" : ", ") + at + " band " + std::to_string(band) + " code " +
+                      std::to_string(code) + " at " + fixed(predicted_vctrl(parameters, table[band], ratio), 3) + " V";
+    }
+    if (!problems.empty()) return {name, false, problems.substr(2)};
+    return {name, true, detail + " (predicted vctrl)"};
+}
+
+// The old rule kept the slowest band that reaches the target at Vmid, which put every lock point between the
+// guard's lower edge and Vmid. On the tt case N 10 and N 12 each have a band whose lock point lies nearer Vmid.
+Case centred_lock(const Parameters& parameters, Runs& runs) {
+    const std::string name = "cold starts to N 10 and 12 lock in the accepted band whose lock point lies nearest Vmid";
+    const double vmid = parameters.ladder_v[1];
+    const AnalogLoop loop(parameters);
+    std::string detail, problems;
+    for (int ratio : {10, 12}) {
+        const std::string at = "N " + std::to_string(ratio);
+
+        // bands that the guard accepts on every count next to their exact ones, and their lock points
+        int expected = -1;
+        double expected_v = 0.0;
+        std::string accepted;
+        for (int band = 0; band < band_codes; ++band) {
+            const ExactCounts exact = exact_counts(parameters, band);
+            bool every = true;
+            for (int m : {int(std::floor(exact.mid)), int(std::ceil(exact.mid))})
+                for (int g : {int(std::floor(exact.gain)), int(std::ceil(exact.gain))})
+                    every = every && m != g && guard_accepts(m, g, ratio);
+            if (!every) continue;
+            const double lock_v = loop.band_curve(band).vctrl_for(2.0 * ratio / reference_period_s);
+            accepted += " " + std::to_string(band) + " at " + fixed(lock_v, 3) + " V";
+            if (expected < 0 || std::abs(lock_v - vmid) < std::abs(expected_v - vmid)) {
+                expected = band;
+                expected_v = lock_v;
+            }
+        }
+        if (expected < 0) {
+            problems += "; " + at + ": no band is accepted on every count reading";
+            continue;
+        }
+
+        LoopModel& model = runs.fresh();
+        const Outcome outcome = cold_start(model, ratio);
+        if (!outcome.done) {
+            problems += "; " + outcome.reason;
+            continue;
+        }
+        const double locked_v = model.history.back().vctrl_v;
+        if (model.outputs().band != expected)
+            problems += "; " + at + ": locked in band " + std::to_string(model.outputs().band) + " at " +
+                        fixed(locked_v, 3) + " V, not band " + std::to_string(expected) + " at " + fixed(expected_v, 3) +
+                        " V (accepted:" + accepted + ")";
+        detail += (detail.empty() ? "" : "; ") + at + ": band " + std::to_string(model.outputs().band) + " at " +
+                  fixed(locked_v, 3) + " V (accepted:" + accepted + ")";
+    }
+    if (!problems.empty()) return {name, false, problems.substr(2)};
+    return {name, true, detail};
+}
+
+// A tile calibrated on one temperature's case while its bands move to the other's over 200 us of loop time, locked
+// at N, then steps to 12, down to 6 and back to 12 one ratio at a time on the stale table. A preset after
+// calibration is a search, which only a loss of lock or a failed step or hop starts. The window is judged on the
+// filter's capacitor, because a step's pump pulses put up to Icp R (about 0.45 V) on vctrl for a few ns a cycle.
+constexpr double drift_span_s = 200e-6;
+constexpr int drift_ratios[] = {6, 9, 12};
+
+Case temperature(const std::string& name, const Parameters& calibrated, const Parameters& running, Runs& runs) {
+    const double window_low = calibrated.ladder_v[0], window_high = calibrated.ladder_v[2];
+    std::string detail, problems;
+    for (int start : drift_ratios) {
+        const std::string at = "N " + std::to_string(start);
+        LoopModel& model = runs.fresh();
+        const Outcome outcome = cold_start(model, start);
+        if (!outcome.done) {
+            problems += "; " + at + ": " + outcome.reason;
+            continue;
+        }
+        const std::size_t first = model.history.size() - 1;
+        model.analog.morph_bands(running, model.time(), drift_span_s);
+        const int drift_cycles = int(std::ceil(drift_span_s / reference_period_s));
+        std::string failure;
+        if (model.run_until([&](const CycleRecord& record) { return !in_lock(record, start); }, drift_cycles))
+            failure = "lock lost " + fixed((model.time() - model.history[first].time_s) * 1e6, 2) +
+                      " us into the drift";
+
+        // one ratio at a time
+        std::vector<int> path;
+        for (int ratio = start + 1; ratio <= 12; ++ratio) path.push_back(ratio);
+        for (int ratio = 11; ratio >= 6; --ratio) path.push_back(ratio);
+        for (int ratio = 7; ratio <= 12; ++ratio) path.push_back(ratio);
+        const std::size_t stepping = model.history.size();
+        int steps = 0;
+        for (int ratio : path) {
+            if (!failure.empty()) break;
+            const Outcome change = change_ratio(model, ratio);
+            if (!change.done) failure = change.reason;
+            ++steps;
+        }
+
+        int hops = 0;
+        double low = model.history[first].held_v, high = low;
+        double node_low = model.history[first].vctrl_v, node_high = node_low;
+        std::size_t lowest = first, highest = first;
+        for (std::size_t cycle = first; cycle < model.history.size(); ++cycle) {
+            const CycleRecord& record = model.history[cycle];
+            if (record.held_v < low) {
+                low = record.held_v;
+                lowest = cycle;
+            }
+            if (record.held_v > high) {
+                high = record.held_v;
+                highest = cycle;
+            }
+            node_low = std::min(node_low, record.vctrl_v);
+            node_high = std::max(node_high, record.vctrl_v);
+            if (record.outputs.preset != 0 && failure.empty())
+                failure = "a search after calibration at " + fixed((record.time_s - model.history[first].time_s) * 1e6, 2) +
+                          " us, so lock was lost or a step or hop failed";
+            if (cycle > stepping && record.outputs.band != model.history[cycle - 1].outputs.band) ++hops;
+        }
+        auto where = [&](std::size_t cycle) {
+            const Outputs& out = model.history[cycle].outputs;
+            return " in band " + std::to_string(out.band) + " at N " + std::to_string(out.ratio) +
+                   (out.out_en ? "" : " with the clock gated");
+        };
+        if (low < window_low)
+            failure += std::string(failure.empty() ? "" : ", and ") + "vctrl on C1 falls to " + fixed(low, 3) + " V" +
+                       where(lowest) + ", below " + fixed(window_low, 3) + " V";
+        if (high > window_high)
+            failure += std::string(failure.empty() ? "" : ", and ") + "vctrl on C1 rises to " + fixed(high, 3) + " V" +
+                       where(highest) + ", above " + fixed(window_high, 3) + " V";
+        failure += faults(model);
+        const std::string summary = at + ": band " + std::to_string(model.history[first].outputs.band) + " at " +
+                                    fixed(model.history[first].vctrl_v, 3) + " V, " + std::to_string(steps) +
+                                    " steps, " + std::to_string(hops) + " gated hops, vctrl on C1 " + fixed(low, 3) +
+                                    " to " + fixed(high, 3) + " V (at the reference edges " + fixed(node_low, 3) +
+                                    " to " + fixed(node_high, 3) + " V), " +
+                                    std::to_string(model.analog.excursions().size()) + " divider excursions";
+        if (!failure.empty()) problems += "; " + summary + ": " + (failure.rfind("; ", 0) == 0 ? failure.substr(2) : failure);
+        detail += (detail.empty() ? "" : "; ") + summary;
+    }
+    if (!problems.empty()) return {name, false, problems.substr(2)};
+    return {name, true, detail};
+}
+
 }  // namespace
 
 int logic_bench(const std::string& cases_folder, const std::string& run_folder) {
     const Parameters typical = read_parameters(cases_folder + "/tt.params");
     const Parameters slow_bands = read_parameters(cases_folder + "/tt_slow_bands.params");
     const Parameters fast_bands = read_parameters(cases_folder + "/tt_fast_bands.params");
+    const Parameters cold = read_parameters(cases_folder + "/tt_cold.params");
+    const Parameters hot = read_parameters(cases_folder + "/tt_hot.params");
     std::vector<Case> cases;
     auto report = [&](const Case& result) {
         cases.push_back(result);
@@ -293,14 +486,27 @@ int logic_bench(const std::string& cases_folder, const std::string& run_folder) 
     }
 
     report(search_to_zero(runs));
+    report(centred_lock(typical, runs));
     report(count_phases(typical, runs));
     report(lock_loss(runs));
     report(refused_write(runs));
 
+    // the same choice in the logic and in the benches' C++ rule
+    Runs cold_runs(cold), hot_runs(hot);
+    report(same_choice("tt", typical, runs));
+    report(same_choice("tt at -40 C", cold, cold_runs));
+    report(same_choice("tt at 125 C", hot, hot_runs));
+
+    // calibration at one temperature extreme, operation at the other
+    report(temperature("calibrated at -40 C, bands moved to 125 C over 200 us, then steps 12 to 6 and back (N 6, 9, 12)",
+                       cold, hot, cold_runs));
+    report(temperature("calibrated at 125 C, bands moved to -40 C over 200 us, then steps 12 to 6 and back (N 6, 9, 12)",
+                       hot, cold, hot_runs));
+
     // the tile clock never runs with a preset applied, over every run above
     std::string violations;
     int violation_count = 0, run_count = 0;
-    for (auto* group : {&runs, &slow_runs, &fast_runs})
+    for (auto* group : {&runs, &slow_runs, &fast_runs, &cold_runs, &hot_runs})
         for (const auto& model : group->models()) {
             ++run_count;
             for (const auto& violation : model->gate_violations) {

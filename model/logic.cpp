@@ -3,6 +3,7 @@
 #include <stdexcept>
 
 #include "Vlentick_ctrl.h"
+#include "Vlentick_ctrl___024root.h"
 #include "Vtrim_probe.h"
 #include "verilated.h"
 
@@ -25,7 +26,12 @@ Logic::Logic() : design_(std::make_unique<Design>()) {
     top.eval();
 }
 
-Logic::~Logic() { design_->top.final(); }
+// The public scopes of the band table leave through the thread's current context, which is the one made last and
+// may be gone already, so this model's own context is made current first.
+Logic::~Logic() {
+    Verilated::threadContextp(&design_->context);
+    design_->top.final();
+}
 
 void Logic::set_reset(bool active) {
     design_->top.rst_n = !active;
@@ -75,6 +81,15 @@ Outputs Logic::outputs() const {
     out.icp = top.icp;
     out.ratio = top.ratio;
     return out;
+}
+
+BandTable Logic::band_table() const {
+    const auto& root = *design_->top.rootp;
+    BandTable table;
+    for (int band = 0; band < band_codes; ++band)
+        table[band] = {root.lentick_ctrl__DOT__table_store__DOT__count_mid[band],
+                       root.lentick_ctrl__DOT__table_store__DOT__count_gain[band]};
+    return table;
 }
 
 int trim_code(int ratio, int count_mid, int count_gain) {

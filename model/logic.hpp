@@ -2,6 +2,8 @@
 
 #include <memory>
 
+#include "loop/loop.hpp"
+
 namespace lentick::model {
 
 struct Outputs {
@@ -33,6 +35,8 @@ public:
     void set_write(bool strobe, int address, int data);
     int read(int address);
     Outputs outputs() const;
+    // the band table's counts as the logic holds them
+    BandTable band_table() const;
 
 private:
     struct Design;

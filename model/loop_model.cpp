@@ -60,7 +60,8 @@ void LoopModel::step() {
             if (context_ == Context::cold && outputs_.bias_en && ++bias_cycles_ == startup_wait_cycles &&
                 analog.cause == "start-up")
                 analog.cause = "table";
-            history.push_back({analog.time(), analog.cycle_hz(), analog.filter_state().vctrl, outputs_});
+            history.push_back({analog.time(), analog.cycle_hz(), analog.filter_state().vctrl, outputs_,
+                               analog.filter_state().inner});
             break;
         }
         case Edge::reference_fall:

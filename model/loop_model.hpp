@@ -17,6 +17,7 @@ struct CycleRecord {
     double ring_hz;  // mean over the cycle
     double vctrl_v;
     Outputs outputs;
+    double held_v;  // C1's top plate, the filter's inner node
 };
 
 // a moment at which the tile clock ran while a preset was applied
@@ -45,6 +46,7 @@ public:
 
     double time() const { return analog.time(); }
     const Outputs& outputs() const { return outputs_; }
+    BandTable band_table() const { return logic_.band_table(); }
 
     AnalogLoop analog;
     std::vector<CycleRecord> history;

@@ -220,6 +220,41 @@ void band_curve() {
     near("band curve beyond its rows (MHz)", curve.frequency(1.4) / 1e6, 1915.0, 1e-6);
 }
 
+// every band moved to a case 10 % slower, linearly from 100 ns to 300 ns, with vctrl held at Vmid
+void band_morph() {
+    const Parameters parameters = nominal();
+    Parameters slower = parameters;
+    for (auto& rows : slower.bands)
+        for (auto& row : rows) row.frequency_hz *= 0.9;
+    AnalogLoop loop(parameters);
+    loop.controls = {true, false, 2, 3, 0, 6};
+    loop.set_state({1.0, 1.0});
+    loop.morph_bands(slower, 100e-9, 200e-9);
+    auto run_to = [&](double t) {
+        while (loop.time() < t) loop.next_edge();
+    };
+    const double band3 = BandCurve(parameters.bands[3]).frequency(1.0);
+    const double band0 = BandCurve(parameters.bands[0]).frequency(0.8);
+    run_to(60e-9);
+    near("band morph: before its start (MHz)", loop.band_frequency(3, 1.0) / 1e6, band3 / 1e6, 1e-6);
+    run_to(200e-9);
+    const double share = (loop.time() - 100e-9) / 200e-9;
+    near("band morph: halfway, band 3 (MHz)", loop.band_frequency(3, 1.0) / 1e6, band3 * (1 - 0.1 * share) / 1e6, 1e-6);
+    near("band morph: halfway, band 0 off Vmid (MHz)", loop.band_frequency(0, 0.8) / 1e6, band0 * (1 - 0.1 * share) / 1e6,
+         1e-6);
+    run_to(400e-9);
+    near("band morph: after its end (MHz)", loop.band_frequency(3, 1.0) / 1e6, 0.9 * band3 / 1e6, 1e-6);
+    near("band morph: the ring runs on the moved band (MHz)", loop.cycle_hz() / 1e6, 0.9 * band3 / 1e6, 0.5);
+
+    bool refused = false;
+    try {
+        loop.morph_bands(slower, 500e-9, 0.0);
+    } catch (const std::invalid_argument&) {
+        refused = true;
+    }
+    check("band morph: a span of zero is refused", refused);
+}
+
 // started in lock on the reference edge at 10 ns, with every reference edge from 45 ns on shifted
 std::vector<std::pair<double, double>> shifted_cycles(double shift_s) {
     const Parameters parameters = nominal();
@@ -372,6 +407,7 @@ int main() {
     parameter_errors();
     pfd_pump();
     band_curve();
+    band_morph();
     divider_range();
     reference_shift();
     step_measures();
