@@ -137,17 +137,16 @@ The tile clock must be gated before any preset is applied or any band is changed
 quiet phase (16 consecutive reference cycles with no up or down pulse wider than the detector's threshold). A
 preset drives vctrl to a fixed voltage in a band chosen for another frequency, so the ring can run well above the
 old and the new target while the filter settles, and a hop puts the old ``vctrl`` on a band that runs up to about
-10 % off the new target. Only steps
-that stay inside the band's guarded window may run with the clock on. The logic bench must check that the
-ungated clock never runs in a preset state.
+10 % off the new target. Only steps that the band's guard accepts may run with the clock on. The logic bench must
+check that the ungated clock never runs in a preset state.
 
 Temperature margin of the band table
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The band table and the guarded window are taken at one temperature, but the die can move from -40 to 125 C after
-calibration. The guard must be derived from ring sweeps at both temperature extremes, so that a ratio accepted
-cold still locks inside 0.70 to 1.30 V hot, and the table counts must be refreshed before a later step relies on
-them. The model must cover calibration at one extreme and operation at the other.
+The band table and the guard are taken at one temperature, but the die can move from -40 to 125 C after
+calibration. The guard must be derived from the ring's drift between the extremes, so that a ratio accepted at one
+extreme still locks inside 0.70 to 1.30 V at the other, also where a later step or hop relies on the table counted
+at the first. The model must cover calibration at one extreme and operation at the other.
 
 The guard's edges sit inside the window by the shift of the lock point that a ring faster or slower by a factor
 1 + lambda at a fixed ``vctrl`` causes, and the centred choice keeps every lock point as far from both edges as the

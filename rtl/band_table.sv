@@ -54,9 +54,9 @@ module band_table (
             valid[entry] = count_mid[entry] != 9'd0 && count_gain[entry] != 9'd0;
 
     // The ring is close to linear in vctrl, so a band's predicted lock vctrl for a target count T = 32 N / 3 is
-    // Vmid + 0.3 V (T - Cmid) / (Cgain - Cmid). Each guard edge sits inside the window by the shift that a ring
-    // faster or slower by 1 + lambda moves the lock point, so the guard holds T (1 + lambda) - Cmid <= S and
-    // Cmid - T (1 - lambda) <= S with S = |Cgain - Cmid|, here times 3 and times lambda's denominator.
+    // Vmid + 0.3 V (T - Cmid) / S with S = |Cgain - Cmid|. Each guard edge sits inside the window by the shift
+    // that a ring faster or slower by 1 + lambda moves the lock point, so the guard holds T (1 + lambda) - Cmid <= S
+    // and Cmid - T (1 - lambda) <= S, here times 3 and times lambda's denominator.
     localparam int DRIFT_NUMERATOR   = 2;
     localparam int DRIFT_DENOMINATOR = 25;
 
