@@ -107,8 +107,8 @@ gain trim                       code = round(59.4 N / abs(Cmid - Cgain)), limite
 =============================== ===============================================================================
 
 The ring is close to linear in ``vctrl`` over the window, so the trim, the guard and the centred choice take the
-straight line through the band's two counts (see the trim transfer, which also derives the guard). Its gain K = (Fmid - Fgain) / 0.3 V is the same at every
-ratio in the band, so the code grows with N. The trim constant 59.4 is 2 G x 0.3 V / (600 MHz / 64 x 2.5 uA) with
+straight line through the band's two counts (see the trim transfer, which also derives the guard). Its gain
+K = (Fmid - Fgain) / 0.3 V is the same at every ratio in the band, so the code grows with N. The trim constant 59.4 is 2 G x 0.3 V / (600 MHz / 64 x 2.5 uA) with
 G from the loop equations, and because the ladder and the pump unit both scale with ``vdd``, the supply cancels.
 The code is found one bit a cycle as the largest c with 5 D (2 c - 1) <= 594 N, which is exact rounding. The
 count request leaves on the falling reference edge, because in lock the feedback edges sit on the rising ones.
