@@ -115,6 +115,8 @@ int figures(const std::string& parameter_path) {
         figure("bw_max_mhz", crossover.second->figures.crossover_hz / 1e6);
         figure("pm_min_deg", margin.first->figures.phase_margin_deg);
         figure("closed_loop_3db_max_mhz", closed.second->figures.closed_loop_3db_hz / 1e6);
+        const auto code = by([](const OperatingPoint& p) { return p.code; });
+        figure("trim_code_min", code.first->code);
     } else {
         for (int ratio : unreached)
             missing.push_back("bandwidth: no band reaches N " + std::to_string(ratio) + " with vctrl in 0.75 to 1.25 V");

@@ -1,14 +1,37 @@
 Run time of the pump bench
 ==========================
 
-Every mismatch sample runs the band search and gain trim for N = 12 on its own ring before the pump runs, because
-the trim moves with mismatch (16 of 20 samples at tt take band 0 and code 20, four take band 1 and code 25). With
-the vco bench's ring runs of 32 cycles the 20 samples took 742 CPU seconds at tt (run ``build/pump/full``, schematic),
-of which 585 s went to the trim's five ring runs a sample, against 5 minutes aimed for.
+Failure
+-------
 
-The trim's probes now hold 14 cycles after the regulator settles instead of 32. A count step of the trim is 0.8 % of
-the ring at N = 12, far coarser than a 14-cycle frequency. On samples 1 and 2 the probe frequencies moved by 0.1 MHz
-at most and the codes stayed at 20, and a sample now takes 22.3 CPU seconds, 15.2 of them in the trim (schematic, run
-``build/me/pump-short``), so the 20 samples take about 7.4 minutes. The remaining cost is five ring runs of about
-23 ns of simulated time each, most of it the regulator's 10 ns start, and the three pump runs, so the bench stays
-over the 5 minutes aimed for. The figure of the full row from CI is in the CPU tally.
+Every mismatch sample ran the band search and gain trim for N = 12 on its own ring before the pump ran, so that the
+pump worked at the sample's own code. With the vco bench's ring runs of 32 cycles the 20 samples took 742 CPU
+seconds at tt (run ``build/pump/full``, schematic), and 423 s after the probes were cut to 14 cycles. The centred
+band choice needs the start-up table of every band at Vmid and at its gain point, 16 ring runs a sample, which
+would have taken the bench to about 900 CPU s.
+
+Cause
+-----
+
+The ring runs served only to pick the code. The trim sets Icp = G 2N / K with K the band's gain in Hz/V, so the code
+follows the gain over frequency at the lock point and hardly N. The pump's offset behaves as a fixed charge per
+reference cycle, so the static phase error falls as the code rises. On the schematic at tt (revision 282d29d with
+this bench change, runs ``build/try/pump-nom``, ``build/try/pump-samples`` and ``build/try/pump-floor``):
+
+=========== ======================= =====================================
+code        nominal sample (ps)     20 mismatch samples (ps)
+=========== ======================= =====================================
+9           -44.6                   -101.0 to 106.3 (two outside 100 ps)
+17          -23.1                   -67.0 to 71.3
+31          -15.7                   -52.1 to 54.3
+=========== ======================= =====================================
+
+Fix
+---
+
+Each sample now runs the pump once at the lowest code that the trim may set, ``trim_code_floor`` (17), and no ring.
+The model bench prints the lowest code over every band and ratio that the guard accepts after trim
+(``model.trim_code_min``), and the project's row ``trim_code_floor`` holds it at 17 or more at every corner, so
+that no lock point runs below the code at which the pump bench holds its row. Code 9 is what a ring at the
+``ring_gain`` limit of 2.0 /V would need, and there two of the 20 samples miss 100 ps. A sample now takes about
+7 CPU s.

@@ -3,7 +3,6 @@
 #include <cstdio>
 #include <fstream>
 #include <iterator>
-#include <map>
 #include <string>
 #include <vector>
 
@@ -19,12 +18,6 @@ namespace {
 constexpr double tap_fractions[] = {0.70 / 1.80, 1.00 / 1.80, 1.30 / 1.80};
 const char* const tap_names[] = {"low", "mid", "high"};
 
-// ring run bounds. band b runs at about band 0's frequency over 1 + 2/7 b, and no band's gain exceeds the ring_gain
-// row's limit
-constexpr double band_step = 0.2857;
-constexpr double band_margin = 0.15;
-constexpr double gain_limit_per_v = 2.0;
-
 // a warm-up cycle at zero offset, then one cycle at each offset
 constexpr double first_edge_s = 2e-9;
 constexpr double source_ramp_s = 60e-12;
@@ -39,45 +32,9 @@ constexpr double step_limit_s = 1e-9;
 constexpr double residual_limit_s = 5e-12;
 constexpr double start_tolerance_v = 1e-3;
 
-// a count step is 0.8 % of the ring at N = 12, and 14 cycles measure the frequency far finer
-constexpr std::size_t probe_run_cycles = 14;
-
-// the logic's band search at Vmid and its gain trim for N = 12, on short ring runs of this sample, each bounded from
-// the nearest band measured so far or from the band's Vmid frequency
-BandTrim trim(const Bench& bench) {
-    auto at_vmid = [&](int band, double vmid, const std::map<int, double>& measured) {
-        const std::string run = "probe_band" + std::to_string(band);
-        double hz = 0.0;
-        if (measured.empty()) {
-            hz = ring_point_short(bench, band, vmid, run, probe_run_cycles).frequency_hz;
-        } else {
-            auto nearest = measured.begin();
-            for (auto item = measured.begin(); item != measured.end(); ++item)
-                if (std::abs(item->first - band) < std::abs(nearest->first - band)) nearest = item;
-            const double expected = nearest->second * (1 + band_step * nearest->first) / (1 + band_step * band);
-            hz = ring_point_short(bench, band, vmid, run, (1 - band_margin) * expected, (1 + band_margin) * expected,
-                                  probe_run_cycles)
-                     .frequency_hz;
-        }
-        std::printf("probe: band %d at %.4f V, %.1f MHz (%.1f CPU s so far)\n", band, vmid, hz / 1e6,
-                    bench.cpu_seconds());
-        return hz;
-    };
-    auto at_gain = [&](int band, double v_gain, double f_mid) {
-        const double vmid = tap_fractions[1] * bench.vdd;
-        const double reach = std::exp(gain_limit_per_v * std::abs(v_gain - vmid));
-        const bool below = v_gain < vmid;
-        return ring_point_short(bench, band, v_gain, "gain_band" + std::to_string(band), below ? f_mid / reach : f_mid,
-                                below ? f_mid : f_mid * reach, probe_run_cycles)
-            .frequency_hz;
-    };
-
-    const BandTrim result = search_band(bench.vdd, loop_ratio * reference_hz, at_vmid, at_gain);
-    std::printf("trim: band %d, %.1f MHz at %.4f V and %.1f MHz at %.4f V, K %.4g Hz/V, icp code %d\n", result.band,
-                result.f_mid / 1e6, result.vmid, result.f_gain / 1e6, result.v_gain, result.kvco_hz_per_v,
-                result.icp_code);
-    return result;
-}
+// The pump's offset is close to a fixed charge per cycle, so the static phase error is largest at the lowest code
+// that the trim sets, which the model's trim_code_floor row holds.
+constexpr int codes[] = {trim_code_floor};
 
 // a source that falls at each edge, so that its inverter's output rises there, and rises again `high_s` later
 std::string falling_source(const std::string& name, const std::string& node, const std::vector<double>& edges,
@@ -133,25 +90,23 @@ TapResult measure_tap(const Bench& bench, const std::string& folder, int tap, do
     return result;
 }
 
-}  // namespace
+struct CodeResult {
+    std::vector<double> zeros;  // Vlo, Vmid, Vhi
+    double worst_residual = 0.0;
+};
 
-int pump_bench(const Bench& bench) {
-    Lap lap(bench);
-
-    const BandTrim trimmed = trim(bench);
-    const double trim_cpu = lap();
-
-    // feedback source edges, the warm-up one level with the reference's
+// one run over the three taps at one pump code
+CodeResult run_code(const Bench& bench, int code) {
     const auto reference = reference_edges();
     std::vector<double> feedback = {reference[0]};
     for (std::size_t k = 1; k < cycles; ++k) feedback.push_back(reference[k] + offsets_s[k - 1]);
 
-    Parameters parameters = {{"icp", trimmed.icp_code},
+    Parameters parameters = {{"icp", code},
                              {"tstop", reference.back() + period_s - window_lead_s + 1e-9},
                              {"tmax", step_limit_s}};
     for (int tap = 0; tap < 3; ++tap)
         parameters.push_back({"vtap" + std::to_string(tap), tap_fractions[tap] * bench.vdd});
-    const std::string folder = bench.prepare("pump", "pump", parameters);
+    const std::string folder = bench.prepare("pump", "pump_code" + std::to_string(code), parameters);
     std::ofstream edges(folder + "/edges.sp");
     edges << falling_source("vrefsource", "refsource", reference, period_s / 2, bench.vdd)
           << falling_source("vfbsource", "fbsource", feedback, feedback_high_s, bench.vdd);
@@ -159,35 +114,46 @@ int pump_bench(const Bench& bench) {
     if (!edges) throw MeasureError("cannot write " + folder + "/edges.sp");
     bench.execute(folder);
 
-    std::vector<double> zeros;
-    double worst_residual = 0.0;
+    CodeResult result;
     for (int tap = 0; tap < 3; ++tap) {
-        const TapResult result = measure_tap(bench, folder, tap, tap_fractions[tap] * bench.vdd);
-        std::printf("vctrl %.4f V:", result.vctrl);
-        for (std::size_t k = 0; k < result.offsets.size(); ++k)
-            std::printf(" %.3f fC at %.2f ps%s", result.charges[k] * 1e15, result.offsets[k] * 1e12,
-                        k + 1 < result.offsets.size() ? "," : "");
-        std::printf("; slope %.2f uA, no net charge at %.2f ps, worst residual %.2f ps\n", result.line.slope_a * 1e6,
-                    result.line.zero_offset_s * 1e12, result.line.worst_residual_s * 1e12);
-        const auto [lowest, highest] = std::minmax_element(result.offsets.begin(), result.offsets.end());
-        if (result.line.zero_offset_s < *lowest || result.line.zero_offset_s > *highest)
-            std::printf("vctrl %.4f V: the zero lies outside the measured offsets and is extrapolated\n",
-                        result.vctrl);
-        zeros.push_back(result.line.zero_offset_s);
-        worst_residual = std::max(worst_residual, result.line.worst_residual_s);
+        const TapResult tap_result = measure_tap(bench, folder, tap, tap_fractions[tap] * bench.vdd);
+        std::printf("code %d, vctrl %.4f V:", code, tap_result.vctrl);
+        for (std::size_t k = 0; k < tap_result.offsets.size(); ++k)
+            std::printf(" %.3f fC at %.2f ps%s", tap_result.charges[k] * 1e15, tap_result.offsets[k] * 1e12,
+                        k + 1 < tap_result.offsets.size() ? "," : "");
+        std::printf("; slope %.2f uA, no net charge at %.2f ps, worst residual %.2f ps\n",
+                    tap_result.line.slope_a * 1e6, tap_result.line.zero_offset_s * 1e12,
+                    tap_result.line.worst_residual_s * 1e12);
+        const auto [lowest, highest] = std::minmax_element(tap_result.offsets.begin(), tap_result.offsets.end());
+        if (tap_result.line.zero_offset_s < *lowest || tap_result.line.zero_offset_s > *highest)
+            std::printf("code %d, vctrl %.4f V: the zero lies outside the measured offsets and is extrapolated\n", code,
+                        tap_result.vctrl);
+        result.zeros.push_back(tap_result.line.zero_offset_s);
+        result.worst_residual = std::max(result.worst_residual, tap_result.line.worst_residual_s);
     }
-    if (worst_residual > residual_limit_s)
-        throw MeasureError("the net charge is not linear in the offset: a point lies " +
-                           std::to_string(worst_residual * 1e12) + " ps off its line");
-    const double pump_cpu = lap();
+    if (result.worst_residual > residual_limit_s)
+        throw MeasureError("code " + std::to_string(code) + ": the net charge is not linear in the offset: a point " +
+                           "lies " + std::to_string(result.worst_residual * 1e12) + " ps off its line");
+    return result;
+}
 
-    print_figure("spe_ps", worst_signed(zeros) * 1e12);
-    for (int tap = 0; tap < 3; ++tap) print_figure(std::string("spe_") + tap_names[tap] + "_ps", zeros[tap] * 1e12);
-    print_figure("icp_code", trimmed.icp_code);
-    print_figure("band", trimmed.band);
+}  // namespace
+
+int pump_bench(const Bench& bench) {
+    std::vector<double> every, per_tap[3];
+    double worst_residual = 0.0;
+    for (int code : codes) {
+        const CodeResult result = run_code(bench, code);
+        print_figure("spe_code" + std::to_string(code) + "_ps", worst_signed(result.zeros) * 1e12);
+        every.insert(every.end(), result.zeros.begin(), result.zeros.end());
+        for (int tap = 0; tap < 3; ++tap) per_tap[tap].push_back(result.zeros[tap]);
+        worst_residual = std::max(worst_residual, result.worst_residual);
+    }
+
+    print_figure("spe_ps", worst_signed(every) * 1e12);
+    for (int tap = 0; tap < 3; ++tap)
+        print_figure(std::string("spe_") + tap_names[tap] + "_ps", worst_signed(per_tap[tap]) * 1e12);
     print_figure("fit_residual_ps", worst_residual * 1e12);
-    print_figure("trim_cpu_s", trim_cpu);
-    print_figure("pump_cpu_s", pump_cpu);
     print_figure("cpu_s", bench.cpu_seconds());
     return 0;
 }

@@ -44,6 +44,10 @@ int trim_code(double kvco_hz_per_v, int ratio);
 // the trim constant G, chosen so that the nominal loop crosses over at the design centre
 double trim_constant();
 
+// the lowest code that the trim may set at any band and ratio, held by the model's trim_code_floor row, and the
+// lowest at which the pump bench holds its static phase error
+constexpr int trim_code_floor = 17;
+
 // The guard's drift allowance lambda, the ratio of the faster to the slower ring at one vctrl less one, as the
 // logic's DRIFT_NUMERATOR / DRIFT_DENOMINATOR in rtl/band_table.sv.
 constexpr int drift_numerator = 2;
