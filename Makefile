@@ -98,11 +98,13 @@ logic: $(BIN)/lentick-model
 # the 25 C one
 model-case: $(BIN)/lentick-model
 	@# signoff sim exits non-zero while a model row is unmet or unmeasured; only the parameter file counts here
+	@mkdir -p build/model-case; for entry in "tt|" "tt_cold|--at temp=-40" "tt_hot|--at temp=125"; do \
+		name=$${entry%%|*}; options=$${entry#*|}; out=build/model-case/$$name; rm -rf $$out; \
+		echo "signoff sim signoff/lentick.toml model --corner tt $$options --out $$out"; \
+		signoff sim signoff/lentick.toml model --corner tt $$options --out $$out > $$out.log 2>&1 & \
+	done; wait
 	@set -e; for entry in "tt|" "tt_cold|--at temp=-40" "tt_hot|--at temp=125"; do \
 		name=$${entry%%|*}; options=$${entry#*|}; out=build/model-case/$$name; \
-		rm -rf $$out && mkdir -p build/model-case; \
-		echo "signoff sim signoff/lentick.toml model --corner tt $$options --out $$out"; \
-		signoff sim signoff/lentick.toml model --corner tt $$options --out $$out > $$out.log 2>&1 || true; \
 		set -- $$out/spec/model/*/params.txt; test $$# = 1 -a -s "$$1" || \
 			{ echo "error: $$out holds no single parameter file, see $$out.log"; exit 1; }; \
 		{ echo "# fixed test input: the model bench's parameters from signoff sim ... model --corner tt$${options:+ $$options}" \
