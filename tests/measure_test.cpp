@@ -714,6 +714,37 @@ void test_worst_signed()
     check_throws("value not a number", "value 1 is not finite", [] { worst_signed({1.0, std::nan(""), 2.0}); });
 }
 
+void test_frequency_drift()
+{
+    const std::vector<std::vector<double>> cold = {{100e6, 200e6}, {50e6, 60e6}, {30e6, 40e6}};
+    const std::vector<std::vector<double>> hot = {{110e6, 180e6}, {50e6, 66e6}, {30e6, 40e6}};
+    for (int order = 0; order < 2; ++order) {
+        const FrequencyDrift drift = order == 0 ? frequency_drift(cold, hot) : frequency_drift(hot, cold);
+        const std::string name = order == 0 ? "frequency drift, cold first" : "frequency drift, hot first";
+        check_near(drift.worst_pct, 100.0 / 9.0, 1e-9, name + ": worst is faster / slower - 1");
+        check(drift.band == 0 && drift.point == 1, name + ": worst band and point");
+        check(drift.band_pct.size() == 3, name + ": one figure a band");
+        if (drift.band_pct.size() == 3) {
+            check_near(drift.band_pct[0], 100.0 / 9.0, 1e-9, name + ": band 0");
+            check_near(drift.band_pct[1], 10.0, 1e-9, name + ": band 1");
+            check_near(drift.band_pct[2], 0.0, 1e-12, name + ": band 2 unchanged");
+        }
+    }
+
+    const FrequencyDrift later = frequency_drift({{100e6, 100e6}, {100e6, 100e6}}, {{101e6, 100e6}, {100e6, 80e6}});
+    check_near(later.worst_pct, 25.0, 1e-9, "frequency drift, worst in the last band");
+    check(later.band == 1 && later.point == 1, "frequency drift, last band's worst point");
+
+    check_throws("drift without bands", "0 and 0 bands", [] { frequency_drift({}, {}); });
+    check_throws("drift band count", "2 and 1 bands", [] { frequency_drift({{1e6}, {1e6}}, {{1e6}}); });
+    check_throws("drift point count", "band 1 holds 2 and 1 points",
+                 [] { frequency_drift({{1e6}, {1e6, 2e6}}, {{1e6}, {1e6}}); });
+    check_throws("drift zero frequency", "band 0 point 1 is not a frequency",
+                 [] { frequency_drift({{1e6, 0.0}}, {{1e6, 2e6}}); });
+    check_throws("drift not a number", "band 0 point 0 is not a frequency",
+                 [] { frequency_drift({{std::nan("")}}, {{1e6}}); });
+}
+
 }  // namespace
 
 void test_ratio_steps()
@@ -794,6 +825,7 @@ int main(int argc, char** argv)
     run("fit charge line", test_fit_charge_line);
     run("worst signed", test_worst_signed);
     run("ratio steps", test_ratio_steps);
+    run("frequency drift", test_frequency_drift);
 
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed > 0 ? 1 : 0;

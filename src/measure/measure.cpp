@@ -789,4 +789,36 @@ RatioSteps check_ratio_steps(const std::vector<double>& clk, const std::vector<d
     return result;
 }
 
+FrequencyDrift frequency_drift(const std::vector<std::vector<double>>& first_hz,
+                               const std::vector<std::vector<double>>& second_hz)
+{
+    if (first_hz.empty() || first_hz.size() != second_hz.size())
+        fail("frequency_drift: " + text(first_hz.size()) + " and " + text(second_hz.size()) + " bands");
+    FrequencyDrift drift;
+    for (std::size_t band = 0; band < first_hz.size(); ++band) {
+        const auto& first = first_hz[band];
+        const auto& second = second_hz[band];
+        if (first.empty() || first.size() != second.size())
+            fail("frequency_drift: band " + text(band) + " holds " + text(first.size()) + " and " +
+                 text(second.size()) + " points");
+        double band_worst = 0.0;
+        for (std::size_t point = 0; point < first.size(); ++point) {
+            if (!std::isfinite(first[point]) || !std::isfinite(second[point]) || first[point] <= 0 ||
+                second[point] <= 0)
+                fail("frequency_drift: band " + text(band) + " point " + text(point) + " is not a frequency");
+            const double change =
+                (std::max(first[point], second[point]) / std::min(first[point], second[point]) - 1) * 100;
+            band_worst = std::max(band_worst, change);
+            if (change > drift.worst_pct) {
+                drift.worst_pct = change;
+                drift.band = band;
+                drift.point = point;
+            }
+        }
+        drift.band_pct.push_back(band_worst);
+    }
+    return drift;
+}
+
 }  // namespace lentick
+

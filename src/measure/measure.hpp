@@ -151,3 +151,18 @@ ChargeLine fit_charge_line(const std::vector<double>& offsets_s, const std::vect
 double worst_signed(const std::vector<double>& values);
 
 }  // namespace lentick
+
+namespace lentick {
+
+// the same bands swept at the same points twice, for instance cold and hot: the largest change of any band at any
+// point, each taken as faster / slower - 1 in percent, and each band's own largest change
+struct FrequencyDrift {
+    double worst_pct = 0.0;
+    std::size_t band = 0, point = 0;  // where the worst change is
+    std::vector<double> band_pct;
+};
+
+FrequencyDrift frequency_drift(const std::vector<std::vector<double>>& first_hz,
+                               const std::vector<std::vector<double>>& second_hz);
+
+}  // namespace lentick
