@@ -12,15 +12,22 @@ xpb nb pfilt vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ wide, so the tail sinks keep a low saturation voltage
 
 * fixed point
+* vfix blends a flat branch and a branch that rises with temperature, 1 to 3, so that it rises by 0.07 v at slow,
+* 0.10 v at tt and 0.14 v at fast from -40 to 125 c. the rising branch alone over-corrects the ring at slow.
 xnv pv nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ 10 ua
 xpv pv pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ wide lvt, the copy stays saturated with 0.25 v across it
-xpf fixraw pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ matches xpv, long for output resistance
-xrf fixraw fixmid vss sky130_fd_pr__res_high_po w=0.35 l=8  $ about 8 kohm, sets vfix near 1.44 v at tt
-xdf fixmid fixmid fixlow vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the nbias device
-xdf2 fixlow fixlow vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ weak inversion, its fall with temperature cancels the rise of the bias current
+xpf flat pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ matches xpv, long for output resistance
+xrf flat flatmid vss sky130_fd_pr__res_high_po w=0.35 l=8  $ about 8 kohm, sets the flat branch near 1.44 v
+xdf flatmid flatmid flatlow vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the nbias device
+xdf2 flatlow flatlow vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ weak inversion, its fall with temperature cancels the rise of the bias current
+xpr rising pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ matches xpf
+xrr rising risingmid vss sky130_fd_pr__res_high_po w=0.35 l=4  $ about 4 kohm, trims the branch to 1.45 v at the top of slow
+xdr vss vss risingmid risingmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow lvt diode in strong inversion, rises with temperature and more so at fast
+xrbf flat fixraw vss sky130_fd_pr__res_high_po w=0.35 l=300  $ about 300 kohm, weight 3 of 4 to the rising branch
+xrbr rising fixraw vss sky130_fd_pr__res_high_po w=0.35 l=100  $ about 100 kohm, draws well under 1 ua from either branch
 xcf0 fixraw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pf
 xrs fixraw vfix vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 390 kohm, gate load only
-xcf vfix vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ about 4 pf, with xrs a 100 khz pole, vfix ripple -43 db at 1 mhz
+xcf vfix vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ about 4 pf, with xrs a 100 khz pole, vfix ripple -42 to -47 db at 1 mhz
 
 * pair a, vreg against vctrl
 * both pairs are degenerated so that neither switches fully at 0.37 v of imbalance, and the loop settles halfway
@@ -67,9 +74,12 @@ cw_en en vss 1.2f
 cw_pfilt pfilt vss 1.2f
 cw_nb nb vss 4.4f
 cw_pv pv vss 1.6f
-cw_fixraw fixraw vss 1.6f
-cw_fixmid fixmid vss 1.2f
-cw_fixlow fixlow vss 1.2f
+cw_flat flat vss 1.6f
+cw_flatmid flatmid vss 1.2f
+cw_flatlow flatlow vss 1.2f
+cw_rising rising vss 1.6f
+cw_risingmid risingmid vss 1.2f
+cw_fixraw fixraw vss 1.2f
 cw_vfix vfix vss 1.2f
 cw_sa1 sa1 vss 1.2f
 cw_sa2 sa2 vss 1.2f
