@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <iterator>
 #include <map>
 #include <utility>
 #include <vector>
@@ -18,13 +19,22 @@ constexpr double sweep_factor = 1.3;
 constexpr int bisections = 2;
 constexpr std::size_t judged_cycles = 20;
 
-constexpr double reach_points_v[] = {0.70, 0.85, 1.00, 1.15, 1.30};
+// the span that the ladder reaches at the corner's supply, from the lower of 0.70 V and Vlo to the higher of 1.30 V
+// and Vhi, with the inner points fixed
+constexpr double inner_points_v[] = {0.85, 1.00, 1.15};
 
-// the ring's frequency and its own vreg at points across the control window, for one band at this corner
+std::vector<double> reach_points(double vdd) {
+    std::vector<double> points = {std::min(0.70, 0.70 / 1.80 * vdd)};
+    points.insert(points.end(), std::begin(inner_points_v), std::end(inner_points_v));
+    points.push_back(std::max(1.30, 1.30 / 1.80 * vdd));
+    return points;
+}
+
+// the ring's frequency and its own vreg at points across the span, for one band at this corner
 struct Reach {
     std::vector<double> vreg, hz;
 
-    // the vreg on which this band runs at f, held to the band's vreg at the ends of the window
+    // the vreg on which this band runs at f, held to the band's vreg at the ends of the span
     double vreg_at(double f) const {
         if (f <= hz.front()) return vreg.front();
         if (f >= hz.back()) return vreg.back();
@@ -37,7 +47,8 @@ struct Reach {
 
 Reach reach_of(const Bench& bench, int band) {
     Reach reach;
-    for (double v : reach_points_v) {
+    double last_v = 0.0;
+    for (double v : reach_points(bench.vdd)) {
         char run[32];
         std::snprintf(run, sizeof run, "reach_band%d_%03.0f", band, v * 100);
 
@@ -45,7 +56,8 @@ Reach reach_of(const Bench& bench, int band) {
         const RingPoint point = reach.hz.empty()
                                     ? ring_point(bench, band, v, run)
                                     : ring_point(bench, band, v, run, 0.9 * reach.hz.back(),
-                                                 1.05 * reach.hz.back() * std::exp(1.6 * 0.15));
+                                                 1.05 * reach.hz.back() * std::exp(1.6 * (v - last_v)));
+        last_v = v;
         reach.vreg.push_back(point.vreg_v);
         reach.hz.push_back(point.frequency_hz);
         std::printf("band %d at vctrl %.2f V: %.1f MHz on vreg %.3f V\n", band, v, point.frequency_hz / 1e6,

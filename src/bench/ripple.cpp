@@ -89,6 +89,8 @@ int ripple_bench(const Bench& bench) {
                 rippled.vreg_amplitude_v * 1e3, quiet.vreg_amplitude_v * 1e3);
     if (rippled.vdd_amplitude_v < 0.75 * ripple_v || quiet.vdd_amplitude_v > 0.1 * ripple_v)
         throw MeasureError("the supply ripple is not where the bench puts it");
+    if (!(rippled.vreg_amplitude_v > quiet.vreg_amplitude_v))
+        throw MeasureError("the rippled run shows no more ripple on vreg than the quiet one");
 
     const double shift = peak_frequency_shift_pct(rippled.edges, quiet.edges, settle_s, averaged_cycles);
     const double covered = std::min(rippled.edges.back(), quiet.edges.back()) - settle_s;
@@ -97,6 +99,7 @@ int ripple_bench(const Bench& bench) {
     print_figure("shift_pct", shift);
     print_figure("gain_per_v", gain);
     print_figure("vreg_ripple_mv", rippled.vreg_amplitude_v * 1e3);
+    print_figure("rejection_db", 20 * std::log10(rippled.vdd_amplitude_v / rippled.vreg_amplitude_v));
     print_figure("cpu_s", bench.cpu_seconds());
     return 0;
 }
