@@ -20,16 +20,17 @@ constexpr double window_low_fraction = 0.70 / 1.80;
 constexpr double window_high_fraction = 1.30 / 1.80;
 constexpr int vlo_point = 0, vmid_point = 2, vhi_point = 4;
 
-// run bounds: a band's period steps are about 2/7 of band 0's period, within 15 %, no gain exceeds 1.6 /V, and a
-// curve extended from two points lies at most 5 % below the next
+// run bounds: a band's period steps are about 2/7 of band 0's period, within 15 %, every gain lies between 0.2 and
+// 1.6 /V, and a curve extended from two points lies at most 2 % below the next
 constexpr int band_count = 8;
 constexpr double band_step = 0.2857;
 constexpr double band_margin = 0.15;
+constexpr double gain_floor_per_v = 0.2;
 constexpr double gain_bound_per_v = 1.6;
-constexpr double step_margin = 0.05;
+constexpr double step_margin = 0.02;
 
-// 14 cycles resolve the frequency far finer than the 0.1 % that a drift figure needs
-constexpr std::size_t run_cycles = 14;
+// the shortest ring run, whose last 5 cycles resolve the frequency far finer than the 0.1 % that a drift needs
+constexpr std::size_t run_cycles = 12;
 
 // the corner's header with its temperature set to another
 std::string header_at(const Bench& bench, double temp_c, const std::string& name) {
@@ -72,7 +73,9 @@ std::vector<BandSweep> sweep(const Bench& bench, const std::string& prefix) {
                     rise = std::pow(last / curve.hz[k - 2], (volts[k] - volts[k - 1]) / (volts[k - 1] - volts[k - 2]));
                 else if (band > 0)
                     rise = sweeps.back().hz[1] / sweeps.back().hz[0];
-                point = ring_point_short(bench, band, volts[k], run, last, (1 + step_margin) * last * rise, run_cycles);
+                point = ring_point_short(bench, band, volts[k], run,
+                                         last * std::exp(gain_floor_per_v * (volts[k] - volts[k - 1])),
+                                         (1 + step_margin) * last * rise, run_cycles);
             }
             if (k > 0 && !(point.frequency_hz > curve.hz.back()))
                 throw MeasureError(std::string(run) + ": the ring frequency does not rise with vctrl");
