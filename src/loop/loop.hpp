@@ -46,7 +46,7 @@ double trim_constant();
 
 // the lowest code that the trim may set at any band and ratio, held by the model's trim_code_floor row, and the
 // lowest at which the pump bench holds its static phase error
-constexpr int trim_code_floor = 17;
+constexpr int trim_code_floor = 14;
 
 // The guard's drift allowance lambda, the ratio of the faster to the slower ring at one vctrl less one, as the
 // logic's DRIFT_NUMERATOR / DRIFT_DENOMINATOR in rtl/band_table.sv.
