@@ -1,12 +1,12 @@
 .subckt ring_buffer vreg vss inp inn outp outn
 * first inverters
 xm1 midn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half the output stage, light on the ring node
-xm2 midn inp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ lvt minimum length, well on at the 1.05 v bottom of vreg
+xm2 midn inp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ lvt minimum length, well on at the 1.02 v bottom of vreg
 xm3 midp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ matches xm1
 xm4 midp inn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ matches xm2
 
 * output inverters
-xm5 outp midn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ rail to rail into the divider clock input at 1.05 v
+xm5 outp midn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ rail to rail into the divider clock input at 1.02 v
 xm6 outp midn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ lvt minimum length, duty 47 to 57% at vreg/2
 xm7 outn midp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matches xm5
 xm8 outn midp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matches xm6
@@ -22,8 +22,8 @@ cw_outn outn vss 0.8f
 
 .subckt ring vreg vss b0 b1 b2 b3 b4 b5 clk clkb
 * three inverting stages on each side
-xm1 b0 b4 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 2x minimum length against flicker, lvt keeps the gain against vreg low at 1.05 v
-xm2 b0 b4 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ lvt minimum length, band 0 reaches 1.36 ghz at slow with vreg at 1.36 v
+xm1 b0 b4 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 2x minimum length against flicker, lvt keeps the gain against vreg low at 1.02 v
+xm2 b0 b4 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ lvt minimum length, band 0 reaches 1.38 ghz at slow with vreg at 1.38 v
 xm3 b1 b5 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches xm1
 xm4 b1 b5 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ matches xm2
 xm5 b2 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches xm1

@@ -2,8 +2,8 @@ Oscillator transfer
 ===================
 
 The ring runs on ``vreg``, and ``vreg`` no longer follows ``vctrl`` one to one. The regulator places ``vreg``
-halfway between ``vctrl`` and a fixed point ``vfix`` of about 1.44 V that is taken from the bias current, not from
-``vdd``:
+halfway between ``vctrl`` and a fixed point ``vfix`` that is taken from the bias current, not from ``vdd``, and that
+rises with temperature from 1.31 to 1.38 V at -40 C to 1.43 to 1.45 V at 125 C at the three corners:
 
 .. math::
 
@@ -11,7 +11,9 @@ halfway between ``vctrl`` and a fixed point ``vfix`` of about 1.44 V that is tak
 
 The control window of ``vctrl`` (0.70 to 1.30 V), the preset ladder and its taps, the pump and the filter are
 unchanged. Over the span that the ladder can reach (0.665 V at 1.71 V to 1.365 V at 1.89 V) the ring's supply then
-stays between 1.05 and 1.42 V on the vco bench (schematic, tt, slow and fast).
+stays between 1.02 and 1.38 V on the vco bench at tt, slow and fast, and between 1.03 and 1.36 V at the two
+crossings of slow and -40 C and of fast, 125 C and 1.71 V (runs ``build/try/e6-vco-*`` of revision e6b515a,
+schematic).
 
 Why the window moves
 --------------------
@@ -38,15 +40,16 @@ this, because the ring would need ``vreg`` of 1.25 V or more at the lowest ``vct
 Gain, ripple and range
 ----------------------
 
-The gain over frequency against ``vctrl`` is half the ring's gain against ``vreg``. The vco bench (schematic)
-measures at most 1.05 /V at tt, 1.09 /V at slow and 1.00 /V at fast, at the bottom of the span, and at least
-0.54 to 0.57 /V at the top of band 0. The trim needs at least about 0.6 /V, because Icp = 45 uA / K at every ratio
+The gain over frequency against ``vctrl`` is half the ring's gain against ``vreg``. The vco bench (schematic,
+revision e6b515a) measures at most 1.14 /V at tt, 1.05 /V at slow and 1.23 /V at fast, and at least 0.61, 0.53 and
+0.65 /V inside the window. At the slow-and-cold crossing, where ``vreg`` is lowest against the ring's threshold, the
+highest gain is 1.56 /V. The trim needs at least about 0.6 /V, because Icp = 45 uA / K at every ratio
 and the pump's largest code is 77.5 uA, so the top of band 0 asks for up to 83 uA and the trim saturates there.
 
 Supply ripple follows the ring's gain against ``vreg``, not against ``vctrl``. Up to 3 /V at the bottom of the span
-means that ``vreg`` may carry at most 0.67 mV of ripple for 0.2%, and the ring measures about 2.1 /V there, so the regulator must reject 20 mV at 1 MHz by
-at least 30 dB there and is designed for 36 dB. ``vfix`` reaches ``vreg`` at half weight and must itself carry
-less than 0.2 mV.
+means that ``vreg`` may carry at most 0.67 mV of ripple for 0.2%. The ring measures 2.1 to 2.5 /V there, so the
+regulator must reject 20 mV at 1 MHz by at least 30 dB there, and the ripple bench measures 33.7 to 34.9 dB. ``vfix``
+reaches ``vreg`` at half weight and must itself carry less than 0.2 mV.
 
 Each band spans about 1.6 times across the window, and the bands must cover 600 to 1200 MHz at every corner. The
 fast corner runs the ring 1.6 times faster than the slow corner at the same ``vreg``, so the band bank moves the
@@ -55,11 +58,38 @@ ring by 3.0 times from code 0 to code 7 (1419 and 474 MHz at tt with ``vreg`` he
 Fixed point
 -----------
 
-``vfix`` is a bias current from the beta multiplier through a res_high_po and two diode-connected devices, the
-lower an lvt device in weak inversion whose fall with temperature cancels the current's rise. It is filtered by a
-res_high_po and a MIM capacitor. It lies between 1.42 and 1.47 V at the three corners and both crossings, which
-moves every band by a few percent. The bands carry that. ``vfix`` is never derived from ``vdd``, because a fixed point on ``vdd`` would pass
-the ripple to ``vreg`` at half weight.
+``vfix`` blends two branches that each carry a 10 uA copy of the beta multiplier's current. The flat branch runs
+through a res_high_po and two diode-connected devices, the lower an lvt device in weak inversion whose fall with
+temperature cancels the current's rise. The rising branch runs through about 4 kohm and a narrow lvt PMOS diode in
+strong inversion, whose voltage rises with temperature, and rises more at fast than at slow. A res_high_po divider
+of about 300 and 100 kohm weights the rising branch 3 to 1 and draws well under 1 uA from either, and a res_high_po
+and a MIM capacitor filter the result. ``vfix`` is never derived from ``vdd``, because a fixed point on ``vdd`` would
+pass the ripple to ``vreg`` at half weight. In scratch AC runs it carries -42 to -47 dB of the supply at 1 MHz at the
+three corners.
+
+The table gives ``vfix`` from DC operating points of the bias cell and the regulator (``build/scratch``, revision
+e5ac3e0, schematic). The rise is what the ring needs at slow and about half of what it needs at tt and fast, so the
+ring's remaining drift at a fixed ``vctrl`` is 22.6 % at tt, 20.1 % at slow and 23.8 % at fast against the 8 % of the
+row ``ring_drift`` (``doc/notes/temperature-drift.rst``).
+
+================================ ========= ========= =========
+corner                           -40 C     25 C      125 C
+================================ ========= ========= =========
+tt, 1.80 V                       1.331 V   1.374 V   1.430 V
+slow, 1.71 V                     1.378 V   1.409 V   1.444 V
+fast, 1.89 V                     1.309 V   1.367 V   1.447 V
+fast, 1.71 V                     1.278 V   1.331 V   1.399 V
+================================ ========= ========= =========
+
+The span is anchored at the top of slow, at 125 C and 1.71 V, where ``vfix`` is 1.444 V and the rising branch
+1.451 V. There the copy devices of the flat and the rising branch have 0.289 and 0.258 V across them against a
+saturation voltage of 0.176 V, and the pass device 0.366 V at ``vctrl`` = 1.235 V (Vhi) and 0.334 V at 1.30 V
+(vco bench, ``vreg`` 1.344 and 1.376 V). The flat branch is highest cold, and at slow and -40 C its copy has
+0.244 V. Because ``vfix`` falls when cold, the floor of ``vreg`` at the bottom of the window is lowest cold: the vco
+bench measures 1.018 V at fast (-40 C, ``vctrl`` = 0.70 V) and 1.030 V at the slow-and-cold crossing (0.665 V),
+below the 1.05 V that the ring buffers were first designed for. The ring oscillates there, and its buffered clock
+swings below 10 % and above 90 % of ``vreg`` in every measured cycle at every corner and both crossings, which the
+vco bench checks at every point.
 
 The regulator
 -------------
@@ -68,8 +98,13 @@ The OTA has two identical NMOS input pairs that share one mirror load. One pair 
 the other ``vfix`` with ``vreg``. The loop settles where the two pairs are unbalanced by equal and opposite amounts,
 so the halfway point holds without matched resistors and without a DC path from ``vctrl``. Each pair sees up to
 0.4 V of imbalance, so each is degenerated by a res_high_po between split tails. The pairs fold into PMOS
-cascodes, because the ``vfix`` device's drain would otherwise hold the pass gate above 1 V. The bandwidth stays at
-50 MHz or more, and the PSRR at 1 MHz is 33 to 36 dB at tt, slow and fast across the span.
+cascodes, because the ``vfix`` device's drain would otherwise hold the pass gate above 1 V. In scratch AC runs on a
+900 ohm and 1 pF load (``build/scratch``, revision e5ac3e0) the closed-loop bandwidth is 56 MHz at the top of slow
+(``vctrl`` = 1.30 V) and up to 254 MHz at fast, the peaking is at most 0.52 dB at tt, slow and fast and 1.22 dB at
+the slow-and-cold crossing, and the PSRR at 1 MHz is 33.6 to 37.3 dB at tt, slow and fast across the span. At fast,
+125 C and 1.71 V it is 28.4 to 29.6 dB, as it was with the flat fixed point (27.8 to 28.9 dB). The fixed point sits
+behind a 100 kHz pole and adds no noise that shows: a scratch .noise run at tt with ``vctrl`` at 1.00 V on the same
+load gives 286 uV rms on ``vreg`` from 1 to 25 MHz with either fixed point.
 
 Gain points and probes
 ----------------------
@@ -77,10 +112,10 @@ Gain points and probes
 The gain point is still Vlo for a band above about 930 MHz at Vmid (a 64-cycle count above 99) and Vhi for the
 others. Because the ring's gain
 against ``vctrl`` is lower, a gain point moves a band by about 20% instead of 50 to 100%, and the probes (every band
-at Vmid and at its gain point) measure 343 to 1959 MHz over the three corners. The ``vco`` bench prints the lowest and the
-highest probe at each corner beside the ``cml`` bench's edges. The ring buffers now swing 1.05 to 1.42 V into the
-CML divider instead of 0.70 to 1.30 V, and the ``cml`` bench tries every frequency at the lowest and the highest
-``vreg`` at which the ring reaches it.
+at Vmid and at its gain point) measure 350 to 1753 MHz over the three corners. The ``vco`` bench prints the lowest
+and the highest probe at each corner beside the ``cml`` bench's edges. The ring buffers now swing 1.02 to 1.38 V into
+the CML divider instead of 0.70 to 1.30 V, and the ``cml`` bench tries every frequency at the lowest and the highest
+``vreg`` at which the ring reaches it over the ladder's span at the corner's supply.
 
 Changes to the plan
 -------------------
@@ -89,8 +124,9 @@ Changes to the plan
 item                         plan                               now
 ============================ ================================== ==========================================
 regulator transfer           ``vreg`` = ``vctrl``               ``vreg`` = (``vctrl`` + ``vfix``) / 2
-``vreg`` span                0.665 to 1.365 V                   1.05 to 1.42 V
-gain against ``vctrl``       about 1.3 /V, at most 2.0 /V       0.54 to 1.09 /V
+``vreg`` span                0.665 to 1.365 V                   1.02 to 1.38 V
+gain against ``vctrl``       about 1.3 /V, at most 2.0 /V       0.53 to 1.23 /V
+``vfix``                     about 1.44 V                       1.31 to 1.45 V, rising with temperature
 band bank, code 0 to code 7  about 1.6 times                    3.0 times
 regulator input              one pair                           two degenerated pairs, folded
 ============================ ================================== ==========================================
