@@ -1,5 +1,5 @@
 Hold run: output edges level with the feedback edges were counted in the wrong cycle
-===================================================================================
+====================================================================================
 
 Failure
 -------
