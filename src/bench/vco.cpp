@@ -28,8 +28,8 @@ struct RingRun {
     double clk_high_v;
 };
 
-// Below every corner's ring, slow and cold included, with the bands' period steps of about 2/7 of band 0's. Band 7
-// runs at about 220 MHz at 0.665 V at ss, 1.71 V and -40 C, where vfix is lowest.
+// Below every corner's ring, slow and cold included, with the bands' period steps of about 2/7 of band 0's. The
+// floor is 186 MHz for band 7 at 0.665 V, where the ring at ss, 1.71 V and -40 C runs at 228 MHz.
 double frequency_floor_hz(int band, double vctrl) {
     return 0.65 * (860e6 + 700e6 * (vctrl - 0.665)) / (1 + 0.2857 * band);
 }
