@@ -117,15 +117,14 @@ was then checked against the circuits where a circuit exists.
      - Calibrated at -40 C and warmed to 125 C, a band accepted at 1.24 V needs about 1.37 V, outside the control
        window.
      - medium
-     - The guard comes from ring sweeps at both temperature extremes, and the table is refreshed before it is
-       used again.
-     - The ``drift`` bench sweeps every band cold and hot at each corner's process and supply and locks every band
-       and ratio accepted at one extreme on the curves of the other, and prints the worst margin on a stretch row
-       (``temperature_drift``, gating nothing). It misses by about 0.3 V at tt, because the ring moves by about one
-       band over temperature (see the design note on temperature drift), so no guard inside the window can hold a
-       band over the range. The logic cannot see ``vctrl``, so a recalibration needs a window detector on
-       ``vctrl`` or a ring with a smaller temperature coefficient. Neither is built, the model case would guard that
-       part and comes with it, and the case stays on the pending list.
+     - The search takes the accepted band nearest Vmid, the guard's edges sit inside the window by the shift of
+       the remaining drift, the regulator's fixed point rises with temperature, and ``temperature_drift`` is a
+       binding row.
+     - The ``drift`` bench sweeps every band cold and hot at each corner's process and supply, locks every band
+       and ratio accepted at one extreme on the curves of the other (``temperature_drift``) and prints the ring's
+       drift (``ring_drift``). The drift fell from 30 to 35 % to 20 to 24 % over the swept span, short of the 8 % that
+       the guard allows after three recorded attempts (the design note on temperature drift), so both rows and the
+       ``logic`` bench's ``temperature_cases`` stay on the pending list with the case itself.
    * - R3
      - The ring buffers run on vreg, so the CML divider's drive depends on the band as well as the frequency. A
        buffer on 0.70 V stopped the divider above 1022 MHz at tt.
@@ -411,3 +410,112 @@ before the filter change, whose bands are unchanged).
      - The split moves to a count of 99 (928 MHz), and the probes stay inside the divider's measured range, which
        reaches 250 MHz at every corner on the ``cml`` bench.
      - ``vco`` bench probe figures; ``model`` bench ``divider_bound``.
+
+Review of the third landing
+---------------------------
+
+The landings of the lock, logic-and-model and corner work were read again, CI was repeated in a clean clone, the
+whole transistor loop was run at tt outside CI, and the regulator's output noise was simulated once with .noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The search kept the slowest band that reaches the target at Vmid, so every lock point lay between the
+       guard's lower edge and Vmid. At tt a 1200 MHz ring calibrated into band 0 at 0.750 V, one count inside the
+       guard, where a colder die has 50 mV left.
+     - high
+     - The search, the hop and the table's fallback take, among the bands that the guard accepts, the one whose
+       predicted lock ``vctrl`` lies nearest Vmid, in the RTL and in the benches' C++ search alike. The guard is
+       derived from the ring's drift, the drift was reduced, and ``temperature_drift`` is binding.
+     - ``logic`` bench: cold starts to N = 10 and 12 lock in the accepted band nearest Vmid (this case fails on the
+       RTL of the old rule), and the logic and the C++ rule take the same band and code on the tt, -40 C and
+       125 C cases at every N. The ``lock`` bench at tt now calibrates N = 12 into band 1 at about 1.04 V. The drift
+       itself is not brought to 8 % (V1 stays open with ``review_temperature_drift``).
+   * - V2
+     - ``vreg`` carries about 330 uV rms from 1 to 25 MHz at tt (the ring as its mean load), 40 % from the output
+       mirror, 42 % from the tail sinks of the degenerated pairs and 14 % from the fold sources, of the order of the
+       whole 12 ps jitter budget.
+     - high
+     - The project's row ``regulator_noise``, at most 70 uV at the lock point of a 1200 MHz ring at every corner,
+       and a regulator redesigned for it.
+     - Not built yet: the ``regnoise`` bench and the row belong to the next piece of work, and the case is on the
+       pending list (``review_regulator_noise``).
+   * - V3
+     - CI took about 37 minutes of wall time on 8 cores and about 10,600 CPU seconds, about 90 minutes on a 2-core
+       machine before the layout, flow and noise runs.
+     - medium
+     - CI's processor time stays under 10,000 CPU seconds and is recorded; cuts come before additions.
+     - CPU tally (``doc/cpu_tally.rst``) of the closing CI run: {CI_CPU} CPU seconds.
+   * - V4
+     - The README and the plots named absolute folders of one machine, and the recorded whole-transistor run
+       predated the 45 pF filter, the linear trim and the detector.
+     - low
+     - Runs are named by revision and by their folder relative to the project, and ``make lock-full`` is rerun.
+     - README and ``doc/lock_full.png`` from ``make lock-full`` at revision 14f8983 (35 reference cycles to lock).
+
+Review of the work after the third landing
+------------------------------------------
+
+One reviewer, who had no part in it, read the specification, the plan and the work items that follow the third
+landing, and worked concrete cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With the 0.75 to 1.25 V guard an 8 % drift moves a lock point at the guard's edge by 71 to 128 mV, past the
+       window. Band 0 at N = 12 at tt was accepted at 0.7506 V and, calibrated hot and run cold, locked at
+       0.666 V. Steps after the die warms use the stale table.
+     - high
+     - Each guard edge sits inside the window by the lock-point shift of a ring faster or slower by 1 + lambda,
+       T (1 + lambda) - Cmid <= S and Cmid - T (1 - lambda) <= S in counts, with lambda = 2/25 from the 8 % of
+       ``ring_drift``. The logic bench's temperature cases calibrate at one extreme, move the bands to the other
+       over 200 us and step 12 to 6 and back on the stale table.
+     - ``drift`` bench (``temperature_drift``, pending: -117.5, -98.0 and -175.9 mV at tt, slow and fast), ``vco`` bench
+       (``vco.guard_margin_mv``: 72.4, -2.1 and 132.9 mV at tt, slow and fast; the slow corner's shortfall lies at 956 MHz, between the ring targets of N = 9 and 10, which are held), ``logic`` bench (``temperature_cases``, pending: calibrated at 125 C
+       and run at -40 C passes, calibrated at -40 C and run at 125 C leaves the window during a hop).
+   * - G2
+     - A fault reruns its row's whole bench at every corner, so the model-row fault costs the model bench three
+       times, and noise runs placed in the model bench are paid twice; with the noise bench, the extracted divider
+       and the ISF CI would reach 11,400 to 14,000 CPU seconds.
+     - high
+     - CI brought to at most 9,000 CPU seconds before additions: every bench runs on ngspice's KLU solver (the lock
+       bench at tt in 538 instead of 733 CPU s with equal figures), the pump bench runs each sample at the trim's
+       lowest code instead of a band search, and the drift bench takes 12-cycle ring runs.
+     - CPU tally of the closing CI run ({CI_CPU} CPU seconds).
+   * - G3
+     - Forming (``vctrl`` + ``vfix``) / 2 with a resistor pair fails at any size, through the filter's leakage or
+       a 1.9 MHz pole in the loop, and the fold sources alone give about 100 uV.
+     - high
+     - The resistor pair is ruled out and the two-pair OTA is kept; the noise redesign is the next piece of work.
+     - ``regnoise`` bench, not built yet (``review_regulator_noise`` on the pending list).
+   * - G4
+     - The benches calibrated through their own C++ search, which would keep the old band choice while the RTL
+       took the centred one, so lock, agreement and noise would be judged at a lock point the product never uses.
+     - medium
+     - One rule, ``choose_band`` in the loop library, called by the benches' band search on a start-up table of
+       every band, with the RTL checked against it.
+     - ``logic`` bench: the logic and the C++ rule take the same band and code on the tt, -40 C and 125 C cases
+       at every N.
+   * - G5
+     - A ``vfix`` that rises by 0.14 to 0.19 V over temperature leaves the copy device 0.15 to 0.17 V at 1.71 V
+       and 125 C; anchored hot at 1.46 V instead, ``vreg`` at the bottom of the window falls to about 0.98 V at
+       -40 C, below the floor the ring buffers were designed for.
+     - medium
+     - ``vfix`` blends a flat branch with one that rises with temperature, 1 to 3, anchored at 1.45 V at the top
+       of slow, so it rises by 0.07 V at slow, 0.10 V at tt and 0.14 V at fast (at the top of slow the copy devices keep 0.289 and 0.258 V and the pass device 0.366 V at Vhi, and the floor of ``vreg`` at -40 C is 1.018 V at fast and 1.030 V at the slow-and-cold crossing).
+     - ``vco``, ``cml`` and ``ripple`` benches at every corner and the crossings (``doc/crossings.rst``), which reach
+       the new ``vreg`` floor.

@@ -132,7 +132,7 @@ CI prints.
 | `pfd` | vdd vss ref fb up upb dn dnb | tri-state PFD of two kit flip-flops with a delayed reset |
 | `pump` | vdd vss up upb dn dnb en icp4..icp0 nbias vctrl | current-steering pump, Icp = code x 2.5 uA, unit set by vdd over a resistor matched to the filter's |
 | `filter` | vdd vss vctrl preset1 preset0 | R = 8 kohm, C1 = 45 pF, C2 = 0.95 pF with parasitics, buffered presets Vlo, Vmid, Vhi |
-| `regulator` | vdd vss en vctrl pbias vreg | OTA with two degenerated input pairs and a PMOS pass device, vreg = (vctrl + vfix) / 2 with vfix of about 1.44 V from the bias current (`doc/oscillator_transfer.rst`) |
+| `regulator` | vdd vss en vctrl pbias vreg | OTA with two degenerated input pairs and a PMOS pass device, vreg = (vctrl + vfix) / 2, with vfix from the bias current blended from a flat branch and one that rises with temperature, 1.31 to 1.45 V over the corners and -40 to 125 C (`doc/oscillator_transfer.rst`) |
 | `ring` | vreg vss b0..b5 clk clkb | three pseudo-differential stages and their buffers (`ring_buffer`) |
 | `bands` | vreg vss node band2..band0 | 3-bit switched MIM bank, one a ring node |
 | `cml_div2` | vdd vss clk clkb ip in qp qn nbias | injection-locked CML divide-by-2 |
@@ -161,7 +161,7 @@ lock definition holds or 200 reference cycles pass; about 8 CPU minutes when it 
 bench at the four crossings of process, supply, temperature and passives that the sign-off corners leave out,
 written to `doc/crossings.rst`; `CROSSING_JOBS` runs at a time), `make locking-range` (the CML divider's locking range against the
 analysis), `make model` and `make logic` (the loop model and the logic bench on the committed cases), `make
-model-case` (the model's tt parameter case and its two derived cases from a model bench run at tt). The plotting targets
+model-case` (the model's tt parameter cases at 25, -40 and 125 C from three model bench runs at tt, and the two cases derived from the 25 C one). The plotting targets
 (`lock`, `lock-full`, `tuning`, `locking-range`) also need gnuplot with its pngcairo terminal (Debian's
 `gnuplot-nox`); `make check` does not.
 
@@ -180,7 +180,7 @@ failed is on the pending list.
 | `rtl/` | the control logic in SystemVerilog, one module a file |
 | `model/` | the event-driven loop model around the Verilated logic, and the logic bench's cases |
 | `src/measure/` | measurement of crossings, frequency, band overlap, phase error, lock and power |
-| `src/loop/` | the loop equations, the gain trim, the band guard and the temperature drift cases |
+| `src/loop/` | the loop equations, the gain trim, the band guard, the centred band choice and the temperature drift cases |
 | `src/bench/` | the bench driver that `signoff` runs for each bench and corner |
 | `src/locking_range/` | the CML divider's locking-range analysis and sweep |
 | `tests/` | unit tests, the RTL's Icarus tests in `tests/rtl/`, planted faults in `tests/faults/`, and inputs in `tests/cases/` |
