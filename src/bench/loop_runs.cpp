@@ -267,7 +267,9 @@ Table run_loop(const Bench& bench, const std::string& run, const Parameters& par
                const std::vector<double>& reference_edges, double inverter_s, double follow_until_s) {
     const std::string operating_point = bench.folder + "/operating_point.sp";
     const bool first = !fs::exists(operating_point);
-    if (first) std::ofstream(operating_point) << "* no operating point yet\n";
+    // KLU's operating point of the whole loop failed at tt after gmin and source stepping, where the default sparse
+    // solver converges, so the first run solves on it; the later runs start from its .ic lines on KLU
+    if (first) std::ofstream(operating_point) << "* no operating point yet\n.options sparse\n";
     const std::string folder = bench.prepare("lock", run, parameters);
     write_reference(folder, reference_edges, inverter_s, bench.vdd, follow_until_s);
     bench.execute(folder);
