@@ -452,7 +452,7 @@ whole transistor loop was run at tt outside CI, and the regulator's output noise
        machine before the layout, flow and noise runs.
      - medium
      - CI's processor time stays under 10,000 CPU seconds and is recorded; cuts come before additions.
-     - CPU tally (``doc/cpu_tally.rst``) of the closing CI run: {CI_CPU} CPU seconds.
+     - CPU tally (``doc/cpu_tally.rst``) of the closing CI run: 9298 CPU seconds.
    * - V4
      - The README and the plots named absolute folders of one machine, and the recorded whole-transistor run
        predated the 45 pF filter, the linear trim and the detector.
@@ -495,7 +495,7 @@ landing, and worked concrete cases by hand.
      - CI brought to at most 9,000 CPU seconds before additions: every bench runs on ngspice's KLU solver (the lock
        bench at tt in 538 instead of 733 CPU s with equal figures), the pump bench runs each sample at the trim's
        lowest code instead of a band search, and the drift bench takes 12-cycle ring runs.
-     - CPU tally of the closing CI run ({CI_CPU} CPU seconds).
+     - CPU tally of the closing CI run (9298 CPU seconds).
    * - G3
      - Forming (``vctrl`` + ``vfix``) / 2 with a resistor pair fails at any size, through the filter's leakage or
        a 1.9 MHz pole in the loop, and the fold sources alone give about 100 uV.

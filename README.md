@@ -22,75 +22,84 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 
 Every figure below is from the schematic with estimated wire loads (no block is drawn yet), or from the loop model
 on block measurements of that schematic, and each names its run. Unless a line says otherwise they come from one
-`bash .ci/run` of revision 89bca62 in a clean clone beside the project (`/work/ci-check4`, 2026-12-23, 2078 s of
-wall time on 8 cores), which ended in SIGNOFF OPEN with the three planted faults caught. The CPU time of every bench
-and fault is in `doc/cpu_tally.rst`.
+`bash .ci/run` of revision a27ef66 in a clean clone beside the project (2026-12-23, 2170 s of wall time on 8 cores,
+with `make crossings` and `make tuning` running beside it for part of that time), which ended in SIGNOFF OPEN with
+the three planted faults caught. The CPU time of every bench and fault is in `doc/cpu_tally.rst`.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| ring_low (`vco.fmin_mhz`) | at most 600 MHz | 376.7 | 274.7 | 530.4 |
-| ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1791.3 | 1358.2 | 2293.7 |
-| band_overlap (`vco.overlap_pct`) | at least 10% | 53.4 | 45.9 | 58.9 |
-| ring_gain (`vco.gain_max_per_v`, the project's own row) | at most 2.0 /V | 1.05 | 1.09 | 1.00 |
-| supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.092 | 0.088 | 0.110 |
+| ring_low (`vco.fmin_mhz`) | at most 600 MHz | 348.1 | 281.5 | 443.7 |
+| ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1719.5 | 1376.5 | 2100.7 |
+| band_overlap (`vco.overlap_pct`) | at least 10% | 56.5 | 44.7 | 65.3 |
+| ring_gain (`vco.gain_max_per_v`, the project's own row) | at most 2.0 /V | 1.14 | 1.05 | 1.23 |
+| supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.099 | 0.084 | 0.123 |
 | cml_low (`cml.fin_lo_mhz`) | at most 540 MHz | 250 (end of sweep) | 250 (end of sweep) | 250 (end of sweep) |
-| cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1977.3 | 1521.0 | 2500 (end of sweep) |
+| cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1851.8 | 1521.0 | 2500.0 |
 | preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 74.0 | 86.3 | 57.6 |
 | divider_ratio (`divider.ratio_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
 | ratio_step (`ratio.step_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
 | detector_threshold_low (`detector.threshold_min_ps`, the project's own row) | at least 150 ps | 272.4 | 352.5 | 204.9 |
 | detector_threshold_high (`detector.threshold_max_ps`, the project's own row) | at most 450 ps | 277.4 | 357.4 | 209.2 |
-| lock_typical (`lock.locked`) | 1 at tt | 1 | | |
+| lock_typical (`lock.locked`) | 1 at tt | 1 |  |  |
 | lock_corners (`lock.locked`) | 1 | 1 | 1 | 1 |
-| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | -8.11 | -4.26 | 3.67 |
-| phase_error_pump (`pump.spe_ps`, 20 mismatch samples at tt) | within 100 ps, every sample | -62.8 to +61.4 | | |
-| model_agreement (`agree.step_error_pct`, transistor loop against the model) | at most 20% | 3.01 | 2.89 | 1.80 |
-| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 5.80 | 5.99 (not judged) | 6.80 (not judged) |
-| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 2.64 | 2.61 | 2.67 |
-| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.09 | 3.10 | 3.18 |
-| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 59.4 | 58.1 | 59.7 |
-| step_settling (`model.step_settle_us`, model) | at most 3 us | 2.10 | 2.68 | 1.54 |
-| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.32 | 8.76 | 7.84 |
+| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | 5.59 | -4.24 | 6.98 |
+| phase_error_pump (`pump.spe_ps`, 20 mismatch samples at tt, code 14) | within 100 ps, every sample | -78.0 to 71.0 |  |  |
+| model_agreement (`agree.step_error_pct`, transistor loop against the model) | at most 20% | 1.68 | 2.97 | 1.43 |
+| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 6.48 | 6.01 (not judged) | 6.81 (not judged) |
+| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 2.65 | 2.55 | 2.69 |
+| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.12 | 3.11 | 3.11 |
+| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 59.6 | 57.9 | 59.6 |
+| step_settling (`model.step_settle_us`, model) | at most 3 us | 2.22 | 2.70 | 1.66 |
+| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.26 | 8.76 | 7.62 |
 | divider_bound (`model.cml_excursions`, model) | at most 0 | 0 | 0 | 0 |
-| logic_bench (`logic.failures`, model and RTL) | at most 0 | 0 | | |
-| calibration_failure (`logic.unreachable_flagged`) | at least 1 | 2 | | |
-| reset_unknowns (`logic.reset_unknowns`, Icarus) | at most 0 | 0 | | |
-| temperature_drift (`drift.margin_min_mv`, stretch row of the project's own, gates nothing) | at least 0 mV | -300.9 | -276.2 | -303.6 |
+| trim_code_floor (`model.trim_code_min`, model, the project's own row) | at least 14 | 17 | 21 | 15 |
+| logic_bench (`logic.failures`, model and RTL) | at most 0 | 0 |  |  |
+| calibration_failure (`logic.unreachable_flagged`) | at least 1 | 2 |  |  |
+| reset_unknowns (`logic.reset_unknowns`, Icarus) | at most 0 | 0 |  |  |
+| ring_drift (`drift.ring_drift_pct`, the project's own row, pending) | at most 8% | 22.6 | 20.1 | 23.8 |
+| temperature_drift (`drift.margin_min_mv`, the project's own row, pending) | at least 0 mV | -117.5 | -98.0 | -175.9 |
+| temperature_cases (`logic.temperature_failures`, model and RTL, the project's own row, pending) | at most 0 | 1 |  |  |
 | jitter (`model.jitter_ps`), reference_spur (`model.spur_dbc`, stretch) | at most 12 ps rms, at most -35 dBc | not built (pending) | | |
 | route_violations, setup_slow, hold_slow, setup_fast, hold_fast (`flow.*`) | 0, and no negative slack | not built (pending) | | |
 
 The logic bench and the reset test have no corner: they run the Verilated and Icarus RTL around the model on the
-committed tt parameter case (`tests/cases/model/tt.params`, from a model bench run at tt on revision b060001). The
-drift figure misses by about 0.3 V at every corner: the ring runs 14 to 22 % slower at 125 C than at -40 C at a
-fixed `vctrl` (`doc/notes/temperature-drift.rst`), and the case is on the pending list.
+committed tt parameter cases at 25, -40 and 125 C (`tests/cases/model/`, from `make model-case` on revision
+bd15a5c). The ring still drifts by 20 to 24 % between -40 and 125 C at a fixed `vctrl` over the swept span, against
+the 8 % that the guard allows, after three recorded attempts (`doc/notes/temperature-drift.rst` and the notes it
+names), so `ring_drift`, `temperature_drift` and `temperature_cases` are on the pending list with these figures.
+Calibrated hot and run cold every accepted case stays in the window; calibrated cold and run hot, bands that the
+guard accepts near the top of the window leave it, and one of the logic bench's two temperature cases fails there
+during a gated hop on the stale table.
 
 Figures that no row judges, from the same run:
 
 | figure | what it is | tt | slow | fast |
 |---|---|---|---|---|
-| `vco.probe_min_mhz`, `vco.probe_max_mhz` | lowest and highest calibration probe, against the cml edges above | 497 to 1473 | 343 to 1088 | 725 to 1959 |
-| `vco.gain_min_per_v` | lowest gain over frequency over the swept span | 0.57 | 0.54 | 0.57 |
-| `vco.trim_chord_error_pct` | worst straight chord of two trim counts against the local gain, 0.75 to 1.25 V | 3.98 | 7.50 | 4.03 |
-| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | -0.73 | 5.59 | -1.24 |
-| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.01 | 0.09 | 0.29 |
-| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.069 | -0.085 | -0.055 |
-| `lock.hold_charge_fc`, `lock.hold_expected_fc` | hold run: net pump charge of the first cycle after the 200 ps move, and Icp x 200 ps | 10.26 of 10.0 | 10.82 of 13.5 | 14.59 of 11.5 |
+| `vco.probe_min_mhz`, `vco.probe_max_mhz` | lowest and highest calibration probe, against the cml edges above | 469 to 1396 | 350 to 1108 | 641 to 1753 |
+| `vco.gain_min_per_v` | lowest gain over frequency over the swept span | 0.61 | 0.53 | 0.65 |
+| `vco.trim_chord_error_pct` | worst straight chord of two trim counts against the local gain inside the guard | 3.41 | 7.84 | 3.03 |
+| `vco.guard_margin_mv` | smallest margin inside the guard of the best band, over ring targets from 600 to 1200 MHz in 1 MHz steps | 72.4 | -2.1 | 132.9 |
+| `ripple.rejection_db` | the regulator's rejection of the 1 MHz ripple at the judged point | 34.8 | 34.9 | 33.7 |
+| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | 0.45 | 5.70 | 0.02 |
+| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.02 | 0.20 | 0.15 |
+| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.068 | -0.078 | -0.052 |
+| `lock.hold_charge_fc`, `lock.hold_expected_fc` | hold run: net pump charge of the first cycle after the 200 ps move, and Icp x 200 ps | 12.40 of 12.5 | 11.71 of 14.5 | 13.33 of 10.5 |
 | `lock.hold_count_errors` | hold run: cycles without one feedback edge or without N tile-clock cycles | 0 | 0 | 0 |
 | `lock.hold_late_cycles` | hold run: cycles in which the quiet-phase detector flags, taken on the falling reference edge | 0 | 0 | 0 |
-| `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 5.86 | 6.10 | 5.76 |
+| `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 5.89 | 6.15 | 5.63 |
 | `model.filter_c1_pf` | C1 as the model bench reads it from the admittance of `vctrl` | 45.1 | 50.5 | 40.0 |
-| `drift.outside`, `drift.cases` | band and ratio cases locked outside the window at the other extreme, of those accepted | 14 of 36 | 10 of 29 | 14 of 36 |
-| `pump.spe_low_ps`, `_mid_ps`, `_high_ps` | zero-charge offset at Vlo, Vmid and Vhi over the 20 samples (the worst of the three is the row) | -62.8 to 29.9, -32.0 to 53.0, -25.7 to 61.4 | | |
-| `pump.icp_code` | the trim's code at N = 12 on each sample's own ring | 20 (16 samples), 25 (4) | | |
-| `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start, and what is left after the start is moved | -0.065, -0.011 | -0.086, -0.007 | -0.051, -0.018 |
-| `agree.step_error_cycle` | the cycle after the step at which the two phase sequences differ most | 11 | 11 | 5 |
+| `drift.warming_margin_mv`, `drift.cooling_margin_mv` | calibrated at -40 C and run at 125 C, and the reverse (the worse is temperature_drift) | -117.5, 81.9 | -98.0, 112.3 | -175.9, 128.6 |
+| `drift.outside`, `drift.cases` | band and ratio cases locked outside the window at the other extreme, of those accepted | 4 of 31 | 1 of 22 | 4 of 33 |
+| `pump.spe_low_ps`, `_mid_ps`, `_high_ps` | zero-charge offset at Vlo, Vmid and Vhi over the 20 samples at code 14 (the worst of the three is the row) | -78.0 to 19.4, -35.3 to 51.0, -29.8 to 71.0 |  |  |
+| `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start, and what is left after the start is moved | -0.062, -0.014 | -0.077, -0.008 | -0.050, -0.018 |
+| `agree.step_error_cycle` | the cycle after the step at which the two phase sequences differ most | 2 | 11 | 5 |
 | `ratio.steps`, `ratio.phase_min_pct` to `_max_pct` | ratio steps and the spread of their launch against the feedback cycle | 26, 7.3 to 93.9 | 26, 7.5 to 94.2 | 26, 7.2 to 93.7 |
-| CPU seconds, lock bench | calibration / fit, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 58 / 233 / 16 / 24 / 311 / 641 | 54 / 209 / 16 / 24 / 263 / 566 | 58 / 227 / 18 / 40 / 302 / 646 |
-| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio | 560 / 327 / 366 / 180 / 246 / 222 | 486 / 347 / 360 / 200 / 180 / 213 | 550 / 376 / 379 / 257 / 332 / 242 |
+| CPU seconds, lock bench | calibration / fit, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 58 / 239 / 15 / 18 / 214 / 545 | 55 / 217 / 15 / 20 / 186 / 492 | 63 / 236 / 16 / 31 / 211 / 558 |
+| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml | 465 / 337 / 166 / 175 / 225 / 236 / 169 / 93 | 409 / 351 / 160 / 197 / 174 / 221 / 158 / 85 | 459 / 366 / 167 / 251 / 285 / 254 / 185 / 105 |
 
-Every bench stays within its CPU limit at every corner. The pump bench's 20 samples took 423 CPU seconds, over the
-5 minutes aimed at (`doc/notes/pump-bench-run-time.rst`). In the pump bench every sample holds well inside 100 ps,
-and the zero-charge offset rises with `vctrl` by about 32 ps from Vlo to Vhi on average over the samples.
+Every bench stays within its CPU limit at every corner. The pump bench runs every sample at code 14, the lowest
+code that the trim may set (`trim_code_floor`), because the pump's offset behaves as a fixed charge a cycle and the
+static phase error falls as the code rises (`doc/notes/pump-bench-run-time.rst`).
 
 Which run makes each lock figure: `lock.spe_ps`, `lock.settle_drift_ps` and the lock definition's part of
 `lock.locked` come from the settle run (bias, PFD, pump, filter and regulator as transistors; ring, bands,
@@ -98,17 +107,16 @@ buffers and dividers as stand-ins fitted in the same bench, 250 reference cycles
 `lock.power_mw`, `lock.hold_charge_fc`, `lock.hold_count_errors`, `lock.hold_late_cycles` and the count-and-sign
 part of `lock.locked` come from the hold run (the whole transistor loop with the quiet-phase detector, ten
 reference cycles from the settle run's end state). `lock.hold_epsilon_pct` comes from the epsilon run and
-`lock.trim_error_pct` from two ring runs at the settled `vctrl`.
+`lock.trim_error_pct` from two ring runs at the settled `vctrl`. At tt the calibration takes band 1 with code
+25 for N = 12 and starts the runs at 1.109 V.
 
-The whole transistor loop, outside CI (`make lock-full`, tt, revision 1d52df3's bench, run `build/lock-full`,
-2026-12-22): from a 1 ns reference lead it met the lock definition after 20 reference cycles (mean offset
--59.6 ps and worst 65.7 ps over the last ten, tile clock -88.6 ppm) in 475 CPU seconds, and stopped there, as the
-target does. That run predates the 45 pF C1, the linear trim and the detector in the top level, and has not been
-repeated since. Its mean is still inside the loop's undershoot at that point, which is why the lock bench judges
-its settle run over the last ten of 250 cycles. The plot is `doc/lock_full.png`. The lock bench's settle and hold
-runs at tt are in `doc/lock_transient.png`, drawn by `doc/lock_transient.gp` from the CI run above
-(`/work/ci-check/build/signoff/lentick/spec/lock/tt`), and every band's tuning curve at three corners in
-`doc/tuning.png` (`make tuning`).
+The whole transistor loop, outside CI (`make lock-full`, tt, revision 14f8983, run `build/lock-full/run`,
+2026-12-23): calibrated into band 1 with code 25 and started at 1.109 V with a 1 ns reference lead, it met the lock
+definition after 35 reference cycles (mean offset -26.5 ps and worst 35.6 ps over the last ten, tile clock
+-89.3 ppm) in 753 CPU seconds, and stopped there, as the target does. The plot is `doc/lock_full.png`. The lock
+bench's settle and hold runs at tt are in `doc/lock_transient.png`, drawn by `doc/lock_transient.gp` from the CI run
+above (`build/signoff/lentick/spec/lock/tt` of revision a27ef66), and every band's tuning curve at three corners in
+`doc/tuning.png` (`make tuning` at revision c888d2a).
 
 The cml figures are the last frequency that still divided in a geometric walk with two bisection steps, so the
 true edges lie a little further out. The calibration probes lie inside the divider's measured edges at every
@@ -118,8 +126,8 @@ passives are recorded in `doc/crossings.rst` (`make crossings`).
 The agree bench starts the whole transistor loop in lock at N = 12 from the calibration's start voltage, moved by
 one epsilon run, steps the reference 500 ps early and follows 12 cycles. The model runs the same step on the band,
 pump, PFD, regulator, filter and divider figures that the bench measures at that corner, from the transistor loop's
-filter state. The two phase sequences at tt, in ps relative to the cycle before the step, are 520, 376, 246, 155,
-92, 51, 26, 11, 2, -3, -6, -7 (transistors) and 524, 373, 248, 162, 104, 66, 41, 26, 17, 11, 9, 8 (model).
+filter state. The two phase sequences at tt, in ps relative to the cycle before the step, are 525.3, 383.6, 256.1, 165.6, 103.5, 62.1, 38.2, 22.7, 13.2, 9.0, 7.1, 6.5
+(transistors) and 525.4, 375.3, 247.7, 159.8, 102.0, 64.6, 40.8, 26.2, 17.6, 13.0, 11.0, 10.6 (model).
 
 Rows that are not met or whose bench is not built yet are listed with their reasons in `signoff/pending`, which
 CI prints.
