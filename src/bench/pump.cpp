@@ -32,10 +32,6 @@ constexpr double step_limit_s = 1e-9;
 constexpr double residual_limit_s = 5e-12;
 constexpr double start_tolerance_v = 1e-3;
 
-// The pump's offset is close to a fixed charge per cycle, so the static phase error is largest at the lowest code
-// that the trim sets, which the model's trim_code_floor row holds.
-constexpr int codes[] = {trim_code_floor};
-
 // a source that falls at each edge, so that its inverter's output rises there, and rises again `high_s` later
 std::string falling_source(const std::string& name, const std::string& node, const std::vector<double>& edges,
                            double high_s, double vdd) {
@@ -95,7 +91,8 @@ struct CodeResult {
     double worst_residual = 0.0;
 };
 
-// one run over the three taps at one pump code
+// One run over the three taps at one pump code. The pump's offset is close to a fixed charge per cycle, so the bench
+// runs the lowest code that the trim sets, which the model's trim_code_floor row holds.
 CodeResult run_code(const Bench& bench, int code) {
     const auto reference = reference_edges();
     std::vector<double> feedback = {reference[0]};
@@ -140,20 +137,11 @@ CodeResult run_code(const Bench& bench, int code) {
 }  // namespace
 
 int pump_bench(const Bench& bench) {
-    std::vector<double> every, per_tap[3];
-    double worst_residual = 0.0;
-    for (int code : codes) {
-        const CodeResult result = run_code(bench, code);
-        print_figure("spe_code" + std::to_string(code) + "_ps", worst_signed(result.zeros) * 1e12);
-        every.insert(every.end(), result.zeros.begin(), result.zeros.end());
-        for (int tap = 0; tap < 3; ++tap) per_tap[tap].push_back(result.zeros[tap]);
-        worst_residual = std::max(worst_residual, result.worst_residual);
-    }
-
-    print_figure("spe_ps", worst_signed(every) * 1e12);
-    for (int tap = 0; tap < 3; ++tap)
-        print_figure(std::string("spe_") + tap_names[tap] + "_ps", worst_signed(per_tap[tap]) * 1e12);
-    print_figure("fit_residual_ps", worst_residual * 1e12);
+    const CodeResult result = run_code(bench, trim_code_floor);
+    print_figure("spe_code" + std::to_string(trim_code_floor) + "_ps", worst_signed(result.zeros) * 1e12);
+    print_figure("spe_ps", worst_signed(result.zeros) * 1e12);
+    for (int tap = 0; tap < 3; ++tap) print_figure(std::string("spe_") + tap_names[tap] + "_ps", result.zeros[tap] * 1e12);
+    print_figure("fit_residual_ps", result.worst_residual * 1e12);
     print_figure("cpu_s", bench.cpu_seconds());
     return 0;
 }
