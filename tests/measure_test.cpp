@@ -1,5 +1,6 @@
 #include "measure/measure.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <exception>
 #include <iostream>
@@ -794,6 +795,136 @@ void test_ratio_steps()
     check(std::isinf(offset_to_nearest({}, 1e-9)), "offset to nearest with no edges");
 }
 
+std::vector<double> log_grid(double from, double to, int per_decade)
+{
+    std::vector<double> hz;
+    const int steps = static_cast<int>(std::lround(std::log10(to / from) * per_decade));
+    for (int k = 0; k <= steps; ++k)
+        hz.push_back(from * std::pow(10.0, static_cast<double>(k) / per_decade));
+    return hz;
+}
+
+void test_noise_integral()
+{
+    const double amplitude = 40e-9, corner = 3e6;
+    const std::vector<double> hz = log_grid(1e5, 1e8, 20);
+    std::vector<double> pole, flicker;
+    for (double f : hz) {
+        pole.push_back(amplitude / std::sqrt(1 + (f / corner) * (f / corner)));
+        flicker.push_back(std::sqrt(1e-9 / f));
+    }
+    const double pole_power = amplitude * amplitude * corner * (std::atan(25e6 / corner) - std::atan(1e6 / corner));
+    check_near(integrated_power(hz, pole, 1e6, 25e6) / pole_power, 1.0, 2e-3, "one-pole spectrum power");
+    check_near(integrated_rms(hz, pole, 1e6, 25e6), std::sqrt(pole_power), 1e-3 * std::sqrt(pole_power),
+               "one-pole spectrum rms");
+    check_near(integrated_power(hz, flicker, 1e6, 25e6), 1e-9 * std::log(25.0), 1e-9 * 1e-9,
+               "1/f spectrum power");
+    // band ends inside a segment: a white spectrum over 1.05 to 24 MHz
+    const std::vector<double> white(hz.size(), 10e-9);
+    check_near(integrated_power(hz, white, 1.05e6, 24e6), 1e-16 * 22.95e6, 1e-16 * 1e3, "white spectrum, ends inside segments");
+    check_near(integrated_power(hz, flicker, 1.05e6, 24e6), 1e-9 * std::log(24 / 1.05), 1e-18, "1/f spectrum, ends inside segments");
+
+    const std::vector<double> short_hz = log_grid(1e5, 15.8e6, 20);
+    check_throws("sweep ending at 15.8 MHz", "does not cover", [&] {
+        integrated_power(short_hz, std::vector<double>(short_hz.size(), 1e-8), 1e6, 25e6);
+    });
+    const std::vector<double> late_hz = log_grid(2e6, 1e8, 20);
+    check_throws("sweep starting above the band", "does not cover", [&] {
+        integrated_power(late_hz, std::vector<double>(late_hz.size(), 1e-8), 1e6, 25e6);
+    });
+    const std::vector<double> coarse = log_grid(1e5, 1e8, 5);
+    check_throws("coarse sweep", "wider than 1/20 decade", [&] {
+        integrated_power(coarse, std::vector<double>(coarse.size(), 1e-8), 1e6, 25e6);
+    });
+    std::vector<double> spoiled = pole;
+    spoiled[30] = -1e-9;
+    check_throws("negative density", "negative", [&] { integrated_power(hz, spoiled, 1e6, 25e6); });
+    spoiled[30] = std::nan("");
+    check_throws("density not a number", "not a number", [&] { integrated_power(hz, spoiled, 1e6, 25e6); });
+    check_throws("densities short of the frequencies", "densities",
+                 [&] { integrated_power(hz, std::vector<double>(3, 1e-8), 1e6, 25e6); });
+
+    check_near(density_at(hz, flicker, 10e6), std::sqrt(1e-16), 1e-15, "density on a grid point");
+    check_near(density_at(hz, flicker, 25e6), std::sqrt(1e-9 / 25e6), 1e-15, "density between grid points");
+    check_throws("density outside the sweep", "outside", [&] { density_at(hz, flicker, 2e8); });
+
+    const Table table = read_noise_wrdata(case_file("noise_all.dat"));
+    check(table.names == std::vector<std::string>{"frequency", "inoise_spectrum", "onoise_spectrum"},
+          "noise table drops the repeated frequency");
+    check_near(table.column("onoise_spectrum").back(), 3e-8, 1e-20, "noise table values");
+    check_throws("noise table whose repeated frequency differs", "differs",
+                 [] { read_noise_wrdata(case_file("noise_scale_differs.dat")); });
+    check_throws("noise table without the repeated frequency", "not listed again",
+                 [] { read_noise_wrdata(case_file("rc_pulse.dat")); });
+}
+
+// a white noise1 table: three instances of power 4, 3 and 1 (units of 1e-18 V^2/Hz), one a MOSFET with its own
+// sources, one a kit resistor with a body and a head, and one more MOSFET
+Table noise_table(bool reversed, const std::vector<std::string>& dropped = {},
+                  const std::vector<std::pair<std::string, double>>& extra = {})
+{
+    const double unit = 1e-9;
+    std::vector<std::pair<std::string, double>> columns = {
+        {"inoise_spectrum", 5e-6},
+        {"onoise.m.xregulator.xn1.msky130_fd_pr__nfet_01v8", 2 * unit},
+        {"onoise.m.xregulator.xn1.msky130_fd_pr__nfet_01v8.1overf", 1.2 * unit},
+        {"onoise.m.xregulator.xn1.msky130_fd_pr__nfet_01v8.id", 1.6 * unit},
+        {"onoise_r.xregulator.xra.rbody", unit},
+        {"onoise_r.xregulator.xra.rbody_thermal", unit},
+        {"onoise_r.xregulator.xra.rhead", std::sqrt(2.0) * unit},
+        {"onoise_r.xregulator.xra.rhead_1overf", std::sqrt(2.0) * unit},
+        {"onoise.m.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt", unit},
+        {"onoise.m.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt.id", unit},
+        {"onoise_spectrum", std::sqrt(8.0) * unit},
+    };
+    columns.insert(columns.end(), extra.begin(), extra.end());
+    if (reversed)
+        std::reverse(columns.begin(), columns.end());
+    Table table;
+    table.names.push_back("frequency");
+    table.time = log_grid(1e5, 1e8, 20);
+    for (const auto& [name, density] : columns) {
+        if (std::find(dropped.begin(), dropped.end(), name) != dropped.end())
+            continue;
+        table.names.push_back(name);
+        table.columns.emplace_back(table.time.size(), density);
+    }
+    return table;
+}
+
+void test_noise_contributors()
+{
+    for (bool reversed : {false, true}) {
+        const std::string order = reversed ? " (reversed)" : "";
+        const NoiseBudget budget = noise_contributors(noise_table(reversed), 1e6, 25e6);
+        check_near(budget.total_v2, 8e-18 * 24e6, 1e-24, "noise total" + order);
+        check(budget.sources.size() == 3, "noise instances" + order);
+        if (budget.sources.size() != 3)
+            continue;
+        check(budget.sources[0].instance == "xregulator.xn1", "largest instance" + order);
+        check(budget.sources[1].instance == "xregulator.xra", "second instance, body and head" + order);
+        check(budget.sources[2].instance == "xbias.xm1", "third instance" + order);
+        check_near(budget.sources[0].share_pct, 50, 1e-6, "largest share" + order);
+        check_near(budget.sources[1].share_pct, 37.5, 1e-6, "second share" + order);
+        check_near(budget.sources[2].share_pct, 12.5, 1e-6, "third share" + order);
+        check_near(budget.accounted_pct, 100, 1e-6, "instances account for the total" + order);
+    }
+
+    check_throws("missed instance", "add up to", [] {
+        noise_contributors(noise_table(false, {"onoise.m.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt",
+                                               "onoise.m.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt.id"}),
+                           1e6, 25e6);
+    });
+    check_throws("garbled source name", "empty part",
+                 [] { noise_contributors(noise_table(false, {}, {{"onoise.m.xregulator..msky130", 0.0}}), 1e6, 25e6); });
+    check_throws("source name without an instance path", "no instance",
+                 [] { noise_contributors(noise_table(true, {}, {{"onoise.m.xn9", 0.0}}), 1e6, 25e6); });
+    check_throws("column that is no noise source", "no output noise source",
+                 [] { noise_contributors(noise_table(false, {}, {{"noise.m.xn9.m1", 0.0}}), 1e6, 25e6); });
+    check_throws("no total column", "onoise_spectrum",
+                 [] { noise_contributors(noise_table(false, {"onoise_spectrum"}), 1e6, 25e6); });
+}
+
 int main(int argc, char** argv)
 {
     if (argc < 2) {
@@ -826,6 +957,8 @@ int main(int argc, char** argv)
     run("worst signed", test_worst_signed);
     run("ratio steps", test_ratio_steps);
     run("frequency drift", test_frequency_drift);
+    run("noise integral", test_noise_integral);
+    run("noise contributors", test_noise_contributors);
 
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed > 0 ? 1 : 0;

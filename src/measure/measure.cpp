@@ -107,7 +107,9 @@ const std::vector<double>& Table::column(const std::string& name) const
     fail((path.empty() ? std::string("table") : path) + ": no column '" + name + "' (columns:" + known + ")");
 }
 
-Table read_wrdata(const std::string& path)
+namespace {
+
+Table read_table(const std::string& path, bool scale_listed)
 {
     std::error_code status;
     if (!std::filesystem::exists(path, status))
@@ -124,6 +126,7 @@ Table read_wrdata(const std::string& path)
     std::size_t width = 0;
     std::string line;
     std::size_t line_number = 0;
+    bool repeated = false;
 
     while (std::getline(file, line)) {
         ++line_number;
@@ -141,6 +144,12 @@ Table read_wrdata(const std::string& path)
                 fail(where + "the header names no vector after the scale");
             scale = unquote(fields[0]);
             table.names.push_back(scale);
+            if (scale_listed) {
+                if (fields.size() < 3 || unquote(fields[1]) != scale)
+                    fail(where + "the scale '" + scale + "' is not listed again after itself");
+                fields.erase(fields.begin() + 1);
+                repeated = true;
+            }
             for (std::size_t i = 1; i < fields.size(); ++i) {
                 std::string name = unquote(fields[i]);
                 if (name.empty())
@@ -157,6 +166,11 @@ Table read_wrdata(const std::string& path)
         }
 
         // data row
+        if (repeated) {
+            if (fields.size() < 2 || fields[1] != fields[0])
+                fail(where + "the repeated " + scale + " column differs from the scale");
+            fields.erase(fields.begin() + 1);
+        }
         if (fields.size() != width)
             fail(where + text(fields.size()) + " fields where the header has " + text(width));
         std::vector<double> row(width);
@@ -180,6 +194,18 @@ Table read_wrdata(const std::string& path)
         fail(path + ":" + text(line_number) + ": " + text(table.time.size()) +
              (table.time.size() == 1 ? " data row" : " data rows") + ", at least 2 are needed");
     return table;
+}
+
+}  // namespace
+
+Table read_wrdata(const std::string& path)
+{
+    return read_table(path, false);
+}
+
+Table read_noise_wrdata(const std::string& path)
+{
+    return read_table(path, true);
 }
 
 std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
@@ -820,5 +846,183 @@ FrequencyDrift frequency_drift(const std::vector<std::vector<double>>& first_hz,
     return drift;
 }
 
-}  // namespace lentick
+namespace {
 
+constexpr double widest_step_decades = 1.0 / 20;
+
+void check_spectrum(const std::vector<double>& hz, const std::vector<double>& density, const std::string& caller)
+{
+    if (hz.size() < 2 || density.size() != hz.size())
+        fail(caller + ": " + text(hz.size()) + " frequencies and " + text(density.size()) + " densities");
+    for (std::size_t k = 0; k < hz.size(); ++k) {
+        if (!std::isfinite(hz[k]) || !(hz[k] > 0) || (k > 0 && !(hz[k] > hz[k - 1])))
+            fail(caller + ": frequency " + text(hz[k]) + " Hz at point " + text(k) + " is not positive and rising");
+        if (!std::isfinite(density[k]) || density[k] < 0)
+            fail(caller + ": density " + text(density[k]) + " at " + text(hz[k]) + " Hz is negative or not a number");
+    }
+}
+
+// integral of S from x to y inside the segment [fa, fb], S = sa (f / fa)^slope there; a segment with a zero end is
+// taken as linear, since no power law passes through zero
+double segment_power(double fa, double fb, double sa, double sb, double x, double y)
+{
+    if (sa <= 0 || sb <= 0) {
+        auto at = [&](double f) { return sa + (sb - sa) * (f - fa) / (fb - fa); };
+        return 0.5 * (at(x) + at(y)) * (y - x);
+    }
+    const double slope = std::log(sb / sa) / std::log(fb / fa);
+    const double b = slope + 1;
+    // the integral of sa fa u^(b - 1) du from x / fa to y / fa, written with expm1 so that b near 0 (1/f) stays exact
+    auto from_fa = [&](double f) {
+        const double span = std::log(f / fa);
+        return std::abs(b * span) < 1e-12 ? span : std::expm1(b * span) / b;
+    };
+    return sa * fa * (from_fa(y) - from_fa(x));
+}
+
+}  // namespace
+
+double integrated_power(const std::vector<double>& hz, const std::vector<double>& density, double low_hz,
+                        double high_hz)
+{
+    check_spectrum(hz, density, "integrated_power");
+    if (!(low_hz > 0) || !(high_hz > low_hz))
+        fail("integrated_power: the band " + text(low_hz) + " to " + text(high_hz) + " Hz is empty");
+    if (hz.front() > low_hz * (1 + 1e-9) || hz.back() < high_hz * (1 - 1e-9))
+        fail("integrated_power: the sweep from " + text(hz.front()) + " to " + text(hz.back()) +
+             " Hz does not cover the band " + text(low_hz) + " to " + text(high_hz) + " Hz");
+
+    double power = 0;
+    for (std::size_t k = 1; k < hz.size(); ++k) {
+        const double x = std::max(hz[k - 1], low_hz), y = std::min(hz[k], high_hz);
+        if (!(y > x))
+            continue;
+        // ngspice prints frequencies to a few digits, so the step may read a hair over its nominal size
+        if (std::log10(hz[k] / hz[k - 1]) > widest_step_decades * (1 + 1e-4))
+            fail("integrated_power: the step from " + text(hz[k - 1]) + " to " + text(hz[k]) +
+                 " Hz is wider than 1/20 decade");
+        power += segment_power(hz[k - 1], hz[k], density[k - 1] * density[k - 1], density[k] * density[k], x, y);
+    }
+    return power;
+}
+
+double integrated_rms(const std::vector<double>& hz, const std::vector<double>& density, double low_hz,
+                      double high_hz)
+{
+    return std::sqrt(integrated_power(hz, density, low_hz, high_hz));
+}
+
+double density_at(const std::vector<double>& hz, const std::vector<double>& density, double f)
+{
+    check_spectrum(hz, density, "density_at");
+    if (!(f >= hz.front() * (1 - 1e-9)) || !(f <= hz.back() * (1 + 1e-9)))
+        fail("density_at: " + text(f) + " Hz is outside the sweep from " + text(hz.front()) + " to " +
+             text(hz.back()) + " Hz");
+    const std::size_t k = std::min<std::size_t>(
+        std::max<std::size_t>(static_cast<std::size_t>(std::lower_bound(hz.begin(), hz.end(), f) - hz.begin()), 1),
+        hz.size() - 1);
+    const double fa = hz[k - 1], fb = hz[k], da = density[k - 1], db = density[k];
+    if (da <= 0 || db <= 0)
+        return da + (db - da) * (f - fa) / (fb - fa);
+    return da * std::pow(db / da, std::log(f / fa) / std::log(fb / fa));
+}
+
+namespace {
+
+// the device of an output noise column, less its "onoise." or "onoise_" prefix; empty for other columns
+std::string noise_device(const std::string& column)
+{
+    const std::string prefix = "onoise";
+    if (column.rfind(prefix, 0) != 0 || column.size() <= prefix.size() + 1)
+        return "";
+    const char separator = column[prefix.size()];
+    if (separator != '.' && separator != '_')
+        return "";
+    return column.substr(prefix.size() + 1);
+}
+
+std::vector<std::string> dotted(const std::string& name)
+{
+    std::vector<std::string> parts;
+    std::size_t start = 0;
+    for (std::size_t at; (at = name.find('.', start)) != std::string::npos; start = at + 1)
+        parts.push_back(name.substr(start, at - start));
+    parts.push_back(name.substr(start));
+    return parts;
+}
+
+// the instance that holds a device: ngspice names a device inside subcircuits as its letter, the instance path and
+// its own name (m.xregulator.xn1.msky130_fd_pr__nfet_01v8), and every device of this project sits inside a kit
+// subcircuit, whose path is the instance
+std::string noise_instance(const std::string& device, const std::string& column)
+{
+    const std::vector<std::string> parts = dotted(device);
+    for (const std::string& part : parts)
+        if (part.empty())
+            fail("noise_contributors: the column '" + column + "' has an empty part in its name");
+    if (parts.size() == 1)
+        return device;
+    if (parts.front().size() != 1 || parts.size() < 3)
+        fail("noise_contributors: the column '" + column + "' names no instance in the form letter.path.device");
+    std::string instance = parts[1];
+    for (std::size_t k = 2; k + 1 < parts.size(); ++k)
+        instance += "." + parts[k];
+    return instance;
+}
+
+}  // namespace
+
+NoiseBudget noise_contributors(const Table& noise, double low_hz, double high_hz)
+{
+    NoiseBudget budget;
+    budget.total_v2 = integrated_power(noise.time, noise.column("onoise_spectrum"), low_hz, high_hz);
+    if (!(budget.total_v2 > 0))
+        fail("noise_contributors: no output noise in the band");
+
+    // a device's total, and its own sources beside it as the total's name and one more part after '.' or '_'
+    std::vector<std::string> devices;
+    for (std::size_t i = 1; i < noise.names.size(); ++i) {
+        const std::string& name = noise.names[i];
+        if (name == "onoise_spectrum" || name == "inoise_spectrum")
+            continue;
+        if (noise_device(name).empty())
+            fail("noise_contributors: the column '" + name + "' is no output noise source");
+        devices.push_back(name);
+    }
+    std::sort(devices.begin(), devices.end());
+    auto is_source_of_another = [&](const std::string& name) {
+        const std::size_t cut = name.find_last_of("._");
+        return cut != std::string::npos && std::binary_search(devices.begin(), devices.end(), name.substr(0, cut));
+    };
+
+    std::vector<NoiseSource> sources;
+    for (const std::string& name : devices) {
+        if (is_source_of_another(name))
+            continue;
+        const std::string instance = noise_instance(noise_device(name), name);
+        const double power = integrated_power(noise.time, noise.column(name), low_hz, high_hz);
+        auto found = std::find_if(sources.begin(), sources.end(),
+                                  [&](const NoiseSource& source) { return source.instance == instance; });
+        if (found == sources.end())
+            sources.push_back({instance, power, 0.0});
+        else
+            found->power_v2 += power;
+    }
+
+    double sum = 0;
+    for (NoiseSource& source : sources) {
+        source.share_pct = source.power_v2 / budget.total_v2 * 100;
+        sum += source.power_v2;
+    }
+    budget.accounted_pct = sum / budget.total_v2 * 100;
+    if (std::abs(budget.accounted_pct - 100) > 2)
+        fail("noise_contributors: the instances add up to " + text(budget.accounted_pct) +
+             " % of the output noise power, so a source is missed or counted twice");
+    std::sort(sources.begin(), sources.end(), [](const NoiseSource& a, const NoiseSource& b) {
+        return a.power_v2 != b.power_v2 ? a.power_v2 > b.power_v2 : a.instance < b.instance;
+    });
+    budget.sources = sources;
+    return budget;
+}
+
+}  // namespace lentick

@@ -166,3 +166,39 @@ FrequencyDrift frequency_drift(const std::vector<std::vector<double>>& first_hz,
                                const std::vector<std::vector<double>>& second_hz);
 
 }  // namespace lentick
+
+namespace lentick {
+
+// a noise plot written by wrdata with wr_singlescale and wr_vecnames from `all`, which lists the frequency vector
+// again after the scale; that copy is checked against the scale and dropped
+Table read_noise_wrdata(const std::string& path);
+
+// power (V^2) and rms of a noise density in V/rtHz over [low_hz, high_hz], exact where the power density is a power
+// law between neighbouring points. The sweep must reach both ends of the band at no more than 1/20 decade a step.
+double integrated_power(const std::vector<double>& hz, const std::vector<double>& density, double low_hz,
+                        double high_hz);
+double integrated_rms(const std::vector<double>& hz, const std::vector<double>& density, double low_hz,
+                      double high_hz);
+
+// the density at f, a power law between the neighbouring points
+double density_at(const std::vector<double>& hz, const std::vector<double>& density, double f);
+
+// every instance's share of the output noise power over a band, from the device columns of a noise1 plot
+// (onoise.m.X.Y.msky130_fd_pr__nfet_01v8 for the device in kit instance X.Y, with its sources .id, .1overf and so
+// on beside it, and onoise_r.X.Y.rbody for a kit resistor's body, with _thermal and _1overf); the instances' powers
+// must add up to onoise_spectrum's within 2 %
+struct NoiseSource {
+    std::string instance;
+    double power_v2 = 0.0;
+    double share_pct = 0.0;
+};
+
+struct NoiseBudget {
+    double total_v2 = 0.0;
+    double accounted_pct = 0.0;        // the instances' sum against the total
+    std::vector<NoiseSource> sources;  // largest first
+};
+
+NoiseBudget noise_contributors(const Table& noise, double low_hz, double high_hz);
+
+}  // namespace lentick
