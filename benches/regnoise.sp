@@ -44,7 +44,8 @@ op
 let op_vreg = v(vreg)
 let op_load = i(vsense)
 let op_vctrl = v(vctrl)
-print op_vreg op_load op_vctrl
+let op_supply = -i(vsupply)
+print op_vreg op_load op_vctrl op_supply
 run
 setplot noise1
 set wr_singlescale

@@ -32,6 +32,10 @@ constexpr double high_fraction = 1.30 / 1.80;
 
 constexpr double fit_step_v = 0.03;
 
+// the start steps and the fit runs lie within a few percent of the frequency expected there, so their runs are
+// bounded by this margin instead of the full range of the band, which takes about half the processor time
+constexpr double near_margin = 0.15;
+
 // block decks
 constexpr double pfd_reference_s = 2e-9;
 constexpr double hold_ohm = 10e6;
@@ -143,6 +147,7 @@ Calibration calibrate(const Bench& bench, double target_hz) {
     };
     const BandTrim trim = search_band(bench.vdd, target_hz, at_vmid, at_gain);
     Calibration result;
+    result.target_hz = target_hz;
     result.band = trim.band;
     result.kvco_hz_per_v = trim.kvco_hz_per_v;
     result.icp_code = trim.icp_code;
@@ -153,7 +158,9 @@ Calibration calibrate(const Bench& bench, double target_hz) {
     double v_a = vmid, f_a = f_mid, v_b = v_gain, f_b = f_gain;
     for (int step = 0; step < start_refinements; ++step) {
         const double v_next = v_a + std::log(target_hz / f_a) / std::log(f_b / f_a) * (v_b - v_a);
-        const double f_next = ring_frequency(bench, result.band, v_next, "start_step" + std::to_string(step));
+        const double f_next = ring_point(bench, result.band, v_next, "start_step" + std::to_string(step),
+                                         (1 - near_margin) * target_hz, (1 + near_margin) * target_hz)
+                                  .frequency_hz;
         std::printf("start search: %.1f MHz at %.4f V\n", f_next / 1e6, v_next);
         if (std::abs(f_next - target_hz) < std::abs(f_b - target_hz)) { v_a = v_b; f_a = f_b; }
         v_b = v_next;
@@ -297,7 +304,9 @@ OscillatorFit fit_oscillator(const Bench& bench, const Calibration& calibration)
     RingPoint fit_points[3];
     for (int k = 0; k < 3; ++k) {
         const double vctrl = calibration.vctrl_start + (k - 1) * fit_step_v;
-        const RingPoint point = ring_point(bench, calibration.band, vctrl, "fit" + std::to_string(k));
+        const double expected_hz = calibration.target_hz + calibration.kvco_hz_per_v * (k - 1) * fit_step_v;
+        const RingPoint point = ring_point(bench, calibration.band, vctrl, "fit" + std::to_string(k),
+                                           (1 - near_margin) * expected_hz, (1 + near_margin) * expected_hz);
         vreg[k] = point.vreg_v;
         log_frequency[k] = std::log(point.frequency_hz);
         current[k] = point.current_a;

@@ -25,6 +25,7 @@ struct Calibration {
     int icp_code = 0;
     double kvco_hz_per_v = 0.0;
     double vctrl_start = 0.0;
+    double target_hz = 0.0;
 };
 
 // the start-up table, the band search and the gain trim as the control logic performs them (choose_band), on ring

@@ -73,6 +73,7 @@ int regnoise_bench(const Bench& bench) {
         throw MeasureError("the noise run did not solve on the sparse solver alone, see " + folder + "/run.log");
 
     const double vreg = printed(log, "op_vreg"), load = printed(log, "op_load"), vctrl = printed(log, "op_vctrl");
+    const double supply = printed(log, "op_supply");
     std::printf("operating point: vreg %.4f V against %.4f V in the ring runs, load %.3f mA, vctrl %.4f V\n", vreg,
                 fit.vreg_start, load * 1e3, vctrl);
     if (std::abs(vreg - fit.vreg_start) > vreg_tolerance_v)
@@ -107,6 +108,7 @@ int regnoise_bench(const Bench& bench) {
     print_figure("load_ma", current_a * 1e3);
     print_figure("load_ms", conductance_s * 1e3);
     print_figure("load_ff", fit.capacitance_f * 1e15);
+    print_figure("bias_regulator_ua", (supply - load) * 1e6);
     print_figure("calibration_cpu_s", calibration_cpu);
     print_figure("fit_cpu_s", fit_cpu);
     print_figure("noise_cpu_s", noise_cpu);
