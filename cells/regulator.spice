@@ -9,7 +9,13 @@ xpi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 xrpf pbias pfilt vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 390 kohm, gate load only
 xcpf vdd pfilt sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ about 3.2 pf
 xpb nb pfilt vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of the pbias device, 10 ua
-xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ wide, so the tail sinks keep a low saturation voltage
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ wide, low saturation voltage
+xpt nt pfilt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ four pbias copies, about 32 ua at tt
+xnt nt nt ntb vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ pair b sink reference, at the sinks' density
+xrntb ntb vss vss sky130_fd_pr__res_high_po w=1.41 l=25  $ 0.23 v at tt, 0.29 v at slow
+xpta nta pfilt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ matches xpt
+xnta nta nta ntaa vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61  $ pair a sink reference, at the sinks' density
+xrnta ntaa vss vss sky130_fd_pr__res_high_po w=1.41 l=4  $ sets pair a's sinks to pair b's current within 3 %
 
 * fixed point
 * vfix blends a flat branch and a branch that rises with temperature, 1 to 3, so that it rises by 0.07 v at slow,
@@ -30,49 +36,68 @@ xrs fixraw vfix vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 390 kohm, ga
 xcf vfix vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ about 4 pf, with xrs a 100 khz pole, vfix ripple -42 to -47 db at 1 mhz
 
 * pair a, vreg against vctrl
-* both pairs are degenerated so that neither switches fully at 0.37 v of imbalance, and the loop settles halfway
-xm1a fold1 vreg sa1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ lvt, source above the sink's knee at vctrl 0.665 v
-xm2a fold2 vctrl sa2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ matches xm1a
-xra sa1 sa2 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ about 20 kohm, linear past 0.4 v
-xs1a sa1 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ 20 ua, twice xnb
-xs2a sa2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ matches xs1a
+* both pairs are degenerated so that neither switches fully at 0.44 v of imbalance, and the loop settles halfway.
+* every sink has a resistor in its source, so its noise is about that of the resistor and not that of the device.
+* pair a's sinks keep only 0.05 v of it, because sa2 falls to about 0.13 v at the bottom of the window.
+xm1a fold1 vreg sa1 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=30 ad=44.95 as=44.95 pd=319 ps=319  $ 500 ua, weak inversion for gm
+xm2a fold2 vctrl sa2 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=30 ad=44.95 as=44.95 pd=319 ps=319  $ matches xm1a, about 0.18 pf on vctrl
+xra sa1 sa2 vss sky130_fd_pr__res_high_po w=2.26 l=6  $ about 1.2 kohm, i r 0.6 v at tt and 0.8 v at slow
+xs1a sa1 nta ta1 vss sky130_fd_pr__nfet_01v8 w=1440 l=1 nf=144 ad=209.8 as=209.8 pd=1482 ps=1482  $ 500 ua at tt, wide for a low knee at vctrl 0.665 v
+xrta1 ta1 vss vss sky130_fd_pr__res_high_po w=12.4 l=2  $ about 100 ohm, 0.05 v, all that sa2 leaves at the bottom of the window
+xs2a sa2 nta ta2 vss sky130_fd_pr__nfet_01v8 w=1440 l=1 nf=144 ad=209.8 as=209.8 pd=1482 ps=1482  $ matches xs1a
+xrta2 ta2 vss vss sky130_fd_pr__res_high_po w=12.4 l=2  $ matches xrta1
 
 * pair b, vreg against vfix
-xm1b fold1 vreg sb1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ matches xm1a
-xm2b fold2 vfix sb2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ matches xm1a
-xrb sb1 sb2 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ matches xra
-xs1b sb1 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ matches xs1a
-xs2b sb2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ matches xs1a
+xm1b fold1 vreg sb1 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=30 ad=44.95 as=44.95 pd=319 ps=319  $ matches xm1a
+xm2b fold2 vfix sb2 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=30 ad=44.95 as=44.95 pd=319 ps=319  $ matches xm1a
+xrb sb1 sb2 vss sky130_fd_pr__res_high_po w=2.26 l=6  $ matches xra
+xs1b sb1 nt tb1 vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=36 ad=53.65 as=53.65 pd=380.7 ps=380.7  $ 490 ua at tt, its noise is mostly that of xrtb1
+xrtb1 tb1 vss vss sky130_fd_pr__res_high_po w=2.61 l=2  $ about 480 ohm
+xs2b sb2 nt tb2 vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=36 ad=53.65 as=53.65 pd=380.7 ps=380.7  $ matches xs1b
+xrtb2 tb2 vss vss sky130_fd_pr__res_high_po w=2.61 l=2  $ matches xrtb1
 
 * folded cascode
 * the fold keeps the vfix side's drains near vdd, so the output can pull the pass gate down to 0.3 v
-xnp pp nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ 10 ua
-xpp pp pp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ reference of the fold sources
+xnp pp nt npr vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of xnt
+xrnp npr vss vss sky130_fd_pr__res_high_po w=1.41 l=25  $ matches xrntb
+xpp pp pp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=43 l=1 nf=1 ad=12.47 as=12.47 pd=86.58 ps=86.58  $ reference of the fold sources
 xnc pc nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ 10 ua
-xpc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ narrow, holds the fold nodes 0.2 to 0.35 v below vdd
-xf1 fold1 pp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74  $ 50 ua, 40 ua to the pairs and 10 ua to the cascode
-xf2 fold2 pp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74  $ matches xf1
-xc1 low1 pc fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ cascode
-xc2 gate pc fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87  $ matches xc1
-xn1 low1 low1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output mirror, short for a pole far above the loop's crossover
-xn2 gate low1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches xn1
+xpc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ narrow, holds the fold nodes 0.2 to 0.3 v below vdd
+xrpc pc pcf vss sky130_fd_pr__res_high_po w=0.35 l=100  $ about 100 kohm, gate load only
+xcpc vdd pcf sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pf with xrpc, a pole near 1 mhz
+xf1 fold1 pp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1560 l=1 nf=156 ad=227.7 as=227.7 pd=1616 ps=1616  $ 1.06 ma at tt, 40 to 65 ua of it to the cascode
+xf2 fold2 pp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1560 l=1 nf=156 ad=227.7 as=227.7 pd=1616 ps=1616  $ matches xf1
+xc1 low1 pcf fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1  $ cascode, wide for a fold pole above the loop
+xc2 gate pcf fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1  $ matches xc1
+xn1 low1 low1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ output mirror, long for flicker, knee under 0.25 v at slow
+xn2 gate low1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ matches xn1
 
 * pass device
-* the gate is the dominant pole. the miller capacitor compensates in proportion to the pass device's gain, so it
-* damps the loop where the device is saturated and leaves the bandwidth where it is in triode at the top of slow.
+* the gate is the dominant pole, set by the capacitor to vdd and the miller capacitor together. above about 200 mhz
+* the pairs' source capacitance bypasses their degeneration, and a miller capacitor alone then left 2 to 4 db of
+* peaking.
 xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=30 ad=22.475 as=22.475 pd=163.99 ps=163.99  $ lvt, 1.5 ma across 0.35 v at the top of slow
-xcm vreg gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 60 ff, peaking under 0.5 db at every corner
+xcm vreg gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 0.2 pf
+xcg vdd gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ about 5 pf, keeps peaking under 0.5 db with the faster pairs
 
 * off state
 xoff1 gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds the pass device off
 xoff2 vreg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls vreg to vss when off
-xoff3 nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, removes the tail and fold currents
+xoff5 nta enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, removes the tails of pair a
+xoff4 nt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, removes the tails of pair b and the fold current
+xoff3 nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, removes the bias of vfix and the cascode
 
 * wire load
 cw_enb enb vss 1.6f
 cw_en en vss 1.2f
 cw_pfilt pfilt vss 1.2f
 cw_nb nb vss 4.4f
+cw_nt nt vss 4.4f
+cw_nta nta vss 4.4f
+cw_ntb ntb vss 1.2f
+cw_ntaa ntaa vss 1.2f
+cw_npr npr vss 1.2f
+cw_pcf pcf vss 2.0f
 cw_pv pv vss 1.6f
 cw_flat flat vss 1.6f
 cw_flatmid flatmid vss 1.2f
@@ -85,6 +110,10 @@ cw_sa1 sa1 vss 1.2f
 cw_sa2 sa2 vss 1.2f
 cw_sb1 sb1 vss 1.2f
 cw_sb2 sb2 vss 1.2f
+cw_ta1 ta1 vss 1.2f
+cw_ta2 ta2 vss 1.2f
+cw_tb1 tb1 vss 1.2f
+cw_tb2 tb2 vss 1.2f
 cw_pp pp vss 2.0f
 cw_pc pc vss 2.0f
 cw_fold1 fold1 vss 1.6f
