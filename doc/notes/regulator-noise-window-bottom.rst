@@ -22,4 +22,8 @@ Fix
 
 Pair a has a sink reference of its own. Its sinks are twice as wide and keep 0.05 V across their resistors, so
 they stay saturated down to about 0.12 V. The transfer at 0.665 V is now 7 to 11 mV below the old one, and within
-5 mV from 0.79 V up. Pair a's sinks give about 14 uV of the noise at tt instead of 10 uV.
+5 mV from 0.79 V up. Pair a's sinks give about 14 uV of the noise at tt instead of 10 uV. The vco bench then gives
+a ring gain of 1.23 /V at tt and 1.45 /V at slow (runs ``build/try/rn-q4-vco-tt`` and ``-slow``, the regulator of
+revision 3617f62 on c11dfed, schematic). Both meet the 2.0 /V of ``ring_gain`` but stay above the 1.14 and 1.05 /V
+of the old regulator, because the remaining bend falls on the bench's short step from 0.665 to 0.70 V. A smaller
+drop in pair a's sinks did not move the point at 0.665 V and added noise at slow.

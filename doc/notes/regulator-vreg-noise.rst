@@ -21,5 +21,20 @@ dominates: 14 to 17 % is the largest share.
 Fix
 ---
 
-Not fixed on this branch, which only adds the bench. The regulator is being redesigned on a separate branch, and
-the row stays unmet until that design is measured here.
+The regulator was redesigned for more transconductance per unit of noise current. Both pairs run at about 500 uA
+a side on 1.2 kohm of degeneration, every tail sink has a res_high_po in its source, and the gate's dominant pole
+comes from a capacitor to ``vdd`` (``regulator-noise-sinks.rst``, ``regulator-noise-peaking.rst`` and
+``regulator-noise-window-bottom.rst``). The regnoise bench gives the figures below (runs
+``build/try/rn-regnoise-tt``, ``-slow`` and ``-fast`` of revision 3617f62, schematic).
+
+====== ======= ============================================== ==================
+corner noise   largest contributors                           bias and regulator
+====== ======= ============================================== ==================
+tt     52.3 uV ``xf1`` 20.0 %, ``xf2`` 17.2 %, ``xn2`` 9.4 %  2.73 mA
+slow   67.2 uV ``xf1`` 20.5 %, ``xf2`` 18.5 %, ``xn2`` 10.0 % 2.91 mA
+fast   42.1 uV ``xf1`` 19.4 %, ``xf2`` 15.8 %, ``xn2`` 8.8 %  2.62 mA
+====== ======= ============================================== ==================
+
+The row's 70 uV is met at every corner. The 55 uV aimed at for margin is missed at slow, where the fold sources
+give about 43 uV together. Their drains sit 0.25 to 0.3 V below ``vdd``, so their gm/I cannot fall below about 8,
+and only more pair current would lower them further.
