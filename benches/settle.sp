@@ -57,6 +57,8 @@ cw_fb fb vss 10f
 .save v(ref) v(fb) v(vctrl) v(xfilter.c1top) v(vreg) v(slip)
 * a tight truncation tolerance, so that the pfd pulses and feedback edges are resolved with a long step between
 .options trtol=1
+* the sparse solver, because KLU takes about 26 newton iterations a time point on the regulator's wide pairs here
+.options sparse
 .tran 10p {tstop} 0 {tmax}
 
 .control

@@ -16,9 +16,9 @@ xc1g c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1h c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1i c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
-* C2 is 0.95 pF less the measured load on vctrl at tt: regulator input 190 fF, pump 10 fF, these switches
-* 3 fF and the 10 fF wire estimate, 213 fF in all, which leaves 0.74 pF drawn.
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=19.31 l=19.31
+* C2 is 0.95 pF less the load on vctrl at tt: the regulator's input pairs about 0.7 pF at 10 mhz, the pump
+* 10 fF, these switches 3 fF and the 10 fF wire estimate, which leaves about 0.14 pF drawn.
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
 
 * preset decode, minimum-size gates
 xi1n p1b preset1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -38,9 +38,9 @@ xcf vfix vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ about 4 pf, with xrs a 100 
 * pair a, vreg against vctrl
 * both pairs are degenerated so that neither switches fully at 0.44 v of imbalance, and the loop settles halfway.
 * every sink has a resistor in its source, so its noise is about that of the resistor and not that of the device.
-* pair a's sinks keep only 0.05 v of it, because sa2 falls to about 0.13 v at the bottom of the window.
-xm1a fold1 vreg sa1 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=30 ad=44.95 as=44.95 pd=319 ps=319  $ 500 ua, weak inversion for gm
-xm2a fold2 vctrl sa2 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=30 ad=44.95 as=44.95 pd=319 ps=319  $ matches xm1a, about 0.18 pf on vctrl
+* pair a's sinks keep only 0.05 v of it, because sa2 sits lowest at the bottom of the window.
+xm1a fold1 vreg sa1 vss sky130_fd_pr__nfet_01v8_lvt w=900 l=0.35 nf=90 ad=134.85 as=134.85 pd=957 ps=957  $ 500 ua, wide for a low vgs, so that pair a's sinks stay saturated at the bottom of the window
+xm2a fold2 vctrl sa2 vss sky130_fd_pr__nfet_01v8_lvt w=900 l=0.35 nf=90 ad=134.85 as=134.85 pd=957 ps=957  $ matches xm1a, about 0.7 pf on vctrl at 10 mhz
 xra sa1 sa2 vss sky130_fd_pr__res_high_po w=2.26 l=6  $ about 1.2 kohm, i r 0.6 v at tt and 0.8 v at slow
 xs1a sa1 nta ta1 vss sky130_fd_pr__nfet_01v8 w=1440 l=1 nf=144 ad=209.8 as=209.8 pd=1482 ps=1482  $ 500 ua at tt, wide for a low knee at vctrl 0.665 v
 xrta1 ta1 vss vss sky130_fd_pr__res_high_po w=12.4 l=2  $ about 100 ohm, 0.05 v, all that sa2 leaves at the bottom of the window
@@ -48,8 +48,8 @@ xs2a sa2 nta ta2 vss sky130_fd_pr__nfet_01v8 w=1440 l=1 nf=144 ad=209.8 as=209.8
 xrta2 ta2 vss vss sky130_fd_pr__res_high_po w=12.4 l=2  $ matches xrta1
 
 * pair b, vreg against vfix
-xm1b fold1 vreg sb1 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=30 ad=44.95 as=44.95 pd=319 ps=319  $ matches xm1a
-xm2b fold2 vfix sb2 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=30 ad=44.95 as=44.95 pd=319 ps=319  $ matches xm1a
+xm1b fold1 vreg sb1 vss sky130_fd_pr__nfet_01v8_lvt w=900 l=0.35 nf=90 ad=134.85 as=134.85 pd=957 ps=957  $ matches xm1a
+xm2b fold2 vfix sb2 vss sky130_fd_pr__nfet_01v8_lvt w=900 l=0.35 nf=90 ad=134.85 as=134.85 pd=957 ps=957  $ matches xm1a
 xrb sb1 sb2 vss sky130_fd_pr__res_high_po w=2.26 l=6  $ matches xra
 xs1b sb1 nt tb1 vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=36 ad=53.65 as=53.65 pd=380.7 ps=380.7  $ 490 ua at tt, its noise is mostly that of xrtb1
 xrtb1 tb1 vss vss sky130_fd_pr__res_high_po w=2.61 l=2  $ about 480 ohm

@@ -12,15 +12,18 @@ deg of ``phase_margin``, and a largest bandwidth of 3.62 MHz, where the old regu
 Cause
 -----
 
-Not established. The regulator's own pole in the model moved up (108 MHz at slow, 170 MHz at tt), which should
-add phase, and its gain from ``vctrl`` stays at 0.49 V/V. The bandwidth rises with the oscillator's gain, and the
-vco bench at slow gives a ring gain of 1.45 /V against 1.05 /V before, from the bend that is left at the bottom of
-the window (``regulator-noise-window-bottom.rst``). That is the likely cause, but no run has separated it from the
-larger input capacitance on ``vctrl`` (1.22 pF in the model at slow, 1.14 pF at tt), which was matched by a
-smaller C2 at tt only.
+Pair a's sinks left saturation at the bottom of the window. At slow and 0.665 V on ``vctrl`` the ``vctrl`` side's
+source sat at 0.14 V, and with 0.06 V across its degeneration resistor the sink kept 0.078 V against a saturation
+voltage of 0.098 V (scratch operating point on the regnoise bench's load). Its current then fell with ``vctrl``,
+which adds to the pair's own transconductance on that side only, so the regulator's slope from ``vctrl`` to ``vreg``
+rose from 0.49 to 0.68 below about 0.72 V (0.52 with the old regulator). The band table then accepted band 1 at
+N = 7 at 0.723 V, where the ring's local gain is 18 % above the trim's chord, and that case set the 53.9 deg.
 
 Fix
 ---
 
-Not applied. The bottom of the transfer needs a sink on the ``vctrl`` side that stays saturated at about 0.13 V
-with a resistor drop, or a pair whose source sits higher at 0.665 V, without the noise of an undegenerated sink.
+The four pair devices are three times as wide and at 0.35 um instead of 0.5 um (900 um), which lowers their
+gate-source voltage by about 40 mV at slow and keeps the slope within 0.03 of the old regulator's down to 0.68 V.
+Their input capacitance is about 0.7 pF at 10 MHz, taken out of the drawn C2, which is now about 0.14 pF. The model
+bench then gives 58.3 deg at slow and 59.2 deg at tt (runs ``build/try/w9-model-slow`` and ``w9-model-tt``,
+schematic), and the regnoise bench 68.2 uV at slow (run ``build/try/w9-regnoise-slow``).
