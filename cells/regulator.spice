@@ -32,8 +32,8 @@ xdr vss vss risingmid risingmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0
 xrbf flat fixraw vss sky130_fd_pr__res_high_po w=0.35 l=300  $ about 300 kohm, weight 3 of 4 to the rising branch
 xrbr rising fixraw vss sky130_fd_pr__res_high_po w=0.35 l=100  $ about 100 kohm, draws well under 1 ua from either branch
 xcf0 fixraw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pf
-xrs fixraw vfix vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 390 kohm, gate load only
-xcf vfix vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ about 4 pf, with xrs a 100 khz pole, vfix ripple -42 to -47 db at 1 mhz
+xrs fixraw vfix vss sky130_fd_pr__res_high_po w=0.35 l=100  $ about 100 kohm, gate load only
+xcf vfix vss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  $ about 16 pf, with xrs a 100 khz pole; low impedance, because the wide pair b couples the supply ripple into vfix
 
 * pair a, vreg against vctrl
 * both pairs are degenerated so that neither switches fully at 0.44 v of imbalance, and the loop settles halfway.
