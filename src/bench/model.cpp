@@ -100,6 +100,10 @@ std::vector<double> sweep_points(double vlo, double vmid, double vhi) {
 
 }  // namespace
 
+// 16-cycle runs, whose last 9 cycles give the frequency to far better than the table's gains need, at about 60 %
+// of the processor time of full runs
+constexpr std::size_t table_cycles = 16;
+
 std::vector<RingCurve> measure_ring(const Bench& bench, const std::vector<double>& volts, const std::string& prefix) {
     std::vector<Curve> curves;
     for (int band = 0; band < band_count; ++band) {
@@ -110,14 +114,15 @@ std::vector<RingCurve> measure_ring(const Bench& bench, const std::vector<double
             RingPoint point{};
             if (k > 0) {
                 const double last = curve.hz.back();
-                point = ring_point(bench, band, volts[k], run, 0.9 * last,
-                                   1.05 * last * std::exp(1.6 * (volts[k] - volts[k - 1])));
+                point = ring_point_short(bench, band, volts[k], run, 0.9 * last,
+                                         1.05 * last * std::exp(1.6 * (volts[k] - volts[k - 1])), table_cycles);
             } else if (band > 0) {
                 const double above = curves.back().hz.front();
-                point = ring_point(bench, band, volts[k], run, 0.8 * above * (1 + 0.2857 * (band - 1)) / (1 + 0.2857 * band),
-                                   1.05 * above);
+                point = ring_point_short(bench, band, volts[k], run,
+                                         0.8 * above * (1 + 0.2857 * (band - 1)) / (1 + 0.2857 * band), 1.05 * above,
+                                         table_cycles);
             } else {
-                point = ring_point(bench, band, volts[k], run);
+                point = ring_point_short(bench, band, volts[k], run, table_cycles);
             }
             if (k > 0 && !(point.frequency_hz > curve.hz.back()))
                 throw MeasureError(run + ": the ring frequency does not rise with vctrl");

@@ -140,7 +140,7 @@ CI prints.
 | `pfd` | vdd vss ref fb up upb dn dnb | tri-state PFD of two kit flip-flops with a delayed reset |
 | `pump` | vdd vss up upb dn dnb en icp4..icp0 nbias vctrl | current-steering pump, Icp = code x 2.5 uA, unit set by vdd over a resistor matched to the filter's |
 | `filter` | vdd vss vctrl preset1 preset0 | R = 8 kohm, C1 = 45 pF, C2 = 0.95 pF with parasitics, buffered presets Vlo, Vmid, Vhi |
-| `regulator` | vdd vss en vctrl pbias vreg | OTA with two degenerated input pairs and a PMOS pass device, vreg = (vctrl + vfix) / 2, with vfix from the bias current blended from a flat branch and one that rises with temperature, 1.31 to 1.45 V over the corners and -40 to 125 C (`doc/oscillator_transfer.rst`) |
+| `regulator` | vdd vss en vctrl pbias vreg | folded-cascode OTA with two degenerated input pairs at about 0.5 mA a side on resistor-degenerated tail sinks, for low noise on vreg, and a PMOS pass device, vreg = (vctrl + vfix) / 2, with vfix from the bias current blended from a flat branch and one that rises with temperature, 1.31 to 1.45 V over the corners and -40 to 125 C (`doc/oscillator_transfer.rst`) |
 | `ring` | vreg vss b0..b5 clk clkb | three pseudo-differential stages and their buffers (`ring_buffer`) |
 | `bands` | vreg vss node band2..band0 | 3-bit switched MIM bank, one a ring node |
 | `cml_div2` | vdd vss clk clkb ip in qp qn nbias | injection-locked CML divide-by-2 |
@@ -187,7 +187,7 @@ failed is on the pending list.
 | `benches/` | ngspice testbench templates, the logic bench's script, and the settle run's fitted oscillator under `benches/behavioural/` |
 | `rtl/` | the control logic in SystemVerilog, one module a file |
 | `model/` | the event-driven loop model around the Verilated logic, and the logic bench's cases |
-| `src/measure/` | measurement of crossings, frequency, band overlap, phase error, lock and power |
+| `src/measure/` | measurement of crossings, frequency, band overlap, phase error, lock, power and integrated noise |
 | `src/loop/` | the loop equations, the gain trim, the band guard, the centred band choice and the temperature drift cases |
 | `src/bench/` | the bench driver that `signoff` runs for each bench and corner |
 | `src/locking_range/` | the CML divider's locking-range analysis and sweep |
