@@ -1,15 +1,17 @@
 CPU tally of CI
 ===============
 
-The figures below come from one ``bash .ci/run`` of revision a27ef66 in a clean clone beside the project with an
-empty HOME (2026-12-23, schematic with estimated wire loads). CI took 2170 s of wall time on 8 cores, while
-``make crossings`` with four jobs and ``make tuning`` ran beside it for part of that time, and
-9121 s of user time and 178 s of system time, 9298 CPU seconds in all, against the 10,000 allowed. That misses
-the 9,000 aimed at by about 300 s, part of which may be the load of the runs beside it (not measured alone). ``signoff run`` spent 642 s of wall time on the three planted faults.
+The figures below come from one ``bash .ci/run`` of revision 8b03dd3 in a clean clone beside the project with an
+empty HOME (2026-12-23, schematic with estimated wire loads), with nothing else running. CI took 1749 s of wall time
+on 8 cores, and 9899 s of user time and 193 s of system time, 10,091 CPU seconds in all. That misses the 10,000
+allowed and the 9,500 that the regulator-noise work asked for. ``signoff run`` spent 576 s of wall time on the three
+planted faults.
 
-Every bench runs on ngspice's KLU solver, which took the lock bench at tt from 733 to 538 CPU s with equal figures
-(runs ``build/try/lock-sparse`` and ``build/try/lock-klu`` of revision 282d29d). The pump bench runs each sample at
-the trim's lowest code without a band search, and the drift bench takes 12-cycle ring runs.
+Every bench runs on ngspice's KLU solver except the regnoise deck and the lock bench's settle run, which select the
+sparse solver (``doc/notes/settle-klu-iterations.rst``). The calibration's start steps and the oscillator fit runs
+are bounded to 15 % about the frequency expected there, and the model bench takes 16-cycle ring runs for its tuning
+table (286 instead of 340 CPU s at tt). The benches ran 5 to 15 % slower in this run than in the CI run of bc3d321
+an hour earlier on the same machine (lock 598 against 539 CPU s at tt), which was not traced.
 
 Benches
 -------
@@ -19,16 +21,17 @@ Each bench prints the processor time of its ngspice runs as ``cpu_s``. The prese
 ========= ======= ======= ======= ====================================================================
 bench     tt      slow    fast    budget
 ========= ======= ======= ======= ====================================================================
-lock      545     492     558     20 minutes a corner
-agree     465     409     459     20 minutes a corner aimed at, 30 allowed
-model     337     351     366     20 minutes
-ripple    225     174     285     the bench's minutes in signoff/lentick.toml
-vco       175     197     251     the bench's minutes in signoff/lentick.toml
-ratio     236     221     254     the bench's minutes in signoff/lentick.toml
-divider   169     158     185     the bench's minutes in signoff/lentick.toml
-drift     166     160     167     the bench's minutes in signoff/lentick.toml
-cml       93      85      105     the bench's minutes in signoff/lentick.toml
-pump      152                     20 samples at tt only, 7 to 9 s each
+lock      598     577     672     20 minutes a corner
+agree     513     457     524     20 minutes a corner aimed at, 30 allowed
+ratio     280     279     304     the bench's minutes in signoff/lentick.toml
+model     257     262     289     20 minutes
+ripple    229     184     277     the bench's minutes in signoff/lentick.toml
+vco       179     195     253     the bench's minutes in signoff/lentick.toml
+divider   211     193     224     the bench's minutes in signoff/lentick.toml
+drift     192     183     198     the bench's minutes in signoff/lentick.toml
+cml       103     91      99      the bench's minutes in signoff/lentick.toml
+regnoise  76      63      71      10 minutes
+pump                              20 samples at tt only; its cpu_s was not read from this run
 ========= ======= ======= ======= ====================================================================
 
 All figures are CPU seconds.

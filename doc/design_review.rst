@@ -445,8 +445,9 @@ whole transistor loop was run at tt outside CI, and the regulator's output noise
      - high
      - The project's row ``regulator_noise``, at most 70 uV at the lock point of a 1200 MHz ring at every corner,
        and a regulator redesigned for it.
-     - Not built yet: the ``regnoise`` bench and the row belong to the next piece of work, and the case is on the
-       pending list (``review_regulator_noise``).
+     - ``regnoise`` bench (``regulator_noise``: 52.1, 67.4 and 41.8 uV at tt, slow and fast, CI run of 8b03dd3,
+       schematic; the fold sources xf1 and xf2 now give 35 to 38 % of it). The redesign left the lock bench's hold
+       charge at slow outside its tolerance (``lock_corners`` pending, ``doc/notes/lock-hold-charge-slow.rst``).
    * - V3
      - CI took about 37 minutes of wall time on 8 cores and about 10,600 CPU seconds, about 90 minutes on a 2-core
        machine before the layout, flow and noise runs.
@@ -501,7 +502,8 @@ landing, and worked concrete cases by hand.
        a 1.9 MHz pole in the loop, and the fold sources alone give about 100 uV.
      - high
      - The resistor pair is ruled out and the two-pair OTA is kept; the noise redesign is the next piece of work.
-     - ``regnoise`` bench, not built yet (``review_regulator_noise`` on the pending list).
+     - ``regnoise`` bench of the CI run of 8b03dd3: pairs at 0.5 mA a side on 1.2 kohm (I R 0.6 V at tt, 0.8 V at
+       slow), no resistor pair on ``vctrl``.
    * - G4
      - The benches calibrated through their own C++ search, which would keep the old band choice while the RTL
        took the centred one, so lock, agreement and noise would be judged at a lock point the product never uses.

@@ -21,7 +21,9 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (no block is drawn yet), or from the loop model
-on block measurements of that schematic, and each names its run. Unless a line says otherwise they come from one
+on block measurements of that schematic, and each names its run. The supply_ripple, regulator_noise and
+lock_corners rows come from `bash .ci/run` of revision 8b03dd3 (2026-12-23, 1749 s wall, 10,091 CPU s, SIGNOFF OPEN
+with lock_corners pending at slow), which also moved the other figures slightly (`doc/cpu_tally.rst`). Unless a line says otherwise the rest come from one
 `bash .ci/run` of revision a27ef66 in a clean clone beside the project (2026-12-23, 2170 s of wall time on 8 cores,
 with `make crossings` and `make tuning` running beside it for part of that time), which ended in SIGNOFF OPEN with
 the three planted faults caught. The CPU time of every bench and fault is in `doc/cpu_tally.rst`.
@@ -32,7 +34,8 @@ the three planted faults caught. The CPU time of every bench and fault is in `do
 | ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1719.5 | 1376.5 | 2100.7 |
 | band_overlap (`vco.overlap_pct`) | at least 10% | 56.5 | 44.7 | 65.3 |
 | ring_gain (`vco.gain_max_per_v`, the project's own row) | at most 2.0 /V | 1.14 | 1.05 | 1.23 |
-| supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.099 | 0.084 | 0.123 |
+| supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.109 | 0.112 | 0.114 |
+| regulator_noise (`regnoise.vreg_uv`, the project's own row) | at most 70 uV from 1 to 25 MHz | 52.1 | 67.4 | 41.8 |
 | cml_low (`cml.fin_lo_mhz`) | at most 540 MHz | 250 (end of sweep) | 250 (end of sweep) | 250 (end of sweep) |
 | cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1851.8 | 1521.0 | 2500.0 |
 | preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 74.0 | 86.3 | 57.6 |
@@ -41,7 +44,7 @@ the three planted faults caught. The CPU time of every bench and fault is in `do
 | detector_threshold_low (`detector.threshold_min_ps`, the project's own row) | at least 150 ps | 272.4 | 352.5 | 204.9 |
 | detector_threshold_high (`detector.threshold_max_ps`, the project's own row) | at most 450 ps | 277.4 | 357.4 | 209.2 |
 | lock_typical (`lock.locked`) | 1 at tt | 1 |  |  |
-| lock_corners (`lock.locked`) | 1 | 1 | 1 | 1 |
+| lock_corners (`lock.locked`, pending at slow) | 1 | 1 | 0 | 1 |
 | phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | 5.59 | -4.24 | 6.98 |
 | phase_error_pump (`pump.spe_ps`, 20 mismatch samples at tt, code 14) | within 100 ps, every sample | -78.0 to 71.0 |  |  |
 | model_agreement (`agree.step_error_pct`, transistor loop against the model) | at most 20% | 1.68 | 2.97 | 1.43 |
