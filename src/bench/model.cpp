@@ -100,8 +100,8 @@ std::vector<double> sweep_points(double vlo, double vmid, double vhi) {
 
 }  // namespace
 
-// 16-cycle runs, whose last 9 cycles give the frequency to far better than the table's gains need, at about 60 %
-// of the processor time of full runs
+// 16-cycle runs measured over their last 9 cycles, at about 60 % of the processor time of full runs; at tt they moved
+// the lowest bandwidth from 2.61 to 2.72 MHz
 constexpr std::size_t table_cycles = 16;
 
 std::vector<RingCurve> measure_ring(const Bench& bench, const std::vector<double>& volts, const std::string& prefix) {
