@@ -59,9 +59,11 @@ cw_late late vss 20f
 .control
 set num_threads=1
 
-* search settings
+* search settings: seven halvings of the 1 ns span place each threshold within 8 ps, where both thresholds lie
+* more than 100 ps inside their rows (272.4 and 277.4 ps at tt in the model bench of 658bd1f, rows at 150 and
+* 450 ps); ten halvings took three more trials a side for 1 ps
 let span = 1n
-let steps = 10
+let steps = 7
 let trials = 2 * steps + 3
 
 * trial 0 is zero offset, then feedback early and feedback late, each an end point at span and the bisection steps

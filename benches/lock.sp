@@ -61,15 +61,19 @@ cload clkout vss 200f
 
 .save v(ref) v(fb) v(clkout) v(vctrl) v(xdut.xfilter.c1top) v(xdut.vreg) v(xdut.clk) v(xdut.tile) v(late) i(vsupply)
 + @r.xdut.xfilter.xr.rbody[i] @c.xdut.xfilter.xc2.c1[i]
++ @m.xdut.xpump.xsu1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpump.xsd1.msky130_fd_pr__nfet_01v8[id]
 .tran 10p {tstop} 0 16.6p
 
 .control
 run
 let isupply = -i(vsupply)
 let ifilter = @r.xdut.xfilter.xr.rbody[i] + @c.xdut.xfilter.xc2.c1[i]
+* the pump's output: the up switch's channel into vctrl less the down switch's out of it. The regulator's input
+* holds part of a cycle's charge on vctrl beyond that cycle, which the filter's branches do not see yet.
+let ipump = @m.xdut.xpump.xsu1.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xpump.xsd1.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
 wrdata lock.dat v(ref) v(fb) v(clkout) v(vctrl) v(xdut.xfilter.c1top) v(xdut.vreg) v(xdut.clk) v(xdut.tile) v(late)
-+ isupply ifilter
++ isupply ifilter ipump
 .endc
 .end

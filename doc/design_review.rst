@@ -217,8 +217,10 @@ Review of the follow-on work
      - A settle run that stops when the lock definition first holds does so near cycles 17 to 19 from a 1 ns
        error, inside the undershoot, where the mean offset is still about -80 ps.
      - high
-     - The settle run runs a fixed 250 reference cycles. Lock and static phase error are read over the last ten,
-       and the run counts as settled only when that mean moved by less than 2 ps over the twenty cycles before.
+     - The settle run runs a fixed 170 reference cycles (250 until the settle runs on the quiet regulator came
+       within 2 ps of their end by cycle 102 at the latest). Lock and static phase error are read over the last
+       ten, and the run counts as settled only when that mean moved by less than 2 ps over the twenty cycles
+       before.
      - ``lock`` bench at every corner (``lock.settle_drift_ps``).
    * - F2
      - The transistor ring differs from its fitted stand-in by a small error at the same ``vctrl``. At +0.15% the
@@ -226,7 +228,7 @@ Review of the follow-on work
      - high
      - One transistor ring run with the loop's loads at the settled ``vctrl`` measures the error, the hold run's
        start ``vctrl`` is corrected by ln(1 + error) / K, and the sign is judged on the net pump charge of the first
-       reference cycle after the move.
+       reference cycle after the move, taken at the pump's switches (``doc/notes/lock-hold-charge-slow.rst``).
      - ``lock`` bench hold run (``lock.hold_epsilon_pct``, ``lock.hold_charge_fc``), and the ``agree`` bench at
        every corner, whose model starts from the transistor loop's own filter state after the epsilon run
        (``agree.epsilon_pct`` and ``agree.residual_pct``, ``model_agreement``).
@@ -446,8 +448,9 @@ whole transistor loop was run at tt outside CI, and the regulator's output noise
      - The project's row ``regulator_noise``, at most 70 uV at the lock point of a 1200 MHz ring at every corner,
        and a regulator redesigned for it.
      - ``regnoise`` bench (``regulator_noise``: 52.1, 67.4 and 41.8 uV at tt, slow and fast, CI run of 8b03dd3,
-       schematic; the fold sources xf1 and xf2 now give 35 to 38 % of it). The redesign left the lock bench's hold
-       charge at slow outside its tolerance (``lock_corners`` pending, ``doc/notes/lock-hold-charge-slow.rst``).
+       schematic; the fold sources xf1 and xf2 now give 35 to 38 % of it). The redesigned regulator's input holds part
+       of a cycle's pump charge on ``vctrl`` for several cycles, so the lock bench's hold charge is taken at the
+       pump's switches (``doc/notes/lock-hold-charge-slow.rst``).
    * - V3
      - CI took about 37 minutes of wall time on 8 cores and about 10,600 CPU seconds, about 90 minutes on a 2-core
        machine before the layout, flow and noise runs.

@@ -18,7 +18,6 @@ constexpr double step_s = 500e-12;
 constexpr std::size_t before_cycles = 2;
 constexpr std::size_t after_cycles = 12;
 
-constexpr double epsilon_stop_s = 30e-9;
 constexpr double pre_margin_s = 5e-9;  // pre-run past the latency run's first full count
 
 // pump sweep about the lock point
@@ -118,21 +117,19 @@ int agree_bench(const Bench& bench) {
     const double blocks_cpu = lap();
 
     // There is no settle run. The start is the calibration's vctrl, found by secant steps of ring runs towards
-    // 1200 MHz, moved by the epsilon run (transistor ring in the loop against the fit, pump off) onto the target.
+    // 1200 MHz, moved by epsilon (transistor ring in the loop against the fit, pump off) onto the target. The
+    // latency run starts from that vctrl with the pump off, so its first 30 ns are the epsilon run that the bench
+    // once made apart; the reference edge that it adds at 1 ns reaches only the pfd, whose pump is off.
     // The ring's frequency at rest when the step run is handed to the model is printed as the residual.
-    const Table epsilon_table = run_loop(bench, "epsilon", loop_parameters(calibration, {v0, v0, fit.vreg_start}, false,
-                                                                           epsilon_stop_s), v0, {}, 0.0);
-    const double f_transistor = ring_frequency_after(epsilon_table, ring_skip_s);
+    const double f_transistor = start_run.rest_hz;
     const double epsilon = f_transistor / fit.points[1].frequency_hz - 1;
     const double log_gain_per_v =
         std::log(fit.points[2].frequency_hz / fit.points[0].frequency_hz) / (fit.vctrl[2] - fit.vctrl[0]);
     const double shift_v = std::log(f_transistor / target_hz) / log_gain_per_v;
-    const double vreg_transistor =
-        time_average(epsilon_table.time, epsilon_table.column("v(xdut.vreg)"), ring_skip_s, epsilon_table.time.back());
+    const double vreg_transistor = start_run.rest_vreg_v;
     const LoopStart start{v0 - shift_v, v0 - shift_v, vreg_transistor};
-    std::printf("epsilon run: transistor ring %.3f MHz against the fit's %.3f MHz at %.4f V, start moved by %.3f mV\n",
-                f_transistor / 1e6, fit.points[1].frequency_hz / 1e6, v0, -shift_v * 1e3);
-    const double epsilon_cpu = lap();
+    std::printf("latency run at rest: transistor ring %.3f MHz against the fit's %.3f MHz at %.4f V, start moved by "
+                "%.3f mV\n", f_transistor / 1e6, fit.points[1].frequency_hz / 1e6, v0, -shift_v * 1e3);
 
     // Pre-run with the reference following the feedback. The placed edges go on where the following edges were, so
     // the switch itself adds no phase step.
@@ -214,7 +211,6 @@ int agree_bench(const Bench& bench) {
     print_figure("calibration_cpu_s", calibration_cpu);
     print_figure("fit_cpu_s", fit_cpu);
     print_figure("blocks_cpu_s", blocks_cpu);
-    print_figure("epsilon_cpu_s", epsilon_cpu);
     print_figure("loop_cpu_s", loop_cpu);
     print_figure("model_cpu_s", model_cpu);
     print_figure("cpu_s", bench.cpu_seconds());

@@ -25,7 +25,10 @@ constexpr double pi = 3.14159265358979323846;
 constexpr double phase_error_s = 1e-9;
 
 // settle run
-constexpr int settle_cycles = 250;
+// 250-cycle settle runs on the quiet regulator came within 2 ps of their final offset by cycle 70 (tt), 102 (slow)
+// and 56 (fast) from the 1 ns start (schematic), so 170 cycles leave 68 or more settled cycles before the twenty
+// whose drift is judged; a run that has not settled by then fails the lock definition
+constexpr int settle_cycles = 170;
 constexpr std::size_t judged_cycles = 10;
 constexpr std::size_t drift_cycles = 20;
 constexpr double drift_limit_s = 2e-12;
@@ -135,6 +138,7 @@ SettleResult settle(const Bench& bench, const Calibration& calibration, const Os
 struct HoldResult {
     std::size_t count_errors = 0;
     double charge_c = 0.0;
+    double filter_c = 0.0;
     double expected_c = 0.0;
     double power_w = 0.0;
     bool sign_ok = false;
@@ -161,9 +165,11 @@ HoldResult hold(const Bench& bench, const Calibration& calibration, const LoopSt
     HoldResult result;
     result.count_errors = count_errors(reference, feedback, output, tile_ratio, hold_cycles);
 
-    // net pump charge into the filter over the first reference cycle after the move
+    // net charge out of the pump's switches over the first reference cycle after the move; the filter's branches
+    // see less of it by the cycle's end, because the regulator's input on vctrl still holds a part
     const double from = reference[0] - charge_lead_s, to = reference[1] - charge_lead_s;
-    result.charge_c = time_average(table.time, table.column("ifilter"), from, to) * (to - from);
+    result.charge_c = time_average(table.time, table.column("ipump"), from, to) * (to - from);
+    result.filter_c = time_average(table.time, table.column("ifilter"), from, to) * (to - from);
     result.expected_c = calibration.icp_code * pump_unit_a * hold_move_s;
     result.sign_ok = result.charge_c > 0 && std::abs(result.charge_c / result.expected_c - 1) <= charge_tolerance;
     result.power_w = mean_power(table.time, table.column("isupply"), bench.vdd, reference[0], reference[hold_cycles]);
@@ -186,9 +192,10 @@ HoldResult hold(const Bench& bench, const Calibration& calibration, const LoopSt
         std::printf("hold run: first judged offset %.1f ps (settled %.1f ps, moved %.1f ps)\n",
                     (*first - reference[0]) * 1e12, settled_offset_s * 1e12,
                     (*first - reference[0] - settled_offset_s) * 1e12);
-    std::printf("hold run: charge %.2f fC against %.2f fC, %zu count errors, detector late in %zu of %zu cycles\n",
-                result.charge_c * 1e15, result.expected_c * 1e15, result.count_errors, result.late_cycles,
-                hold_cycles);
+    std::printf("hold run: pump charge %.2f fC against %.2f fC (%.2f fC through the filter's branches), %zu count "
+                "errors, detector late in %zu of %zu cycles\n",
+                result.charge_c * 1e15, result.expected_c * 1e15, result.filter_c * 1e15, result.count_errors,
+                result.late_cycles, hold_cycles);
 
     // the hold run's cycles for the lock transient plot, placed after the settle run's end
     std::ofstream plot(bench.folder + "/hold_phase.dat");
@@ -281,6 +288,7 @@ int lock_bench(const Bench& bench) {
     print_figure("hold_count_errors", static_cast<double>(held.count_errors));
     print_figure("hold_charge_fc", held.charge_c * 1e15);
     print_figure("hold_expected_fc", held.expected_c * 1e15);
+    print_figure("hold_filter_fc", held.filter_c * 1e15);
     print_figure("hold_late_cycles", static_cast<double>(held.late_cycles));
     print_figure("calibration_cpu_s", calibration_cpu);
     print_figure("settle_cpu_s", settle_cpu);

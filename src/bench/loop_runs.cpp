@@ -293,9 +293,15 @@ std::vector<double> rising(const Table& table, const std::string& column, double
 }
 
 double ring_frequency_after(const Table& table, double skip_s) {
-    const double level = 0.5 * time_average(table.time, table.column("v(xdut.vreg)"), skip_s, table.time.back());
-    const auto edges = rising(table, "v(xdut.clk)", level);
-    const auto first = std::upper_bound(edges.begin(), edges.end(), skip_s);
+    return ring_frequency_between(table, skip_s, table.time.back());
+}
+
+double ring_frequency_between(const Table& table, double from_s, double to_s) {
+    if (!(to_s <= table.time.back())) throw MeasureError("the run ends before the ring's measured span does");
+    const double level = 0.5 * time_average(table.time, table.column("v(xdut.vreg)"), from_s, to_s);
+    auto edges = rising(table, "v(xdut.clk)", level);
+    edges.erase(std::upper_bound(edges.begin(), edges.end(), to_s), edges.end());
+    const auto first = std::upper_bound(edges.begin(), edges.end(), from_s);
     return mean_frequency(edges, static_cast<std::size_t>(first - edges.begin()));
 }
 
@@ -346,7 +352,9 @@ StartRun measure_divider(const Bench& bench, const Calibration& calibration, Osc
     std::printf("divider chain: latency %.1f ps (tile %.1f ps after the ring, feedback %.1f ps after the tile), "
                 "feedback rise %.1f ps\n", fit.latency_s * 1e12, (tile - clock) * 1e12, (edge - tile) * 1e12,
                 fit.rise_s * 1e12);
-    return {edge, reference.front() - probe_reference_s};
+    const double rest_hz = ring_frequency_between(table, ring_skip_s, rest_end_s);
+    const double rest_vreg = time_average(table.time, table.column("v(xdut.vreg)"), ring_skip_s, rest_end_s);
+    return {edge, reference.front() - probe_reference_s, rest_hz, rest_vreg};
 }
 
 Placement place_reference(const Table& pre, double vdd, double lead_s, double inverter_s, std::size_t cycles) {

@@ -19,6 +19,8 @@ constexpr int loop_ratio = 2 * tile_ratio;
 constexpr double period_s = 1.0 / reference_hz;
 constexpr double start_stop_s = 3.6 * period_s;
 constexpr double ring_skip_s = 14e-9;
+// the transistor ring at rest in the loop, pump off, is measured from ring_skip_s to here
+constexpr double rest_end_s = 30e-9;
 
 struct Calibration {
     int band = 0;
@@ -100,14 +102,18 @@ double value_at(const Table& table, const std::string& column, double t);
 
 // mean ring frequency of a transistor run after it has settled, at half the ring's own supply
 double ring_frequency_after(const Table& table, double skip_s);
+double ring_frequency_between(const Table& table, double from_s, double to_s);
 
 struct StartRun {
     double full_count_s = 0.0;  // first rising feedback edge that ends a full count
     double inverter_s = 0.0;    // from the reference source to the ref node
+    double rest_hz = 0.0;       // transistor ring from ring_skip_s to rest_end_s, at the calibration's vctrl
+    double rest_vreg_v = 0.0;   // vreg over the same span
 };
 
 // divider chain latency and feedback rise time from the first feedback edge of a short transistor run; its
-// reference edges only show the inverter's delay, because the pump stays off
+// reference edges only show the inverter's delay, because the pump stays off, so its first 30 ns also give the
+// transistor ring at rest at the calibration's vctrl
 StartRun measure_divider(const Bench& bench, const Calibration& calibration, OscillatorFit& fit);
 
 // judged reference edges for a run that repeats a pre-run, whose reference followed the feedback throughout, up to
