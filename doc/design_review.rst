@@ -447,7 +447,7 @@ whole transistor loop was run at tt outside CI, and the regulator's output noise
      - high
      - The project's row ``regulator_noise``, at most 70 uV at the lock point of a 1200 MHz ring at every corner,
        and a regulator redesigned for it.
-     - ``regnoise`` bench (``regulator_noise``: 52.1, 67.4 and 41.8 uV at tt, slow and fast, CI run of 8b03dd3,
+     - ``regnoise`` bench (``regulator_noise``: 52.1, 67.4 and 41.8 uV at tt, slow and fast, CI runs of 8b03dd3 and 72e01a5,
        schematic; the fold sources xf1 and xf2 now give 35 to 38 % of it). The redesigned regulator's input holds part
        of a cycle's pump charge on ``vctrl`` for several cycles, so the lock bench's hold charge is taken at the
        pump's switches (``doc/notes/lock-hold-charge-slow.rst``).
@@ -456,7 +456,8 @@ whole transistor loop was run at tt outside CI, and the regulator's output noise
        machine before the layout, flow and noise runs.
      - medium
      - CI's processor time stays under 10,000 CPU seconds and is recorded; cuts come before additions.
-     - CPU tally (``doc/cpu_tally.rst``) of the closing CI run: 9298 CPU seconds.
+     - CPU tally (``doc/cpu_tally.rst``): 11,376 CPU seconds in the CI run of 72e01a5, over the limit, on a
+       machine whose speed on one fixed deck moved by 1.4 to 1.9 times over the same day. Open.
    * - V4
      - The README and the plots named absolute folders of one machine, and the recorded whole-transistor run
        predated the 45 pF filter, the linear trim and the detector.

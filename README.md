@@ -21,53 +21,51 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (no block is drawn yet), or from the loop model
-on block measurements of that schematic, and each names its run. The supply_ripple, regulator_noise and
-lock_corners rows come from `bash .ci/run` of revision 8b03dd3 (2026-12-23, 1749 s wall, 10,091 CPU s, SIGNOFF OPEN
-with lock_corners pending at slow), which also moved the other figures slightly (`doc/cpu_tally.rst`). Unless a line says otherwise the rest come from one
-`bash .ci/run` of revision a27ef66 in a clean clone beside the project (2026-12-23, 2170 s of wall time on 8 cores,
-with `make crossings` and `make tuning` running beside it for part of that time), which ended in SIGNOFF OPEN with
-the three planted faults caught. The CPU time of every bench and fault is in `doc/cpu_tally.rst`.
+on block measurements of that schematic, and each names its run. Unless a line says otherwise they come from one
+`bash .ci/run` of revision 72e01a5 in a clean clone beside the project with an empty HOME (2026-12-23, 1964 s of
+wall time on 8 cores, 11,376 CPU s), which ended in SIGNOFF OPEN with the three planted faults caught. The CPU time
+of every bench and fault is in `doc/cpu_tally.rst`.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| ring_low (`vco.fmin_mhz`) | at most 600 MHz | 348.1 | 281.5 | 443.7 |
-| ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1719.5 | 1376.5 | 2100.7 |
-| band_overlap (`vco.overlap_pct`) | at least 10% | 56.5 | 44.7 | 65.3 |
-| ring_gain (`vco.gain_max_per_v`, the project's own row) | at most 2.0 /V | 1.14 | 1.05 | 1.23 |
+| ring_low (`vco.fmin_mhz`) | at most 600 MHz | 345.0 | 280.9 | 435.6 |
+| ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1718.9 | 1376.7 | 2097.0 |
+| band_overlap (`vco.overlap_pct`) | at least 10% | 57.3 | 45.0 | 66.3 |
+| ring_gain (`vco.gain_max_per_v`, the project's own row) | at most 2.0 /V | 1.17 | 1.07 | 1.31 |
 | supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.109 | 0.112 | 0.114 |
 | regulator_noise (`regnoise.vreg_uv`, the project's own row) | at most 70 uV from 1 to 25 MHz | 52.1 | 67.4 | 41.8 |
 | cml_low (`cml.fin_lo_mhz`) | at most 540 MHz | 250 (end of sweep) | 250 (end of sweep) | 250 (end of sweep) |
 | cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1851.8 | 1521.0 | 2500.0 |
-| preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 74.0 | 86.3 | 57.6 |
+| preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 73.0 | 84.1 | 57.6 |
 | divider_ratio (`divider.ratio_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
 | ratio_step (`ratio.step_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
-| detector_threshold_low (`detector.threshold_min_ps`, the project's own row) | at least 150 ps | 272.4 | 352.5 | 204.9 |
-| detector_threshold_high (`detector.threshold_max_ps`, the project's own row) | at most 450 ps | 277.4 | 357.4 | 209.2 |
+| detector_threshold_low (`detector.threshold_min_ps`, the project's own row) | at least 150 ps | 277.3 | 354.8 | 206.8 |
+| detector_threshold_high (`detector.threshold_max_ps`, the project's own row) | at most 450 ps | 277.4 | 364.6 | 215.0 |
 | lock_typical (`lock.locked`) | 1 at tt | 1 |  |  |
-| lock_corners (`lock.locked`, pending at slow) | 1 | 1 | 0 | 1 |
-| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | 5.59 | -4.24 | 6.98 |
-| phase_error_pump (`pump.spe_ps`, 20 mismatch samples at tt, code 14) | within 100 ps, every sample | -78.0 to 71.0 |  |  |
-| model_agreement (`agree.step_error_pct`, transistor loop against the model) | at most 20% | 1.68 | 2.97 | 1.43 |
-| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 6.48 | 6.01 (not judged) | 6.81 (not judged) |
-| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 2.65 | 2.55 | 2.69 |
-| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.12 | 3.11 | 3.11 |
-| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 59.6 | 57.9 | 59.6 |
-| step_settling (`model.step_settle_us`, model) | at most 3 us | 2.22 | 2.70 | 1.66 |
-| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.26 | 8.76 | 7.62 |
+| lock_corners (`lock.locked`) | 1 | 1 | 1 | 1 |
+| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | 5.69 | -4.65 | 7.28 |
+| phase_error_pump (`pump.spe_ps`, 20 mismatch samples at tt, code 14) | within 100 ps, every sample | -75.4 to 65.5 |  |  |
+| model_agreement (`agree.step_error_pct`, transistor loop against the model) | at most 20% | 1.21 | 1.99 | 1.26 |
+| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 11.06 | 10.67 (not judged) | 11.42 (not judged) |
+| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 2.61 | 2.70 | 2.73 |
+| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.17 | 3.22 | 3.21 |
+| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 59.2 | 58.5 | 58.0 |
+| step_settling (`model.step_settle_us`, model) | at most 3 us | 2.26 | 2.74 | 1.68 |
+| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.44 | 8.94 | 7.86 |
 | divider_bound (`model.cml_excursions`, model) | at most 0 | 0 | 0 | 0 |
-| trim_code_floor (`model.trim_code_min`, model, the project's own row) | at least 14 | 17 | 21 | 15 |
+| trim_code_floor (`model.trim_code_min`, model, the project's own row) | at least 14 | 16 | 21 | 15 |
 | logic_bench (`logic.failures`, model and RTL) | at most 0 | 0 |  |  |
 | calibration_failure (`logic.unreachable_flagged`) | at least 1 | 2 |  |  |
 | reset_unknowns (`logic.reset_unknowns`, Icarus) | at most 0 | 0 |  |  |
-| ring_drift (`drift.ring_drift_pct`, the project's own row, pending) | at most 8% | 22.6 | 20.1 | 23.8 |
-| temperature_drift (`drift.margin_min_mv`, the project's own row, pending) | at least 0 mV | -117.5 | -98.0 | -175.9 |
+| ring_drift (`drift.ring_drift_pct`, the project's own row, pending) | at most 8% | 21.1 | 23.5 | 24.5 |
+| temperature_drift (`drift.margin_min_mv`, the project's own row, pending) | at least 0 mV | -64.9 | -103.9 | -181.2 |
 | temperature_cases (`logic.temperature_failures`, model and RTL, the project's own row, pending) | at most 0 | 1 |  |  |
 | jitter (`model.jitter_ps`), reference_spur (`model.spur_dbc`, stretch) | at most 12 ps rms, at most -35 dBc | not built (pending) | | |
 | route_violations, setup_slow, hold_slow, setup_fast, hold_fast (`flow.*`) | 0, and no negative slack | not built (pending) | | |
 
 The logic bench and the reset test have no corner: they run the Verilated and Icarus RTL around the model on the
 committed tt parameter cases at 25, -40 and 125 C (`tests/cases/model/`, from `make model-case` on revision
-bd15a5c). The ring still drifts by 20 to 24 % between -40 and 125 C at a fixed `vctrl` over the swept span, against
+bd15a5c). The ring still drifts by 21 to 25 % between -40 and 125 C at a fixed `vctrl` over the swept span, against
 the 8 % that the guard allows, after three recorded attempts (`doc/notes/temperature-drift.rst` and the notes it
 names), so `ring_drift`, `temperature_drift` and `temperature_cases` are on the pending list with these figures.
 Calibrated hot and run cold every accepted case stays in the window; calibrated cold and run hot, bands that the
@@ -78,27 +76,27 @@ Figures that no row judges, from the same run:
 
 | figure | what it is | tt | slow | fast |
 |---|---|---|---|---|
-| `vco.probe_min_mhz`, `vco.probe_max_mhz` | lowest and highest calibration probe, against the cml edges above | 469 to 1396 | 350 to 1108 | 641 to 1753 |
-| `vco.gain_min_per_v` | lowest gain over frequency over the swept span | 0.61 | 0.53 | 0.65 |
-| `vco.trim_chord_error_pct` | worst straight chord of two trim counts against the local gain inside the guard | 3.41 | 7.84 | 3.03 |
-| `vco.guard_margin_mv` | smallest margin inside the guard of the best band, over ring targets from 600 to 1200 MHz in 1 MHz steps | 72.4 | -2.1 | 132.9 |
-| `ripple.rejection_db` | the regulator's rejection of the 1 MHz ripple at the judged point | 34.8 | 34.9 | 33.7 |
-| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | 0.45 | 5.70 | 0.02 |
-| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.02 | 0.20 | 0.15 |
-| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.068 | -0.078 | -0.052 |
-| `lock.hold_charge_fc`, `lock.hold_expected_fc` | hold run: net pump charge of the first cycle after the 200 ps move, and Icp x 200 ps | 12.40 of 12.5 | 11.71 of 14.5 | 13.33 of 10.5 |
+| `vco.probe_min_mhz`, `vco.probe_max_mhz` | lowest and highest calibration probe, against the cml edges above | 467 to 1392 | 350 to 1106 | 637 to 1744 |
+| `vco.gain_min_per_v` | lowest gain over frequency over the swept span | 0.62 | 0.54 | 0.67 |
+| `vco.trim_chord_error_pct` | worst straight chord of two trim counts against the local gain inside the guard | 3.50 | 7.15 | 3.55 |
+| `vco.guard_margin_mv` | smallest margin inside the guard of the best band, over ring targets from 600 to 1200 MHz in 1 MHz steps | 79.7 | -2.1 | 133.4 |
+| `ripple.rejection_db` | the regulator's rejection of the 1 MHz ripple at the judged point | 33.5 | 31.8 | 34.2 |
+| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | 3.13 | 5.40 | -1.24 |
+| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.01 | 0.22 | 0.58 |
+| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.030 | -0.003 | -0.016 |
+| `lock.hold_charge_fc`, `lock.hold_expected_fc`, `lock.hold_filter_fc` | hold run: net charge out of the pump's switches in the first cycle after the 200 ps move, Icp x 200 ps, and the part that has passed the filter's R and C2 by the cycle's end | 12.01 of 12.0 (10.68) | 11.73 of 14.5 (9.86) | 13.50 of 10.5 (12.57) |
 | `lock.hold_count_errors` | hold run: cycles without one feedback edge or without N tile-clock cycles | 0 | 0 | 0 |
 | `lock.hold_late_cycles` | hold run: cycles in which the quiet-phase detector flags, taken on the falling reference edge | 0 | 0 | 0 |
-| `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 5.89 | 6.15 | 5.63 |
-| `model.filter_c1_pf` | C1 as the model bench reads it from the admittance of `vctrl` | 45.1 | 50.5 | 40.0 |
-| `drift.warming_margin_mv`, `drift.cooling_margin_mv` | calibrated at -40 C and run at 125 C, and the reverse (the worse is temperature_drift) | -117.5, 81.9 | -98.0, 112.3 | -175.9, 128.6 |
-| `drift.outside`, `drift.cases` | band and ratio cases locked outside the window at the other extreme, of those accepted | 4 of 31 | 1 of 22 | 4 of 33 |
+| `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 6.02 | 6.30 | 6.02 |
+| `model.filter_c1_pf` | C1 as the model bench reads it from the admittance of `vctrl` | 44.9 | 50.4 | 39.8 |
+| `drift.warming_margin_mv`, `drift.cooling_margin_mv` | calibrated at -40 C and run at 125 C, and the reverse (the worse is temperature_drift) | -64.9, 83.4 | -103.9, 126.4 | -181.2, 141.2 |
+| `drift.outside`, `drift.cases` | band and ratio cases locked outside the window at the other extreme, of those accepted | 3 of 29 | 2 of 23 | 4 of 32 |
 | `pump.spe_low_ps`, `_mid_ps`, `_high_ps` | zero-charge offset at Vlo, Vmid and Vhi over the 20 samples at code 14 (the worst of the three is the row) | -78.0 to 19.4, -35.3 to 51.0, -29.8 to 71.0 |  |  |
-| `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start, and what is left after the start is moved | -0.062, -0.014 | -0.077, -0.008 | -0.050, -0.018 |
-| `agree.step_error_cycle` | the cycle after the step at which the two phase sequences differ most | 2 | 11 | 5 |
+| `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start (from the latency run's first 30 ns), and what is left after the start is moved | -0.015, -0.013 | 0.008, -0.008 | -0.001, -0.018 |
+| `agree.step_error_cycle` | the cycle after the step at which the two phase sequences differ most | 11 | 11 | 5 |
 | `ratio.steps`, `ratio.phase_min_pct` to `_max_pct` | ratio steps and the spread of their launch against the feedback cycle | 26, 7.3 to 93.9 | 26, 7.5 to 94.2 | 26, 7.2 to 93.7 |
-| CPU seconds, lock bench | calibration / fit, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 58 / 239 / 15 / 18 / 214 / 545 | 55 / 217 / 15 / 20 / 186 / 492 | 63 / 236 / 16 / 31 / 211 / 558 |
-| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml | 465 / 337 / 166 / 175 / 225 / 236 / 169 / 93 | 409 / 351 / 160 / 197 / 174 / 221 / 158 / 85 | 459 / 366 / 167 / 251 / 285 / 254 / 185 / 105 |
+| CPU seconds, lock bench | calibration / fit, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 64 / 257 / 23 / 27 / 323 / 694 | 58 / 235 / 18 / 35 / 275 / 621 | 68 / 236 / 23 / 36 / 323 / 686 |
+| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml / regnoise | 571 / 295 / 223 / 236 / 303 / 307 / 216 / 144 / 84 | 516 / 296 / 203 / 265 / 233 / 299 / 205 / 131 / 80 | 607 / 322 / 218 / 329 / 353 / 342 / 263 / 126 / 85 |
 
 Every bench stays within its CPU limit at every corner. The pump bench runs every sample at code 14, the lowest
 code that the trim may set (`trim_code_floor`), because the pump's offset behaves as a fixed charge a cycle and the
@@ -106,12 +104,12 @@ static phase error falls as the code rises (`doc/notes/pump-bench-run-time.rst`)
 
 Which run makes each lock figure: `lock.spe_ps`, `lock.settle_drift_ps` and the lock definition's part of
 `lock.locked` come from the settle run (bias, PFD, pump, filter and regulator as transistors; ring, bands,
-buffers and dividers as stand-ins fitted in the same bench, 250 reference cycles, judged over the last ten).
+buffers and dividers as stand-ins fitted in the same bench, 170 reference cycles, judged over the last ten).
 `lock.power_mw`, `lock.hold_charge_fc`, `lock.hold_count_errors`, `lock.hold_late_cycles` and the count-and-sign
 part of `lock.locked` come from the hold run (the whole transistor loop with the quiet-phase detector, ten
 reference cycles from the settle run's end state). `lock.hold_epsilon_pct` comes from the epsilon run and
 `lock.trim_error_pct` from two ring runs at the settled `vctrl`. At tt the calibration takes band 1 with code
-25 for N = 12 and starts the runs at 1.109 V.
+24 for N = 12 and starts the runs at 1.112 V.
 
 The whole transistor loop, outside CI (`make lock-full`, tt, revision 14f8983, run `build/lock-full/run`,
 2026-12-23): calibrated into band 1 with code 25 and started at 1.109 V with a 1 ns reference lead, it met the lock
