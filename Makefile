@@ -169,3 +169,12 @@ crossings: $(BIN)/lentick-bench
 
 clean:
 	rm -rf build
+
+# drawn cells, written under build/gds for signoff/cml_div2.toml
+drawn_cells := cml_div2 cml2cmos
+.PHONY: layout
+layout: $(foreach cell,$(drawn_cells),build/gds/$(cell).gds)
+
+build/gds/%.gds: layout/%.py layout/devices.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) $< $@

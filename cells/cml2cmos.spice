@@ -12,11 +12,4 @@ xmn1 square amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xmp1 square amp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ raised threshold centres the duty, 49 to 53% over the corners
 xmn2 out square vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tspc divider and the output buffer
 xmp2 out square vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the tspc divider and the output buffer
-
-* wire load
-cw_mirror mirror vss 1.6f
-cw_amp amp vss 1.6f
-cw_tail tail vss 1.2f
-cw_square square vss 1.6f
-cw_out out vss 0.8f
 .ends cml2cmos

@@ -16,13 +16,6 @@ xmr2 qp qn regen vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=
 xmc1 sense track tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small gate load on the ring buffer, still steers fully at 0.7 v swing
 xmc2 regen hold tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small gate load on the ring buffer, still steers fully at 0.7 v swing
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=110 l=1 nf=10 ad=17.54 as=17.54 pd=124.2 ps=124.2 $ 55x the bias device, 0.55 ma
-
-* wire load
-cw_qp qp vss 2.0f
-cw_qn qn vss 2.0f
-cw_sense sense vss 1.2f
-cw_regen regen vss 1.2f
-cw_tail tail vss 1.2f
 .ends cml_div2_latch
 
 .subckt cml_div2 vdd vss clk clkb ip in qp qn nbias
@@ -44,15 +37,4 @@ xrtop vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=80 $ about 8 ua into the re
 xmrep vcm vcm replica vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode drop tracks the injection devices
 xrrep replica vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ lifts vcm so that the tail source stays saturated
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff, holds vcm against the gate currents
-
-* wire load
-cw_qn qn vss 0.8f
-cw_qp qp vss 0.8f
-cw_ip ip vss 0.8f
-cw_in in vss 0.8f
-cw_gate gate vss 1.6f
-cw_gateb gateb vss 1.6f
-cw_nbias nbias vss 0.8f
-cw_vcm vcm vss 2.4f
-cw_replica replica vss 0.8f
 .ends cml_div2
