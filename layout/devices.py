@@ -233,7 +233,10 @@ class Mosfet:
         # drain strap across the fingers
         middle = self.finger / 2
         rows = max(1, min(4, int((self.finger - 0.6) / 0.64)))
-        strap = [canvas.via("m1", "m2", column.center().x, middle, rows=rows)[-1] for column in drains]
+        strap = []
+        for column in drains:
+            pad = canvas.via("m1", "m2", column.center().x, middle, rows=rows)[-1]
+            strap.append(canvas.rect("m2", box(pad.center().x - 0.16, pad.bottom, pad.center().x + 0.16, pad.top)))
         self.drain = canvas.rect("m2", box(strap[0].left, strap[0].bottom, strap[-1].right, strap[0].top))
         self.bbox = box(0, -0.7, width, top + 0.55)
 
