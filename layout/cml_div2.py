@@ -17,7 +17,8 @@ STRAP_Y = ROW_Y + 4.0
 QN_Y = STRAP_Y - 0.4
 QP_Y = STRAP_Y + 0.4
 VDD_Y = 25.25
-LANE_Y = [26.0 + 0.6 * index for index in range(6)]
+# the clock lanes sit apart from the data lanes and from each other, to keep the injection differential
+LANE_Y = [26.0, 26.6, 27.2, 27.8, 29.3, 30.8]
 HALF = 20.34
 PLATE_MARGIN = 0.14
 
