@@ -18,7 +18,7 @@ QN_Y = STRAP_Y - 0.4
 QP_Y = STRAP_Y + 0.4
 VDD_Y = 25.25
 # the clock lanes sit apart from the data lanes and from each other, to keep the injection differential
-LANE_Y = [26.0, 26.6, 27.2, 27.8, 29.3, 30.8]
+LANE_Y = [26.0, 26.6, 27.2, 27.8, 29.3, 32.3]
 HALF = 20.34
 PLATE_MARGIN = 0.14
 
@@ -29,7 +29,7 @@ def latch():
     risers = {}
 
     # tail, folded into ten fingers, on the substrate tap
-    tail = Mosfet(layout, "n", 110, 1, 10)
+    tail = Mosfet(layout, "n", 110, 1, 10, short_drains=True)
     tail_width = tail.diff.width()
     tail = tail.place(cell, -tail_width / 2, 0)
     substrate = tap(cell, "p", -HALF, TAP_Y - 0.205, HALF, TAP_Y + 0.205)
@@ -233,7 +233,7 @@ def build(output):
                     xs.append(centre + x)
         if net in clock:
             xs += [clock[net][0], clock[net][2]]
-        wire = top.wire("m2", min(xs), lane, max(xs), lane, 0.3)
+        wire = top.wire("m2", min(xs), lane, max(xs), lane, 0.2 if net in clock else 0.3)
         top.label("m2", net, wire)
 
     # ports

@@ -135,11 +135,12 @@ class Canvas:
 
 
 
-def contact_column(canvas, x0, x1, y0, y1, with_metal=True):
+def contact_column(canvas, x0, x1, y0, y1, with_metal=True, licons=True):
     """licon, li, mcon and met1 on a strip of diffusion or tap from x0 to x1 and y0 to y1."""
     centre = (x0 + x1) / 2
+    cuts = licons
     licons = positions(y0 + 0.06, y1 - 0.06, 0.17, 0.17)
-    for y in licons:
+    for y in licons if cuts else []:
         canvas.rect("licon", box(centre - 0.085, y, centre + 0.085, y + 0.17))
     mcons = positions(y0 + 0.06, y1 - 0.06, 0.17, 0.19) if with_metal else licons
     li = box(centre - 0.085, min(licons[0] - 0.08, mcons[0]), centre + 0.085, max(licons[-1] + 0.25, mcons[-1] + 0.17))
@@ -178,16 +179,18 @@ class Mosfet:
     SD = 0.36
     cache = {}
 
-    def __new__(cls, layout, kind, w, l, nf):
-        key = (id(layout), kind, w, l, nf)
+    def __new__(cls, layout, kind, w, l, nf, short_drains=False):
+        key = (id(layout), kind, w, l, nf, short_drains)
         if key not in cls.cache:
             device = super().__new__(cls)
-            device.build(layout, kind, w, l, nf)
+            device.build(layout, kind, w, l, nf, short_drains)
             cls.cache[key] = device
         return cls.cache[key]
 
-    def build(self, layout, kind, w, l, nf):
+    def build(self, layout, kind, w, l, nf, short_drains):
         name = "%sfet_w%s_l%s_nf%d" % (kind, ("%g" % w).replace(".", "p"), ("%g" % l).replace(".", "p"), nf)
+        if short_drains:
+            name += "_short"
         canvas = self.canvas = Canvas(layout, name)
         self.finger = snap(w / nf)
         self.l, self.nf = l, nf
@@ -200,7 +203,13 @@ class Mosfet:
         self.columns = []
         for index in range(nf + 1):
             left = index * pitch
-            self.columns.append(contact_column(canvas, left, left + self.SD, 0, top))
+            # a short drain carries met1 only where its via lands, which keeps the node's sidewall capacitance low
+            if short_drains and index % 2:
+                middle = self.finger / 2
+                contact_column(canvas, left, left + self.SD, 0, top, with_metal=False)
+                self.columns.append(contact_column(canvas, left, left + self.SD, middle - 0.8, middle + 0.8, licons=False))
+            else:
+                self.columns.append(contact_column(canvas, left, left + self.SD, 0, top))
         sources = self.columns[0::2]
         drains = self.columns[1::2]
 
