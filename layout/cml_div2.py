@@ -17,8 +17,8 @@ STRAP_Y = ROW_Y + 4.0
 QN_Y = STRAP_Y - 0.4
 QP_Y = STRAP_Y + 0.4
 VDD_Y = 25.25
-# the clock lanes sit apart from the data lanes and from each other, to keep the injection differential
-LANE_Y = [26.0, 26.6, 27.2, 27.8, 29.3, 32.3]
+# lanes far apart and narrow: their coupling loads the outputs and weakens the differential injection
+LANE_Y = [26.0, 27.0, 28.0, 29.0, 30.5, 33.5]
 HALF = 20.34
 PLATE_MARGIN = 0.14
 
@@ -123,9 +123,9 @@ def latch():
     for side, riser in ((-1, qn_riser), (1, qp_riser)):
         size = 10.9
         left = -HALF + PLATE_MARGIN if side < 0 else HALF - PLATE_MARGIN - size
-        capacitor = Mim(cell, size, size, left, STRAP_Y + 0.8 - size)
-        edge = capacitor.capm.right if side < 0 else capacitor.capm.left
-        tab_y = capacitor.capm.top - 0.35
+        capacitor = Mim(cell, size, size, left, STRAP_Y + 0.8 - size, fingers=2)
+        edge = capacitor.top.right if side < 0 else capacitor.top.left
+        tab_y = capacitor.top.center().y
         cell.rect("m4", box(edge, tab_y - 0.25, riser - side * 0.25, tab_y + 0.25))
         cell.via("m3", "m4", riser, tab_y)
         plate_x = capacitor.bottom.left if side < 0 else capacitor.bottom.right - 1.0
@@ -233,7 +233,7 @@ def build(output):
                     xs.append(centre + x)
         if net in clock:
             xs += [clock[net][0], clock[net][2]]
-        wire = top.wire("m2", min(xs), lane, max(xs), lane, 0.2 if net in clock else 0.3)
+        wire = top.wire("m2", min(xs), lane, max(xs), lane, 0.2)
         top.label("m2", net, wire)
 
     # ports

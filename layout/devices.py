@@ -344,10 +344,24 @@ class Mim:
 
     The met4 top plate covers the capm and a via3 array. The met3 bottom plate surrounds the capm by margin."""
 
-    def __init__(self, canvas, w, l, x, y, margin=0.14, plate=True):
+    def __init__(self, canvas, w, l, x, y, margin=0.14, plate=True, fingers=0):
         self.capm = canvas.rect("capm", box(x, y, x + w, y + l))
         self.bottom = grow(self.capm, margin)
         if plate:
             canvas.rect("m3", self.bottom)
-        canvas.cut_array("via3", grow(self.capm, -0.14))
-        self.top = canvas.rect("m4", self.capm)
+        inner = grow(self.capm, -0.14)
+        if not fingers:
+            canvas.cut_array("via3", inner)
+            self.top = canvas.rect("m4", self.capm)
+            return
+
+        # a comb of met4 fingers from a bar along the top edge, because met4 edges over the plate margin and
+        # the contact array add to the output node what a full plate would
+        bar = box(inner.left, inner.top - 0.2, inner.right, inner.top)
+        canvas.cut_array("via3", bar)
+        self.top = canvas.rect("m4", grow(bar, 0.065))
+        for index in range(fingers):
+            centre = inner.left + (index + 0.5) * inner.width() / fingers
+            column = box(centre - 0.1, inner.bottom, centre + 0.1, bar.bottom - 0.2)
+            canvas.cut_array("via3", column)
+            canvas.rect("m4", box(centre - 0.165, column.bottom - 0.065, centre + 0.165, self.top.top))
