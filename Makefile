@@ -113,15 +113,15 @@ model-case: $(BIN)/lentick-model
 	done
 	$(BIN)/lentick-model derive tests/cases/model/tt.params tests/cases/model
 
-# unit tests, then every check of the sign-off configuration
+# unit tests, the drawn cells, then every check of each sign-off configuration
 test: $(BIN)/measure-test $(BIN)/loop-test $(BIN)/model-test
 	$(BIN)/measure-test tests/cases/measure
 	$(BIN)/loop-test
 	$(BIN)/model-test
 	sh crossings/test.sh
 
-check: test all
-	signoff run signoff/lentick.toml
+check: test all layout
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # the lock run at the typical corner, with its transient plot
 lock: all
@@ -178,3 +178,8 @@ layout: $(foreach cell,$(drawn_cells),build/gds/$(cell).gds)
 build/gds/%.gds: layout/%.py layout/devices.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< $@
+
+# picture of the drawn cells for the docs, side by side as in the plan
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py doc/layout.png build/gds/cml_div2.gds build/gds/cml2cmos.gds

@@ -21,6 +21,10 @@ VDD_Y = 25.25
 LANE_Y = [26.0, 27.0, 28.0, 29.0, 30.5, 33.5]
 HALF = 20.34
 PLATE_MARGIN = 0.14
+# load capacitors 10.9 um wide and 9.17 um tall: 200 fF, so that with the drawn wiring the output node keeps the
+# schematic's self-oscillation
+LOAD_WIDTH = 10.9
+LOAD_HEIGHT = 9.17
 
 
 def latch():
@@ -121,9 +125,8 @@ def latch():
 
     # load capacitors outside the resistors, bottom plates on vss
     for side, riser in ((-1, qn_riser), (1, qp_riser)):
-        size = 10.9
-        left = -HALF + PLATE_MARGIN if side < 0 else HALF - PLATE_MARGIN - size
-        capacitor = Mim(cell, size, size, left, STRAP_Y + 0.8 - size, fingers=2)
+        left = -HALF + PLATE_MARGIN if side < 0 else HALF - PLATE_MARGIN - LOAD_WIDTH
+        capacitor = Mim(cell, LOAD_WIDTH, LOAD_HEIGHT, left, STRAP_Y + 0.8 - LOAD_HEIGHT, fingers=2)
         edge = capacitor.top.right if side < 0 else capacitor.top.left
         tab_y = capacitor.top.center().y
         cell.rect("m4", box(edge, tab_y - 0.25, riser - side * 0.25, tab_y + 0.25))
@@ -159,7 +162,7 @@ def build(output):
     top.rect("psdm", box(inner, TAP_Y - 0.33, outer, TAP_Y + 0.33))
     top.rect("m1", box(inner, VDD_Y - 0.25, outer, VDD_Y + 0.25))
     top.rect("m2", box(inner, 11.915, outer, 12.215))
-    top.rect("m3", box(inner, STRAP_Y + 0.8 - 10.9 - 0.14, outer, STRAP_Y + 0.8 + 0.14))
+    top.rect("m3", box(inner, STRAP_Y + 0.8 - LOAD_HEIGHT - 0.14, outer, STRAP_Y + 0.8 + 0.14))
 
     # bias column: injection capacitors above the vcm capacitor, then the resistors and the replica device
     column = slave + HALF + 1.46

@@ -151,7 +151,19 @@ CI prints.
 | `pulse_detector` | vdd vss ref up dn late | quiet-phase detector: flags a reference cycle whose up and down pulses differ by more than its threshold; its flag is the loop top level's `late` output to the logic |
 
 The loop top level, `cells/lentick.spice`, wires them as the diagram shows and carries the wire estimates between
-blocks. The estimating rule is in `doc/parasitics.rst`. The control logic is SystemVerilog in `rtl/`
+blocks.
+
+`cml_div2` and `cml2cmos` are drawn, by the klayout.db scripts `layout/cml_div2.py` and `layout/cml2cmos.py` on the
+device drawing of `layout/devices.py` (`make layout`, GDS under `build/gds/` only). Every bench of
+`signoff/lentick.toml` simulates them from their extracted layout, and `signoff/cml_div2.toml` holds their DRC in the
+kit's KLayout deck and Magic's rules, their LVS in Magic and netgen, and the cml bench on the extracted cells. In the
+run of that configuration at revision 7083d2a with the load capacitors of `doc/notes/cml-drawn-wiring.rst`, both
+cells passed DRC and LVS, `cml_div2` covers 3884.9 um2 with 209.6 fF of extracted wiring capacitance and `cml2cmos`
+246.7 um2 with 30.5 fF (signoff's `CELL.area_um2` and `CELL.wiring_fF`), and the cml bench reached 1977.3, 1521.0
+and 2500 MHz (the sweep's end) at tt, slow and fast, with its low edge at the sweep's end of 250 MHz. `doc/layout.png`
+shows both cells side by side, drawn from the GDS by `layout/plot.py` (`make layout-png`).
+
+![drawn cells](doc/layout.png) The estimating rule is in `doc/parasitics.rst`. The control logic is SystemVerilog in `rtl/`
 (`doc/control_logic.rst`), and the event-driven loop model in `model/` runs it through Verilator.
 
 ## Use
@@ -161,7 +173,7 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make lock` | builds the bench driver and runs the lock run at tt, printing its figures and writing `doc/lock_transient.png` |
-| `make check` | builds everything, runs the C++ unit tests and the crossing report's test, then `signoff run signoff/lentick.toml` |
+| `make check` | builds everything, runs the C++ unit tests and the crossing report's test, draws the layout, then `signoff run` on each configuration in `signoff/` (`cml_div2.toml`, then `lentick.toml`) |
 
 `make check` is the test command, and `.ci/run` installs the compiler and calls it. Further targets record curves
 and long runs, outside CI: `make lock-full` (the whole transistor loop at tt from the lock bench's start, until the
@@ -174,8 +186,9 @@ model-case` (the model's tt parameter cases at 25, -40 and 125 C from three mode
 (`lock`, `lock-full`, `tuning`, `locking-range`) also need gnuplot with its pngcairo terminal (Debian's
 `gnuplot-nox`); `make check` does not.
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Verilator and Icarus Verilog
-(for the loop model and the logic bench) and the sky130A PDK under
+The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Magic and netgen (run by
+`signoff` for DRC, LVS and extraction), Verilator and Icarus Verilog (for the loop model and the logic bench), a
+Python named by `$PYTHON_EXE` with the klayout module (for the layout scripts) and the sky130A PDK under
 `$PDK_ROOT`. `signoff run` holds every figure to the specification's limits in `signoff/lentick.limits.toml`, a
 locked copy. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
@@ -194,5 +207,6 @@ failed is on the pending list.
 | `src/locking_range/` | the CML divider's locking-range analysis and sweep |
 | `tests/` | unit tests, the RTL's Icarus tests in `tests/rtl/`, planted faults in `tests/faults/`, and inputs in `tests/cases/` |
 | `doc/` | design notes, the design review, failure notes and plots |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the loop and of the drawn divider, their locked limits and the pending list |
+| `layout/` | the klayout.db scripts of the drawn cells, their device drawing, and the layout picture's script |
 | `crossings/` | the crossing corners as a configuration that includes the sign-off one, and the scripts of `make crossings` |
