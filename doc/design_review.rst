@@ -456,7 +456,7 @@ whole transistor loop was run at tt outside CI, and the regulator's output noise
        machine before the layout, flow and noise runs.
      - medium
      - CI's processor time stays under 10,000 CPU seconds and is recorded; cuts come before additions.
-     - CPU tally (``doc/cpu_tally.rst``): 11,376 CPU seconds in the CI run of 72e01a5, over the limit, on a
+     - CPU tally (``doc/cpu_tally.rst``): 12,049 CPU seconds in the CI run of 4adb76b, over the limit, on a
        machine whose speed on one fixed deck moved by 1.4 to 1.9 times over the same day. Open.
    * - V4
      - The README and the plots named absolute folders of one machine, and the recorded whole-transistor run

@@ -20,11 +20,15 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet), or from the loop model
+Every figure below is from the schematic with estimated wire loads, or from the loop model
 on block measurements of that schematic, and each names its run. Unless a line says otherwise they come from one
 `bash .ci/run` of revision 72e01a5 in a clean clone beside the project with an empty HOME (2026-12-23, 1964 s of
 wall time on 8 cores, 11,376 CPU s), which ended in SIGNOFF OPEN with the three planted faults caught. The CPU time
-of every bench and fault is in `doc/cpu_tally.rst`.
+of every bench and fault is in `doc/cpu_tally.rst`. The CI run of 4adb76b, the first with `cml_div2` and
+`cml2cmos` simulated from their extracted layout in every bench (2200 s of wall time, 12,049 CPU s, SIGNOFF OPEN for
+both configurations, every fault caught), met the same rows. Its cml_high figures are 1977.3, 1521.0 and 2500 MHz at
+tt, slow and fast, and of the other rows in the table only model_agreement at slow (2.26 %), phase_error_lock at
+slow (-4.05 ps) and power (11.11 mW) moved by more than 0.3 of their last digit shown.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
