@@ -58,25 +58,22 @@ top.wire("m2", mirror_x, m1.drain.center().y, mirror_x, m3.drain.center().y, 0.2
 gates = top.rect("m1", box(m3.gate.left, m3.gate.bottom, m4.gate.right, m3.gate.top))
 top.via("m1", "m2", mirror_x, gates.center().y)
 
-# amp: m2 and m4 drains into the first inverter
-amp_x = m2.drain.center().x
-top.wire("m2", amp_x, m2.drain.center().y, amp_x, m4.drain.center().y, 0.26)
-inverter_x = mn1.gate.center().x
-top.wire("m1", inverter_x, mn1.gate.center().y, inverter_x, mp1.gate.center().y, 0.29)
-stub_x = inverter_x - 0.575
-top.wire("m1", stub_x, 8.5, inverter_x, 8.5, 0.3)
-top.via("m1", "m2", stub_x, 8.5)
-top.wire("m2", amp_x, 8.5, stub_x, 8.5, 0.26)
 
-# square: first inverter's drains into the second
-square_x = mn1.drain.center().x
-top.wire("m2", square_x, mn1.drain.center().y, square_x, mp1.drain.center().y, 0.26)
-second_x = mn2.gate.center().x
-top.wire("m1", second_x, mn2.gate.center().y, second_x, mp2.gate.center().y, 0.29)
-stub_x = second_x - 0.645
-top.wire("m1", stub_x, 9.0, second_x, 9.0, 0.3)
-top.via("m1", "m2", stub_x, 9.0)
-top.wire("m2", square_x, 9.0, stub_x, 9.0, 0.26)
+def drive(nfet, pfet, next_nfet, next_pfet, stub_offset, y):
+    """One stage's joined drains into the next stage's joined gates, over a stub at height y."""
+    drain_x = nfet.drain.center().x
+    top.wire("m2", drain_x, nfet.drain.center().y, drain_x, pfet.drain.center().y, 0.26)
+    gate_x = next_nfet.gate.center().x
+    top.wire("m1", gate_x, next_nfet.gate.center().y, gate_x, next_pfet.gate.center().y, 0.29)
+    stub_x = gate_x - stub_offset
+    top.wire("m1", stub_x, y, gate_x, y, 0.3)
+    top.via("m1", "m2", stub_x, y)
+    top.wire("m2", drain_x, y, stub_x, y, 0.26)
+
+
+# amp into the first inverter, square into the second
+drive(m2, m4, mn1, mp1, 0.575, 8.5)
+drive(mn1, mp1, mn2, mp2, 0.645, 9.0)
 
 # output
 out_x = mn2.drain.center().x
