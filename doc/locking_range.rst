@@ -92,12 +92,13 @@ is in ``doc/locking_range.csv``.
 Drawn divider
 -------------
 
-The drawn ``cml_div2`` carries 209.6 fF of extracted wiring capacitance, against the 25.6 fF of the schematic's
-estimated wire loads (10.4 fF at the top level and 7.6 fF in each latch), and ``cml2cmos`` 30.5 fF against 6.8 fF
-(signoff's ``CELL.wiring_fF``, extraction of capacitance only). Each output carries about 20 fF of wiring against
-2.8 fF. The load capacitors were therefore reduced from 238 to 200 fF (``doc/notes/cml-drawn-wiring.rst``), and the
-cml bench on the extracted cells reaches 1977.3, 1521.0 and 2500 MHz (the sweep's end) at tt, slow and fast, with
-the low edge at the sweep's end of 250 MHz at every corner.
+In the CI run of 4adb76b (extracted layout), the drawn ``cml_div2`` carries 206.9 fF of extracted wiring
+capacitance, against the 25.6 fF of the schematic's estimated wire loads (10.4 fF at the top level and 7.6 fF in
+each latch), and ``cml2cmos`` 30.5 fF against 6.8 fF (signoff's ``CELL.wiring_fF``, extraction of capacitance only).
+Each output carries about 20 fF of wiring against 2.8 fF. The load capacitors were therefore reduced from 238 to
+200 fF (``doc/notes/cml-drawn-wiring.rst``), and in the same run the cml bench on the extracted cells reaches
+1977.3, 1521.0 and 2500 MHz (the sweep's end) at tt, slow and fast, with the low edge at the sweep's end of 250 MHz
+at every corner.
 
 The figure and the CSV above are still those of the schematic with 238 fF loads. ``make locking-range`` on the
 extracted netlist stops at its free-running run, because the program reads the injection device's current and the

@@ -162,7 +162,7 @@ device drawing of `layout/devices.py` (`make layout`, GDS under `build/gds/` onl
 `signoff/lentick.toml` simulates them from their extracted layout, and `signoff/cml_div2.toml` holds their DRC in the
 kit's KLayout deck and Magic's rules, their LVS in Magic and netgen, and the cml bench on the extracted cells. In the
 run of that configuration on the cells of revision c14d435 (load capacitors of `doc/notes/cml-drawn-wiring.rst`), both
-cells passed DRC and LVS, `cml_div2` covers 3884.9 um2 with 209.6 fF of extracted wiring capacitance and `cml2cmos`
+cells passed DRC and LVS, `cml_div2` covers 3884.9 um2 with 206.9 fF of extracted wiring capacitance and `cml2cmos`
 246.7 um2 with 30.5 fF (signoff's `CELL.area_um2` and `CELL.wiring_fF`), and the cml bench reached 1977.3, 1521.0
 and 2500 MHz (the sweep's end) at tt, slow and fast, with its low edge at the sweep's end of 250 MHz. `doc/layout.png`
 shows both cells side by side, drawn from the GDS by `layout/plot.py` (`make layout-png`).
