@@ -1,7 +1,7 @@
 ripple bench: regulator, ring and band bank with a 1 MHz ripple on the supply
 *@setup
 
-* the run settles for half a ripple period and then holds at least three
+* the run settles and then holds `periods` ripple periods
 .param fripple = 1e6
 .param tstop = {settle + periods / fripple}
 .param tmax = {1 / (50 * fhigh)}

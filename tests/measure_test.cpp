@@ -483,12 +483,14 @@ std::vector<double> modulated_edges(Frequency hz, double stop, double step)
 void test_frequency_shift()
 {
     const double f0 = 1e9, stop = 4e-6, step = 2e-12;
-    const auto quiet = modulated_edges([&](double) { return f0; }, stop, step);
 
     // 0.2% peak at 1 MHz, averaged over 16 periods of 1 ns, which keeps 99.99% of it
     const auto rippled = modulated_edges([&](double t) { return f0 * (1 + 0.002 * std::sin(2 * pi * 1e6 * t)); },
                                          stop, step);
-    check_near(peak_frequency_shift_pct(rippled, quiet, 1e-6, 16), 0.2, 0.002, "0.2% ripple");
+    check_near(peak_frequency_shift_pct(rippled, f0, 1e-6, 16), 0.2, 0.002, "0.2% ripple");
+
+    // the same run against a reference 0.1% low reads 0.1% more on its high side
+    check_near(peak_frequency_shift_pct(rippled, f0 / 1.001, 1e-6, 16), 0.3, 0.003, "reference 0.1% low");
 
     // a larger fall than rise, and the other way round, each gives its larger side
     // 1 MHz ripple whose positive and negative half-waves have their own depths
@@ -500,23 +502,23 @@ void test_frequency_shift()
             },
             stop, step);
     };
-    check_near(peak_frequency_shift_pct(lopsided(0.001, 0.003), quiet, 1e-6, 16), 0.3, 0.003, "fall larger than rise");
-    check_near(peak_frequency_shift_pct(lopsided(0.003, 0.001), quiet, 1e-6, 16), 0.3, 0.003, "rise larger than fall");
+    check_near(peak_frequency_shift_pct(lopsided(0.001, 0.003), f0, 1e-6, 16), 0.3, 0.003, "fall larger than rise");
+    check_near(peak_frequency_shift_pct(lopsided(0.003, 0.001), f0, 1e-6, 16), 0.3, 0.003, "rise larger than fall");
 
-    // a reference that drifts the same way as the run cancels
-    const auto drifting = modulated_edges([&](double t) { return f0 * (1 + 0.01 * t / stop); }, stop, step);
-    check_near(peak_frequency_shift_pct(drifting, drifting, 1e-6, 16), 0, 1e-9, "common drift cancels");
+    // a steady run at the reference frequency reads no shift
+    const auto quiet = modulated_edges([&](double) { return f0; }, stop, step);
+    check_near(peak_frequency_shift_pct(quiet, f0, 1e-6, 16), 0, 1e-6, "steady run");
 
-    check_throws("empty run", "averaged periods", [&] { peak_frequency_shift_pct({}, quiet, 1e-6, 16); });
-    check_throws("empty reference", "too few reference", [&] { peak_frequency_shift_pct(rippled, {}, 1e-6, 16); });
-    check_throws("window after the runs", "averaged periods",
-                 [&] { peak_frequency_shift_pct(rippled, quiet, 5e-6, 16); });
+    check_throws("empty run", "averaged periods", [&] { peak_frequency_shift_pct({}, f0, 1e-6, 16); });
+    check_throws("zero reference", "not positive", [&] { peak_frequency_shift_pct(rippled, 0, 1e-6, 16); });
+    check_throws("nan reference", "not positive", [&] { peak_frequency_shift_pct(rippled, std::nan(""), 1e-6, 16); });
+    check_throws("window after the run", "averaged periods", [&] { peak_frequency_shift_pct(rippled, f0, 5e-6, 16); });
     check_throws("edges out of order", "order", [&] {
         auto broken = rippled;
         std::swap(broken[10], broken[11]);
-        peak_frequency_shift_pct(broken, quiet, 1e-6, 16);
+        peak_frequency_shift_pct(broken, f0, 1e-6, 16);
     });
-    check_throws("no averaging", "at least one", [&] { peak_frequency_shift_pct(rippled, quiet, 1e-6, 0); });
+    check_throws("no averaging", "at least one", [&] { peak_frequency_shift_pct(rippled, f0, 1e-6, 0); });
 }
 
 void test_phase_crossings()

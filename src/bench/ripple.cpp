@@ -12,6 +12,9 @@ constexpr double ripple_v = 0.020;
 constexpr double ripple_hz = 1e6;
 constexpr double settle_s = 0.3e-6;
 constexpr double ripple_periods = 3.1;
+// the quiet ring held within 0.001 % of its frequency from 0.1 to 3.4 us at tt (schematic), so its reference needs
+// only a few hundred nanoseconds past the settling time
+constexpr double quiet_periods = 0.3;
 constexpr std::size_t averaged_cycles = 16;
 constexpr double probe_step_v = 0.05;
 constexpr int probed_bands[] = {0, 7};
@@ -37,14 +40,15 @@ double slow_amplitude(const Table& table, const std::vector<double>& value) {
     return 0.5 * (high - low);
 }
 
-Rippled run_ripple(const Bench& bench, int band, double vctrl, double fhigh, double ripple, const std::string& run) {
+Rippled run_ripple(const Bench& bench, int band, double vctrl, double fhigh, double ripple, double periods,
+                   const std::string& run) {
     const std::string folder = bench.simulate("ripple", run,
                                               {{"band", band},
                                                {"vctrl", vctrl},
                                                {"fhigh", fhigh},
                                                {"ripple", ripple},
                                                {"settle", settle_s},
-                                               {"periods", ripple_periods}});
+                                               {"periods", periods}});
     const Table table = bench.waveforms(folder, "ripple.dat");
     const auto& clk = table.column("v(clk)");
     const auto& vreg = table.column("v(vreg)");
@@ -82,8 +86,8 @@ int ripple_bench(const Bench& bench) {
 
     // the same band, control voltage and time step with and without the ripple, which moves the ring well under 1%
     const double fhigh = 1.05 * frequency;
-    const Rippled quiet = run_ripple(bench, band, bottom, fhigh, 0.0, "quiet");
-    const Rippled rippled = run_ripple(bench, band, bottom, fhigh, ripple_v, "rippled");
+    const Rippled quiet = run_ripple(bench, band, bottom, fhigh, 0.0, quiet_periods, "quiet");
+    const Rippled rippled = run_ripple(bench, band, bottom, fhigh, ripple_v, ripple_periods, "rippled");
     std::printf("band %d at %.3f V: vdd ripple %.2f mV against %.2f mV quiet, vreg ripple %.3f mV against %.3f mV quiet\n",
                 band, bottom, rippled.vdd_amplitude_v * 1e3, quiet.vdd_amplitude_v * 1e3,
                 rippled.vreg_amplitude_v * 1e3, quiet.vreg_amplitude_v * 1e3);
@@ -92,9 +96,12 @@ int ripple_bench(const Bench& bench) {
     if (!(rippled.vreg_amplitude_v > quiet.vreg_amplitude_v))
         throw MeasureError("the rippled run shows no more ripple on vreg than the quiet one");
 
-    const double shift = peak_frequency_shift_pct(rippled.edges, quiet.edges, settle_s, averaged_cycles);
-    const double covered = std::min(rippled.edges.back(), quiet.edges.back()) - settle_s;
-    if (covered < 3 / ripple_hz) throw MeasureError("the compared runs hold fewer than three ripple periods");
+    const auto settled = std::upper_bound(quiet.edges.begin(), quiet.edges.end(), settle_s);
+    const double quiet_hz = mean_frequency(quiet.edges, static_cast<std::size_t>(settled - quiet.edges.begin()));
+    const double shift = peak_frequency_shift_pct(rippled.edges, quiet_hz, settle_s, averaged_cycles);
+    if (rippled.edges.empty() || rippled.edges.back() - settle_s < 3 / ripple_hz)
+        throw MeasureError("the rippled run holds fewer than three ripple periods");
+    std::printf("band %d at %.3f V: %.3f MHz quiet\n", band, bottom, quiet_hz / 1e6);
 
     print_figure("shift_pct", shift);
     print_figure("gain_per_v", gain);

@@ -675,33 +675,25 @@ SmoothedFrequency smoothed_frequency(const std::vector<double>& edges, std::size
 
 }  // namespace
 
-double peak_frequency_shift_pct(const std::vector<double>& edges, const std::vector<double>& reference_edges,
-                                double from, std::size_t cycles)
+double peak_frequency_shift_pct(const std::vector<double>& edges, double reference_hz, double from,
+                                std::size_t cycles)
 {
     if (cycles == 0)
         fail("peak_frequency_shift_pct: at least one cycle must be averaged");
+    if (!(reference_hz > 0) || !std::isfinite(reference_hz))
+        fail("peak_frequency_shift_pct: the reference frequency " + text(reference_hz) + " is not positive");
     const SmoothedFrequency run = smoothed_frequency(edges, cycles, "run");
-    const SmoothedFrequency reference = smoothed_frequency(reference_edges, cycles, "reference");
-    if (reference.time.size() < 2)
-        fail("peak_frequency_shift_pct: too few reference edges");
 
     double peak = -1;
     std::size_t compared = 0;
     for (std::size_t i = 0; i < run.time.size(); ++i) {
-        const double t = run.time[i];
-        if (t < from || t < reference.time.front() || t > reference.time.back())
+        if (run.time[i] < from)
             continue;
-        const std::size_t after = static_cast<std::size_t>(
-            std::upper_bound(reference.time.begin(), reference.time.end(), t) - reference.time.begin());
-        const std::size_t upper = std::min(after, reference.time.size() - 1), lower = upper - 1;
-        const double fraction = (t - reference.time[lower]) / (reference.time[upper] - reference.time[lower]);
-        const double expected = reference.hz[lower] + fraction * (reference.hz[upper] - reference.hz[lower]);
-        peak = std::max(peak, std::abs(run.hz[i] / expected - 1) * 100);
+        peak = std::max(peak, std::abs(run.hz[i] / reference_hz - 1) * 100);
         ++compared;
     }
     if (compared < 2 * cycles)
-        fail("peak_frequency_shift_pct: only " + std::to_string(compared) + " averaged periods after " +
-             std::to_string(from) + " s in both runs");
+        fail("peak_frequency_shift_pct: only " + text(compared) + " averaged periods after " + text(from) + " s");
     return peak;
 }
 

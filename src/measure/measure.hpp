@@ -109,10 +109,10 @@ double rise_time(const std::vector<double>& time, const std::vector<double>& val
 std::size_t count_errors(const std::vector<double>& reference, const std::vector<double>& feedback,
                          const std::vector<double>& output, std::size_t ratio, std::size_t cycles);
 
-// peak |f / f_reference - 1| in percent from `from` to the end of both runs, where each frequency is the mean over
-// `cycles` periods centred on its time and the reference is read at the same time
-double peak_frequency_shift_pct(const std::vector<double>& edges, const std::vector<double>& reference_edges,
-                                double from, std::size_t cycles);
+// peak |f / reference_hz - 1| in percent from `from` to the end of the run, where each frequency is the mean over
+// `cycles` periods centred on its time
+double peak_frequency_shift_pct(const std::vector<double>& edges, double reference_hz, double from,
+                                std::size_t cycles);
 
 // edges in (from, to]
 int count_between(const std::vector<double>& edges, double from, double to);
