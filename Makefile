@@ -8,6 +8,7 @@ measure_sources := src/measure/measure.cpp
 loop_sources := src/loop/loop.cpp
 bench_sources := $(wildcard src/bench/*.cpp)
 range_sources := $(wildcard src/locking_range/*.cpp)
+range_netlist_sources := $(filter-out %/main.cpp,$(range_sources))
 model_core_sources := model/parameters.cpp model/analog.cpp model/small_signal.cpp
 model_logic_sources := model/logic.cpp model/loop_model.cpp model/scenario.cpp model/figures.cpp model/bench.cpp \
 	model/main.cpp
@@ -19,6 +20,7 @@ model_objects = $(patsubst model/%.cpp,$(OBJ)/model/%.o,$(1))
 programs := $(BIN)/lentick-bench $(BIN)/measure-test $(BIN)/loop-test $(BIN)/model-test $(BIN)/lentick-model
 ifneq ($(range_sources),)
 programs += $(BIN)/locking-range
+range_test := $(BIN)/locking-range-test
 endif
 
 .PHONY: all test check lock lock-full locking-range tuning model logic model-case clean
@@ -49,6 +51,10 @@ $(BIN)/loop-test: $(OBJ)/tests/loop_test.o $(call objects,$(loop_sources))
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 $(BIN)/locking-range: $(call objects,$(range_sources) $(measure_sources))
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(BIN)/locking-range-test: $(OBJ)/tests/locking_range_test.o $(call objects,$(range_netlist_sources))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -114,8 +120,9 @@ model-case: $(BIN)/lentick-model
 	$(BIN)/lentick-model derive tests/cases/model/tt.params tests/cases/model
 
 # unit tests, the drawn cells, then every check of each sign-off configuration
-test: $(BIN)/measure-test $(BIN)/loop-test $(BIN)/model-test
+test: $(BIN)/measure-test $(BIN)/loop-test $(BIN)/model-test $(range_test)
 	$(BIN)/measure-test tests/cases/measure
+	$(if $(range_test),$(range_test) tests/cases/locking_range)
 	$(BIN)/loop-test
 	$(BIN)/model-test
 	sh crossings/test.sh

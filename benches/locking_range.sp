@@ -35,7 +35,8 @@ croute_in in vss 10f
 croute_qp qp vss 10f
 croute_qn qn vss 10f
 
-.save v(injp) v(ip) v(in) @m.xdiv.xmaster.xmc1.msky130_fd_pr__nfet_01v8[id]
+* probes, placed by locking-range from the cml_div2 in the netlist
+.save v(injp) v(ip) v(in) @m.xdiv.$INJECTION_DEVICE.msky130_fd_pr__nfet_01v8[id]
 
 * start off balance, so that the divider also oscillates with no injection
 .ic v(ip)={vdd-0.2} v(in)={vdd-0.6}
@@ -45,8 +46,8 @@ croute_qn qn vss 10f
 .control
 run
 let output = v(ip) - v(in)
-let itail = @m.xdiv.xmaster.xmc1.msky130_fd_pr__nfet_01v8[id]
-let rload = @r.xdiv.xmaster.xrp.rbody[r] + @r.xdiv.xmaster.xrp.rhead[r]
+let itail = @m.xdiv.$INJECTION_DEVICE.msky130_fd_pr__nfet_01v8[id]
+let rload = @r.xdiv.$LOAD_RESISTOR.rbody[r] + @r.xdiv.$LOAD_RESISTOR.rhead[r]
 set wr_singlescale
 set wr_vecnames
 wrdata locking.dat v(injp) output itail

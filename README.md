@@ -208,7 +208,7 @@ failed is on the pending list.
 | `src/measure/` | measurement of crossings, frequency, band overlap, phase error, lock, power and integrated noise |
 | `src/loop/` | the loop equations, the gain trim, the band guard, the centred band choice and the temperature drift cases |
 | `src/bench/` | the bench driver that `signoff` runs for each bench and corner |
-| `src/locking_range/` | the CML divider's locking-range analysis and sweep |
+| `src/locking_range/` | the CML divider's locking-range analysis and sweep, and the netlist reader that finds its probed devices |
 | `tests/` | unit tests, the RTL's Icarus tests in `tests/rtl/`, planted faults in `tests/faults/`, and inputs in `tests/cases/` |
 | `doc/` | design notes, the design review, failure notes and plots |
 | `signoff/` | the sign-off configurations of the loop and of the drawn divider, their locked limits and the pending list |
