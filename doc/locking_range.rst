@@ -8,10 +8,11 @@ Design
 regeneration pair and an 8 um injection pair that steers the latch's tail current between the two. The tail source
 is a 110/1 um mirror of ``nbias``, which carries 0.55 mA when the bias block delivers its nominal 10 uA.
 
-The loads are res_high_po resistors of 1.36 kohm (1 um wide, 3 um long) with a 238 fF MIM capacitor on each output.
-The full tail current gives a single-ended swing of about 0.8 V. With the device, wire and converter capacitance
-the output node carries 278 fF, and the load RC sets the self-oscillation frequency to 423 MHz at the output (845
-MHz at the input) at tt.
+The loads are res_high_po resistors of 1.36 kohm (1 um wide, 3 um long) with a 200 fF MIM capacitor on each output.
+The full tail current gives a single-ended swing of about 0.8 V. With the device, wiring and converter capacitance of
+the extracted layout the output node carries 253.5 fF, and the load RC sets the self-oscillation frequency to 463.1
+MHz at the output (926 MHz at the input) at tt. These figures come from the free-running run of ``make
+locking-range`` at revision 03b53a0 (``build/locking-range/free_run``).
 
 The ring buffers run on ``vreg`` (0.70 to 1.30 V), whose level at a given ring frequency depends on the band. Their
 clocks are therefore coupled onto the injection-pair gates through 50 fF MIM capacitors, and the gates are biased
@@ -22,8 +23,8 @@ presents about 15 fF to the buffer.
 
 Each injection device carries a current of the form I_D + I_inj cos(w_in t), so the injection ratio of the paper,
 eta = I_inj/I_D, is the fundamental amplitude of its drain current over its DC. A 0.65 V sine at the clock pins
-(the swing of a buffer on 1.30 V) switches the pair completely and gives eta of 1.28 to 1.32 across the sweep,
-close to the 4/pi of a square wave.
+(the swing of a buffer on 1.30 V) switches the pair completely and gives eta of 1.26 to 1.31 across the sweep of
+the extracted divider, close to the 4/pi of a square wave.
 
 Minimum injection
 -----------------
@@ -49,14 +50,15 @@ steps per input cycle. The ratio is read from the drain current of the master's 
 last 40 input cycles of the smallest run that divides.
 
 Note that the latch's own switching modulates that current at twice the output frequency even with no injection, by
-0.076 of its DC. The measured points near 840 MHz therefore sit on this floor and not on the model's zero.
+0.072 of its DC in the extracted divider. The measured points near 926 MHz therefore sit on this floor and not on the
+model's zero.
 
 Results
 -------
 
 .. image:: locking_range.png
 
-.. list-table:: Smallest injection that divides (tt, schematic)
+.. list-table:: Smallest injection that divides (tt, extracted layout)
    :header-rows: 1
 
    * - input (MHz)
@@ -64,30 +66,35 @@ Results
      - eta, transistors
      - sine amplitude (mV)
    * - 500
-     - 0.527
-     - 0.289
-     - 66
+     - 0.607
+     - 0.319
+     - 86
    * - 540
-     - 0.456
-     - 0.266
-     - 58
-   * - 840
-     - 0.006
-     - 0.087
+     - 0.540
+     - 0.277
+     - 76
+   * - 920
+     - 0.007
+     - 0.082
      - 2.5
    * - 1320
-     - 0.455
-     - 0.406
-     - 84
+     - 0.366
+     - 0.282
+     - 69
    * - 1450
-     - 0.541
-     - 0.544
-     - 117
+     - 0.457
+     - 0.408
+     - 102
 
-The equation follows the transistors closely above the self-oscillation frequency and overstates the need below it,
-most likely because the latches there hold their state between clock edges as in a static divider. Across 540 to
-1320 MHz the divider needs at most eta = 0.41, which a full buffer swing exceeds about three times. The full sweep
-is in ``doc/locking_range.csv``.
+Away from the self-oscillation frequency the equation overstates the need, by 30 % at 1320 MHz and by a factor of 1.9
+at 500 MHz. Below that frequency the latches most likely hold their state between clock edges as in a static divider.
+Across 540 to 1320 MHz the divider needs at most eta = 0.28, which a full buffer swing exceeds about 4.5 times. The
+full sweep is in ``doc/locking_range.csv``.
+
+On the schematic with 238 fF loads and estimated wire loads (revision c886275), the self-oscillation frequency sat at
+845 MHz at the input, the equation followed the transistors closely above it, and the divider needed up to eta = 0.41
+at 1320 MHz. The extracted divider's self-oscillation lies near the middle of the 540 to 1320 MHz span, so both ends
+of the span now need about the same injection (0.277 and 0.282).
 
 Drawn divider
 -------------
@@ -96,20 +103,24 @@ In the CI run of 4adb76b (extracted layout), the drawn ``cml_div2`` carries 206.
 capacitance, against the 25.6 fF of the schematic's estimated wire loads (10.4 fF at the top level and 7.6 fF in
 each latch), and ``cml2cmos`` 30.5 fF against 6.8 fF (signoff's ``CELL.wiring_fF``, extraction of capacitance only).
 Each output carries about 20 fF of wiring against 2.8 fF. The load capacitors were therefore reduced from 238 to
-200 fF (``doc/notes/cml-drawn-wiring.rst``), and in the same run the cml bench on the extracted cells reaches
-1977.3, 1521.0 and 2500 MHz (the sweep's end) at tt, slow and fast, with the low edge at the sweep's end of 250 MHz
-at every corner.
+200 fF (note "Drawn CML divider below its top edge at slow", section "Fix"), and in the same run the cml bench on the
+extracted cells reaches 1977.3, 1521.0 and 2500 MHz (the sweep's end) at tt, slow and fast, with the low edge at the
+sweep's end of 250 MHz at every corner.
 
-The figure and the CSV above are still those of the schematic with 238 fF loads. ``make locking-range`` on the
-extracted netlist stops at its free-running run, because the program reads the injection device's current and the
-load resistance through the schematic's instance names (``@m.xdiv.xmaster.xmc1...`` and ``@r.xdiv.xmaster.xrp...``),
-which the flat extracted netlist does not have. The curve has not been redrawn on the extracted divider.
+The figure, the table and the CSV above come from the extracted layout. The flat extracted netlist renumbers the
+devices but keeps the schematic's net names, so the program finds the two devices that the testbench probes by their
+nets in the netlist's ``cml_div2``. These are the ``sky130_fd_pr__nfet_01v8`` with its gate on ``gate`` between
+``xmaster_sense`` and ``xmaster_tail``, and the ``sky130_fd_pr__res_high_po`` between ``vdd`` and ``ip``. They are
+``x56`` and ``x30`` in the extracted netlist and ``xmaster.xmc1`` and ``xmaster.xrp`` in the schematic. The program
+stops with an error if either is not found exactly once.
 
 Reproduction
 ------------
 
-The figure and the CSV were made at tt on the schematic netlist with estimated wire loads by ``make
-locking-range`` at revision c886275 (runs in ``build/locking-range``), whose command is the first line of the CSV. ``make locking-range`` runs the same program on the header and netlist that signoff writes
-for the vco bench, with its runs under ``build/locking-range``, one ngspice run and one thread at a time. The
-program fails on a missing input, an ngspice error or an unreadable waveform. ``gnuplot doc/locking_range.gp``
-redraws the figure from the CSV.
+The figure and the CSV come from the extracted layout of ``cml_div2`` and ``cml2cmos`` at tt. They were made by ``make
+locking-range`` at revision 03b53a0 (runs in ``build/locking-range``), whose command is the first line of the CSV.
+The target runs the program on the header and netlist that signoff writes for the vco bench, one ngspice run and one
+thread at a time. The whole target took 894 CPU s, of which about 240 s went to the signoff step (extraction and the
+vco bench) and the rest to the program's 109 ngspice runs. The program fails on a missing input,
+an ngspice error, an unreadable waveform or a probe that it cannot find. ``gnuplot doc/locking_range.gp`` redraws the
+figure from the CSV.
