@@ -53,8 +53,8 @@ xdut vdd vss ref en pumpen outen band2 band1 band0 icp4 icp3 icp2 icp1 icp0 n3 n
 cload clkout vss 200f
 
 * released from the preset near the lock voltage, with the pfd held in reset through the operating point and the
-* ring kicked; operating_point.sp beside the run folders holds the first run's operating point, so that every later
-* run starts with its dividers and latches in the same state and converges in about 6 s instead of 17 to 35 s
+* ring kicked; operating_point.sp beside the run folders holds the operating point of a two-step run on the sparse
+* solver, so that every run starts with its dividers and latches in the same state and converges in about 6 s
 .ic v(vctrl)={vstart} v(xdut.xfilter.c1top)={vinner} v(xdut.vreg)={vreg0} v(xdut.xpfd.rstb)=0
 + v(xdut.b0)=0 v(xdut.b1)={vreg0}
 .include ../operating_point.sp

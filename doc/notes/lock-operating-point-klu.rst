@@ -24,3 +24,8 @@ Fix
 The bench writes ``.options sparse`` into the operating-point file that the first run includes, so that run solves
 on the sparse solver. Every later run of the bench starts from that run's operating point as ``.ic`` lines, which
 replace the file, and stays on KLU.
+
+The first run of each bench was then the latency run, which spent all of its 72 ns on the sparse solver: 184 s of
+CPU at tt against 85 s for the 61 ns pre-run on KLU (CI run of 6ac43d4, under full load). The sparse solver now
+solves only a run of two time steps, whose operating point every run of the bench takes as ``.ic`` lines, the
+latency run included.

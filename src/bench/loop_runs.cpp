@@ -44,6 +44,7 @@ constexpr double impedance_mid_hz = 1e7;
 constexpr double impedance_high_hz = 1e8;
 constexpr double probe_reference_s = 1e-9;
 constexpr double source_ramp_s = 60e-12;
+constexpr double operating_point_stop_s = 20e-12;
 constexpr double switch_after_fall_s = 200e-12;  // from the feedback's fall to the reference's switch to placed edges
 
 Parabola parabola(const double (&x)[3], const double (&y)[3]) {
@@ -272,11 +273,21 @@ void write_reference(const std::string& folder, const std::vector<double>& edges
 
 Table run_loop(const Bench& bench, const std::string& run, const Parameters& parameters, double vctrl,
                const std::vector<double>& reference_edges, double inverter_s, double follow_until_s) {
-    const std::string operating_point = bench.folder + "/operating_point.sp";
-    const bool first = !fs::exists(operating_point);
     // KLU's operating point of the whole loop failed at tt after gmin and source stepping, where the default sparse
-    // solver converges, so the first run solves on it; the later runs start from its .ic lines on KLU
-    if (first) std::ofstream(operating_point) << "* no operating point yet\n.options sparse\n";
+    // solver converges, so a run of two time steps solves it on the sparse solver first and every run of the bench
+    // starts from its .ic lines on KLU, which is faster than the sparse solver over a transient
+    const std::string operating_point = bench.folder + "/operating_point.sp";
+    if (!fs::exists(operating_point)) {
+        std::ofstream(operating_point) << "* no operating point yet\n.options sparse\n";
+        Parameters solve = parameters;
+        for (auto& [name, value] : solve)
+            if (name == "tstop") value = operating_point_stop_s;
+        const std::string folder = bench.prepare("lock", "operating_point", solve);
+        write_reference(folder, reference_edges, inverter_s, bench.vdd, follow_until_s);
+        bench.execute(folder);
+        write_operating_point(bench, folder);
+    }
+
     const std::string folder = bench.prepare("lock", run, parameters);
     write_reference(folder, reference_edges, inverter_s, bench.vdd, follow_until_s);
     bench.execute(folder);
@@ -284,7 +295,6 @@ Table run_loop(const Bench& bench, const std::string& run, const Parameters& par
     if (std::abs(table.column("v(vctrl)").front() - vctrl) > 1e-3)
         throw MeasureError(run + ": the operating point left vctrl at " + std::to_string(table.column("v(vctrl)").front()) +
                            " V against a preset of " + std::to_string(vctrl) + " V");
-    if (first) write_operating_point(bench, folder);
     return table;
 }
 
