@@ -60,6 +60,27 @@ Parabola parabola(const double (&x)[3], const double (&y)[3]) {
 // the loop's outputs: those are driven by sources (enables, codes, the reference) that differ between runs, and an
 // .ic on them would fight the source. This keeps every bistable part (ring, CML latches, TSPC and PFD flip-flops) in
 // the same state, so a pre-run and the run that it places start alike
+// The divider's loaded ratio and both of its samples are set to the word, as after a load, so that the first full
+// count comes one feedback cycle after the first edge instead of after a cycle of the word that the register woke
+// up with. The flip-flops' inner nodes are left to the operating point of each run.
+std::map<std::string, double> ratio_preset(double vdd) {
+    std::map<std::string, double> nodes;
+    for (int bit = 0; bit < 4; ++bit) {
+        const double high = ((tile_ratio >> bit) & 1) ? vdd : 0.0;
+        for (const std::string sample : {"r", "s", "e"}) {
+            nodes["xdut.xtspc." + sample + std::to_string(bit)] = high;
+            nodes["xdut.xtspc." + sample + "b" + std::to_string(bit)] = vdd - high;
+        }
+    }
+    return nodes;
+}
+
+bool inside_ratio_flop(const std::string& node) {
+    for (const char* flop : {"xdut.xtspc.xratio", "xdut.xtspc.xstart", "xdut.xtspc.xend"})
+        if (node.rfind(flop, 0) == 0) return true;
+    return false;
+}
+
 void write_operating_point(const Bench& bench, const std::string& run_folder) {
     std::ifstream log(run_folder + "/run.log");
     std::string line;
@@ -68,7 +89,9 @@ void write_operating_point(const Bench& bench, const std::string& run_folder) {
     std::getline(log, line);
 
     std::ofstream out(bench.folder + "/operating_point.sp");
-    out << "* operating point of " << run_folder << "\n";
+    out << "* operating point of " << run_folder << ", with the divider's ratio register preset\n";
+    const auto preset = ratio_preset(bench.vdd);
+    std::size_t preset_written = 0;
     const std::vector<std::string> held = {"vctrl", "xdut.xfilter.c1top", "xdut.vreg", "xdut.xpfd.rstb", "xdut.b0", "xdut.b1"};
     std::size_t nodes = 0;
     while (std::getline(log, line)) {
@@ -77,12 +100,19 @@ void write_operating_point(const Bench& bench, const std::string& run_folder) {
         if (!(fields >> name >> value) || (fields >> extra)) break;
         const bool loop_output = name == "fb" || name == "clkout";
         if (name.find('#') != std::string::npos || name.rfind("xdut.xpump.", 0) == 0 ||
-            (name.rfind("xdut.", 0) != 0 && !loop_output) || std::find(held.begin(), held.end(), name) != held.end())
+            (name.rfind("xdut.", 0) != 0 && !loop_output) || std::find(held.begin(), held.end(), name) != held.end() ||
+            inside_ratio_flop(name))
             continue;
-        out << ".ic v(" << name << ")=" << value << "\n";
+        const auto preset_value = preset.find(name);
+        preset_written += preset_value != preset.end();
+        out << ".ic v(" << name << ")=" << (preset_value == preset.end() ? value : std::to_string(preset_value->second))
+            << "\n";
         ++nodes;
     }
     if (nodes == 0) throw MeasureError(run_folder + "/run.log holds no operating point");
+    if (preset_written != preset.size())
+        throw MeasureError(run_folder + "/run.log holds " + std::to_string(preset_written) + " of the " +
+                           std::to_string(preset.size()) + " nodes of the divider's ratio register");
 }
 
 }  // namespace

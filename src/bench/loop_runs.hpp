@@ -17,7 +17,9 @@ namespace lentick {
 constexpr int tile_ratio = 12;
 constexpr int loop_ratio = 2 * tile_ratio;
 constexpr double period_s = 1.0 / reference_hz;
-constexpr double start_stop_s = 3.6 * period_s;
+// with the ratio register preset, the first full count ends one feedback cycle after the first edge, which comes
+// within a cycle of the start (31.3 ns at tt, schematic)
+constexpr double start_stop_s = 2.4 * period_s;
 constexpr double ring_skip_s = 14e-9;
 // the transistor ring at rest in the loop, pump off, is measured from ring_skip_s to here
 constexpr double rest_end_s = 30e-9;
