@@ -456,8 +456,9 @@ whole transistor loop was run at tt outside CI, and the regulator's output noise
        machine before the layout, flow and noise runs.
      - medium
      - CI's processor time stays under 10,000 CPU seconds and is recorded; cuts come before additions.
-     - CPU tally (``doc/cpu_tally.rst``): 12,049 CPU seconds in the CI run of 4adb76b, over the limit, on a
-       machine whose speed on one fixed deck moved by 1.4 to 1.9 times over the same day. Open.
+     - CPU tally (``doc/cpu_tally.rst``): 11,186 CPU seconds in the CI run of 7f42313, over the limit, after the
+       ripple bench's quiet run was shortened and the whole-loop runs were started from one operating point with
+       the divider's ratio register preset (13,442 CPU seconds in the CI run of 6ac43d4 on the same machine). Open.
    * - V4
      - The README and the plots named absolute folders of one machine, and the recorded whole-transistor run
        predated the 45 pF filter, the linear trim and the detector.

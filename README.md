@@ -20,26 +20,23 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, or from the loop model
-on block measurements of that schematic, and each names its run. Unless a line says otherwise they come from one
-`bash .ci/run` of revision 72e01a5 in a clean clone beside the project with an empty HOME (2026-12-23, 1964 s of
-wall time on 8 cores, 11,376 CPU s), which ended in SIGNOFF OPEN with the three planted faults caught. The CPU time
-of every bench and fault is in `doc/cpu_tally.rst`. The CI run of 4adb76b, the first with `cml_div2` and
-`cml2cmos` simulated from their extracted layout in every bench (2200 s of wall time, 12,049 CPU s, SIGNOFF OPEN for
-both configurations, every fault caught), met the same rows. Its cml_high figures are 1977.3, 1521.0 and 2500 MHz at
-tt, slow and fast, and of the other rows in the table only model_agreement at slow (2.26 %), phase_error_lock at
-slow (-4.05 ps) and power (11.11 mW) moved by more than 0.3 of their last digit shown.
+Every figure below is from the schematic with estimated wire loads, with `cml_div2` and `cml2cmos` simulated from
+their extracted layout, or from the loop model on block measurements of those netlists, and each names its run.
+Unless a line says otherwise they come from one `bash .ci/run` of revision 7f42313 in a clean clone beside the
+project with an empty HOME (2026-12-24, 2053 s of wall time on 8 cores, 11,186 CPU s), which ended in SIGNOFF OPEN
+for both configurations with the four planted faults caught. The CPU time of every bench and fault is in
+`doc/cpu_tally.rst`.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| ring_low (`vco.fmin_mhz`) | at most 600 MHz | 345.0 | 280.9 | 435.6 |
-| ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1718.9 | 1376.7 | 2097.0 |
+| ring_low (`vco.fmin_mhz`) | at most 600 MHz | 344.9 | 280.9 | 435.6 |
+| ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1718.5 | 1376.5 | 2096.7 |
 | band_overlap (`vco.overlap_pct`) | at least 10% | 57.3 | 45.0 | 66.3 |
 | ring_gain (`vco.gain_max_per_v`, the project's own row) | at most 2.0 /V | 1.17 | 1.07 | 1.31 |
-| supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.109 | 0.112 | 0.114 |
-| regulator_noise (`regnoise.vreg_uv`, the project's own row) | at most 70 uV from 1 to 25 MHz | 52.1 | 67.4 | 41.8 |
+| supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.109 | 0.114 | 0.114 |
+| regulator_noise (`regnoise.vreg_uv`, the project's own row) | at most 70 uV from 1 to 25 MHz | 52.0 | 67.4 | 41.7 |
 | cml_low (`cml.fin_lo_mhz`) | at most 540 MHz | 250 (end of sweep) | 250 (end of sweep) | 250 (end of sweep) |
-| cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1851.8 | 1521.0 | 2500.0 |
+| cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1977.3 | 1521.0 | 2500 (end of sweep) |
 | preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 73.0 | 84.1 | 57.6 |
 | divider_ratio (`divider.ratio_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
 | ratio_step (`ratio.step_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
@@ -47,22 +44,22 @@ slow (-4.05 ps) and power (11.11 mW) moved by more than 0.3 of their last digit 
 | detector_threshold_high (`detector.threshold_max_ps`, the project's own row) | at most 450 ps | 277.4 | 364.6 | 215.0 |
 | lock_typical (`lock.locked`) | 1 at tt | 1 |  |  |
 | lock_corners (`lock.locked`) | 1 | 1 | 1 | 1 |
-| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | 5.69 | -4.65 | 7.28 |
+| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | 5.69 | -4.61 | 7.69 |
 | phase_error_pump (`pump.spe_ps`, 20 mismatch samples at tt, code 14) | within 100 ps, every sample | -75.4 to 65.5 |  |  |
-| model_agreement (`agree.step_error_pct`, transistor loop against the model) | at most 20% | 1.21 | 1.99 | 1.26 |
-| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 11.06 | 10.67 (not judged) | 11.42 (not judged) |
-| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 2.61 | 2.70 | 2.73 |
-| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.17 | 3.22 | 3.21 |
-| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 59.2 | 58.5 | 58.0 |
+| model_agreement (`agree.step_error_pct`, transistor loop against the model) | at most 20% | 1.30 | 2.27 | 1.22 |
+| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 11.11 | 10.71 (not judged) | 11.49 (not judged) |
+| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 2.61 | 2.70 | 2.72 |
+| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.17 | 3.26 | 3.21 |
+| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 59.2 | 58.2 | 58.0 |
 | step_settling (`model.step_settle_us`, model) | at most 3 us | 2.26 | 2.74 | 1.68 |
-| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.44 | 8.94 | 7.86 |
+| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.44 | 8.82 | 7.74 |
 | divider_bound (`model.cml_excursions`, model) | at most 0 | 0 | 0 | 0 |
 | trim_code_floor (`model.trim_code_min`, model, the project's own row) | at least 14 | 16 | 21 | 15 |
 | logic_bench (`logic.failures`, model and RTL) | at most 0 | 0 |  |  |
 | calibration_failure (`logic.unreachable_flagged`) | at least 1 | 2 |  |  |
 | reset_unknowns (`logic.reset_unknowns`, Icarus) | at most 0 | 0 |  |  |
-| ring_drift (`drift.ring_drift_pct`, the project's own row, pending) | at most 8% | 21.1 | 23.5 | 24.5 |
-| temperature_drift (`drift.margin_min_mv`, the project's own row, pending) | at least 0 mV | -64.9 | -103.9 | -181.2 |
+| ring_drift (`drift.ring_drift_pct`, the project's own row, pending) | at most 8% | 21.2 | 23.4 | 24.5 |
+| temperature_drift (`drift.margin_min_mv`, the project's own row, pending) | at least 0 mV | -65.2 | -103.6 | -180.2 |
 | temperature_cases (`logic.temperature_failures`, model and RTL, the project's own row, pending) | at most 0 | 1 |  |  |
 | jitter (`model.jitter_ps`), reference_spur (`model.spur_dbc`, stretch) | at most 12 ps rms, at most -35 dBc | not built (pending) | | |
 | route_violations, setup_slow, hold_slow, setup_fast, hold_fast (`flow.*`) | 0, and no negative slack | not built (pending) | | |
@@ -82,25 +79,25 @@ Figures that no row judges, from the same run:
 |---|---|---|---|---|
 | `vco.probe_min_mhz`, `vco.probe_max_mhz` | lowest and highest calibration probe, against the cml edges above | 467 to 1392 | 350 to 1106 | 637 to 1744 |
 | `vco.gain_min_per_v` | lowest gain over frequency over the swept span | 0.62 | 0.54 | 0.67 |
-| `vco.trim_chord_error_pct` | worst straight chord of two trim counts against the local gain inside the guard | 3.50 | 7.15 | 3.55 |
+| `vco.trim_chord_error_pct` | worst straight chord of two trim counts against the local gain inside the guard | 3.54 | 7.16 | 3.43 |
 | `vco.guard_margin_mv` | smallest margin inside the guard of the best band, over ring targets from 600 to 1200 MHz in 1 MHz steps | 79.7 | -2.1 | 133.4 |
 | `ripple.rejection_db` | the regulator's rejection of the 1 MHz ripple at the judged point | 33.5 | 31.8 | 34.2 |
-| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | 3.13 | 5.40 | -1.24 |
-| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.01 | 0.22 | 0.58 |
-| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.030 | -0.003 | -0.016 |
-| `lock.hold_charge_fc`, `lock.hold_expected_fc`, `lock.hold_filter_fc` | hold run: net charge out of the pump's switches in the first cycle after the 200 ps move, Icp x 200 ps, and the part that has passed the filter's R and C2 by the cycle's end | 12.01 of 12.0 (10.68) | 11.73 of 14.5 (9.86) | 13.50 of 10.5 (12.57) |
+| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | 3.09 | 5.42 | -1.24 |
+| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.01 | 0.61 | 0.58 |
+| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.034 | -0.012 | -0.025 |
+| `lock.hold_charge_fc`, `lock.hold_expected_fc`, `lock.hold_filter_fc` | hold run: net charge out of the pump's switches in the first cycle after the 200 ps move, Icp x 200 ps, and the part that has passed the filter's R and C2 by the cycle's end | 12.01 of 12.0 (10.71) | 11.75 of 14.5 (9.96) | 13.52 of 10.5 (12.56) |
 | `lock.hold_count_errors` | hold run: cycles without one feedback edge or without N tile-clock cycles | 0 | 0 | 0 |
 | `lock.hold_late_cycles` | hold run: cycles in which the quiet-phase detector flags, taken on the falling reference edge | 0 | 0 | 0 |
-| `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 6.02 | 6.30 | 6.02 |
+| `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 6.02 | 6.43 | 6.02 |
 | `model.filter_c1_pf` | C1 as the model bench reads it from the admittance of `vctrl` | 44.9 | 50.4 | 39.8 |
-| `drift.warming_margin_mv`, `drift.cooling_margin_mv` | calibrated at -40 C and run at 125 C, and the reverse (the worse is temperature_drift) | -64.9, 83.4 | -103.9, 126.4 | -181.2, 141.2 |
+| `drift.warming_margin_mv`, `drift.cooling_margin_mv` | calibrated at -40 C and run at 125 C, and the reverse (the worse is temperature_drift) | -65.2, 83.5 | -103.6, 126.1 | -180.2, 139.3 |
 | `drift.outside`, `drift.cases` | band and ratio cases locked outside the window at the other extreme, of those accepted | 3 of 29 | 2 of 23 | 4 of 32 |
-| `pump.spe_low_ps`, `_mid_ps`, `_high_ps` | zero-charge offset at Vlo, Vmid and Vhi over the 20 samples at code 14 (the worst of the three is the row) | -78.0 to 19.4, -35.3 to 51.0, -29.8 to 71.0 |  |  |
-| `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start (from the latency run's first 30 ns), and what is left after the start is moved | -0.015, -0.013 | 0.008, -0.008 | -0.001, -0.018 |
+| `pump.spe_low_ps`, `_mid_ps`, `_high_ps` | zero-charge offset at Vlo, Vmid and Vhi over the 20 samples at code 14 (the worst of the three is the row) | -75.4 to 25.1, -36.3 to 55.7, -38.1 to 65.5 |  |  |
+| `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start (from the latency run's first 30 ns), and what is left after the start is moved | -0.018, -0.005 | 0.003, -0.003 | -0.001, -0.008 |
 | `agree.step_error_cycle` | the cycle after the step at which the two phase sequences differ most | 11 | 11 | 5 |
 | `ratio.steps`, `ratio.phase_min_pct` to `_max_pct` | ratio steps and the spread of their launch against the feedback cycle | 26, 7.3 to 93.9 | 26, 7.5 to 94.2 | 26, 7.2 to 93.7 |
-| CPU seconds, lock bench | calibration / fit, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 64 / 257 / 23 / 27 / 323 / 694 | 58 / 235 / 18 / 35 / 275 / 621 | 68 / 236 / 23 / 36 / 323 / 686 |
-| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml / regnoise | 571 / 295 / 223 / 236 / 303 / 307 / 216 / 144 / 84 | 516 / 296 / 203 / 265 / 233 / 299 / 205 / 131 / 80 | 607 / 322 / 218 / 329 / 353 / 342 / 263 / 126 / 85 |
+| CPU seconds, lock bench | calibration / fit, operating point, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 71 / 197 / 21 / 24 / 262 / 575 | 64 / 189 / 20 / 23 / 242 / 538 | 77 / 199 / 23 / 37 / 255 / 591 |
+| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml / regnoise | 475 / 318 / 217 / 266 / 223 / 274 / 200 / 168 / 88 | 422 / 321 / 208 / 284 / 186 / 265 / 186 / 150 / 81 | 479 / 332 / 231 / 370 / 283 / 304 / 220 / 162 / 96 |
 
 Every bench stays within its CPU limit at every corner. The pump bench runs every sample at code 14, the lowest
 code that the trim may set (`trim_code_floor`), because the pump's offset behaves as a fixed charge a cycle and the
@@ -120,7 +117,7 @@ The whole transistor loop, outside CI (`make lock-full`, tt, revision 14f8983, r
 definition after 35 reference cycles (mean offset -26.5 ps and worst 35.6 ps over the last ten, tile clock
 -89.3 ppm) in 753 CPU seconds, and stopped there, as the target does. The plot is `doc/lock_full.png`. The lock
 bench's settle and hold runs at tt are in `doc/lock_transient.png`, drawn by `doc/lock_transient.gp` from the CI run
-above (`build/signoff/lentick/spec/lock/tt` of revision a27ef66), and every band's tuning curve at three corners in
+above (`build/signoff/lentick/spec/lock/tt` of revision 7f42313), and every band's tuning curve at three corners in
 `doc/tuning.png` (`make tuning` at revision c888d2a).
 
 The cml figures are the last frequency that still divided in a geometric walk with two bisection steps, so the
@@ -131,8 +128,8 @@ passives are recorded in `doc/crossings.rst` (`make crossings`).
 The agree bench starts the whole transistor loop in lock at N = 12 from the calibration's start voltage, moved by
 one epsilon run, steps the reference 500 ps early and follows 12 cycles. The model runs the same step on the band,
 pump, PFD, regulator, filter and divider figures that the bench measures at that corner, from the transistor loop's
-filter state. The two phase sequences at tt, in ps relative to the cycle before the step, are 525.3, 383.6, 256.1, 165.6, 103.5, 62.1, 38.2, 22.7, 13.2, 9.0, 7.1, 6.5
-(transistors) and 525.4, 375.3, 247.7, 159.8, 102.0, 64.6, 40.8, 26.2, 17.6, 13.0, 11.0, 10.6 (model).
+filter state. The two phase sequences at tt, in ps relative to the cycle before the step, are 522.2, 376.0, 252.4, 164.9, 104.0, 62.5, 37.7, 21.3, 12.0, 6.9, 4.6, 4.1
+(transistors) and 524.3, 375.6, 248.4, 160.4, 102.2, 64.6, 40.7, 26.0, 17.4, 12.9, 10.9, 10.6 (model).
 
 Rows that are not met or whose bench is not built yet are listed with their reasons in `signoff/pending`, which
 CI prints.
