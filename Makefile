@@ -30,7 +30,7 @@ $(OBJ)/%.o: src/%.cpp $(wildcard src/*/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
 
-$(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*/*.hpp)
+$(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*/*.hpp) $(wildcard tests/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
 

@@ -1,5 +1,6 @@
 #include "locking_range/netlist.hpp"
 #include "measure/measure.hpp"
+#include "unit_check.hpp"
 
 #include <exception>
 #include <fstream>
@@ -9,53 +10,17 @@
 #include <vector>
 
 using namespace lentick;
+using unit::check_throws;
+using unit::record;
+using unit::run;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
 std::string cases;
-
-void record(bool ok, const std::string& name, const std::string& detail = "")
-{
-    if (ok) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
-}
 
 void check_equal(const std::string& got, const std::string& want, const std::string& name)
 {
     record(got == want, name, "got '" + got + "', want '" + want + "'");
-}
-
-template <typename Action>
-void check_throws(const std::string& name, const std::string& needle, Action action)
-{
-    try {
-        action();
-    } catch (const MeasureError& error) {
-        const std::string message = error.what();
-        record(message.find(needle) != std::string::npos, name,
-               "message '" + message + "' lacks '" + needle + "'");
-        return;
-    } catch (const std::exception& error) {
-        record(false, name, std::string("threw a non-MeasureError: ") + error.what());
-        return;
-    }
-    record(false, name, "did not throw");
-}
-
-template <typename Group>
-void run(const std::string& name, Group group)
-{
-    try {
-        group();
-    } catch (const std::exception& error) {
-        record(false, name, std::string("unexpected exception: ") + error.what());
-    }
 }
 
 std::string case_text(const std::string& name)
@@ -179,6 +144,5 @@ int main(int argc, char** argv)
     run("probe errors", test_probe_errors);
     run("syntax", test_syntax);
 
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return unit::summary();
 }

@@ -1,4 +1,5 @@
 #include "measure/measure.hpp"
+#include "unit_check.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -9,22 +10,13 @@
 #include <vector>
 
 using namespace lentick;
+using unit::check_throws;
+using unit::record;
+using unit::run;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
 std::string cases;
-
-void record(bool ok, const std::string& name, const std::string& detail = "")
-{
-    if (ok) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
-}
 
 void check(bool condition, const std::string& name)
 {
@@ -37,33 +29,6 @@ void check_near(double got, double want, double tolerance, const std::string& na
     detail.precision(12);
     detail << "got " << got << ", want " << want << " +- " << tolerance;
     record(std::abs(got - want) <= tolerance, name, detail.str());
-}
-
-template <typename Action>
-void check_throws(const std::string& name, const std::string& needle, Action action)
-{
-    try {
-        action();
-    } catch (const MeasureError& error) {
-        const std::string message = error.what();
-        record(message.find(needle) != std::string::npos, name,
-               "message '" + message + "' lacks '" + needle + "'");
-        return;
-    } catch (const std::exception& error) {
-        record(false, name, std::string("threw a non-MeasureError: ") + error.what());
-        return;
-    }
-    record(false, name, "did not throw");
-}
-
-template <typename Group>
-void run(const std::string& name, Group group)
-{
-    try {
-        group();
-    } catch (const std::exception& error) {
-        record(false, name, std::string("unexpected exception: ") + error.what());
-    }
 }
 
 std::string case_file(const std::string& name)
@@ -962,6 +927,5 @@ int main(int argc, char** argv)
     run("noise integral", test_noise_integral);
     run("noise contributors", test_noise_contributors);
 
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed > 0 ? 1 : 0;
+    return unit::summary();
 }
