@@ -132,12 +132,8 @@ void test_syntax()
 
 int main(int argc, char** argv)
 {
-    if (argc < 2) {
-        std::cout << "usage: locking_range_test <cases folder>\n";
-        std::cout << "0 passed, 1 failed\n";
+    if (!unit::cases_folder(argc, argv, "locking_range_test", cases))
         return 1;
-    }
-    cases = argv[1];
 
     run("flatten schematic", test_flatten_schematic);
     run("probes", test_probes);

@@ -894,12 +894,8 @@ void test_noise_contributors()
 
 int main(int argc, char** argv)
 {
-    if (argc < 2) {
-        std::cout << "usage: measure_test <cases folder>\n";
-        std::cout << "0 passed, 1 failed\n";
+    if (!unit::cases_folder(argc, argv, "measure_test", cases))
         return 1;
-    }
-    cases = argv[1];
 
     run("real wrdata", test_real_wrdata);
     run("wrdata variants", test_wrdata_variants);

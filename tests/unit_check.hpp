@@ -49,6 +49,18 @@ void run(const std::string& name, Group group)
     }
 }
 
+// the cases folder, the program's one argument; without it a usage line and one failure are printed
+inline bool cases_folder(int argc, char** argv, const char* program, std::string& folder)
+{
+    if (argc < 2) {
+        std::cout << "usage: " << program << " <cases folder>\n";
+        std::cout << "0 passed, 1 failed\n";
+        return false;
+    }
+    folder = argv[1];
+    return true;
+}
+
 inline int summary()
 {
     std::cout << passed << " passed, " << failed << " failed\n";
