@@ -190,3 +190,10 @@ build/gds/%.gds: layout/%.py layout/devices.py
 .PHONY: layout-png
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py doc/layout.png build/gds/cml_div2.gds build/gds/cml2cmos.gds
+
+# wire rule fitted to the extracted capacitance of the drawn cells, recorded in doc/parasitics.rst
+.PHONY: wire-fit
+wire-fit: layout
+	signoff extract signoff/cml_div2.toml $(drawn_cells)
+	@mkdir -p build/wire-fit
+	bash -o pipefail -c "$(PYTHON_EXE) layout/wire_fit.py build/gds cells build/extracted $(drawn_cells) | tee build/wire-fit/fit.txt"
