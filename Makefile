@@ -23,7 +23,7 @@ programs += $(BIN)/locking-range
 range_test := $(BIN)/locking-range-test
 endif
 
-.PHONY: all test check lock lock-full locking-range tuning model logic model-case clean
+.PHONY: all test check lock lock-full locking-range tuning model logic model-case clean gnuplot
 all: $(programs)
 
 $(OBJ)/%.o: src/%.cpp $(wildcard src/*/*.hpp)
@@ -130,15 +130,21 @@ test: $(BIN)/measure-test $(BIN)/loop-test $(BIN)/model-test $(range_test)
 check: test all layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
+# gnuplot for the plotting targets, from the distribution when it is missing
+# it is a prerequisite rather than a recipe line, so a failed install stops the target before its simulation
+gnuplot:
+	@command -v gnuplot > /dev/null || { echo "gnuplot is not on PATH, installing gnuplot-nox"; \
+		export DEBIAN_FRONTEND=noninteractive; apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+
 # the lock run at the typical corner, with its transient plot
-lock: all
+lock: gnuplot all
 	signoff sim signoff/lentick.toml lock --corner tt --out build/lock-tt
 	gnuplot -e "run='build/lock-tt/spec/lock/tt'" doc/lock_transient.gp
 
 # the whole transistor loop at tt from the lock run's start, outside signoff because it runs for hours; it stops
 # once the lock definition holds or after LOCK_FULL_CYCLES reference cycles
 LOCK_FULL_CYCLES ?= 200
-lock-full: all
+lock-full: gnuplot all
 	rm -rf build/lock-full && mkdir -p build/lock-full/run
 	@# the prepare step prints no figures, so signoff sim reports its rows unmeasured; only the environment counts
 	signoff sim signoff/lentick.toml lock --corner tt -D lock_run=prepare --out build/lock-full/prepare \
@@ -149,13 +155,13 @@ lock-full: all
 		tee build/lock-full/run/command.log'
 	gnuplot -e "run='build/lock-full/run'" doc/lock_full.gp
 
-locking-range: all
+locking-range: gnuplot all
 	signoff sim signoff/lentick.toml vco --corner tt --out build/header-tt > /dev/null || true
 	$(BIN)/locking-range --header build/header-tt/spec/vco/tt/header.spice --netlist build/header-tt/spec/vco/tt/cells.spice --work build/locking-range
 	gnuplot doc/locking_range.gp
 
 # tuning curves of every band at the three corners, from the vco bench
-tuning: all
+tuning: gnuplot all
 	for corner in tt slow fast; do signoff sim signoff/lentick.toml vco --corner $$corner --out build/tuning-$$corner || exit 1; done
 	gnuplot doc/tuning.gp
 

@@ -176,7 +176,7 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make lock` | builds the bench driver and runs the lock run at tt, printing its figures and writing `doc/lock_transient.png` |
+| `make lock` | installs gnuplot when it is missing, builds the bench driver and runs the lock run at tt, printing its figures and writing `doc/lock_transient.png` |
 | `make check` | builds everything, runs the C++ unit tests and the crossing report's test, draws the layout, then `signoff run` on each configuration in `signoff/` (`cml_div2.toml`, then `lentick.toml`) |
 
 `make check` is the test command, and `.ci/run` installs the compiler and calls it. Further targets record curves
@@ -187,8 +187,8 @@ bench at the four crossings of process, supply, temperature and passives that th
 written to `doc/crossings.rst`; `CROSSING_JOBS` runs at a time), `make locking-range` (the CML divider's locking range against the
 analysis), `make model` and `make logic` (the loop model and the logic bench on the committed cases), `make
 model-case` (the model's tt parameter cases at 25, -40 and 125 C from three model bench runs at tt, and the two cases derived from the 25 C one). The plotting targets
-(`lock`, `lock-full`, `tuning`, `locking-range`) also need gnuplot with its pngcairo terminal (Debian's
-`gnuplot-nox`); `make check` does not.
+(`lock`, `lock-full`, `tuning`, `locking-range`) install Debian's `gnuplot-nox` with apt-get before their runs start
+when `gnuplot` is not on PATH. `make check` does not use gnuplot.
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Magic and netgen (run by
 `signoff` for DRC, LVS and extraction), Verilator and Icarus Verilog (for the loop model and the logic bench), a
