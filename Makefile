@@ -102,7 +102,7 @@ logic: $(BIN)/lentick-model
 
 # the model's parameter cases from model bench runs at tt (25 C, -40 C and 125 C), and the two cases derived from
 # the 25 C one
-model-case: $(BIN)/lentick-model
+model-case: $(BIN)/lentick-model layout
 	@# signoff sim exits non-zero while a model row is unmet or unmeasured; only the parameter file counts here
 	@mkdir -p build/model-case; for entry in "tt|" "tt_cold|--at temp=-40" "tt_hot|--at temp=125"; do \
 		name=$${entry%%|*}; options=$${entry#*|}; out=build/model-case/$$name; rm -rf $$out; \
@@ -137,14 +137,14 @@ gnuplot:
 		export DEBIAN_FRONTEND=noninteractive; apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 
 # the lock run at the typical corner, with its transient plot
-lock: gnuplot all
+lock: gnuplot all layout
 	signoff sim signoff/lentick.toml lock --corner tt --out build/lock-tt
 	gnuplot -e "run='build/lock-tt/spec/lock/tt'" doc/lock_transient.gp
 
 # the whole transistor loop at tt from the lock run's start, outside signoff because it runs for hours; it stops
 # once the lock definition holds or after LOCK_FULL_CYCLES reference cycles
 LOCK_FULL_CYCLES ?= 200
-lock-full: gnuplot all
+lock-full: gnuplot all layout
 	rm -rf build/lock-full && mkdir -p build/lock-full/run
 	@# the prepare step prints no figures, so signoff sim reports its rows unmeasured; only the environment counts
 	signoff sim signoff/lentick.toml lock --corner tt -D lock_run=prepare --out build/lock-full/prepare \
@@ -155,13 +155,13 @@ lock-full: gnuplot all
 		tee build/lock-full/run/command.log'
 	gnuplot -e "run='build/lock-full/run'" doc/lock_full.gp
 
-locking-range: gnuplot all
+locking-range: gnuplot all layout
 	signoff sim signoff/lentick.toml vco --corner tt --out build/header-tt > /dev/null || true
 	$(BIN)/locking-range --header build/header-tt/spec/vco/tt/header.spice --netlist build/header-tt/spec/vco/tt/cells.spice --work build/locking-range
 	gnuplot doc/locking_range.gp
 
 # tuning curves of every band at the three corners, from the vco bench
-tuning: gnuplot all
+tuning: gnuplot all layout
 	for corner in tt slow fast; do signoff sim signoff/lentick.toml vco --corner $$corner --out build/tuning-$$corner || exit 1; done
 	gnuplot doc/tuning.gp
 
@@ -171,7 +171,7 @@ tuning: gnuplot all
 crossing_benches := vco cml preset divider detector ripple
 CROSSING_JOBS ?= 2
 .PHONY: crossings
-crossings: $(BIN)/lentick-bench
+crossings: $(BIN)/lentick-bench layout
 	sh crossings/test.sh
 	JOBS=$(CROSSING_JOBS) sh crossings/run.sh crossings/lentick.toml build/crossings $(crossing_benches)
 	@sh crossings/report.sh crossings/lentick.toml build/crossings $(crossing_benches) > build/crossings/crossings.rst; \
@@ -183,7 +183,8 @@ crossings: $(BIN)/lentick-bench
 clean:
 	rm -rf build
 
-# drawn cells, written under build/gds for signoff/cml_div2.toml
+# drawn cells under build/gds, which both sign-off configurations read, so every target that runs signoff sim
+# draws them first
 drawn_cells := cml_div2 cml2cmos
 .PHONY: layout
 layout: $(foreach cell,$(drawn_cells),build/gds/$(cell).gds)
