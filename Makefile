@@ -13,6 +13,7 @@ model_core_sources := model/parameters.cpp model/analog.cpp model/small_signal.c
 model_logic_sources := model/logic.cpp model/loop_model.cpp model/scenario.cpp model/figures.cpp model/bench.cpp \
 	model/main.cpp
 rtl_sources := $(sort $(wildcard rtl/*.sv))
+rtl_tests := $(sort $(wildcard tests/rtl/*.sh))
 
 objects = $(patsubst src/%.cpp,$(OBJ)/%.o,$(1))
 model_objects = $(patsubst model/%.cpp,$(OBJ)/model/%.o,$(1))
@@ -119,13 +120,15 @@ model-case: $(BIN)/lentick-model layout
 	done
 	$(BIN)/lentick-model derive tests/cases/model/tt.params tests/cases/model
 
-# unit tests, the drawn cells, then every check of each sign-off configuration
+# unit tests and the RTL's tests, the drawn cells, then every check of each sign-off configuration
 test: $(BIN)/measure-test $(BIN)/loop-test $(BIN)/model-test $(range_test)
 	$(BIN)/measure-test tests/cases/measure
 	$(if $(range_test),$(range_test) tests/cases/locking_range)
 	$(BIN)/loop-test
 	$(BIN)/model-test
 	sh crossings/test.sh
+	@# each script fails on its own when Icarus or Yosys is missing
+	for script in $(rtl_tests); do echo "$$script"; bash $$script || exit 1; done
 
 check: test all layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

@@ -124,8 +124,9 @@ every ratio and every count difference up to 300, the guard with its two edges i
 centred find with a reference over 200 seeded tables, every ratio and every direction, with repeated entries for
 the ties. ``tests/rtl/sequence_test.sh`` runs a start-up, a search ending in band 000, steps, a hop, a change of
 three ratios inside the guard with the clock running, a search after loss of lock, a full-range search and the
-failure cases against a crude ring. CI runs only the reset test, inside the logic bench, where the loop model runs the
-self-checking cases (``logic.failures``, ``logic.unreachable_flagged``).
+failure cases against a crude ring. ``make test`` runs all four, and fails when one fails or when Icarus or Yosys
+is missing. The reset test runs again inside the logic bench, where the loop model runs the self-checking cases
+(``logic.failures``, ``logic.unreachable_flagged``) and its count is judged.
 
 Design rules
 ------------

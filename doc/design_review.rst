@@ -315,14 +315,14 @@ the last column names one; the others wait for the work named there.
      - medium
      - The count length is the control logic's; it is set there against the lower gain.
      - The trim's code is exact against the linear rule for every ratio and count difference up to 300
-       (``tests/rtl/trim_test.sh``, not in CI), and the ``model`` bench's bandwidth rows are met at every corner.
+       (``tests/rtl/trim_test.sh`` in ``make test``), and the ``model`` bench's bandwidth rows are met at every corner.
    * - T6
      - ``vfix`` is filtered by a resistor and a MIM capacitor and takes microseconds to settle after the bias
        starts, so a band count taken early reads a different ring.
      - medium
      - The control logic waits for ``vfix`` after enable before its first count.
      - The sequencer waits 800 reference cycles after ``bias_en`` before the first count (``doc/control_logic.rst``),
-       checked by ``tests/rtl/sequence_test.sh``, which CI does not run.
+       checked by ``tests/rtl/sequence_test.sh`` in ``make test``.
    * - T7
      - The second input pair, the cascodes and the ``vfix`` branch add current, against the specification's
        power limit.

@@ -177,7 +177,7 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make lock` | installs gnuplot when it is missing, builds the bench driver, draws the layout and runs the lock run at tt, printing its figures and writing `doc/lock_transient.png` |
-| `make check` | builds everything, runs the C++ unit tests and the crossing report's test, draws the layout, then `signoff run` on each configuration in `signoff/` (`cml_div2.toml`, then `lentick.toml`) |
+| `make check` | builds everything, runs the C++ unit tests, the crossing report's test and the RTL's Icarus and Yosys tests, draws the layout, then `signoff run` on each configuration in `signoff/` (`cml_div2.toml`, then `lentick.toml`) |
 
 `make check` is the test command, and `.ci/run` installs the compiler and calls it. Further targets record curves
 and long runs, outside CI: `make lock-full` (the whole transistor loop at tt from the lock bench's start, until the
