@@ -1,15 +1,15 @@
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
-CPPFLAGS += -Isrc
+CPPFLAGS += -Isrc -I.
 BIN := build/bin
 OBJ := build/obj
 
 measure_sources := src/measure/measure.cpp
-loop_sources := src/loop/loop.cpp
 bench_sources := $(wildcard src/bench/*.cpp)
 range_sources := $(wildcard src/locking_range/*.cpp)
 range_netlist_sources := $(filter-out %/main.cpp,$(range_sources))
-model_core_sources := model/parameters.cpp model/analog.cpp model/small_signal.cpp
+loop_sources := model/loop.cpp
+model_core_sources := $(loop_sources) model/parameters.cpp model/analog.cpp model/small_signal.cpp
 model_logic_sources := model/logic.cpp model/loop_model.cpp model/scenario.cpp model/figures.cpp model/bench.cpp \
 	model/main.cpp
 rtl_sources := $(sort $(wildcard rtl/*.sv))
@@ -27,19 +27,15 @@ endif
 .PHONY: all test check lock lock-full locking-range tuning model logic model-case clean gnuplot
 all: $(programs)
 
-$(OBJ)/%.o: src/%.cpp $(wildcard src/*/*.hpp)
+$(OBJ)/%.o: src/%.cpp $(wildcard src/*/*.hpp) $(wildcard model/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
 
-$(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*/*.hpp)
+$(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*/*.hpp) $(wildcard model/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
 
-# the agree bench runs the model core beside the transistor loop
-$(OBJ)/bench/agree.o: CPPFLAGS += -I.
-$(OBJ)/bench/agree.o: $(wildcard model/*.hpp)
-$(BIN)/lentick-bench: $(call objects,$(bench_sources) $(measure_sources) $(loop_sources)) \
-		$(call model_objects,$(model_core_sources))
+$(BIN)/lentick-bench: $(call objects,$(bench_sources) $(measure_sources)) $(call model_objects,$(model_core_sources))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -47,7 +43,7 @@ $(BIN)/measure-test: $(OBJ)/tests/measure_test.o $(call objects,$(measure_source
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
-$(BIN)/loop-test: $(OBJ)/tests/loop_test.o $(call objects,$(loop_sources))
+$(BIN)/loop-test: $(OBJ)/tests/loop_test.o $(call model_objects,$(loop_sources))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -74,23 +70,21 @@ $(VERILATED)/%/built: $(rtl_sources) $(wildcard model/*.sv) $(wildcard model/*.v
 		OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2 > $(VERILATED)/$*.log || { cat $(VERILATED)/$*.log; exit 1; }
 	touch $@
 
-$(OBJ)/model/%.o: model/%.cpp $(wildcard model/*.hpp) $(wildcard src/*/*.hpp)
+# model/ is built without -Isrc, because it must not include the bench code that uses it
+$(OBJ)/model/%.o: model/%.cpp $(wildcard model/*.hpp)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CPPFLAGS) -I. $(CXXFLAGS) -c $< -o $@
+	$(CXX) $(filter-out -Isrc,$(CPPFLAGS)) $(CXXFLAGS) -c $< -o $@
 
 $(call model_objects,$(model_logic_sources)): $(foreach top,$(verilated_tops),$(VERILATED)/$(top)/built)
 $(call model_objects,$(model_logic_sources)): CPPFLAGS += $(foreach top,$(verilated_tops),-isystem $(VERILATED)/$(top)) \
 	-isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 
-$(BIN)/lentick-model: $(call model_objects,$(model_logic_sources) $(model_core_sources)) $(call objects,$(loop_sources)) \
+$(BIN)/lentick-model: $(call model_objects,$(model_logic_sources) $(model_core_sources)) \
 		$(foreach top,$(verilated_tops),$(VERILATED)/$(top)/built)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(filter %.o,$^) $(verilated_libraries) -pthread -o $@
 
-$(OBJ)/tests/model_test.o: CPPFLAGS += -I.
-$(OBJ)/tests/model_test.o: $(wildcard model/*.hpp)
-$(BIN)/model-test: $(OBJ)/tests/model_test.o $(call model_objects,$(model_core_sources)) \
-		$(call objects,$(loop_sources) $(measure_sources))
+$(BIN)/model-test: $(OBJ)/tests/model_test.o $(call model_objects,$(model_core_sources)) $(call objects,$(measure_sources))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 

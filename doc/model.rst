@@ -28,7 +28,7 @@ logic's ratio output loaded at the end of a cycle, one divider latency later. ``
 cycle whose up and down pulses differ by more than the detector's measured threshold and is cleared after the
 reference falls.
 
-The small-signal figures use the loop equations of ``src/loop``: T(s) = Icp Z(s) K / (2N s) with the PFD's
+The small-signal figures use the loop equations of ``model/loop.hpp``: T(s) = Icp Z(s) K / (2N s) with the PFD's
 sampling as half a reference period of delay, the regulator pole and the divider latency. Bandwidth is the
 open-loop unity crossover, where the phase margin is read, and the closed-loop -3 dB frequency is printed beside
 it. K is the band's measured local gain at the lock point and Icp the current that the Verilated trim sets from the
@@ -77,7 +77,7 @@ with its verdict in OUT.
 Two of the cases compare the logic's choice with the rule that the benches calibrate with. After a cold start to
 every ratio 6 to 12 on each of the tt, -40 C and 125 C cases, the band table that the Verilated logic holds is read
 back (``model/lentick_ctrl.vlt`` makes it public), every count must lie within one of its exact value from the
-band's curve, and ``centred_band`` and ``trim_code_of_counts`` of ``src/loop`` on that table must give the logic's
+band's curve, and ``centred_band`` and ``trim_code_of_counts`` of ``model/loop.hpp`` on that table must give the logic's
 band and code. Another case cold-starts to N = 10 and 12 on the tt case and requires the band, among those that the
 guard accepts on every count next to the exact ones, whose lock point on its curve lies nearest Vmid. The rule
 before the centred choice locked those in band 1 at 0.818 V and in band 0 at 0.751 V, and failed the case.

@@ -50,7 +50,7 @@ schematic's bands (log gain 0.57 to 1.09 /V), from 0.70 to 1.30 V.
 Among the bands that the guard accepts, the search, the hop and the table's fallback take the one whose v(T) lies
 nearest Vmid. abs(v(T) - Vmid) is proportional to abs(32 N - 3 Cmid) / S, so two bands are compared by
 cross-multiplication, and a tie keeps the lower band code. The benches' calibration (``choose_band`` in
-``src/loop``) takes the same band and code from the same counts, which the logic bench checks on the model's
+``model/loop.hpp``) takes the same band and code from the same counts, which the logic bench checks on the model's
 cases.
 
 Resolution and limits

@@ -3,7 +3,7 @@
 #include <string>
 #include <vector>
 
-#include "loop/loop.hpp"
+#include "model/loop.hpp"
 #include "model/parameters.hpp"
 
 namespace lentick::model {

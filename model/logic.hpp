@@ -2,7 +2,7 @@
 
 #include <memory>
 
-#include "loop/loop.hpp"
+#include "model/loop.hpp"
 
 namespace lentick::model {
 

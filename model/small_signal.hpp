@@ -1,6 +1,6 @@
 #pragma once
 
-#include "loop/loop.hpp"
+#include "model/loop.hpp"
 #include "model/parameters.hpp"
 
 namespace lentick::model {

@@ -8,7 +8,7 @@
 #include <stdexcept>
 #include <string>
 
-#include "loop/loop.hpp"
+#include "model/loop.hpp"
 
 using namespace lentick;
 

@@ -6,8 +6,8 @@
 
 #include "bench/driver.hpp"
 #include "bench/loop_runs.hpp"
-#include "loop/loop.hpp"
 #include "model/analog.hpp"
+#include "model/loop.hpp"
 #include "model/parameters.hpp"
 
 namespace lentick {

@@ -5,7 +5,7 @@
 #include <iterator>
 
 #include "bench/driver.hpp"
-#include "loop/loop.hpp"
+#include "model/loop.hpp"
 
 namespace lentick {
 

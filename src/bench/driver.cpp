@@ -1,6 +1,6 @@
 #include "bench/driver.hpp"
 
-#include "loop/loop.hpp"
+#include "model/loop.hpp"
 
 #include <sys/resource.h>
 #include <sys/wait.h>

@@ -10,7 +10,7 @@
 #include <vector>
 
 #include "bench/driver.hpp"
-#include "loop/loop.hpp"
+#include "model/loop.hpp"
 
 namespace lentick {
 

@@ -14,7 +14,7 @@
 
 #include "bench/driver.hpp"
 #include "bench/loop_runs.hpp"
-#include "loop/loop.hpp"
+#include "model/loop.hpp"
 
 namespace fs = std::filesystem;
 

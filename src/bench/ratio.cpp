@@ -6,7 +6,7 @@
 #include <vector>
 
 #include "bench/driver.hpp"
-#include "loop/loop.hpp"
+#include "model/loop.hpp"
 
 namespace lentick {
 

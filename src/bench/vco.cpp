@@ -6,7 +6,7 @@
 #include <numeric>
 
 #include "bench/driver.hpp"
-#include "loop/loop.hpp"
+#include "model/loop.hpp"
 
 namespace lentick {
 

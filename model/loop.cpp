@@ -1,4 +1,4 @@
-#include "loop/loop.hpp"
+#include "model/loop.hpp"
 
 #include <algorithm>
 #include <cmath>

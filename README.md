@@ -204,9 +204,8 @@ failed is on the pending list.
 | `cells/` | one SPICE subcircuit a block, and the loop top level |
 | `benches/` | ngspice testbench templates, the logic bench's script, and the settle run's fitted oscillator under `benches/behavioural/` |
 | `rtl/` | the control logic in SystemVerilog, one module a file |
-| `model/` | the event-driven loop model around the Verilated logic, and the logic bench's cases |
+| `model/` | the loop equations (gain trim, band guard, centred band choice and temperature drift cases in `model/loop.hpp`), the event-driven loop model around the Verilated logic, and the logic bench's cases |
 | `src/measure/` | measurement of crossings, frequency, band overlap, phase error, lock, power and integrated noise |
-| `src/loop/` | the loop equations, the gain trim, the band guard, the centred band choice and the temperature drift cases |
 | `src/bench/` | the bench driver that `signoff` runs for each bench and corner |
 | `src/locking_range/` | the CML divider's locking-range analysis and sweep, and the netlist reader that finds its probed devices |
 | `tests/` | unit tests, the RTL's Icarus tests in `tests/rtl/`, planted faults in `tests/faults/`, and inputs in `tests/cases/` |
