@@ -1,18 +1,19 @@
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
-CPPFLAGS += -Isrc
+CPPFLAGS += -Isrc -I.
 BIN := build/bin
 OBJ := build/obj
 
 measure_sources := src/measure/measure.cpp
-loop_sources := src/loop/loop.cpp
 bench_sources := $(wildcard src/bench/*.cpp)
 range_sources := $(wildcard src/locking_range/*.cpp)
 range_netlist_sources := $(filter-out %/main.cpp,$(range_sources))
-model_core_sources := model/parameters.cpp model/analog.cpp model/small_signal.cpp
+loop_sources := model/loop.cpp
+model_core_sources := $(loop_sources) model/parameters.cpp model/analog.cpp model/small_signal.cpp
 model_logic_sources := model/logic.cpp model/loop_model.cpp model/scenario.cpp model/figures.cpp model/bench.cpp \
 	model/main.cpp
 rtl_sources := $(sort $(wildcard rtl/*.sv))
+rtl_tests := $(sort $(wildcard tests/rtl/*.sh))
 
 objects = $(patsubst src/%.cpp,$(OBJ)/%.o,$(1))
 model_objects = $(patsubst model/%.cpp,$(OBJ)/model/%.o,$(1))
@@ -23,22 +24,18 @@ programs += $(BIN)/locking-range
 range_test := $(BIN)/locking-range-test
 endif
 
-.PHONY: all test check lock lock-full locking-range tuning model logic model-case clean
+.PHONY: all test check lock lock-full locking-range tuning model logic model-case clean gnuplot
 all: $(programs)
 
-$(OBJ)/%.o: src/%.cpp $(wildcard src/*/*.hpp)
+$(OBJ)/%.o: src/%.cpp $(wildcard src/*/*.hpp) $(wildcard model/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
 
-$(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*/*.hpp) $(wildcard tests/*.hpp)
+$(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*/*.hpp) $(wildcard model/*.hpp) $(wildcard tests/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
 
-# the agree bench runs the model core beside the transistor loop
-$(OBJ)/bench/agree.o: CPPFLAGS += -I.
-$(OBJ)/bench/agree.o: $(wildcard model/*.hpp)
-$(BIN)/lentick-bench: $(call objects,$(bench_sources) $(measure_sources) $(loop_sources)) \
-		$(call model_objects,$(model_core_sources))
+$(BIN)/lentick-bench: $(call objects,$(bench_sources) $(measure_sources)) $(call model_objects,$(model_core_sources))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -46,7 +43,7 @@ $(BIN)/measure-test: $(OBJ)/tests/measure_test.o $(call objects,$(measure_source
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
-$(BIN)/loop-test: $(OBJ)/tests/loop_test.o $(call objects,$(loop_sources))
+$(BIN)/loop-test: $(OBJ)/tests/loop_test.o $(call model_objects,$(loop_sources))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -73,23 +70,21 @@ $(VERILATED)/%/built: $(rtl_sources) $(wildcard model/*.sv) $(wildcard model/*.v
 		OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2 > $(VERILATED)/$*.log || { cat $(VERILATED)/$*.log; exit 1; }
 	touch $@
 
-$(OBJ)/model/%.o: model/%.cpp $(wildcard model/*.hpp) $(wildcard src/*/*.hpp)
+# model/ is built without -Isrc, because it must not include the bench code that uses it
+$(OBJ)/model/%.o: model/%.cpp $(wildcard model/*.hpp)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CPPFLAGS) -I. $(CXXFLAGS) -c $< -o $@
+	$(CXX) $(filter-out -Isrc,$(CPPFLAGS)) $(CXXFLAGS) -c $< -o $@
 
 $(call model_objects,$(model_logic_sources)): $(foreach top,$(verilated_tops),$(VERILATED)/$(top)/built)
 $(call model_objects,$(model_logic_sources)): CPPFLAGS += $(foreach top,$(verilated_tops),-isystem $(VERILATED)/$(top)) \
 	-isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 
-$(BIN)/lentick-model: $(call model_objects,$(model_logic_sources) $(model_core_sources)) $(call objects,$(loop_sources)) \
+$(BIN)/lentick-model: $(call model_objects,$(model_logic_sources) $(model_core_sources)) \
 		$(foreach top,$(verilated_tops),$(VERILATED)/$(top)/built)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(filter %.o,$^) $(verilated_libraries) -pthread -o $@
 
-$(OBJ)/tests/model_test.o: CPPFLAGS += -I.
-$(OBJ)/tests/model_test.o: $(wildcard model/*.hpp)
-$(BIN)/model-test: $(OBJ)/tests/model_test.o $(call model_objects,$(model_core_sources)) \
-		$(call objects,$(loop_sources) $(measure_sources))
+$(BIN)/model-test: $(OBJ)/tests/model_test.o $(call model_objects,$(model_core_sources)) $(call objects,$(measure_sources))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -102,7 +97,7 @@ logic: $(BIN)/lentick-model
 
 # the model's parameter cases from model bench runs at tt (25 C, -40 C and 125 C), and the two cases derived from
 # the 25 C one
-model-case: $(BIN)/lentick-model
+model-case: $(BIN)/lentick-model layout
 	@# signoff sim exits non-zero while a model row is unmet or unmeasured; only the parameter file counts here
 	@mkdir -p build/model-case; for entry in "tt|" "tt_cold|--at temp=-40" "tt_hot|--at temp=125"; do \
 		name=$${entry%%|*}; options=$${entry#*|}; out=build/model-case/$$name; rm -rf $$out; \
@@ -119,26 +114,34 @@ model-case: $(BIN)/lentick-model
 	done
 	$(BIN)/lentick-model derive tests/cases/model/tt.params tests/cases/model
 
-# unit tests, the drawn cells, then every check of each sign-off configuration
+# unit tests and the RTL's tests, the drawn cells, then every check of each sign-off configuration
 test: $(BIN)/measure-test $(BIN)/loop-test $(BIN)/model-test $(range_test)
 	$(BIN)/measure-test tests/cases/measure
 	$(if $(range_test),$(range_test) tests/cases/locking_range)
 	$(BIN)/loop-test
 	$(BIN)/model-test
 	sh crossings/test.sh
+	@# each script fails on its own when Icarus or Yosys is missing
+	for script in $(rtl_tests); do echo "$$script"; bash $$script || exit 1; done
 
 check: test all layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
+# gnuplot for the plotting targets, from the distribution when it is missing
+# it is a prerequisite rather than a recipe line, so a failed install stops the target before its simulation
+gnuplot:
+	@command -v gnuplot > /dev/null || { echo "gnuplot is not on PATH, installing gnuplot-nox"; \
+		export DEBIAN_FRONTEND=noninteractive; apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+
 # the lock run at the typical corner, with its transient plot
-lock: all
+lock: gnuplot all layout
 	signoff sim signoff/lentick.toml lock --corner tt --out build/lock-tt
 	gnuplot -e "run='build/lock-tt/spec/lock/tt'" doc/lock_transient.gp
 
 # the whole transistor loop at tt from the lock run's start, outside signoff because it runs for hours; it stops
 # once the lock definition holds or after LOCK_FULL_CYCLES reference cycles
 LOCK_FULL_CYCLES ?= 200
-lock-full: all
+lock-full: gnuplot all layout
 	rm -rf build/lock-full && mkdir -p build/lock-full/run
 	@# the prepare step prints no figures, so signoff sim reports its rows unmeasured; only the environment counts
 	signoff sim signoff/lentick.toml lock --corner tt -D lock_run=prepare --out build/lock-full/prepare \
@@ -149,13 +152,13 @@ lock-full: all
 		tee build/lock-full/run/command.log'
 	gnuplot -e "run='build/lock-full/run'" doc/lock_full.gp
 
-locking-range: all
+locking-range: gnuplot all layout
 	signoff sim signoff/lentick.toml vco --corner tt --out build/header-tt > /dev/null || true
 	$(BIN)/locking-range --header build/header-tt/spec/vco/tt/header.spice --netlist build/header-tt/spec/vco/tt/cells.spice --work build/locking-range
 	gnuplot doc/locking_range.gp
 
 # tuning curves of every band at the three corners, from the vco bench
-tuning: all
+tuning: gnuplot all layout
 	for corner in tt slow fast; do signoff sim signoff/lentick.toml vco --corner $$corner --out build/tuning-$$corner || exit 1; done
 	gnuplot doc/tuning.gp
 
@@ -165,7 +168,7 @@ tuning: all
 crossing_benches := vco cml preset divider detector ripple
 CROSSING_JOBS ?= 2
 .PHONY: crossings
-crossings: $(BIN)/lentick-bench
+crossings: $(BIN)/lentick-bench layout
 	sh crossings/test.sh
 	JOBS=$(CROSSING_JOBS) sh crossings/run.sh crossings/lentick.toml build/crossings $(crossing_benches)
 	@sh crossings/report.sh crossings/lentick.toml build/crossings $(crossing_benches) > build/crossings/crossings.rst; \
@@ -177,7 +180,8 @@ crossings: $(BIN)/lentick-bench
 clean:
 	rm -rf build
 
-# drawn cells, written under build/gds for signoff/cml_div2.toml
+# drawn cells under build/gds, which both sign-off configurations read, so every target that runs signoff sim
+# draws them first
 drawn_cells := cml_div2 cml2cmos
 .PHONY: layout
 layout: $(foreach cell,$(drawn_cells),build/gds/$(cell).gds)
