@@ -526,3 +526,85 @@ landing, and worked concrete cases by hand.
        of slow, so it rises by 0.07 V at slow, 0.10 V at tt and 0.14 V at fast (at the top of slow the copy devices keep 0.289 and 0.258 V and the pass device 0.366 V at Vhi, and the floor of ``vreg`` at -40 C is 1.018 V at fast and 1.030 V at the slow-and-cold crossing).
      - ``vco``, ``cml`` and ``ripple`` benches at every corner and the crossings (``doc/crossings.rst``), which reach
        the new ``vreg`` floor.
+
+Review of the fourth landing
+----------------------------
+
+The landings of the temperature work, the quiet regulator and the drawn divider were read as a designer would, CI
+was repeated in a clean clone, and the ring's and band bank's wire loads were scaled in a trial of the ``vco`` bench
+at slow. The repair work that followed was reviewed in turn (X1 to X5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The rule of 0.4 fF a terminal reads low against the drawn cells (206.9 against 25.6 fF in ``cml_div2``,
+       30.5 against 6.8 fF in ``cml2cmos``), and with the ring's and band bank's wire loads at 2 to 4.5 times the
+       rule ``ring_high`` at slow falls from 1376.5 to 1247.6 to 1015.7 MHz.
+     - high
+     - A rule fitted to the drawn cells, applied to every undrawn cell, and a ring mended to keep 1320 MHz at slow.
+     - Open. The fit is built: 0.531 fF a terminal and 0.251 fF a um of span, rms 6.4 fF over 20 nets (``make
+       wire-fit`` at 2a3b38e, extracted layout, ``doc/parasitics.rst``), which gives the ring nodes 17 to 21 fF
+       against 7.6 fF. It is not applied to the cells yet, and the ring is not mended.
+   * - W2
+     - The cml bench of the divider's own configuration holds bias, regulator, ring and bands as schematics, so
+       ``cml_low`` and ``cml_high`` are judged on the schematic and stand pending.
+     - high
+     - The ring buffer drawn as a leaf cell, and that bench fed from a committed table.
+     - Open, with both rows in ``signoff/pending``.
+   * - W3
+     - ``make lock`` stopped with "gnuplot: not found" on a machine without gnuplot.
+     - medium
+     - The plotting targets install gnuplot-nox when it is missing, and every target that runs the loop's
+       configuration draws the layout first.
+     - ``make lock`` in a clean clone with an empty HOME after gnuplot-nox was removed (revision 4e58536 of the
+       repair work): gnuplot installed, the lock bench met at tt.
+   * - W4
+     - The drawn divider's ``ip`` and ``in`` lines are 31 and 52 um long (18.4 and 20.8 fF).
+     - medium
+     - Matched lines within 2 %, and the duty cycle printed.
+     - Open.
+   * - W5
+     - The records were made on five revisions.
+     - low
+     - Every record rerun on one revision.
+     - Open. The lock transient comes from the CI run of 7f42313 and the locking range from ``make locking-range``
+       at 03b53a0 (extracted layout); the tuning curves, ``make lock-full`` and the crossings are older.
+   * - W6
+     - The RTL's own tests did not run in CI.
+     - low
+     - ``make test`` runs every ``tests/rtl/*.sh``, and a script that fails or cannot run fails it.
+     - CI, through ``make test``.
+   * - X1
+     - The divider configuration's cml bench finds the buffer supply by running the ring.
+     - high
+     - A committed table of the buffer supply against frequency and of the tails' reference current.
+     - Open, with W2.
+   * - X2
+     - With the wire between blocks scaled too, the top at slow is about 1220, 1100 and 1000 MHz at 2, 3 and 4
+       times, and ``vreg`` at slow can rise only about 0.04 V.
+     - medium
+     - The range comes from width within the 14 mW of ``power``; ``ring_high_margin`` may stay pending after three
+       attempts.
+     - Open, with W1.
+   * - X3
+     - Moving the buffers out of ``ring`` would drop their share of the ring's current from the decks that read it.
+     - medium
+     - Every deck that holds the ring adds the buffers on the sensed supply.
+     - Open, with W2.
+   * - X4
+     - A buffer at the divider's input breaks the stages' symmetry.
+     - medium
+     - The buffer sits beside the ring core and every ring node carries the same load.
+     - Open, with W2.
+   * - X5
+     - A met row could move to the pending list after three attempts.
+     - medium
+     - Only ``ring_high_margin`` may stand pending; every row met before stays met.
+     - CI of 0c68515: every row met before is met.
