@@ -15,8 +15,9 @@ alone on this machine and 14.3 to 16.3 s with seven copies beside it, against 11
 4adb76b (12,049 CPU s).
 
 The machine's speed moves through the day. Two hours after the run of 7f42313 the same fixed deck took 18.9 s, and
-the CI run of 0c68515, whose benches were those of 7f42313, took 1.6 to 1.8 times the processor time of that run on
-every bench, so the divider and ratio benches ran past their time-outs of 5 and 8 minutes. The loop's configuration
+the CI run of 0c68515, whose benches were those of 7f42313, took 1.25 to 1.8 times the processor time of that run on
+every bench (one vco bench of a design study ran beside it), so the divider and ratio benches ran past their
+time-outs of 5 and 8 minutes. The loop's configuration
 therefore sets ``patience = 2``, which doubles every time-out. The time-outs stop a hung run, and no figure is judged
 by them.
 
