@@ -19,7 +19,9 @@ the CI run of 0c68515, whose benches were those of 7f42313, took 1.25 to 1.8 tim
 every bench (one vco bench of a design study ran beside it), so the divider and ratio benches ran past their
 time-outs of 5 and 8 minutes. The loop's configuration
 therefore sets ``patience = 2``, which doubles every time-out. The time-outs stop a hung run, and no figure is judged
-by them.
+by them. The CI run of d8212c0 with it passed, with every figure equal to that of 7f42313, in 3456 s of wall
+time and 15,752 CPU seconds (15,560 user and 192 system), while up to three simulations of a design study ran beside
+it at the same slow hour. That figure measures the hour more than the benches.
 
 Benches
 -------

@@ -607,4 +607,4 @@ at slow. The repair work that followed was reviewed in turn (X1 to X5).
      - A met row could move to the pending list after three attempts.
      - medium
      - Only ``ring_high_margin`` may stand pending; every row met before stays met.
-     - CI of 0c68515: every row met before is met.
+     - CI of d8212c0: every row met before is met, with the figures of the CI run of 7f42313.
