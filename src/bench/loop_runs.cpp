@@ -55,11 +55,6 @@ Parabola parabola(const double (&x)[3], const double (&y)[3]) {
     return {x[1], y[1], e0 - curvature * d0, curvature};
 }
 
-// the operating point of the first run of the whole loop, held as .ic in the later ones except for the pump, whose
-// nodes follow its enable, the nodes that each run presets itself, and the bench's own top-level nets other than
-// the loop's outputs: those are driven by sources (enables, codes, the reference) that differ between runs, and an
-// .ic on them would fight the source. This keeps every bistable part (ring, CML latches, TSPC and PFD flip-flops) in
-// the same state, so a pre-run and the run that it places start alike
 // The divider's loaded ratio and both of its samples are set to the word, as after a load, so that the first full
 // count comes one feedback cycle after the first edge instead of after a cycle of the word that the register woke
 // up with. The flip-flops' inner nodes are left to the operating point of each run.
@@ -81,6 +76,11 @@ bool inside_ratio_flop(const std::string& node) {
     return false;
 }
 
+// the whole loop's operating point from the two-step run, held as .ic in every run of the bench except for the
+// pump, whose nodes follow its enable, the nodes that each run presets itself, and the bench's own top-level nets
+// other than the loop's outputs: those are driven by sources (enables, codes, the reference) that differ between runs, and an
+// .ic on them would fight the source. This keeps every bistable part (ring, CML latches, TSPC and PFD flip-flops) in
+// the same state, so a pre-run and the run that it places start alike
 void write_operating_point(const Bench& bench, const std::string& run_folder) {
     std::ifstream log(run_folder + "/run.log");
     std::string line;
