@@ -53,7 +53,7 @@ record                   source
 ``divider_latency_s``    ring buffer, CML divider, converters and TSPC divider at N = 6 and 12, the longer
 ``cml_range_hz``         the CML divider's lowest and highest divided ring frequency, from the cml deck
 ``preset_settle_s``      one preset step, Vmid to Vhi
-``detector_threshold_s`` the detector bench's lower threshold
+``detector_threshold_s`` the lower threshold of the detector deck, ``benches/detector.sp``
 ``band``                 ring frequency and supply current of every band over the ladder's span (vco deck)
 ``pump``                 up and down currents against ``vctrl`` for codes 1, 4, 8, 12, 16, 22 and 31
 ======================== ======================================================================================

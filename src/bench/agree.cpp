@@ -116,6 +116,10 @@ int agree_bench(const Bench& bench) {
                 parameters.regulator_pole_hz / 1e6, parameters.pfd_reset_s * 1e12, fit.latency_s * 1e12);
     const double blocks_cpu = lap();
 
+    // the regulator's noise at this lock point, with the fitted ring load and the filter just measured
+    regulator_noise(bench, calibration, fit, filter);
+    lap();
+
     // There is no settle run. The start is the calibration's vctrl, found by secant steps of ring runs towards
     // 1200 MHz, moved by epsilon (transistor ring in the loop against the fit, pump off) onto the target. The
     // latency run starts from that vctrl with the pump off, so its first 30 ns are the epsilon run that the bench

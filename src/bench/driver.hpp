@@ -70,7 +70,6 @@ int drift_bench(const Bench& bench);
 int pump_bench(const Bench& bench);
 int agree_bench(const Bench& bench);
 int ratio_bench(const Bench& bench);
-int regnoise_bench(const Bench& bench);
 
 // one settled point of the oscillator (regulator, ring, band bank and divider load) from the vco deck
 struct RingPoint {

@@ -251,4 +251,9 @@ RegulatorResponse regulator_response(const Bench& bench, int band, double vctrl,
 // the filter and every parasitic on vctrl from its impedance
 FilterFit vctrl_filter(const Bench& bench, int band, int code, double vctrl);
 
+// noise on vreg from the bias and regulator at the calibrated lock point, the ring as its fitted mean load and vctrl
+// held through the filter's impedance (regnoise.cpp); run by the agree bench, which has all three inputs
+void regulator_noise(const Bench& bench, const Calibration& calibration, const OscillatorFit& fit,
+                     const FilterFit& filter);
+
 }  // namespace lentick

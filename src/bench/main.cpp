@@ -12,7 +12,7 @@ int main(int argc, char** argv) {
         {"divider", lentick::divider_bench}, {"ripple", lentick::ripple_bench},
         {"model", lentick::model_bench},   {"drift", lentick::drift_bench},
         {"pump", lentick::pump_bench},     {"agree", lentick::agree_bench},
-        {"ratio", lentick::ratio_bench},   {"regnoise", lentick::regnoise_bench},
+        {"ratio", lentick::ratio_bench},
     };
     // the lock bench's two other modes: the environment for a run outside signoff, and that run itself
     const std::string mode = argc == 3 ? argv[2] : "";
@@ -34,7 +34,7 @@ int main(int argc, char** argv) {
     }
 
     if (argc != 2 || !benches.count(argv[1])) {
-        std::fprintf(stderr, "usage: lentick-bench vco|cml|ripple|lock|preset|divider|model|drift|pump|agree|ratio|regnoise (run by signoff, which sets SIGNOFF_*),\n"
+        std::fprintf(stderr, "usage: lentick-bench vco|cml|ripple|lock|preset|divider|model|drift|pump|agree|ratio (run by signoff, which sets SIGNOFF_*),\n"
                              "       lentick-bench lock prepare, or lentick-bench lock-full [cycles] (see make lock-full)\n");
         return 2;
     }

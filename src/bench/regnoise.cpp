@@ -38,27 +38,22 @@ double printed(const std::string& log, const std::string& name) {
 
 }  // namespace
 
-int regnoise_bench(const Bench& bench) {
-    Lap lap(bench);
-    const double target_hz = loop_ratio * reference_hz;
-
-    // lock point and the ring's mean load there
-    const Calibration calibration = calibrate(bench, target_hz);
-    const double calibration_cpu = lap();
-    const OscillatorFit fit = fit_oscillator(bench, calibration);
-    const double fit_cpu = lap();
-    const FilterFit filter = vctrl_filter(bench, calibration.band, calibration.icp_code, calibration.vctrl_start);
-
+// The regulator's noise at the lock point that the agree bench calibrates to: that bench finds the 1200 MHz lock
+// point by the logic's calibration, fits the ring's load there and measures the filter's impedance, which are the
+// inputs of this run, so the noise run is made there and its figures carry the prefix noise_.
+void regulator_noise(const Bench& bench, const Calibration& calibration, const OscillatorFit& fit,
+                     const FilterFit& filter) {
+    const double cpu_before = bench.cpu_seconds();
     const double conductance_s = fit.current.slope;
     const double current_a = fit.current.value;
     const double rest_a = current_a - conductance_s * fit.vreg_start;
-    std::printf("load: band %d, vctrl %.4f V, vreg %.4f V, %.3f mA, %.3f mS, %.1f fF\n", calibration.band,
+    std::printf("noise run load: band %d, vctrl %.4f V, vreg %.4f V, %.3f mA, %.3f mS, %.1f fF\n", calibration.band,
                 calibration.vctrl_start, fit.vreg_start, current_a * 1e3, conductance_s * 1e3,
                 fit.capacitance_f * 1e15);
-    std::printf("filter: %.0f ohm, c1 %.1f pF, c2 %.2f pF\n", filter.r_ohm, filter.c1_f * 1e12, filter.c2_f * 1e12);
+    std::printf("noise run filter: %.0f ohm, c1 %.1f pF, c2 %.2f pF\n", filter.r_ohm, filter.c1_f * 1e12,
+                filter.c2_f * 1e12);
     if (!(conductance_s > 0)) throw MeasureError("the ring's current does not rise with vreg at the lock point");
 
-    // noise run
     const std::string folder = bench.simulate("regnoise", "noise",
                                               {{"vctrl", calibration.vctrl_start},
                                                {"rfilter", filter.r_ohm},
@@ -67,15 +62,15 @@ int regnoise_bench(const Bench& bench) {
                                                {"gring", conductance_s},
                                                {"irest", rest_a},
                                                {"cring", fit.capacitance_f}});
-    const double noise_cpu = lap();
+    const double noise_cpu = bench.cpu_seconds() - cpu_before;
     const std::string log = read_log(folder);
     if (log.find("Using SPARSE") == std::string::npos || log.find("Using KLU") != std::string::npos)
         throw MeasureError("the noise run did not solve on the sparse solver alone, see " + folder + "/run.log");
 
     const double vreg = printed(log, "op_vreg"), load = printed(log, "op_load"), vctrl = printed(log, "op_vctrl");
     const double supply = printed(log, "op_supply");
-    std::printf("operating point: vreg %.4f V against %.4f V in the ring runs, load %.3f mA, vctrl %.4f V\n", vreg,
-                fit.vreg_start, load * 1e3, vctrl);
+    std::printf("noise run operating point: vreg %.4f V against %.4f V in the ring runs, load %.3f mA, vctrl %.4f V\n",
+                vreg, fit.vreg_start, load * 1e3, vctrl);
     if (std::abs(vreg - fit.vreg_start) > vreg_tolerance_v)
         throw MeasureError("the noise run holds vreg at " + std::to_string(vreg) + " V, not the ring runs' " +
                            std::to_string(fit.vreg_start) + " V");
@@ -91,29 +86,26 @@ int regnoise_bench(const Bench& bench) {
     const double rms_v = integrated_rms(noise.time, density, band_low_hz, band_high_hz);
     const NoiseBudget budget = noise_contributors(noise, band_low_hz, band_high_hz);
     if (budget.sources.size() < 3) throw MeasureError("the noise run holds fewer than three noisy instances");
-    std::printf("largest contributors: %s %.1f %%, %s %.1f %%, %s %.1f %% (instances account for %.2f %% of the "
-                "total)\n", budget.sources[0].instance.c_str(), budget.sources[0].share_pct,
+    std::printf("noise run, largest contributors: %s %.1f %%, %s %.1f %%, %s %.1f %% (instances account for %.2f %% "
+                "of the total)\n", budget.sources[0].instance.c_str(), budget.sources[0].share_pct,
                 budget.sources[1].instance.c_str(), budget.sources[1].share_pct, budget.sources[2].instance.c_str(),
                 budget.sources[2].share_pct, budget.accounted_pct);
 
-    print_figure("vreg_uv", rms_v * 1e6);
-    print_figure("share1_pct", budget.sources[0].share_pct);
-    print_figure("share2_pct", budget.sources[1].share_pct);
-    print_figure("share3_pct", budget.sources[2].share_pct);
+    print_figure("noise_vreg_uv", rms_v * 1e6);
+    print_figure("noise_share1_pct", budget.sources[0].share_pct);
+    print_figure("noise_share2_pct", budget.sources[1].share_pct);
+    print_figure("noise_share3_pct", budget.sources[2].share_pct);
     for (double hz : reported_hz)
-        print_figure("density_" + std::to_string(int(hz / 1e6)) + "mhz_nv", density_at(noise.time, density, hz) * 1e9);
-    print_figure("band", calibration.band);
-    print_figure("vctrl_v", calibration.vctrl_start);
-    print_figure("vreg_v", fit.vreg_start);
-    print_figure("load_ma", current_a * 1e3);
-    print_figure("load_ms", conductance_s * 1e3);
-    print_figure("load_ff", fit.capacitance_f * 1e15);
-    print_figure("bias_regulator_ua", (supply - load) * 1e6);
-    print_figure("calibration_cpu_s", calibration_cpu);
-    print_figure("fit_cpu_s", fit_cpu);
+        print_figure("noise_density_" + std::to_string(int(hz / 1e6)) + "mhz_nv",
+                     density_at(noise.time, density, hz) * 1e9);
+    print_figure("noise_band", calibration.band);
+    print_figure("noise_vctrl_v", calibration.vctrl_start);
+    print_figure("noise_vreg_v", fit.vreg_start);
+    print_figure("noise_load_ma", current_a * 1e3);
+    print_figure("noise_load_ms", conductance_s * 1e3);
+    print_figure("noise_load_ff", fit.capacitance_f * 1e15);
+    print_figure("noise_bias_regulator_ua", (supply - load) * 1e6);
     print_figure("noise_cpu_s", noise_cpu);
-    print_figure("cpu_s", bench.cpu_seconds());
-    return 0;
 }
 
 }  // namespace lentick

@@ -11,7 +11,11 @@ namespace {
 constexpr double ripple_v = 0.020;
 constexpr double ripple_hz = 1e6;
 constexpr double settle_s = 0.3e-6;
-constexpr double ripple_periods = 3.1;
+// The peak of the 16-cycle mean frequency comes in the first ripple period after settling: over 1.0, 1.25, 1.5,
+// 2.0 and 3.1 periods the CI run of 7f42313's rippled waveforms give the same peak shift to 0.0001 % at tt, slow
+// and fast (0.1086, 0.1142 and 0.1135 %, schematic with the extracted divider), so the run holds one period and a
+// quarter, which every 16-cycle mean of the period falls inside
+constexpr double ripple_periods = 1.25;
 // the quiet ring held within 0.001 % of its frequency from 0.1 to 3.4 us at tt (schematic), so its reference needs
 // only a few hundred nanoseconds past the settling time
 constexpr double quiet_periods = 0.3;
@@ -99,8 +103,8 @@ int ripple_bench(const Bench& bench) {
     const auto settled = std::upper_bound(quiet.edges.begin(), quiet.edges.end(), settle_s);
     const double quiet_hz = mean_frequency(quiet.edges, static_cast<std::size_t>(settled - quiet.edges.begin()));
     const double shift = peak_frequency_shift_pct(rippled.edges, quiet_hz, settle_s, averaged_cycles);
-    if (rippled.edges.empty() || rippled.edges.back() - settle_s < 3 / ripple_hz)
-        throw MeasureError("the rippled run holds fewer than three ripple periods");
+    if (rippled.edges.empty() || rippled.edges.back() - settle_s < 1 / ripple_hz)
+        throw MeasureError("the rippled run holds less than one ripple period past its settling");
     std::printf("band %d at %.3f V: %.3f MHz quiet\n", band, bottom, quiet_hz / 1e6);
 
     print_figure("shift_pct", shift);

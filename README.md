@@ -34,14 +34,14 @@ for both configurations with the four planted faults caught. The CPU time of eve
 | band_overlap (`vco.overlap_pct`) | at least 10% | 57.3 | 45.0 | 66.3 |
 | ring_gain (`vco.gain_max_per_v`, the project's own row) | at most 2.0 /V | 1.17 | 1.07 | 1.31 |
 | supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.109 | 0.114 | 0.114 |
-| regulator_noise (`regnoise.vreg_uv`, the project's own row) | at most 70 uV from 1 to 25 MHz | 52.0 | 67.4 | 41.7 |
+| regulator_noise (`agree.noise_vreg_uv`, the project's own row) | at most 70 uV from 1 to 25 MHz | 52.0 | 67.4 | 41.7 |
 | cml_low (`cml.fin_lo_mhz`) | at most 540 MHz | 250 (end of sweep) | 250 (end of sweep) | 250 (end of sweep) |
 | cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1977.3 | 1521.0 | 2500 (end of sweep) |
 | preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 73.0 | 84.1 | 57.6 |
 | divider_ratio (`divider.ratio_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
 | ratio_step (`ratio.step_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
-| detector_threshold_low (`detector.threshold_min_ps`, the project's own row) | at least 150 ps | 277.3 | 354.8 | 206.8 |
-| detector_threshold_high (`detector.threshold_max_ps`, the project's own row) | at most 450 ps | 277.4 | 364.6 | 215.0 |
+| detector_threshold_low (`model.detector_min_ps`, the project's own row) | at least 150 ps | 277.3 | 354.8 | 206.8 |
+| detector_threshold_high (`model.detector_max_ps`, the project's own row) | at most 450 ps | 277.4 | 364.6 | 215.0 |
 | lock_typical (`lock.locked`) | 1 at tt | 1 |  |  |
 | lock_corners (`lock.locked`) | 1 | 1 | 1 | 1 |
 | phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | 5.69 | -4.61 | 7.69 |
