@@ -104,14 +104,14 @@ The regulator's noise reaches the ring unfiltered above the loop's bandwidth, so
 runs at about 0.5 mA a side on 1.2 kohm (I R of 0.6 V at tt and 0.8 V at slow), and every tail sink has a res_high_po
 in its source, so that a sink's noise is close to its resistor's. The output mirror is 2 um long for flicker, and the
 fold sources, whose drains sit only 0.25 to 0.3 V below ``vdd``, now set the floor. The pair devices are 900 um wide
-at 0.35 um, which keeps the ``vctrl`` side's sinks saturated at the bottom of the window (``doc/notes/regulator-
-noise-phase-margin.rst``). Their gate capacitance, about 0.7 pF on ``vctrl`` at 10 MHz, is taken out of the filter's
-drawn C2. The pass gate carries a 5 pF capacitor to ``vdd`` as the dominant pole and a 0.2 pF Miller capacitor.
-``vfix`` sits behind 100 kohm and 16 pF, because the wide pair b couples supply ripple into it. The agree bench's
-noise run gives the noise on ``vreg`` from 1 to 25 MHz at the lock point of a 1200 MHz ring that its calibration
-finds, with the ring as its mean load and ``vctrl`` held through the filter's impedance (a bench of its own,
-``regnoise``, made the same run after a calibration of its own before the two were merged to save processor time),
-and the model bench the regulator's pole; both are listed in the README from CI.
+at 0.35 um, which keeps the ``vctrl`` side's sinks saturated at the bottom of the window
+(``doc/notes/regulator-noise-phase-margin.rst``). Their gate capacitance, about 0.7 pF on ``vctrl`` at 10 MHz, is
+taken out of the filter's drawn C2. The pass gate carries a 5 pF capacitor to ``vdd`` as the dominant pole and a 0.2
+pF Miller capacitor. ``vfix`` sits behind 100 kohm and 16 pF, because the wide pair b couples supply ripple into it.
+The agree bench's noise run gives the noise on ``vreg`` from 1 to 25 MHz at the lock point of a 1200 MHz ring that
+its calibration finds, with the ring as its mean load and ``vctrl`` held through the filter's impedance (a bench of
+its own, ``regnoise``, made the same run after a calibration of its own before the two were merged to save processor
+time), and the model bench the regulator's pole; both are listed in the README from CI.
 
 Gain points and probes
 ----------------------
