@@ -24,7 +24,7 @@ programs += $(BIN)/locking-range
 range_test := $(BIN)/locking-range-test
 endif
 
-.PHONY: all test check lock lock-full locking-range tuning model logic model-case clean gnuplot
+.PHONY: all test check lock lock-full locking-range tuning model logic model-case cml-table clean gnuplot
 all: $(programs)
 
 $(OBJ)/%.o: src/%.cpp $(wildcard src/*/*.hpp) $(wildcard model/*.hpp)
@@ -113,6 +113,25 @@ model-case: $(BIN)/lentick-model layout
 			cat "$$1"; } > tests/cases/model/$$name.params; \
 	done
 	$(BIN)/lentick-model derive tests/cases/model/tt.params tests/cases/model
+
+# the ring's reach for the drawn divider's own configuration: bands 0 and 7 of the loop configuration's vco bench at
+# every corner, frequency and vreg against vctrl; rerun whenever the ring, the bands, the regulator or the bias changes
+cml-table: $(BIN)/lentick-bench layout
+	@mkdir -p build/cml-table tests/cases/cml_table; for corner in tt slow fast; do \
+		out=build/cml-table/$$corner; rm -rf $$out; \
+		echo "signoff sim signoff/lentick.toml vco --corner $$corner --out $$out"; \
+		signoff sim signoff/lentick.toml vco --corner $$corner --out $$out > $$out.log 2>&1 & \
+	done; wait
+	@set -e; for corner in tt slow fast; do \
+		out=build/cml-table/$$corner; curves=$$out/spec/vco/$$corner/tuning.dat; \
+		test -s $$curves || { echo "error: $$out holds no tuning curves, see $$out.log"; exit 1; }; \
+		{ echo "# fixed test input: bands 0 and 7 of signoff sim signoff/lentick.toml vco --corner $$corner" \
+			"($$out, revision $$(git rev-parse --short HEAD)), written by make cml-table"; \
+		  echo "# band vctrl_v frequency_hz vreg_v"; \
+		  awk '$$1 == 0 || $$1 == 7 { print $$1, $$2, $$3, $$4 }' $$curves; } > tests/cases/cml_table/$$corner.txt; \
+		test $$(grep -c '^[07] ' tests/cases/cml_table/$$corner.txt) -ge 10 || \
+			{ echo "error: $$curves gave too few points of bands 0 and 7"; exit 1; }; \
+	done
 
 # unit tests and the RTL's tests, the drawn cells, then every check of each sign-off configuration
 test: $(BIN)/measure-test $(BIN)/loop-test $(BIN)/model-test $(range_test)

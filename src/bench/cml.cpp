@@ -1,8 +1,11 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <iterator>
 #include <map>
+#include <sstream>
+#include <string>
 #include <utility>
 #include <vector>
 
@@ -69,6 +72,38 @@ Reach reach_of(const Bench& bench, int band) {
     return reach;
 }
 
+// The same reach from a committed table of the loop configuration's vco bench at this corner: the lines of one band,
+// "band vctrl_v frequency_hz vreg_v", in rising vctrl.
+Reach reach_from_table(const std::string& folder, const std::string& corner, int band) {
+    const std::string path = folder + "/" + corner + ".txt";
+    std::ifstream in(path);
+    if (!in) throw MeasureError("no ring reach table for corner " + corner + " at " + path);
+    Reach reach;
+    std::string line;
+    int lines = 0;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream fields(line);
+        int row_band = -1;
+        double vctrl = 0.0, hz = 0.0, vreg = 0.0;
+        std::string extra;
+        if (!(fields >> row_band >> vctrl >> hz >> vreg) || (fields >> extra))
+            throw MeasureError(path + ": cannot read the line '" + line + "'");
+        ++lines;
+        if (row_band != band) continue;
+        reach.vreg.push_back(vreg);
+        reach.hz.push_back(hz);
+        std::printf("band %d at vctrl %.3f V: %.1f MHz on vreg %.3f V (table)\n", band, vctrl, hz / 1e6, vreg);
+    }
+    if (lines == 0 || reach.hz.size() < 2)
+        throw MeasureError(path + " holds " + std::to_string(reach.hz.size()) + " points of band " + std::to_string(band));
+    for (std::size_t k = 1; k < reach.hz.size(); ++k)
+        if (!(reach.hz[k] > reach.hz[k - 1]) || !(reach.vreg[k] > reach.vreg[k - 1]))
+            throw MeasureError(path + ": the ring frequency or its vreg does not rise with vctrl in band " +
+                               std::to_string(band));
+    return reach;
+}
+
 // Each input frequency is tried with the ring buffer on the lowest and on the highest vreg at which the ring
 // reaches it: the fastest band gives the lowest, the slowest band the highest.
 struct Sweep {
@@ -122,8 +157,9 @@ struct Sweep {
 
 }  // namespace
 
-int cml_bench(const Bench& bench) {
-    const Reach fastest = reach_of(bench, 0), slowest = reach_of(bench, 7);
+int cml_bench(const Bench& bench, const std::string& reach_table) {
+    const Reach fastest = reach_table.empty() ? reach_of(bench, 0) : reach_from_table(reach_table, bench.corner, 0);
+    const Reach slowest = reach_table.empty() ? reach_of(bench, 7) : reach_from_table(reach_table, bench.corner, 7);
     std::map<std::pair<double, double>, bool> tried;
     double fin_lo = 0.0, fin_hi = 1e30;
     for (const auto& [reach, side] : {std::pair{&fastest, "lowest"}, std::pair{&slowest, "highest"}}) {

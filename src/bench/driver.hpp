@@ -58,7 +58,9 @@ private:
 };
 
 int vco_bench(const Bench& bench);
-int cml_bench(const Bench& bench);
+// with a folder of reach tables, the buffer supply for each input frequency comes from its CORNER.txt instead of
+// ring runs
+int cml_bench(const Bench& bench, const std::string& reach_table = "");
 int ripple_bench(const Bench& bench);
 int lock_bench(const Bench& bench);
 int lock_prepare(const Bench& bench);

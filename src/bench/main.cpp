@@ -7,7 +7,7 @@
 
 int main(int argc, char** argv) {
     const std::map<std::string, int (*)(const lentick::Bench&)> benches = {
-        {"vco", lentick::vco_bench},       {"cml", lentick::cml_bench},
+        {"vco", lentick::vco_bench},       {"cml", [](const lentick::Bench& bench) { return lentick::cml_bench(bench); }},
         {"lock", lentick::lock_bench},     {"preset", lentick::preset_bench},
         {"divider", lentick::divider_bench}, {"ripple", lentick::ripple_bench},
         {"model", lentick::model_bench},   {"drift", lentick::drift_bench},
@@ -33,9 +33,18 @@ int main(int argc, char** argv) {
         }
     }
 
+    if (argc == 3 && std::string(argv[1]) == "cml") {
+        try {
+            return lentick::cml_bench(lentick::Bench::from_environment(), mode);
+        } catch (const std::exception& failure) {
+            std::printf("error: %s\n", failure.what());
+            return 1;
+        }
+    }
+
     if (argc != 2 || !benches.count(argv[1])) {
         std::fprintf(stderr, "usage: lentick-bench vco|cml|ripple|lock|preset|divider|model|drift|pump|agree|ratio (run by signoff, which sets SIGNOFF_*),\n"
-                             "       lentick-bench lock prepare, or lentick-bench lock-full [cycles] (see make lock-full)\n");
+                             "       lentick-bench cml TABLE_FOLDER, lentick-bench lock prepare, or lentick-bench lock-full [cycles] (see make lock-full)\n");
         return 2;
     }
     try {

@@ -183,7 +183,10 @@ lock definition holds or 200 reference cycles pass; about 8 CPU minutes when it 
 bench at the four crossings of process, supply, temperature and passives that the sign-off corners leave out,
 written to `doc/crossings.rst`; `CROSSING_JOBS` runs at a time), `make locking-range` (the CML divider's locking range against the
 analysis), `make model` and `make logic` (the loop model and the logic bench on the committed cases), `make
-model-case` (the model's tt parameter cases at 25, -40 and 125 C from three model bench runs at tt, and the two cases derived from the 25 C one). The plotting targets
+model-case` (the model's tt parameter cases at 25, -40 and 125 C from three model bench runs at tt, and the two cases derived from the 25 C one) and `make cml-table` (the ring's
+reach of bands 0 and 7 at every corner from the vco bench, `tests/cases/cml_table/`, which the cml bench of
+`signoff/cml_div2.toml` reads as a fixed test input instead of running the ring; it is rerun whenever the ring, the
+bands, the regulator or the bias changes). The plotting targets
 (`lock`, `lock-full`, `tuning`, `locking-range`) install Debian's `gnuplot-nox` with apt-get before their runs start
 when `gnuplot` is not on PATH. `make check` does not use gnuplot.
 
