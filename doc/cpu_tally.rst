@@ -1,70 +1,78 @@
 CPU tally of CI
 ===============
 
-The figures below come from one ``bash .ci/run`` of revision 7f42313 in a clean clone beside the project with an
-empty HOME (2026-12-24), with nothing else running on the machine. CI took 2053 s of wall time on 8 cores, and
-11,052 s of user time and 134 s of system time, 11,186 CPU seconds in all. That misses the 10,000 allowed.
-``signoff run`` spent 630 s of wall time on the three planted faults of the loop's configuration and 2 s on the
-layout fault.
+The figures below come from one ``bash .ci/run`` of revision 5c2dd0d in a clean clone beside the project with an
+empty HOME (2026-12-24, 06:50 to 07:27 UTC), with nothing else simulating on the machine. CI passed in 2193 s of
+wall time on 8 cores, with 11,518 s of user time and 146 s of system time, 11,664 CPU seconds in all. That misses
+the 10,000 allowed.
 
-The CI run of 6ac43d4 on the same machine two hours earlier, before the cuts below, took 2607 s and 13,442 CPU
-seconds. One simulation of the locking-range sweep ran beside it, so its figures are a few per cent high: the model
-bench, which no cut touched, took 397, 419 and 438 CPU s at tt, slow and fast in that run against 318, 321 and 332 s
-in the run of 7f42313. One fixed deck, the divider bench's ratio-6 run at 660 MHz at tt, took 14.2 s of user time
-alone on this machine and 14.3 to 16.3 s with seven copies beside it, against 11.3 s on the machine of the CI run of
-4adb76b (12,049 CPU s).
-
-The machine's speed moves through the day. Two hours after the run of 7f42313 the same fixed deck took 18.9 s, and
-the CI run of 0c68515, whose benches were those of 7f42313, took 1.25 to 1.8 times the processor time of that run on
-every bench (one vco bench of a design study ran beside it), so the divider and ratio benches ran past their
-time-outs of 5 and 8 minutes. The loop's configuration
-therefore sets ``patience = 2``, which doubles every time-out. The time-outs stop a hung run, and no figure is judged
-by them. The CI run of d8212c0 with it passed, with every figure equal to that of 7f42313, in 3456 s of wall
-time and 15,752 CPU seconds (15,560 user and 192 system), while up to three simulations of a design study ran beside
-it at the same slow hour. That figure measures the hour more than the benches.
+The machine's speed moves through the day, so one fixed deck is timed beside every CI run: the divider bench's
+ratio-6 run at 660 MHz at tt, alone. It took 17.6 s of user time right after this run, against 14.2 s before the CI
+run of 7f42313 (11,186 CPU s), 18.9 s two hours after that one, and 11.3 s on the machine of the CI run of 4adb76b
+(12,049 CPU s). Scaled by that deck, this run's work would have taken about 9,400 CPU s at the hour of the run of
+7f42313. That is an estimate from one deck, and the benches did not slow down alike: the vco bench took as long as in
+the run of 7f42313, and the lock, agree and ratio benches 17 to 28 % longer.
 
 Benches
 -------
 
-Each bench prints the processor time of its ngspice runs as ``cpu_s``. The preset and detector benches print none.
+Each bench prints the processor time of its ngspice runs as ``cpu_s``. The preset bench prints none.
 
 =========================== ======= ======= ======= ===================================================
 bench                       tt      slow    fast    budget
 =========================== ======= ======= ======= ===================================================
-lock                        575     538     591     20 minutes a corner
-agree                       475     422     479     20 minutes a corner aimed at, 30 allowed
-ratio                       274     265     304     the bench's minutes in signoff/lentick.toml
-model                       318     321     332     20 minutes
-ripple                      223     186     283     the bench's minutes in signoff/lentick.toml
-vco                         266     284     370     the bench's minutes in signoff/lentick.toml
-divider                     200     186     220     the bench's minutes in signoff/lentick.toml
-drift                       217     208     231     the bench's minutes in signoff/lentick.toml
-cml (loop configuration)    168     150     162     25 minutes
-cml (divider configuration) 173     168     173     25 minutes
-regnoise                    88      81      96      10 minutes
-pump                        167                     20 samples at tt only, the sum of their ``cpu_s``
+lock                        672     628     695     20 minutes a corner
+agree                       607     543     525     20 minutes a corner aimed at, 30 allowed
+ratio                       339     315     371     the bench's minutes in signoff/lentick.toml
+model                       360     386     381     20 minutes
+ripple                      136     108     165     the bench's minutes in signoff/lentick.toml
+vco                         265     298     394     the bench's minutes in signoff/lentick.toml
+divider                     241     215     248     the bench's minutes in signoff/lentick.toml
+drift                       252     243     271     the bench's minutes in signoff/lentick.toml
+cml (loop configuration)    155     150     177     25 minutes
+cml (divider configuration) 79      71      76      25 minutes
+pump                        205                     20 samples at tt only, the sum of their ``cpu_s``
 =========================== ======= ======= ======= ===================================================
 
-All figures are CPU seconds. The benches add up to 9,195 s. The faults' benches add up to 1,605 s: the
-pump-reference fault reruns the model bench at every corner (928 s) and the ratio-bit fault the divider bench (676
-s). The rest, about 400 s, is the build, the layout, DRC, LVS and extraction, the detector, preset and logic
-benches, and the logic fault.
+All figures are CPU seconds. The benches add up to 9,571 s. The faults' benches add up to 1,897 s: the
+pump-reference fault reruns the model bench at every corner (1,050 s) and the ratio-bit fault the divider bench
+(848 s). The rest, about 200 s, is the build, the layout, DRC, LVS and extraction, the preset and logic benches,
+and the logic fault.
 
 Where the time goes
 -------------------
 
-The whole transistor loop (about 900 MOSFETs, 350 of them in the TSPC divider) costs about 1.5 CPU s for each
-nanosecond at 50 steps a ring cycle, so the lock and agree benches' transistor runs are the largest single item
-(about 2,100 s of the two benches' 3,080 s). Every bench that needs the ring's lock point calibrates first as the
-logic does, with 18 short ring runs: the lock, agree and regnoise benches spend 70 to 80 s a corner on it, about
-650 s in all. The model bench runs six times, three of them for the model-row fault, and its 40 table runs, its
-detector search (70 s) and its two divider-chain runs (45 s) make up most of each run. The cml bench runs in both
-configurations with the same ring runs.
+The whole transistor loop (about 900 MOSFETs, 350 of them in the TSPC divider) costs 0.8 to 1.2 CPU s for each
+nanosecond at 50 steps a ring cycle, depending on the hour (the agree bench's step run of 296 ns took 348 s at tt in
+this run and 260 s for the same span in the run of 7f42313), so the lock and agree benches' transistor runs are the
+largest single item, about 2,300 s of the two benches' 3,670 s. Both benches calibrate first as the logic does, with
+18 short ring runs, 70 to 80 s a corner. The model bench runs six times, three of them for the model-row fault, and
+its 40 table runs, its detector search (70 s) and its two divider-chain runs (45 s) make up most of each run. The
+divider and ratio benches and the divider fault, all built around the TSPC divider, take 2,580 s together.
 
 Cuts
 ----
 
-These cuts were made at this revision, each shown at one corner or three before CI:
+These cuts were made at this revision, each shown at one corner or three before CI, with the figures of the CI run
+of 7f42313 for comparison:
+
+- The ripple bench's rippled run holds 1.25 ripple periods past its settling instead of 3.1. The rippled waveforms
+  of the run of 7f42313 give the same peak shift to 0.0001 % whether they are cut after 1.0, 1.25, 1.5, 2.0 or 3.1
+  periods (0.1086, 0.1142 and 0.1135 % at tt, slow and fast), so the peak comes in the first period. The bench took
+  409 CPU s in this run against 692 s.
+- The regulator's noise run moved into the agree bench, which finds the same 1200 MHz lock point by the same
+  calibration and already fits the ring's load and measures the filter there. The regnoise bench and its calibration
+  (266 CPU s over the three corners) went, and ``regulator_noise`` reads ``agree.noise_vreg_uv`` (52.05 uV at tt,
+  as before; run ``build/try/cut-agree-tt``).
+- The detector rows read ``model.detector_min_ps`` and ``model.detector_max_ps``, which the model bench measures by
+  running the same deck, ``benches/detector.sp``, for the model's threshold. The detector bench and its second
+  search at every corner (216 CPU s) went. ``make crossings`` keeps the deck as a bench of its own at its corners.
+- The cml bench of ``signoff/cml_div2.toml`` reads the ring's reach of bands 0 and 7 from
+  ``tests/cases/cml_table``, which ``make cml-table`` writes from the loop configuration's vco bench, instead of
+  running the ring. Its figures were the same at the three corners (runs ``build/try/cut-cmltab-*``) and it took
+  226 CPU s against 514 s.
+
+The cuts of revision 7f42313, against the CI run of 6ac43d4 (13,442 CPU s):
 
 - The ripple bench's quiet run holds 0.3 us past its settling instead of 3.1 ripple periods, and the rippled run is
   compared with the quiet run's mean frequency. The quiet ring held within 0.001 % of its frequency from 0.1 to
@@ -92,11 +100,39 @@ Cuts tried and not kept:
   because the step at the edges is set by the truncation error and not by the limit.
 - ``signoff run -j 4`` would cut only the few per cent that parallel runs add on this machine, and would stretch the
   wall time.
+- Bounding the lock bench's two trim runs to 15 % about the expected frequency, as the fit runs are, saved 13 CPU s
+  a corner, but the coarser step moved ``trim_error_pct`` at tt from 3.09 to 2.82 % (run ``build/try/cut-lock-tt``).
+- Presetting the ratio register in the model bench's divider-chain runs, as the loop's runs do, would have cut them
+  from 90 to 65 ns, but the chain's latency at tt moved by 13.6 ps at N = 6 and 22.5 ps at N = 12, because the
+  earlier full count comes while the CML divider is still settling, and the N = 12 run at slow needed its longer
+  repeat (runs ``build/try/cut-model-*``).
+- Looser ``abstol`` and ``vntol`` (1e-10 A and 10 uV) left the divider bench's fixed deck as slow as before, and
+  ``trtol`` of 15 or 30 took only about a tenth off it.
+- Solving the whole loop's operating point without gmin stepping and with source stepping took 443 instead of 38
+  CPU s at tt.
+- Running several ring points in one ngspice session with ``alterparam`` and ``reset`` saves only about 0.3 of the
+  0.7 s that each run spends reading the deck and solving its operating point, because ``reset`` builds the circuit
+  again.
+- Shorter vco bench runs (24 instead of 32 cycles) would save about a fifth of that bench, but its figures would move
+  by up to 0.07 % at fast against the run of 7f42313's waveforms cut at the same point, because the regulator still
+  rings for 20 to 30 ns after the start. Not made.
 
 Earlier cuts: the detector search of seven halvings, the agree bench's rest frequency from its latency run, a
 settle run of 170 reference cycles, the calibration's start steps and the oscillator fit runs bounded to 15 % about
 the frequency expected there, the settle deck on the sparse solver (``doc/notes/settle-klu-iterations.rst``), and
 16-cycle ring runs for the model bench's tuning table.
 
-Every bench runs on ngspice's KLU solver except the regnoise deck, the lock bench's settle run and the whole loop's
-operating point, which select the sparse solver.
+Every bench runs on ngspice's KLU solver except the agree bench's noise run, the lock bench's settle run and the
+whole loop's operating point, which select the sparse solver.
+
+What is left
+------------
+
+The rest of the time is in runs whose length the rows or the plan fix: ten transistor reference cycles of the hold
+run, twelve cycles after the step in the agree run, the model bench's 40 table points and its detector search at
+every corner and again under the model-row fault, 26 ratio steps, nine divider cases from power-up at every corner
+and again under the ratio-bit fault, and the ring's settling of 20 to 30 ns in every ring run. At the speed of the
+hour of the run of 7f42313 the work of this revision would come to about 9,400 CPU s, but at this run's hour it
+came to 11,664, so the margin that 10,000 needs is not there. The largest remaining lever is the TSPC divider's
+ratio register (twelve static flip-flops, about 190 of its 350 devices), which every whole-loop, divider and ratio
+run evaluates at every time step.

@@ -22,9 +22,9 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 
 Every figure below is from the schematic with estimated wire loads, with `cml_div2` and `cml2cmos` simulated from
 their extracted layout, or from the loop model on block measurements of those netlists, and each names its run.
-Unless a line says otherwise they come from one `bash .ci/run` of revision 7f42313 in a clean clone beside the
-project with an empty HOME (2026-12-24, 2053 s of wall time on 8 cores, 11,186 CPU s), which ended in SIGNOFF OPEN
-for both configurations with the four planted faults caught. The CPU time of every bench and fault is in
+Unless a line says otherwise they come from one `bash .ci/run` of revision 5c2dd0d in a clean clone beside the
+project with an empty HOME (2026-12-24, 2193 s of wall time on 8 cores, 11,664 CPU s, over the 10,000 allowed),
+which ended in SIGNOFF OPEN for both configurations with the four planted faults caught. The CPU time of every bench and fault is in
 `doc/cpu_tally.rst`.
 
 | row | limit | tt | slow | fast |
@@ -81,7 +81,7 @@ Figures that no row judges, from the same run:
 | `vco.gain_min_per_v` | lowest gain over frequency over the swept span | 0.62 | 0.54 | 0.67 |
 | `vco.trim_chord_error_pct` | worst straight chord of two trim counts against the local gain inside the guard | 3.54 | 7.16 | 3.43 |
 | `vco.guard_margin_mv` | smallest margin inside the guard of the best band, over ring targets from 600 to 1200 MHz in 1 MHz steps | 79.7 | -2.1 | 133.4 |
-| `ripple.rejection_db` | the regulator's rejection of the 1 MHz ripple at the judged point | 33.5 | 31.8 | 34.2 |
+| `ripple.rejection_db` | the regulator's rejection of the 1 MHz ripple at the judged point | 33.6 | 32.1 | 34.3 |
 | `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | 3.09 | 5.42 | -1.24 |
 | `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.01 | 0.61 | 0.58 |
 | `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.034 | -0.012 | -0.025 |
@@ -96,10 +96,12 @@ Figures that no row judges, from the same run:
 | `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start (from the latency run's first 30 ns), and what is left after the start is moved | -0.018, -0.005 | 0.003, -0.003 | -0.001, -0.008 |
 | `agree.step_error_cycle` | the cycle after the step at which the two phase sequences differ most | 11 | 11 | 5 |
 | `ratio.steps`, `ratio.phase_min_pct` to `_max_pct` | ratio steps and the spread of their launch against the feedback cycle | 26, 7.3 to 93.9 | 26, 7.5 to 94.2 | 26, 7.2 to 93.7 |
-| CPU seconds, lock bench | calibration / fit, operating point, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 71 / 197 / 21 / 24 / 262 / 575 | 64 / 189 / 20 / 23 / 242 / 538 | 77 / 199 / 23 / 37 / 255 / 591 |
-| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml / regnoise | 475 / 318 / 217 / 266 / 223 / 274 / 200 / 168 / 88 | 422 / 321 / 208 / 284 / 186 / 265 / 186 / 150 / 81 | 479 / 332 / 231 / 370 / 283 / 304 / 220 / 162 / 96 |
+| CPU seconds, lock bench | calibration / fit, operating point, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 85 / 237 / 22 / 38 / 290 / 672 | 74 / 221 / 21 / 30 / 281 / 628 | 91 / 229 / 24 / 48 / 303 / 695 |
+| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml | 607 / 360 / 252 / 265 / 136 / 339 / 241 / 155 | 543 / 386 / 243 / 298 / 108 / 315 / 215 / 150 | 525 / 381 / 271 / 394 / 165 / 371 / 248 / 177 |
 
-Every bench stays within its CPU limit at every corner. The pump bench runs every sample at code 14, the lowest
+Every bench stays within its time-out in `signoff/lentick.toml`. The plan's budget of 5 minutes a corner for the
+benches other than lock, agree and model is exceeded by the vco bench (6.6 minutes at fast) and the ratio bench (6.2
+minutes at fast) in this run. The pump bench runs every sample at code 14, the lowest
 code that the trim may set (`trim_code_floor`), because the pump's offset behaves as a fixed charge a cycle and the
 static phase error falls as the code rises (`doc/notes/pump-bench-run-time.rst`).
 
