@@ -585,7 +585,10 @@ at slow. The repair work that followed was reviewed in turn (X1 to X5).
      - The divider configuration's cml bench finds the buffer supply by running the ring.
      - high
      - A committed table of the buffer supply against frequency and of the tails' reference current.
-     - Open, with W2.
+     - Open, with W2. The buffer supply part is built: the bench reads the ring's reach of bands 0 and 7 from
+       ``tests/cases/cml_table`` (``make cml-table``), with the same figures at every corner as the ring runs gave
+       (CI of 5c2dd0d). The tails still take their current from the bias block's schematic, and the ring buffer is
+       still part of ``ring``.
    * - X2
      - With the wire between blocks scaled too, the top at slow is about 1220, 1100 and 1000 MHz at 2, 3 and 4
        times, and ``vreg`` at slow can rise only about 0.04 V.
