@@ -48,6 +48,13 @@ struct Reach {
     }
 };
 
+// the interpolation in vreg_at needs both to rise with vctrl
+void require_rising(const Reach& reach, const std::string& source) {
+    for (std::size_t k = 1; k < reach.hz.size(); ++k)
+        if (!(reach.hz[k] > reach.hz[k - 1]) || !(reach.vreg[k] > reach.vreg[k - 1]))
+            throw MeasureError(source + ": the ring frequency or its vreg does not rise with vctrl");
+}
+
 Reach reach_of(const Bench& bench, int band) {
     Reach reach;
     double last_v = 0.0;
@@ -66,9 +73,7 @@ Reach reach_of(const Bench& bench, int band) {
         std::printf("band %d at vctrl %.2f V: %.1f MHz on vreg %.3f V\n", band, v, point.frequency_hz / 1e6,
                     point.vreg_v);
     }
-    for (std::size_t k = 1; k < reach.hz.size(); ++k)
-        if (!(reach.hz[k] > reach.hz[k - 1]) || !(reach.vreg[k] > reach.vreg[k - 1]))
-            throw MeasureError("the ring frequency or its vreg does not rise with vctrl");
+    require_rising(reach, "the ring runs of band " + std::to_string(band));
     return reach;
 }
 
@@ -97,10 +102,7 @@ Reach reach_from_table(const std::string& folder, const std::string& corner, int
     }
     if (lines == 0 || reach.hz.size() < 2)
         throw MeasureError(path + " holds " + std::to_string(reach.hz.size()) + " points of band " + std::to_string(band));
-    for (std::size_t k = 1; k < reach.hz.size(); ++k)
-        if (!(reach.hz[k] > reach.hz[k - 1]) || !(reach.vreg[k] > reach.vreg[k - 1]))
-            throw MeasureError(path + ": the ring frequency or its vreg does not rise with vctrl in band " +
-                               std::to_string(band));
+    require_rising(reach, path + ", band " + std::to_string(band));
     return reach;
 }
 

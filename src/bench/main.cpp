@@ -5,6 +5,21 @@
 
 #include "bench/driver.hpp"
 
+namespace {
+
+// every mode reports a failure of its measurement on stdout, where signoff reads the bench's log
+template <typename Run>
+int guarded(Run run) {
+    try {
+        return run();
+    } catch (const std::exception& failure) {
+        std::printf("error: %s\n", failure.what());
+        return 1;
+    }
+}
+
+}  // namespace
+
 int main(int argc, char** argv) {
     const std::map<std::string, int (*)(const lentick::Bench&)> benches = {
         {"vco", lentick::vco_bench},       {"cml", [](const lentick::Bench& bench) { return lentick::cml_bench(bench); }},
@@ -14,43 +29,21 @@ int main(int argc, char** argv) {
         {"pump", lentick::pump_bench},     {"agree", lentick::agree_bench},
         {"ratio", lentick::ratio_bench},
     };
-    // the lock bench's two other modes: the environment for a run outside signoff, and that run itself
+    const std::string name = argc >= 2 ? argv[1] : "";
     const std::string mode = argc == 3 ? argv[2] : "";
-    if (argc == 3 && std::string(argv[1]) == "lock" && mode == "prepare") {
-        try {
-            return lentick::lock_prepare(lentick::Bench::from_environment());
-        } catch (const std::exception& failure) {
-            std::printf("error: %s\n", failure.what());
-            return 1;
-        }
-    }
-    if ((argc == 2 || argc == 3) && std::string(argv[1]) == "lock-full") {
-        try {
-            return lentick::lock_full(lentick::Bench::from_environment(), argc == 3 ? std::stoi(mode) : 200);
-        } catch (const std::exception& failure) {
-            std::printf("error: %s\n", failure.what());
-            return 1;
-        }
-    }
+    // the lock bench's two other modes: the environment for a run outside signoff, and that run itself
+    if (argc == 3 && name == "lock" && mode == "prepare")
+        return guarded([] { return lentick::lock_prepare(lentick::Bench::from_environment()); });
+    if ((argc == 2 || argc == 3) && name == "lock-full")
+        return guarded([&] { return lentick::lock_full(lentick::Bench::from_environment(), argc == 3 ? std::stoi(mode) : 200); });
+    // the cml bench on a committed table of the ring's reach instead of live ring runs
+    if (argc == 3 && name == "cml")
+        return guarded([&] { return lentick::cml_bench(lentick::Bench::from_environment(), mode); });
 
-    if (argc == 3 && std::string(argv[1]) == "cml") {
-        try {
-            return lentick::cml_bench(lentick::Bench::from_environment(), mode);
-        } catch (const std::exception& failure) {
-            std::printf("error: %s\n", failure.what());
-            return 1;
-        }
-    }
-
-    if (argc != 2 || !benches.count(argv[1])) {
+    if (argc != 2 || !benches.count(name)) {
         std::fprintf(stderr, "usage: lentick-bench vco|cml|ripple|lock|preset|divider|model|drift|pump|agree|ratio (run by signoff, which sets SIGNOFF_*),\n"
                              "       lentick-bench cml TABLE_FOLDER, lentick-bench lock prepare, or lentick-bench lock-full [cycles] (see make lock-full)\n");
         return 2;
     }
-    try {
-        return benches.at(argv[1])(lentick::Bench::from_environment());
-    } catch (const std::exception& failure) {
-        std::printf("error: %s\n", failure.what());
-        return 1;
-    }
+    return guarded([&] { return benches.at(name)(lentick::Bench::from_environment()); });
 }
