@@ -13,6 +13,12 @@ run of 7f42313 (11,186 CPU s), 18.9 s two hours after that one, and 11.3 s on th
 7f42313. That is an estimate from one deck, and the benches did not slow down alike: the vco bench took as long as in
 the run of 7f42313, and the lock, agree and ratio benches 17 to 28 % longer.
 
+A later ``bash .ci/run`` of revision ed45f2c (the bench driver's shared failure guard, no change to any run), in a
+clean clone with an empty HOME on 2026-12-24 from 18:48 UTC, passed with SIGNOFF OPEN for both configurations and
+every fault caught, in 2200 s of wall time and 12,390 s of user and 141 s of system time, 12,531 CPU seconds, again
+over the 10,000 allowed. No fixed deck was timed beside it. The tables below are still those of the run of
+5c2dd0d.
+
 Benches
 -------
 
