@@ -38,14 +38,14 @@ ccil cil vss 5f
 ccql cql vss 5f
 
 * routing between blocks
-croute_clk clk vss 2f
-croute_clkb clkb vss 2f
-croute_ip ip vss 2f
-croute_in in vss 2f
-croute_qp qp vss 2f
-croute_qn qn vss 2f
-croute_ci ci vss 10f
-croute_cq cq vss 10f
+croute_clk clk vss 5.0f
+croute_clkb clkb vss 5.0f
+croute_ip ip vss 5.0f
+croute_in in vss 5.0f
+croute_qp qp vss 5.0f
+croute_qn qn vss 5.0f
+croute_ci ci vss 25.1f
+croute_cq cq vss 25.1f
 
 .tran {tmax} {tstop} 0 {tmax}
 

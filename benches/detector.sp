@@ -42,13 +42,13 @@ cvctrl vctrl vss 1p
 xdut vdddet vss ref up dn late pulse_detector
 
 * top-level routes, and the logic's input on late
-cw_ref ref vss 10f
-cw_fb fb vss 10f
-cw_up up vss 10f
-cw_upb upb vss 10f
-cw_dn dn vss 10f
-cw_dnb dnb vss 10f
-cw_late late vss 20f
+cw_ref ref vss 25.1f
+cw_fb fb vss 25.1f
+cw_up up vss 25.1f
+cw_upb upb vss 25.1f
+cw_dn dn vss 25.1f
+cw_dnb dnb vss 25.1f
+cw_late late vss 25.1f
 
 .save v(vdd) v(ref) v(fb) v(late) i(vdetector)
 .options klu

@@ -20,8 +20,8 @@ xprep clkpre clksine vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xpren clkpre clksine vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrvp clk clkpre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrvn clk clkpre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_clkpre clkpre vss 1.6f
-croute_clk clk vss 10f
+cw_clkpre clkpre vss 3.2f  $ 4 terminals, 4.3 um
+croute_clk clk vss 25.1f
 
 * ratio bits
 vn3 nsrc3 vss pwl(0 0 {tramp} {vdd*(floor(ratio/8)-2*floor(ratio/16))})
@@ -35,7 +35,7 @@ rn0 nsrc0 n0 1k
 
 * divider into the pfd, whose reference input is held low
 xdiv vdd_div vss clk n3 n2 n1 n0 fb tspc_div
-croute_fb fb vss 10f
+croute_fb fb vss 25.1f
 xpfd vdd vss vss fb up upb dn dnb pfd
 
 * output buffer, enabled

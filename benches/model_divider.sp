@@ -41,17 +41,17 @@ xout vdd vss tile outen clkout outbuf
 cload clkout vss 200f
 
 * top-level wire
-cw_clk clk vss 2f
-cw_clkb clkb vss 2f
-cw_ip ip vss 2f
-cw_in in vss 2f
-cw_qp qp vss 2f
-cw_qn qn vss 2f
-cw_tile tile vss 10f
-cw_tileq tileq vss 10f
-cw_fb fb vss 10f
-cw_nbias nbias vss 10f
-cw_pbias pbias vss 10f
+cw_clk clk vss 5.0f
+cw_clkb clkb vss 5.0f
+cw_ip ip vss 5.0f
+cw_in in vss 5.0f
+cw_qp qp vss 5.0f
+cw_qn qn vss 5.0f
+cw_tile tile vss 25.1f
+cw_tileq tileq vss 25.1f
+cw_fb fb vss 25.1f
+cw_nbias nbias vss 25.1f
+cw_pbias pbias vss 25.1f
 
 .save v(clk) v(tile) v(fb)
 

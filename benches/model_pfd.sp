@@ -40,13 +40,13 @@ xpump vdd vss up upb dn dnb pumpen icp4 icp3 icp2 icp1 icp0 nbias vctrl pump
 vvctrl vctrl 0 {vmid}
 
 * top-level wire
-cw_ref ref vss 10f
-cw_fb fb vss 10f
-cw_up up vss 10f
-cw_upb upb vss 10f
-cw_dn dn vss 10f
-cw_dnb dnb vss 10f
-cw_nbias nbias vss 10f
+cw_ref ref vss 25.1f
+cw_fb fb vss 25.1f
+cw_up up vss 25.1f
+cw_upb upb vss 25.1f
+cw_dn dn vss 25.1f
+cw_dnb dnb vss 25.1f
+cw_nbias nbias vss 25.1f
 
 .save v(ref) v(fb) v(up) v(dn)
 .tran 5p {tref + period + 5n} 0 5p

@@ -30,7 +30,7 @@ xup vdd vss high vss vss high high icp4 icp3 icp2 icp1 icp0 nbias upout pump
 xdown vdd vss vss high high vss high icp4 icp3 icp2 icp1 icp0 nbias downout pump
 
 * top-level wire
-cw_nbias nbias vss 10f
+cw_nbias nbias vss 25.1f
 
 .dc vcontrol {vfrom} {vto} {vstep}
 

@@ -53,13 +53,13 @@ xbank4 vreg vss b4 band2 band1 band0 bands
 xbank5 vreg vss b5 band2 band1 band0 bands
 
 * top-level wire
-cw_vctrl vctrl vss 10f
-cw_nbias nbias vss 10f
-cw_pbias pbias vss 10f
-cw_up up vss 10f
-cw_upb upb vss 10f
-cw_dn dn vss 10f
-cw_dnb dnb vss 10f
+cw_vctrl vctrl vss 25.1f
+cw_nbias nbias vss 25.1f
+cw_pbias pbias vss 25.1f
+cw_up up vss 25.1f
+cw_upb upb vss 25.1f
+cw_dn dn vss 25.1f
+cw_dnb dnb vss 25.1f
 
 .ac dec 10 1e4 1e10
 

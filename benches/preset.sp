@@ -31,7 +31,7 @@ xpump vdd 0 up upb dn dnb pen icp4 icp3 icp2 icp1 icp0 nbias vctrl pump
 
 * regulator input stand-in and top-level wire
 xreg 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwire vctrl 0 10f
+cwire vctrl 0 25.1f
 
 * presets: Vmid, Vhi at 200 ns, Vmid at 600 ns, Vlo at 1000 ns
 vp1 p1r 0 pwl(0 {vdd} 1000n {vdd} 1000.1n 0)

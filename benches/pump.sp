@@ -43,16 +43,16 @@ xfilter vdd vss vctrl preset1 preset0 filter
 xreg vss vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * top-level wire
-cw_nbias nbias vss 10f
-cw_pbias pbias vss 10f
-cw_up up vss 10f
-cw_upb upb vss 10f
-cw_dn dn vss 10f
-cw_dnb dnb vss 10f
-cw_vctrl vctrl vss 10f
-cw_ref ref vss 10f
-cw_fb fb vss 10f
-cw_late late vss 10f
+cw_nbias nbias vss 25.1f
+cw_pbias pbias vss 25.1f
+cw_up up vss 25.1f
+cw_upb upb vss 25.1f
+cw_dn dn vss 25.1f
+cw_dnb dnb vss 25.1f
+cw_vctrl vctrl vss 25.1f
+cw_ref ref vss 25.1f
+cw_fb fb vss 25.1f
+cw_late late vss 25.1f
 
 * vctrl and the filter's inner node start at the tap, with the pfd held in reset through the operating point
 .param tap=0
@@ -60,9 +60,10 @@ cw_late late vss 10f
 .ic v(vctrl)={vstart} v(xfilter.c1top)={vstart} v(xpfd.rstb)=0
 
 * the net charge of a cycle is a small difference of two large pulses, so the truncation error is held with trtol=1
-* and not with the step limit. at tt sample 1 this moved the zero-charge offsets by 0.5 ps at most against 5 ps steps
-* at the default trtol, in a tenth of the time, while the default trtol with 50 ps steps was 4.6 ps off.
-.options klu trtol=1
+* and reltol=1e-4, and not with the step limit. at tt samples 1, 8 and 12 (wire loads of the fitted rule) this put the
+* zero-charge offsets within 0.6 ps of 5 ps steps at the default tolerances, with every point within 1 ps of its line,
+* in about a quarter of the time. trtol=1 alone was up to 4.8 ps off and bent the line by up to 6.8 ps.
+.options klu trtol=1 reltol=1e-4
 .save v(ref) v(fb) v(vctrl) @r.xfilter.xr.rbody[i] @c.xfilter.xc2.c1[i]
 .tran 10p {tstop} 0 {tmax}
 

@@ -17,8 +17,8 @@ xprep clkpre clksine vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xpren clkpre clksine vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrvp clk clkpre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrvn clk clkpre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_clkpre clkpre vss 1.6f
-croute_clk clk vss 10f
+cw_clkpre clkpre vss 3.2f  $ 4 terminals, 4.3 um
+croute_clk clk vss 25.1f
 
 * reference, delayed by tshift, squared the same way
 vref refsine vss sin({vdd/2} {vdd/2} {fref} 0 0 {-360*fref*tshift})
@@ -26,8 +26,8 @@ xrefp refpre refsine vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xrefn refpre refsine vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrefdp ref refpre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrefdn ref refpre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_refpre refpre vss 1.6f
-croute_ref ref vss 10f
+cw_refpre refpre vss 3.2f  $ 4 terminals, 4.3 um
+croute_ref ref vss 25.1f
 
 * ratio register, kit flip-flops on the inverted reference
 * the register is held at 0111 through power-up, so the divider runs at 7 from the start whatever the reference
@@ -35,21 +35,21 @@ croute_ref ref vss 10f
 vrst rstsrc vss pwl(0 0 {trelease} 0 {trelease+100p} {vdd})
 rrst rstsrc rstb 1k
 xrefinv ref vss vss vdd vdd refb sky130_fd_sc_hd__clkinv_2
-cw_refb refb vss 2f
+cw_refb refb vss 11.4f  $ 5 pins, 35 um along the register row
 vword3 word3 vss pwl(0 0 {tword1} 0 {tword1+100p} {vdd} {tword2} {vdd} {tword2+100p} 0)
 vword0 word0 vss pwl(0 0 {tramp} {vdd} {tword1} {vdd} {tword1+100p} 0 {tword2} 0 {tword2+100p} {vdd})
 xbit3 refb word3 rstb vss vss vdd vdd n3 sky130_fd_sc_hd__dfrtp_1
 xbit2 refb word0 rstb vss vss vdd vdd n2 sky130_fd_sc_hd__dfstp_1
 xbit1 refb word0 rstb vss vss vdd vdd n1 sky130_fd_sc_hd__dfstp_1
 xbit0 refb word0 rstb vss vss vdd vdd n0 sky130_fd_sc_hd__dfstp_1
-croute_n3 n3 vss 10f
-croute_n2 n2 vss 10f
-croute_n1 n1 vss 10f
-croute_n0 n0 vss 10f
+croute_n3 n3 vss 25.1f
+croute_n2 n2 vss 25.1f
+croute_n1 n1 vss 25.1f
+croute_n0 n0 vss 25.1f
 
 * divider, with the pfd's feedback flip-flop as its load
 xdiv vdd_div vss clk n3 n2 n1 n0 fb tspc_div
-croute_fb fb vss 10f
+croute_fb fb vss 25.1f
 xfbpin fb vdd vdd vss vss vdd vdd fbq sky130_fd_sc_hd__dfrtp_1
 
 * output buffer, enabled

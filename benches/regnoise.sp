@@ -32,9 +32,9 @@ iring vring vss dc {irest}
 cring vring vss {cring}
 
 * wire load as in the vco bench
-cw_nbias nbias vss 10f
-cw_pbias pbias vss 10f
-cw_vctrl vctrl vss 10f
+cw_nbias nbias vss 25.1f
+cw_pbias pbias vss 25.1f
+cw_vctrl vctrl vss 25.1f
 
 .noise v(vreg) vsupply dec 20 1e5 1e8 1
 

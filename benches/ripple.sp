@@ -41,26 +41,26 @@ xci vdd vss ip in ci nbias cml2cmos
 xcq vdd vss qp qn cq nbias cml2cmos
 
 * wire load between blocks
-cw_b0 b0 vss 2f
-cw_b1 b1 vss 2f
-cw_b2 b2 vss 2f
-cw_b3 b3 vss 2f
-cw_b4 b4 vss 2f
-cw_b5 b5 vss 2f
-cw_clk clk vss 2f
-cw_clkb clkb vss 2f
-cw_ip ip vss 2f
-cw_in in vss 2f
-cw_qp qp vss 2f
-cw_qn qn vss 2f
-cw_ci ci vss 10f
-cw_cq cq vss 10f
-cw_nbias nbias vss 10f
-cw_pbias pbias vss 10f
-cw_vctrl vctrl vss 10f
-cw_band2 band2 vss 10f
-cw_band1 band1 vss 10f
-cw_band0 band0 vss 10f
+cw_b0 b0 vss 1.3f
+cw_b1 b1 vss 1.3f
+cw_b2 b2 vss 1.3f
+cw_b3 b3 vss 1.3f
+cw_b4 b4 vss 1.3f
+cw_b5 b5 vss 1.3f
+cw_clk clk vss 5.0f
+cw_clkb clkb vss 5.0f
+cw_ip ip vss 5.0f
+cw_in in vss 5.0f
+cw_qp qp vss 5.0f
+cw_qn qn vss 5.0f
+cw_ci ci vss 25.1f
+cw_cq cq vss 25.1f
+cw_nbias nbias vss 25.1f
+cw_pbias pbias vss 25.1f
+cw_vctrl vctrl vss 25.1f
+cw_band2 band2 vss 25.1f
+cw_band1 band1 vss 25.1f
+cw_band0 band0 vss 25.1f
 
 .ic v(vctrl)={vctrl} v(b0)=0 v(b1)={0.5 * vdd}
 

@@ -41,15 +41,15 @@ xosc vdd vss vreg fb slip fitted_oscillator vfit={vfit} lf0={lf0} lf1={lf1} lf2=
 + cring={cring} fnominal={fnominal} ratio={ratio2} lag={lag} sharpness={sharpness}
 
 * wire load
-cw_nbias nbias vss 10f
-cw_pbias pbias vss 10f
-cw_up up vss 10f
-cw_upb upb vss 10f
-cw_dn dn vss 10f
-cw_dnb dnb vss 10f
-cw_vctrl vctrl vss 10f
-cw_ref ref vss 10f
-cw_fb fb vss 10f
+cw_nbias nbias vss 25.1f
+cw_pbias pbias vss 25.1f
+cw_up up vss 25.1f
+cw_upb upb vss 25.1f
+cw_dn dn vss 25.1f
+cw_dnb dnb vss 25.1f
+cw_vctrl vctrl vss 25.1f
+cw_ref ref vss 25.1f
+cw_fb fb vss 25.1f
 
 * released from the preset near the lock voltage, with the pfd held in reset through the operating point
 .ic v(vctrl)={vstart} v(xfilter.c1top)={vstart} v(vreg)={vreg0} v(slip)={slip0} v(xpfd.rstb)=0

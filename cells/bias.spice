@@ -33,13 +33,13 @@ xpo1 pcore en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 xmo2 nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpo2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire load
-cw_enb enb vss 2.4f
-cw_en en vss 1.6f
-cw_ncore ncore vss 2.8f
-cw_pcore pcore vss 2.8f
-cw_nr nr vss 0.8f
-cw_st st vss 1.6f
-cw_nbias nbias vss 2.0f
-cw_pbias pbias vss 2.0f
+* wire load, devices in netlist order in three snaked rows, n under p, 1.2 um a minimum column, 39 x 50 um
+cw_enb enb vss 18.4f  $ 6 terminals, 60.5 um
+cw_en en vss 15.6f  $ 4 terminals, 53.8 um
+cw_ncore ncore vss 18.6f  $ 7 terminals, 59.4 um
+cw_pcore pcore vss 17.1f  $ 7 terminals, 53.3 um
+cw_nr nr vss 3.2f  $ 2 terminals, 8.6 um
+cw_st st vss 6.6f  $ 4 terminals, 18.0 um
+cw_nbias nbias vss 11.1f  $ 5 terminals, 33.7 um
+cw_pbias pbias vss 12.5f  $ 5 terminals, 39.3 um
 .ends bias

@@ -17,8 +17,9 @@ xc1h c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1i c1top vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * C2 is 0.95 pF less the load on vctrl at tt: the regulator's input pairs about 0.7 pF at 10 mhz, the pump
-* 10 fF, these switches 3 fF and the 10 fF wire estimate, which leaves about 0.14 pF drawn.
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
+* 10 fF, these switches 3 fF and 39.0 fF of wire (25.1 fF of route, 9.0 fF here and 4.9 fF in the pump). the
+* wire grew by 26.2 fF from the 12.8 fF of the per-terminal estimate, so the drawn plate drops from 144 to 118 fF.
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * preset decode, minimum-size gates
 xi1n p1b preset1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -125,55 +126,55 @@ xsp3 midp switchp vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 
 xparkn midn bufferon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xparkp midp bufferoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parking devices, minimum size
 
-* wire load
-cw_vctrl vctrl vss 1.6f
-cw_c1top c1top vss 6.0f
-cw_p1b p1b vss 2.4f
-cw_preset1 preset1 vss 2.4f
-cw_p0b p0b vss 2.4f
-cw_preset0 preset0 vss 2.4f
-cw_release release vss 2.0f
-cw_rls rls vss 0.8f
-cw_active active vss 4.4f
-cw_switchp switchp vss 2.0f
-cw_sello sello vss 2.4f
-cw_slos slos vss 0.8f
-cw_selmid selmid vss 2.4f
-cw_smids smids vss 0.8f
-cw_selhi selhi vss 2.4f
-cw_shis shis vss 0.8f
-cw_sellob sellob vss 1.2f
-cw_selmidb selmidb vss 1.2f
-cw_selhib selhib vss 1.2f
-cw_held1 held1 vss 1.6f
-cw_held2 held2 vss 1.6f
-cw_bufferoff bufferoff vss 3.6f
-cw_hos hos vss 0.8f
-cw_bufferon bufferon vss 1.6f
-cw_ladder ladder vss 0.8f
-cw_l17 l17 vss 0.8f
-cw_l16 l16 vss 0.8f
-cw_l15 l15 vss 0.8f
-cw_l14 l14 vss 0.8f
-cw_hi hi vss 1.6f
-cw_l12 l12 vss 0.8f
-cw_l11 l11 vss 0.8f
-cw_mid mid vss 1.6f
-cw_l9 l9 vss 0.8f
-cw_l8 l8 vss 0.8f
-cw_lo lo vss 1.6f
-cw_l6 l6 vss 0.8f
-cw_l5 l5 vss 0.8f
-cw_l4 l4 vss 0.8f
-cw_l3 l3 vss 0.8f
-cw_l2 l2 vss 0.8f
-cw_l1 l1 vss 0.8f
-cw_target target vss 2.8f
-cw_bsup bsup vss 0.8f
-cw_bias bias vss 2.0f
-cw_tail tail vss 1.2f
-cw_mirror mirror vss 2.0f
-cw_drive drive vss 1.6f
-cw_midn midn vss 1.6f
-cw_midp midp vss 1.6f
+* wire load, c1 a 3 x 3 plate array, r, c2 and output switches in a row beside it, the rest in three rows beyond, 259 x 156 um
+cw_vctrl vctrl vss 9.0f  $ 4 terminals, 27.5 um
+cw_c1top c1top vss 86.9f  $ 13 terminals, 318.7 um
+cw_p1b p1b vss 9.1f  $ 6 terminals, 23.6 um
+cw_preset1 preset1 vss 6.7f  $ 6 terminals, 14.0 um
+cw_p0b p0b vss 9.1f  $ 6 terminals, 23.6 um
+cw_preset0 preset0 vss 7.9f  $ 6 terminals, 18.8 um
+cw_release release vss 4.7f  $ 5 terminals, 8.0 um
+cw_rls rls vss 1.4f  $ 2 terminals, 1.2 um
+cw_active active vss 20.2f  $ 11 terminals, 57.3 um
+cw_switchp switchp vss 9.7f  $ 5 terminals, 28.0 um
+cw_sello sello vss 13.5f  $ 6 terminals, 41.0 um
+cw_slos slos vss 1.4f  $ 2 terminals, 1.2 um
+cw_selmid selmid vss 11.6f  $ 6 terminals, 33.6 um
+cw_smids smids vss 1.4f  $ 2 terminals, 1.2 um
+cw_selhi selhi vss 9.8f  $ 6 terminals, 26.2 um
+cw_shis shis vss 1.4f  $ 2 terminals, 1.2 um
+cw_sellob sellob vss 8.1f  $ 3 terminals, 25.8 um
+cw_selmidb selmidb vss 7.1f  $ 3 terminals, 22.0 um
+cw_selhib selhib vss 6.2f  $ 3 terminals, 18.2 um
+cw_held1 held1 vss 3.3f  $ 4 terminals, 4.9 um
+cw_held2 held2 vss 4.0f  $ 4 terminals, 7.5 um
+cw_bufferoff bufferoff vss 18.5f  $ 9 terminals, 54.5 um
+cw_hos hos vss 1.4f  $ 2 terminals, 1.2 um
+cw_bufferon bufferon vss 22.2f  $ 4 terminals, 80.0 um
+cw_ladder ladder vss 2.5f  $ 2 terminals, 5.7 um
+cw_l17 l17 vss 3.3f  $ 2 terminals, 9.1 um
+cw_l16 l16 vss 3.3f  $ 2 terminals, 9.1 um
+cw_l15 l15 vss 3.3f  $ 2 terminals, 9.1 um
+cw_l14 l14 vss 3.3f  $ 2 terminals, 9.1 um
+cw_hi hi vss 10.0f  $ 4 terminals, 31.2 um
+cw_l12 l12 vss 3.3f  $ 2 terminals, 9.1 um
+cw_l11 l11 vss 3.3f  $ 2 terminals, 9.1 um
+cw_mid mid vss 8.4f  $ 4 terminals, 24.9 um
+cw_l9 l9 vss 4.1f  $ 2 terminals, 12.3 um
+cw_l8 l8 vss 4.1f  $ 2 terminals, 12.3 um
+cw_lo lo vss 8.4f  $ 4 terminals, 25.0 um
+cw_l6 l6 vss 4.1f  $ 2 terminals, 12.3 um
+cw_l5 l5 vss 4.1f  $ 2 terminals, 12.3 um
+cw_l4 l4 vss 4.1f  $ 2 terminals, 12.3 um
+cw_l3 l3 vss 4.1f  $ 2 terminals, 12.3 um
+cw_l2 l2 vss 4.1f  $ 2 terminals, 12.3 um
+cw_l1 l1 vss 4.1f  $ 2 terminals, 12.3 um
+cw_target target vss 17.2f  $ 7 terminals, 53.7 um
+cw_bsup bsup vss 5.8f  $ 2 terminals, 18.7 um
+cw_bias bias vss 13.3f  $ 5 terminals, 42.5 um
+cw_tail tail vss 9.3f  $ 3 terminals, 30.8 um
+cw_mirror mirror vss 15.4f  $ 5 terminals, 50.8 um
+cw_drive drive vss 22.5f  $ 4 terminals, 81.1 um
+cw_midn midn vss 6.4f  $ 4 terminals, 16.9 um
+cw_midp midp vss 6.3f  $ 4 terminals, 16.8 um
 .ends filter

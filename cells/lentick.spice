@@ -28,28 +28,28 @@ xtspc vdd vss tile n3 n2 n1 n0 fb tspc_div
 xout vdd vss tile outen clkout outbuf
 
 * wire load
-cw_nbias nbias vss 10f
-cw_pbias pbias vss 10f
-cw_up up vss 10f
-cw_upb upb vss 10f
-cw_dn dn vss 10f
-cw_dnb dnb vss 10f
-cw_vctrl vctrl vss 10f
-cw_ref ref vss 10f
-cw_fb fb vss 10f
-cw_late late vss 10f
-cw_b0 b0 vss 2f
-cw_b1 b1 vss 2f
-cw_b2 b2 vss 2f
-cw_b3 b3 vss 2f
-cw_b4 b4 vss 2f
-cw_b5 b5 vss 2f
-cw_clk clk vss 2f
-cw_clkb clkb vss 2f
-cw_ip ip vss 2f
-cw_in in vss 2f
-cw_qp qp vss 2f
-cw_qn qn vss 2f
-cw_tile tile vss 10f
-cw_tileq tileq vss 10f
+cw_nbias nbias vss 25.1f
+cw_pbias pbias vss 25.1f
+cw_up up vss 25.1f
+cw_upb upb vss 25.1f
+cw_dn dn vss 25.1f
+cw_dnb dnb vss 25.1f
+cw_vctrl vctrl vss 25.1f
+cw_ref ref vss 25.1f
+cw_fb fb vss 25.1f
+cw_late late vss 25.1f
+cw_b0 b0 vss 1.3f
+cw_b1 b1 vss 1.3f
+cw_b2 b2 vss 1.3f
+cw_b3 b3 vss 1.3f
+cw_b4 b4 vss 1.3f
+cw_b5 b5 vss 1.3f
+cw_clk clk vss 5.0f
+cw_clkb clkb vss 5.0f
+cw_ip ip vss 5.0f
+cw_in in vss 5.0f
+cw_qp qp vss 5.0f
+cw_qn qn vss 5.0f
+cw_tile tile vss 25.1f
+cw_tileq tileq vss 25.1f
 .ends lentick

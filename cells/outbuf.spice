@@ -11,16 +11,16 @@ xm8 qb open a3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 xm9 qb openb a4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum keeper
 xm10 a4 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum keeper
 
-* wire load
-cw_a1 a1 vss 0.8f
-cw_d d vss 0.8f
-cw_qb qb vss 2.4f
-cw_openb openb vss 0.8f
-cw_open open vss 0.8f
-cw_a2 a2 vss 0.8f
-cw_q q vss 1.6f
-cw_a3 a3 vss 0.8f
-cw_a4 a4 vss 0.8f
+* wire load, devices in netlist order in two snaked rows, n under p, 1.2 um a minimum column, 6 x 5 um
+cw_a1 a1 vss 1.4f  $ 2 terminals, 1.2 um
+cw_d d vss 2.0f  $ 2 terminals, 3.8 um
+cw_qb qb vss 5.0f  $ 6 terminals, 7.3 um
+cw_openb openb vss 2.1f  $ 2 terminals, 4.3 um
+cw_open open vss 2.2f  $ 2 terminals, 4.5 um
+cw_a2 a2 vss 1.4f  $ 2 terminals, 1.2 um
+cw_q q vss 4.0f  $ 4 terminals, 7.7 um
+cw_a3 a3 vss 1.4f  $ 2 terminals, 1.2 um
+cw_a4 a4 vss 1.4f  $ 2 terminals, 1.2 um
 .ends
 
 .subckt outbuf vdd vss clk en out
@@ -49,13 +49,16 @@ xm10 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 nf=4 ad=1.015 as=1.015 p
 xm11 out d2 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=4 ad=1.2687 as=1.2687 pd=10.2 ps=10.2  $ 200 fF in under 150 ps
 xm12 out d2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=3.19 as=3.19 pd=25.19 ps=25.19  $ 200 fF in under 150 ps, p/n ratio for 50% duty
 
-* wire load
-cw_clkb clkb vss 0.8f
-cw_clk clk vss 1.6f
-cw_g g vss 2f
-cw_c1 c1 vss 0.8f
-cw_on on vss 0.8f
-cw_d1 d1 vss 1.6f
-cw_d2 d2 vss 1.6f
-cw_out out vss 0.8f
+* wire load, devices in netlist order in three snaked rows, latches as 6 x 5.5 um blocks, 15 x 18 um
+cw_clkb clkb vss 6.0f  $ 2 terminals, 19.8 um
+cw_clk clk vss 8.1f  $ 4 terminals, 23.9 um
+cw_s1 s1 vss 1.6f  $ route between instances, 6.2 um
+cw_s2 s2 vss 1.8f  $ route between instances, 7.3 um
+cw_s3 s3 vss 1.6f  $ route between instances, 6.2 um
+cw_on on vss 3.9f  $ 2 terminals, 11.4 um
+cw_g g vss 5.6f  $ 5 terminals, 11.6 um
+cw_c1 c1 vss 1.4f  $ 2 terminals, 1.2 um
+cw_d1 d1 vss 3.4f  $ 4 terminals, 5.2 um
+cw_d2 d2 vss 4.4f  $ 4 terminals, 8.9 um
+cw_out out vss 1.9f  $ 2 terminals, 3.3 um
 .ends

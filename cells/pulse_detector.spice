@@ -58,24 +58,28 @@ xo1p lateb flag vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=
 xo2n late lateb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ double width for about 20 ff of route
 xo2p late lateb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* wire load
-cw_upb upb vss 0.8f
-cw_dnb dnb vss 0.8f
-cw_refb refb vss 0.8f
-cw_refd refd vss 0.8f
-cw_refbuf refbuf vss 1.2f
-cw_refdb refdb vss 1.6f
-cw_charge charge vss 0.8f
-cw_sense sense vss 1.6f
-cw_drain drain vss 0.8f
-cw_upmid upmid vss 0.4f
-cw_dnmid dnmid vss 0.4f
-cw_senseb senseb vss 0.8f
-cw_sensed sensed vss 0.8f
-cw_hit hit vss 0.8f
-cw_flag flag vss 1.6f
-cw_flagb flagb vss 1.2f
-cw_flagm flagm vss 0.4f
-cw_flagbm flagbm vss 0.4f
-cw_lateb lateb vss 0.8f
+* wire load, devices in netlist order in three snaked rows, n under p, 1.2 um a minimum column, 15 x 24 um
+cw_upb upb vss 6.0f  $ 3 terminals, 17.7 um
+cw_up up vss 6.9f  $ 3 terminals, 21.3 um
+cw_dnb dnb vss 6.3f  $ 3 terminals, 18.9 um
+cw_dn dn vss 6.0f  $ 3 terminals, 17.7 um
+cw_refb refb vss 5.1f  $ 6 terminals, 7.8 um
+cw_ref ref vss 1.6f  $ 2 terminals, 2.0 um
+cw_refd refd vss 3.1f  $ 4 terminals, 3.9 um
+cw_refdb refdb vss 10.3f  $ 5 terminals, 30.4 um
+cw_refbuf refbuf vss 2.6f  $ 3 terminals, 3.9 um
+cw_charge charge vss 1.4f  $ 2 terminals, 1.2 um
+cw_sense sense vss 8.9f  $ 5 terminals, 25.0 um
+cw_drain drain vss 7.7f  $ 3 terminals, 24.2 um
+cw_upmid upmid vss 1.4f  $ 2 terminals, 1.2 um
+cw_dnmid dnmid vss 1.4f  $ 2 terminals, 1.2 um
+cw_senseb senseb vss 3.0f  $ 4 terminals, 3.3 um
+cw_sensed sensed vss 2.9f  $ 4 terminals, 3.2 um
+cw_hit hit vss 5.7f  $ 4 terminals, 14.1 um
+cw_flag flag vss 6.6f  $ 7 terminals, 11.6 um
+cw_flagb flagb vss 5.0f  $ 5 terminals, 9.2 um
+cw_flagm flagm vss 1.4f  $ 2 terminals, 1.2 um
+cw_flagbm flagbm vss 1.8f  $ 2 terminals, 3.0 um
+cw_lateb lateb vss 3.4f  $ 4 terminals, 5.3 um
+cw_late late vss 1.7f  $ 2 terminals, 2.7 um
 .ends pulse_detector

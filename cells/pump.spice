@@ -7,12 +7,12 @@ xld1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 
 xld2 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 
-* wire load
-cw_tail tail vss 1.2f
-cw_tailen tailen vss 0.8f
-cw_en en vss 0.8f
-cw_mirror mirror vss 2.0f
-cw_out out vss 0.8f
+* wire load, devices in netlist order in two snaked rows, n under p, 1.2 um a minimum column, 10 x 10 um
+cw_tail tail vss 4.7f  $ 3 terminals, 12.4 um
+cw_tailen tailen vss 1.8f  $ 2 terminals, 2.9 um
+cw_en en vss 2.9f  $ 2 terminals, 7.5 um
+cw_mirror mirror vss 6.0f  $ 5 terminals, 13.2 um
+cw_out out vss 2.7f  $ 2 terminals, 6.4 um
 .ends pump_reference_ota
 
 .subckt pump_buffer vdd vss inp inn out nbias en
@@ -24,12 +24,12 @@ xld1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 
 xld2 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 xoff mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 
-* wire load
-cw_tail tail vss 1.2f
-cw_tailen tailen vss 0.8f
-cw_en en vss 0.8f
-cw_mirror mirror vss 2.0f
-cw_out out vss 0.8f
+* wire load, devices in netlist order in two snaked rows, n under p, 1.2 um a minimum column, 6 x 13 um
+cw_tail tail vss 2.7f  $ 3 terminals, 4.5 um
+cw_tailen tailen vss 1.5f  $ 2 terminals, 1.6 um
+cw_en en vss 2.7f  $ 2 terminals, 6.5 um
+cw_mirror mirror vss 5.5f  $ 5 terminals, 11.4 um
+cw_out out vss 3.5f  $ 2 terminals, 9.8 um
 .ends pump_buffer
 
 .subckt pump vdd vss up upb dn dnb en icp4 icp3 icp2 icp1 icp0 nbias vctrl
@@ -180,67 +180,68 @@ xcld dnsrc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 xota2 vdd vss vctrl dump dump nbias en pump_buffer
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF holds dump through unequal up and down pulses
 
-* wire load
-cw_enb enb vss 3.6f
-cw_en en vss 8.0f
-cw_half_top half_top vss 0.8f
-cw_half half vss 1.2f
-cw_ref1 ref1 vss 0.8f
-cw_ref2 ref2 vss 0.8f
-cw_ref3 ref3 vss 0.8f
-cw_ref4 ref4 vss 0.8f
-cw_ref5 ref5 vss 0.8f
-cw_ref6 ref6 vss 0.8f
-cw_ref7 ref7 vss 0.8f
-cw_ref8 ref8 vss 0.8f
-cw_rref rref vss 1.2f
-cw_ng ng vss 5.6f
-cw_nbias nbias vss 0.8f
-cw_pg pg vss 5.6f
-cw_eb4 eb4 vss 3.2f
-cw_icp4 icp4 vss 0.8f
-cw_c4s c4s vss 0.8f
-cw_e4 e4 vss 2.0f
-cw_eb3 eb3 vss 3.2f
-cw_icp3 icp3 vss 0.8f
-cw_c3s c3s vss 0.8f
-cw_e3 e3 vss 2.0f
-cw_eb2 eb2 vss 3.2f
-cw_icp2 icp2 vss 0.8f
-cw_c2s c2s vss 0.8f
-cw_e2 e2 vss 2.0f
-cw_eb1 eb1 vss 3.2f
-cw_icp1 icp1 vss 0.8f
-cw_c1s c1s vss 0.8f
-cw_e1 e1 vss 2.0f
-cw_eb0 eb0 vss 3.2f
-cw_icp0 icp0 vss 0.8f
-cw_c0s c0s vss 0.8f
-cw_e0 e0 vss 2.0f
-cw_pg4 pg4 vss 1.6f
-cw_ng4 ng4 vss 1.6f
-cw_pg3 pg3 vss 1.6f
-cw_ng3 ng3 vss 1.6f
-cw_pg2 pg2 vss 1.6f
-cw_ng2 ng2 vss 1.6f
-cw_pg1 pg1 vss 1.6f
-cw_ng1 ng1 vss 1.6f
-cw_pg0 pg0 vss 1.6f
-cw_ng0 ng0 vss 1.6f
-cw_upsrc upsrc vss 3.2f
-cw_dnsrc dnsrc vss 3.2f
-cw_upgate upgate vss 1.6f
-cw_up up vss 0.8f
-cw_gus gus vss 0.8f
-cw_updump updump vss 1.6f
-cw_upb upb vss 0.8f
-cw_gvs gvs vss 0.8f
-cw_dngate dngate vss 1.6f
-cw_dnb dnb vss 0.8f
-cw_gds gds vss 0.8f
-cw_dndump dndump vss 1.6f
-cw_dn dn vss 0.8f
-cw_ges ges vss 0.8f
-cw_vctrl vctrl vss 1.2f
-cw_dump dump vss 2.0f
+* wire load, devices in six snaked rows, n under p, ota pins at their centres, 94 x 90 um
+* the up and down switches are drawn as mirror images, so each pair of their nets takes the longer span of the two
+cw_enb enb vss 32.1f  $ 9 terminals, 108.8 um
+cw_en en vss 40.6f  $ 18 terminals, 123.8 um
+cw_half_top half_top vss 2.1f  $ 2 terminals, 4.3 um
+cw_half half vss 9.6f  $ 2 terminals, 34.0 um
+cw_ref1 ref1 vss 1.1f  $ 2 terminals, 0.2 um
+cw_ref2 ref2 vss 1.1f  $ 2 terminals, 0.2 um
+cw_ref3 ref3 vss 8.4f  $ 2 terminals, 29.2 um
+cw_ref4 ref4 vss 6.4f  $ 2 terminals, 21.4 um
+cw_ref5 ref5 vss 6.4f  $ 2 terminals, 21.4 um
+cw_ref6 ref6 vss 6.4f  $ 2 terminals, 21.4 um
+cw_ref7 ref7 vss 6.4f  $ 2 terminals, 21.4 um
+cw_ref8 ref8 vss 6.4f  $ 2 terminals, 21.4 um
+cw_rref rref vss 9.9f  $ 2 terminals, 35.3 um
+cw_ng ng vss 30.6f  $ 13 terminals, 94.5 um
+cw_nbias nbias vss 14.8f  $ route between instances, 59.1 um
+cw_pg pg vss 26.3f  $ 14 terminals, 75.0 um
+cw_eb4 eb4 vss 13.2f  $ 8 terminals, 35.6 um
+cw_icp4 icp4 vss 1.7f  $ 2 terminals, 2.4 um
+cw_c4s c4s vss 1.4f  $ 2 terminals, 1.2 um
+cw_e4 e4 vss 10.1f  $ 5 terminals, 29.6 um
+cw_eb3 eb3 vss 12.9f  $ 8 terminals, 34.4 um
+cw_icp3 icp3 vss 1.7f  $ 2 terminals, 2.4 um
+cw_c3s c3s vss 1.4f  $ 2 terminals, 1.2 um
+cw_e3 e3 vss 9.8f  $ 5 terminals, 28.4 um
+cw_eb2 eb2 vss 12.6f  $ 8 terminals, 33.2 um
+cw_icp2 icp2 vss 1.7f  $ 2 terminals, 2.4 um
+cw_c2s c2s vss 1.4f  $ 2 terminals, 1.2 um
+cw_e2 e2 vss 9.5f  $ 5 terminals, 27.2 um
+cw_eb1 eb1 vss 12.3f  $ 8 terminals, 32.0 um
+cw_icp1 icp1 vss 1.7f  $ 2 terminals, 2.4 um
+cw_c1s c1s vss 1.4f  $ 2 terminals, 1.2 um
+cw_e1 e1 vss 9.2f  $ 5 terminals, 26.0 um
+cw_eb0 eb0 vss 12.0f  $ 8 terminals, 30.8 um
+cw_icp0 icp0 vss 1.7f  $ 2 terminals, 2.4 um
+cw_c0s c0s vss 1.4f  $ 2 terminals, 1.2 um
+cw_e0 e0 vss 8.9f  $ 5 terminals, 24.8 um
+cw_pg4 pg4 vss 8.6f  $ 4 terminals, 25.9 um
+cw_ng4 ng4 vss 17.0f  $ 4 terminals, 59.4 um
+cw_pg3 pg3 vss 13.9f  $ 4 terminals, 46.7 um
+cw_ng3 ng3 vss 10.2f  $ 4 terminals, 32.2 um
+cw_pg2 pg2 vss 19.0f  $ 4 terminals, 67.3 um
+cw_ng2 ng2 vss 12.5f  $ 4 terminals, 41.5 um
+cw_pg1 pg1 vss 22.3f  $ 4 terminals, 80.3 um
+cw_ng1 ng1 vss 11.8f  $ 4 terminals, 38.6 um
+cw_pg0 pg0 vss 24.6f  $ 4 terminals, 89.4 um
+cw_ng0 ng0 vss 14.5f  $ 4 terminals, 49.2 um
+cw_upsrc upsrc vss 22.9f  $ 8 terminals, 74.2 um
+cw_dnsrc dnsrc vss 22.9f  $ 8 terminals, 74.2 um, as upsrc
+cw_upgate upgate vss 7.3f  $ 4 terminals, 20.7 um
+cw_up up vss 1.9f  $ 2 terminals, 3.2 um
+cw_gus gus vss 1.4f  $ 2 terminals, 1.2 um
+cw_updump updump vss 6.4f  $ 4 terminals, 17.1 um
+cw_upb upb vss 1.9f  $ 2 terminals, 3.2 um
+cw_gvs gvs vss 1.4f  $ 2 terminals, 1.2 um
+cw_dngate dngate vss 7.3f  $ 4 terminals, 20.7 um, as upgate
+cw_dnb dnb vss 1.9f  $ 2 terminals, 3.2 um
+cw_gds gds vss 1.4f  $ 2 terminals, 1.2 um
+cw_dndump dndump vss 6.4f  $ 4 terminals, 17.1 um, as updump
+cw_dn dn vss 1.9f  $ 2 terminals, 3.2 um
+cw_ges ges vss 1.4f  $ 2 terminals, 1.2 um
+cw_vctrl vctrl vss 4.9f  $ 2 terminals, 15.3 um
+cw_dump dump vss 12.3f  $ 3 terminals, 42.6 um
 .ends pump

@@ -76,7 +76,7 @@ xn2 gate low1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.
 * the gate is the dominant pole, set by the capacitor to vdd and the miller capacitor together. above about 200 mhz
 * the pairs' source capacitance bypasses their degeneration, and a miller capacitor alone then left 2 to 4 db of
 * peaking.
-xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=30 ad=22.475 as=22.475 pd=163.99 ps=163.99  $ lvt, 1.5 ma across 0.35 v at the top of slow
+xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=44.22 as=44.22 pd=322.7 ps=322.7  $ lvt, 2.9 ma across 0.33 v at the top of slow, twice the old ring's
 xcm vreg gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 0.2 pf
 xcg vdd gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ about 5 pf, keeps peaking under 0.5 db with the faster pairs
 
@@ -88,36 +88,37 @@ xoff4 nt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 xoff3 nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, removes the bias of vfix and the cascode
 
 * wire load
-cw_enb enb vss 1.6f
-cw_en en vss 1.2f
-cw_pfilt pfilt vss 1.2f
-cw_nb nb vss 4.4f
-cw_nt nt vss 4.4f
-cw_nta nta vss 4.4f
-cw_ntb ntb vss 1.2f
-cw_ntaa ntaa vss 1.2f
-cw_npr npr vss 1.2f
-cw_pcf pcf vss 2.0f
-cw_pv pv vss 1.6f
-cw_flat flat vss 1.6f
-cw_flatmid flatmid vss 1.2f
-cw_flatlow flatlow vss 1.2f
-cw_rising rising vss 1.6f
-cw_risingmid risingmid vss 1.2f
-cw_fixraw fixraw vss 1.2f
-cw_vfix vfix vss 1.2f
-cw_sa1 sa1 vss 1.2f
-cw_sa2 sa2 vss 1.2f
-cw_sb1 sb1 vss 1.2f
-cw_sb2 sb2 vss 1.2f
-cw_ta1 ta1 vss 1.2f
-cw_ta2 ta2 vss 1.2f
-cw_tb1 tb1 vss 1.2f
-cw_tb2 tb2 vss 1.2f
-cw_pp pp vss 2.0f
-cw_pc pc vss 2.0f
-cw_fold1 fold1 vss 1.6f
-cw_fold2 fold2 vss 1.6f
-cw_low1 low1 vss 1.6f
-cw_gate gate vss 2.0f
+* floorplan: 290 x 250 um, fold sources, pass device and its capacitors on top, then the input pairs, the sinks and the bias strip, the vfix capacitor at the bottom right
+cw_enb enb vss 71.5f  $ 6 terminals, 272 um
+cw_en en vss 62.8f  $ 3 terminals, 244 um
+cw_pfilt pfilt vss 100.5f  $ 5 terminals, 390 um
+cw_nb nb vss 103.6f  $ 6 terminals, 400 um
+cw_nt nt vss 73.2f  $ 7 terminals, 277 um
+cw_nta nta vss 56.6f  $ 6 terminals, 213 um
+cw_ntb ntb vss 13.9f  $ 2 terminals, 51 um
+cw_ntaa ntaa vss 10.1f  $ 2 terminals, 36 um
+cw_npr npr vss 13.9f  $ 2 terminals, 51 um
+cw_pcf pcf vss 68.4f  $ 4 terminals, 264 um
+cw_pv pv vss 20.2f  $ 5 terminals, 70 um
+cw_flat flat vss 28.4f  $ 3 terminals, 107 um
+cw_flatmid flatmid vss 5.6f  $ 3 terminals, 16 um
+cw_flatlow flatlow vss 8.6f  $ 3 terminals, 28 um
+cw_rising rising vss 28.2f  $ 3 terminals, 106 um
+cw_risingmid risingmid vss 3.8f  $ 2 terminals, 11 um
+cw_fixraw fixraw vss 29.2f  $ 4 terminals, 108 um
+cw_vfix vfix vss 94.2f  $ 3 terminals, 369 um
+cw_sa1 sa1 vss 41.0f  $ 3 terminals, 157 um
+cw_sa2 sa2 vss 50.0f  $ 3 terminals, 193 um
+cw_sb1 sb1 vss 43.5f  $ 3 terminals, 167 um
+cw_sb2 sb2 vss 45.0f  $ 3 terminals, 173 um
+cw_ta1 ta1 vss 29.9f  $ 2 terminals, 115 um
+cw_ta2 ta2 vss 29.9f  $ 2 terminals, 115 um
+cw_tb1 tb1 vss 16.4f  $ 2 terminals, 61 um
+cw_tb2 tb2 vss 16.4f  $ 2 terminals, 61 um
+cw_pp pp vss 83.0f  $ 5 terminals, 320 um
+cw_pc pc vss 10.7f  $ 4 terminals, 34 um
+cw_fold1 fold1 vss 52.8f  $ 4 terminals, 202 um
+cw_fold2 fold2 vss 52.8f  $ 4 terminals, 202 um
+cw_low1 low1 vss 15.4f  $ 4 terminals, 53 um
+cw_gate gate vss 56.4f  $ 6 terminals, 212 um
 .ends regulator

@@ -19,18 +19,18 @@ xm14 k3 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 xm15 qb clk k4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum keeper
 xm16 k4 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum keeper
 
-* wire load
-cw_d d vss 0.8f
-cw_clkb clkb vss 1.6f
-cw_mn mn vss 2.4f
-cw_clk clk vss 1.6f
-cw_mnb mnb vss 2.4f
-cw_k1 k1 vss 0.8f
-cw_k2 k2 vss 0.8f
-cw_qb qb vss 2.4f
-cw_q q vss 1.6f
-cw_k3 k3 vss 0.8f
-cw_k4 k4 vss 0.8f
+* wire load, devices in netlist order in two snaked rows, n under p, 1.2 um a minimum column, 8 x 6 um
+cw_d d vss 1.4f  $ 2 terminals, 1.2 um
+cw_clkb clkb vss 4.5f  $ 4 terminals, 9.4 um
+cw_mn mn vss 5.1f  $ 6 terminals, 7.8 um
+cw_clk clk vss 4.5f  $ 4 terminals, 9.4 um
+cw_mnb mnb vss 5.3f  $ 6 terminals, 8.2 um
+cw_k1 k1 vss 1.4f  $ 2 terminals, 1.2 um
+cw_k2 k2 vss 1.4f  $ 2 terminals, 1.2 um
+cw_qb qb vss 5.2f  $ 6 terminals, 8.0 um
+cw_q q vss 3.8f  $ 4 terminals, 6.8 um
+cw_k3 k3 vss 1.4f  $ 2 terminals, 1.2 um
+cw_k4 k4 vss 1.4f  $ 2 terminals, 1.2 um
 .ends
 
 .subckt tspc_div_cell vdd vss fi p mib q m mb
@@ -74,28 +74,28 @@ xm28 b4 ym vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 xm29 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xm30 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x for balanced edges
 
-* wire load
-cw_a1 a1 vss 1.2f
-cw_q q vss 1.6f
-cw_a2 a2 vss 1.2f
-cw_m m vss 2.4f
-cw_p p vss 0.8f
-cw_xq xq vss 1.6f
-cw_fi fi vss 3.2f
-cw_a3 a3 vss 0.8f
-cw_yq yq vss 1.6f
-cw_a4 a4 vss 0.8f
-cw_zq zq vss 1.6f
-cw_a5 a5 vss 0.8f
-cw_qb qb vss 2.4f
-cw_b1 b1 vss 0.8f
-cw_mib mib vss 0.8f
-cw_b2 b2 vss 0.8f
-cw_xm xm vss 1.6f
-cw_ym ym vss 1.6f
-cw_b3 b3 vss 0.8f
-cw_b4 b4 vss 0.8f
-cw_mb mb vss 0.8f
+* wire load, devices in netlist order in two snaked rows, n under p, 1.2 um a minimum column, 17 x 7 um
+cw_a1 a1 vss 2.2f  $ 3 terminals, 2.4 um
+cw_q q vss 7.5f  $ 4 terminals, 21.3 um
+cw_a2 a2 vss 2.2f  $ 3 terminals, 2.4 um
+cw_m m vss 5.9f  $ 6 terminals, 10.9 um
+cw_p p vss 2.3f  $ 2 terminals, 5.0 um
+cw_xq xq vss 3.7f  $ 4 terminals, 6.2 um
+cw_fi fi vss 7.7f  $ 8 terminals, 13.9 um
+cw_a3 a3 vss 1.4f  $ 2 terminals, 1.2 um
+cw_yq yq vss 3.7f  $ 4 terminals, 6.2 um
+cw_a4 a4 vss 1.4f  $ 2 terminals, 1.2 um
+cw_zq zq vss 3.5f  $ 4 terminals, 5.6 um
+cw_a5 a5 vss 1.4f  $ 2 terminals, 1.2 um
+cw_qb qb vss 6.3f  $ 6 terminals, 12.5 um
+cw_b1 b1 vss 1.4f  $ 2 terminals, 1.2 um
+cw_mib mib vss 2.0f  $ 2 terminals, 3.8 um
+cw_b2 b2 vss 1.4f  $ 2 terminals, 1.2 um
+cw_xm xm vss 3.4f  $ 4 terminals, 5.0 um
+cw_ym ym vss 3.7f  $ 4 terminals, 6.2 um
+cw_b3 b3 vss 1.4f  $ 2 terminals, 1.2 um
+cw_b4 b4 vss 1.4f  $ 2 terminals, 1.2 um
+cw_mb mb vss 1.6f  $ 2 terminals, 2.0 um
 .ends
 
 .subckt tspc_div_last vdd vss fi p n3 mb
@@ -139,28 +139,28 @@ xm28 b4 ym vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 xm29 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xm30 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x for balanced edges
 
-* wire load
-cw_a1 a1 vss 1.2f
-cw_q q vss 1.6f
-cw_a2 a2 vss 1.2f
-cw_m m vss 2.4f
-cw_p p vss 0.8f
-cw_xq xq vss 1.6f
-cw_fi fi vss 3.2f
-cw_a3 a3 vss 0.8f
-cw_yq yq vss 1.6f
-cw_a4 a4 vss 0.8f
-cw_zq zq vss 1.6f
-cw_a5 a5 vss 0.8f
-cw_qb qb vss 2.4f
-cw_b1 b1 vss 1.2f
-cw_n3 n3 vss 0.8f
-cw_xm xm vss 1.2f
-cw_b2 b2 vss 0.8f
-cw_ym ym vss 1.6f
-cw_b3 b3 vss 0.8f
-cw_b4 b4 vss 0.8f
-cw_mb mb vss 0.8f
+* wire load, devices in netlist order in two snaked rows, n under p, 1.2 um a minimum column, 17 x 6 um
+cw_a1 a1 vss 2.2f  $ 3 terminals, 2.4 um
+cw_q q vss 7.4f  $ 4 terminals, 20.9 um
+cw_a2 a2 vss 2.2f  $ 3 terminals, 2.4 um
+cw_m m vss 5.9f  $ 6 terminals, 10.9 um
+cw_p p vss 2.3f  $ 2 terminals, 5.0 um
+cw_xq xq vss 3.7f  $ 4 terminals, 6.2 um
+cw_fi fi vss 7.7f  $ 8 terminals, 13.9 um
+cw_a3 a3 vss 1.4f  $ 2 terminals, 1.2 um
+cw_yq yq vss 3.7f  $ 4 terminals, 6.2 um
+cw_a4 a4 vss 1.4f  $ 2 terminals, 1.2 um
+cw_zq zq vss 3.5f  $ 4 terminals, 5.6 um
+cw_a5 a5 vss 1.4f  $ 2 terminals, 1.2 um
+cw_qb qb vss 5.9f  $ 6 terminals, 10.9 um
+cw_b1 b1 vss 2.2f  $ 3 terminals, 2.4 um
+cw_n3 n3 vss 2.0f  $ 2 terminals, 3.8 um
+cw_xm xm vss 2.9f  $ 3 terminals, 5.0 um
+cw_b2 b2 vss 1.4f  $ 2 terminals, 1.2 um
+cw_ym ym vss 3.7f  $ 4 terminals, 6.2 um
+cw_b3 b3 vss 1.4f  $ 2 terminals, 1.2 um
+cw_b4 b4 vss 1.4f  $ 2 terminals, 1.2 um
+cw_mb mb vss 1.6f  $ 2 terminals, 2.0 um
 .ends
 
 .subckt tspc_div vdd vss clk n3 n2 n1 n0 fb
@@ -264,56 +264,64 @@ xcell2 vdd vss q1 r2 r3 mb2 tspc_div_last
 xm65 fb mb0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x for the pfd clock pin and the route
 xm66 fb mb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x for the pfd clock pin and the route
 
-* wire load
-cw_m1b m1b vss 1.6f
-cw_m1 m1 vss 0.8f
-cw_ld ld vss 1.6f
-cw_ldb ldb vss 0.8f
-cw_a0 a0 vss 1.6f
-cw_s0 s0 vss 1.6f
-cw_eb0 eb0 vss 0.8f
-cw_x0 x0 vss 2.4f
-cw_sb0 sb0 vss 0.8f
-cw_e0 e0 vss 0.8f
-cw_c0 c0 vss 0.8f
-cw_d0 d0 vss 0.8f
-cw_a1 a1 vss 1.6f
-cw_s1 s1 vss 1.6f
-cw_eb1 eb1 vss 0.8f
-cw_x1 x1 vss 2.4f
-cw_sb1 sb1 vss 0.8f
-cw_e1 e1 vss 0.8f
-cw_c1 c1 vss 0.8f
-cw_d1 d1 vss 0.8f
-cw_a2 a2 vss 1.6f
-cw_s2 s2 vss 1.6f
-cw_eb2 eb2 vss 0.8f
-cw_x2 x2 vss 2.4f
-cw_sb2 sb2 vss 0.8f
-cw_e2 e2 vss 0.8f
-cw_c2 c2 vss 0.8f
-cw_d2 d2 vss 0.8f
-cw_a3 a3 vss 1.6f
-cw_s3 s3 vss 1.6f
-cw_eb3 eb3 vss 0.8f
-cw_x3 x3 vss 2.4f
-cw_sb3 sb3 vss 0.8f
-cw_e3 e3 vss 0.8f
-cw_c3 c3 vss 0.8f
-cw_d3 d3 vss 0.8f
-cw_agreeb agreeb vss 6f
-cw_g1 g1 vss 0.8f
-cw_g2 g2 vss 0.8f
-cw_g3 g3 vss 0.8f
-cw_agree agree vss 4f
-cw_h0 h0 vss 1.6f
-cw_r0 r0 vss 0.8f
-cw_h1 h1 vss 1.6f
-cw_r1 r1 vss 0.8f
-cw_h2 h2 vss 1.6f
-cw_r2 r2 vss 0.8f
-cw_h3 h3 vss 1.6f
-cw_r3 r3 vss 0.8f
-cw_fb fb vss 0.8f
-cw_mb0 mb0 vss 0.8f
+* wire load, fb driver and the 2/3 cells in a row, the rest in four snaked rows above, flop pins at their centres, 52 x 31 um
+cw_m1b m1b vss 3.2f  $ 4 terminals, 4.4 um
+cw_m1 m1 vss 9.3f  $ 2 terminals, 32.8 um
+cw_ld ld vss 16.3f  $ 4 terminals, 56.5 um
+cw_ldb ldb vss 15.2f  $ 2 terminals, 56.5 um
+cw_n0 n0 vss 9.2f  $ route between instances, 36.6 um
+cw_e0 e0 vss 5.4f  $ 2 terminals, 17.2 um
+cw_eb0 eb0 vss 3.9f  $ 2 terminals, 11.4 um
+cw_n1 n1 vss 4.9f  $ route between instances, 19.4 um
+cw_e1 e1 vss 6.4f  $ 2 terminals, 21.2 um
+cw_eb1 eb1 vss 7.0f  $ 2 terminals, 23.6 um
+cw_n2 n2 vss 2.9f  $ route between instances, 11.6 um
+cw_e2 e2 vss 6.1f  $ 2 terminals, 20.2 um
+cw_eb2 eb2 vss 6.7f  $ 2 terminals, 22.6 um
+cw_n3 n3 vss 7.2f  $ route between instances, 28.8 um
+cw_e3 e3 vss 5.9f  $ 2 terminals, 19.2 um
+cw_eb3 eb3 vss 6.5f  $ 2 terminals, 21.6 um
+cw_s0 s0 vss 15.1f  $ 4 terminals, 51.6 um
+cw_sb0 sb0 vss 12.0f  $ 2 terminals, 43.7 um
+cw_s1 s1 vss 13.6f  $ 4 terminals, 45.5 um
+cw_sb1 sb1 vss 8.1f  $ 2 terminals, 28.0 um
+cw_s2 s2 vss 10.5f  $ 4 terminals, 33.5 um
+cw_sb2 sb2 vss 3.5f  $ 2 terminals, 9.8 um
+cw_s3 s3 vss 10.1f  $ 4 terminals, 31.9 um
+cw_sb3 sb3 vss 6.6f  $ 2 terminals, 22.0 um
+cw_a0 a0 vss 3.0f  $ 4 terminals, 3.6 um
+cw_x0 x0 vss 14.0f  $ 6 terminals, 42.9 um
+cw_c0 c0 vss 1.4f  $ 2 terminals, 1.2 um
+cw_d0 d0 vss 1.4f  $ 2 terminals, 1.2 um
+cw_a1 a1 vss 3.0f  $ 4 terminals, 3.6 um
+cw_x1 x1 vss 11.4f  $ 6 terminals, 32.6 um
+cw_c1 c1 vss 1.4f  $ 2 terminals, 1.2 um
+cw_d1 d1 vss 1.4f  $ 2 terminals, 1.2 um
+cw_a2 a2 vss 3.0f  $ 4 terminals, 3.6 um
+cw_x2 x2 vss 9.3f  $ 6 terminals, 24.2 um
+cw_c2 c2 vss 1.4f  $ 2 terminals, 1.2 um
+cw_d2 d2 vss 1.4f  $ 2 terminals, 1.2 um
+cw_a3 a3 vss 3.0f  $ 4 terminals, 3.6 um
+cw_x3 x3 vss 7.2f  $ 6 terminals, 15.8 um
+cw_c3 c3 vss 1.4f  $ 2 terminals, 1.2 um
+cw_d3 d3 vss 1.4f  $ 2 terminals, 1.2 um
+cw_agreeb agreeb vss 11.8f  $ 15 terminals, 15.1 um
+cw_g1 g1 vss 1.4f  $ 2 terminals, 1.2 um
+cw_g2 g2 vss 1.4f  $ 2 terminals, 1.2 um
+cw_g3 g3 vss 1.4f  $ 2 terminals, 1.2 um
+cw_agree agree vss 9.1f  $ 10 terminals, 15.2 um
+cw_h0 h0 vss 6.5f  $ 4 terminals, 17.2 um
+cw_r0 r0 vss 14.9f  $ 2 terminals, 55.3 um
+cw_h1 h1 vss 8.0f  $ 4 terminals, 23.4 um
+cw_r1 r1 vss 12.2f  $ 2 terminals, 44.4 um
+cw_h2 h2 vss 9.6f  $ 4 terminals, 29.6 um
+cw_r2 r2 vss 16.0f  $ 2 terminals, 59.3 um
+cw_h3 h3 vss 11.1f  $ 4 terminals, 35.8 um
+cw_r3 r3 vss 18.1f  $ 2 terminals, 67.9 um
+cw_mb1 mb1 vss 4.3f  $ route between instances, 17.0 um
+cw_q0 q0 vss 4.3f  $ route between instances, 17.0 um
+cw_mb0 mb0 vss 4.1f  $ 2 terminals, 12.2 um
+cw_mb2 mb2 vss 4.3f  $ route between instances, 17.3 um
+cw_q1 q1 vss 4.3f  $ route between instances, 17.3 um
+cw_fb fb vss 1.7f  $ 2 terminals, 2.7 um
 .ends

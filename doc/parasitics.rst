@@ -22,35 +22,75 @@ A single finger therefore has ad = 0.29 W and pd = 2 (W + 0.29).
 Wires
 -----
 
-Inside a block, every net that joins two or more device terminals carries a capacitor to vss of 0.4 fF for each
-device terminal on it, which stands for about 3 um of minimum-width metal-1 for each connection. The supplies (vdd,
-vss, vreg) are left out. The capacitors are named cw_NET and are listed at the end of each subcircuit.
+Every signal net carries a capacitor to vss for its wiring, from the rule fitted to the drawn cells below:
 
-Between blocks, a net carries 0.1 fF for each um of its estimated route on metal-2. Blocks placed side by side are
-taken at 20 um (the ring with its band banks, the ring buffers with the CML divider, the divider with its
-converters), which gives 2 fF. Every other net between blocks is taken at 100 um, which gives 10 fF. These
-capacitors are in the loop top level and in the block testbenches wherever they join two blocks.
+.. math::
 
-The filter's drawn C2 is 0.95 pF less every measured capacitance on vctrl, wire estimate included.
+   C_w = a\,n + b\,s, \qquad a = 0.531\ \mathrm{fF}, \quad b = 0.251\ \mathrm{fF/um}
+
+Inside a block, n is the number of device terminals on the net in that cell and s is the net's span on a floorplan
+sketch of the cell, the half-perimeter of the bounding box of its terminals. Each cell states its sketch in the
+comment above its wire load (most cells take their devices in rows with the NMOS under the PMOS and about 1.2 um a
+minimum-width column, resistors folded into 10 um segments), and each capacitor gives its terminal count and span
+beside it. A net with a single terminal in the cell gets no capacitor there. The supplies (vdd, vss, vreg) are left
+out. The capacitors are named cw_NET and are listed at the end of each subcircuit. A parent cell also carries the
+route between its child cells, and halves of a cell that are drawn as mirror images (the up and down paths of the
+PFD and the pump's switches) take the longer span of each pair, so that they stay matched.
+
+Between blocks, a net carries b for each um of its estimated route, in the loop top level and in every testbench
+wherever a net joins two blocks:
+
+=================================================== ========= =========
+route                                               length um wire fF
+=================================================== ========= =========
+ring node to its band bank (b0 to b5)               5         1.3
+blocks side by side (ring buffers to the CML        20        5.0
+divider, divider to its converters)
+every other net between blocks                      100       25.1
+=================================================== ========= =========
+
+The ring nodes' short route is the part of the node that neither the ring nor the band bank covers, since each of
+those cells carries its own share of the node's span (see the ring nodes below).
+
+The sum of the wire capacitors in each cell file, under the old rule (revision 61db5e7) and the fitted one, counted
+from the files (the pump's file holds its two amplifiers, and the top level's figure is its routes between blocks):
+
+================== ============ ============== ======
+cell file          old rule fF  fitted rule fF ratio
+================== ============ ============== ======
+bias               16.0         103.1          6.4
+pfd                27.6         70.6           2.6
+pump               116.8        626.6          5.4
+filter             79.2         452.7          5.7
+regulator          54.0         1335.9         24.7
+ring               31.2         85.0           2.7
+bands              7.2          30.9           4.3
+tspc_div           138.8        571.4          4.1
+outbuf             19.6         60.6           3.1
+pulse_detector     16.8         100.2          6.0
+lentick (top)      144.0        339.0          2.4
+================== ============ ============== ======
+
+The regulator's share is the largest because its MIM capacitors (about 5 pF on the pass device's gate) and its
+300 um pass device fill a sketch of 290 by 250 um, so most of its amplifier's nets span 150 to 400 um; the ripple
+and noise rows are measured with them. The ring's sum is small beside its effect, since its nodes are the fastest
+nets of the loop (see the ring nodes below).
+
+The filter's drawn C2 is 0.95 pF less every capacitance on vctrl, wire estimate included.
 
 Once a block is drawn, its estimates are replaced by capacitance extracted from the layout.
 
 Wire rule fitted to the drawn cells
 -----------------------------------
 
-The extracted layouts of ``cml_div2`` and ``cml2cmos`` carry far more wiring than the rule above gives them (206.9
-against 25.6 fF in the divider, 30.5 against 6.8 fF in the converter). A rule with a term for the size of the net
-follows the extracted layout more closely:
-
-.. math::
-
-   C_w = a\,n + b\,s, \qquad a = 0.531\ \mathrm{fF}, \quad b = 0.251\ \mathrm{fF/um}
-
-Here n is the number of device terminals on the net in the schematic (gate, drain and source of each MOSFET and both
-terminals of each resistor and capacitor, with the latches flattened), and s is the net's span on the layout, the
-half-perimeter in um of the bounding box of its poly and metal. The coefficients are a least-squares fit without a
-constant term. C_w is the sum of every extracted capacitor on the net, and a coupling capacitor is counted in full
-on both of its nets, so the rule applied as a capacitor to vss takes every neighbour as quiet.
+The rule replaced one of 0.4 fF a device terminal inside a block and 0.1 fF a um between blocks, which the extracted
+layouts of ``cml_div2`` and ``cml2cmos`` showed to read low (206.9 against 25.6 fF of wiring in the divider, 30.5
+against 6.8 fF in the converter). For the fit, n is the number of device terminals on the net in the schematic
+(gate, drain and source of each MOSFET and both terminals of each resistor and capacitor, with the latches
+flattened), and s is the net's span on the layout, the half-perimeter in um of the bounding box of its poly and
+metal. The coefficients are a least-squares fit without a constant term. C_w is the sum of every extracted capacitor
+on the net, and a coupling capacitor is counted in full on both of its nets, so the rule applied as a capacitor to
+vss takes every neighbour as quiet.
 
 The figures come from ``make wire-fit`` at revision 2a3b38e (``build/wire-fit/fit.txt``). The capacitance is that of
 the extracted layout (``signoff extract``, capacitance only), the terminal counts come from the schematics, and the
@@ -83,7 +123,7 @@ cml2cmos   tail                          3         15.4    6.45      5.46     -1
 ========== ============================= ========= ======= ========= ======== =======
 
 The spread over the 20 nets is given below, the error being the fitted less the extracted value. A fit on the
-terminal count alone is given for comparison with the 0.4 fF of the present rule.
+terminal count alone is given for comparison with the 0.4 fF of the old rule.
 
 =============== ============ ========= ======== ================================= ================================
 fit             coefficients rms fF    rms %    worst fF                          worst %
@@ -95,32 +135,33 @@ a' n            a' = 3.195   9.63      129      -38.6 (``nbias`` of ``cml_div2``
                 fF
 =============== ============ ========= ======== ================================= ================================
 
-The terminal count alone needs eight times the present 0.4 fF and still misses the long nets, because most of the
+The terminal count alone needs eight times the old 0.4 fF and still misses the long nets, because most of the
 capacitance of a long net is in its span. The largest error is on the divider's ``nbias``, which runs on metal 2
 across both latches and along the gate strap of each 110 um tail device. The clock lanes ``gate`` and ``gateb``
 come out 70 % high because they are drawn narrow and far apart to keep their coupling low. The fit rests on two
 cells only, and on the divider's nets for the most part, so its coefficients should be refitted as more blocks are
 drawn.
 
-The fitted rule is not applied to the undrawn cells yet. Their schematics and the loop top level still carry the
-estimates of the rule above.
+Ring nodes
+----------
 
-As an example, the ring nodes ``b0`` to ``b5`` each join 13 terminals: eight in the ring (the drains of one stage,
-the gates of the next and the cross-coupled pair), the two input gates of a ring buffer, and the top plates of the
-three capacitors in its band bank. For the span, the three stages are taken in a row at a 16 um pitch, each stage
-about 10 um tall with its cross-coupled pairs and its buffer. The six band banks sit in a row below them, each 8 um
-wide and 20 um tall, and each stage has its two banks under it. A node then spans one stage pitch across and a bank
-plus half a stage down, 16 + 25 = 41 um. The nodes ``b4`` and ``b5`` run back from the third stage to the first,
-which gives 32 + 25 = 57 um. Today each node carries 7.6 fF of estimated wiring: 3.6 fF in the ring, 0.8 fF at the
-ring buffer's input, 1.2 fF in the band bank and 2 fF between the blocks. The fitted rule covers the whole node,
-so it replaces all four.
+The ring nodes ``b0`` to ``b5`` carry the most wiring for their size. Each joins 13 terminals: eight in the ring (the
+drains of one stage, the gates of the next and the cross-coupled pair), the two input gates of a ring buffer, and the
+top plates of the three capacitors in its band bank. The three stages sit in a row at a 21.3 um pitch, each about
+11 um tall with its cross-coupled pairs and its buffer, and the six band banks, each 10.5 um wide and 26 um tall, sit
+in a row below them, two under each stage. The nodes ``b4`` and ``b5`` run back from the third stage to the first.
 
-======== ========= ======= ================= ============== ===========
-nodes    terminals span um fitted rule fF    today fF       ratio
-======== ========= ======= ================= ============== ===========
-b0 to b3 13        41      17.2              7.6            2.3
-b4, b5   13        57      21.2              7.6            2.8
-======== ========= ======= ================= ============== ===========
+Each share is given with its terminal count and span in parentheses.
 
-These predictions come from the fitted rule with the schematic terminal counts and the floorplan above, not from a
-layout. The terminal count alone (3.195 fF each) would give 41.5 fF, 5.5 times today's estimate.
+======== ==================== ============= ================= ====== ========== ========
+nodes    in the ring          at the buffer in the band bank  route  whole node old rule
+======== ==================== ============= ================= ====== ========== ========
+b0 to b3 9.6 fF (8, 21.3 um)  1.1 fF (2)    8.1 fF (3, 26 um) 1.3 fF 20.1 fF    7.6 fF
+b4, b5   15.0 fF (8, 42.7 um) 1.1 fF (2)    8.1 fF (3, 26 um) 1.3 fF 25.5 fF    7.6 fF
+======== ==================== ============= ================= ====== ========== ========
+
+The fitted rule therefore puts 2.6 times the old estimate on ``b0`` to ``b3`` and 3.4 times on ``b4`` and ``b5``.
+The stages were widened for it (``doc/notes/ring-range-wire-load.rst``), which lengthened their pitch from the 16 um
+first sketched. The buffers' middle nodes carry 4.1 fF, the open plates of the band bank 4.4 to 6.7 fF and the
+ring buffers' outputs 3.1 fF. The two dummy ring buffers are loaded by MIM plates equal to the extracted divider's
+clock input and its 20 um route (``doc/notes/ring-dummy-load.rst``).
