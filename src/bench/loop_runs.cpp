@@ -305,10 +305,13 @@ Table run_loop(const Bench& bench, const std::string& run, const Parameters& par
                const std::vector<double>& reference_edges, double inverter_s, double follow_until_s) {
     // KLU's operating point of the whole loop failed at tt after gmin and source stepping, where the default sparse
     // solver converges, so a run of two time steps solves it on the sparse solver first and every run of the bench
-    // starts from its .ic lines on KLU, which is faster than the sparse solver over a transient
+    // starts from its .ic lines on KLU, which is faster than the sparse solver over a transient. Under the fitted
+    // wire loads the sparse solver's stepping failed too at fast, and its transient operating point ran for over 30
+    // minutes; 1 Tohm from every node to ground (at most 1.9 pA a node) lets it converge in 7 s. Only this solve
+    // carries it (doc/notes/loop-operating-point-fast.rst).
     const std::string operating_point = bench.folder + "/operating_point.sp";
     if (!fs::exists(operating_point)) {
-        std::ofstream(operating_point) << "* no operating point yet\n.options sparse\n";
+        std::ofstream(operating_point) << "* no operating point yet\n.options sparse rshunt=1e12\n";
         Parameters solve = parameters;
         for (auto& [name, value] : solve)
             if (name == "tstop") value = operating_point_stop_s;

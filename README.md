@@ -4,7 +4,8 @@ Lentick is the per-tile clock PLL of a many-tile accelerator in SKY130 at 1.8 V.
 reference to a tile clock of 300 to 600 MHz in 50 MHz steps. A three-stage ring on a regulated supply runs at
 twice the tile clock, an injection-locked CML divide-by-2 driven into its tails halves it, and a TSPC divider
 brings the tile clock back to the reference. Every analog block is a hand-written SPICE subcircuit on the
-sky130A PDK in `cells/`, simulated in ngspice with junction areas and estimated wire loads.
+sky130A PDK in `cells/`, simulated in ngspice with junction areas and wire loads from a rule fitted to the drawn
+cells (`doc/parasitics.rst`).
 
 ```
 ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 stages) -> ring buffers
@@ -66,7 +67,7 @@ which ended in SIGNOFF OPEN for both configurations with the four planted faults
 
 The logic bench and the reset test have no corner: they run the Verilated and Icarus RTL around the model on the
 committed tt parameter cases at 25, -40 and 125 C (`tests/cases/model/`, from `make model-case` on revision
-bd15a5c). The ring still drifts by 21 to 25 % between -40 and 125 C at a fixed `vctrl` over the swept span, against
+56cf763). The ring still drifts by 21 to 25 % between -40 and 125 C at a fixed `vctrl` over the swept span, against
 the 8 % that the guard allows, after three recorded attempts (`doc/notes/temperature-drift.rst` and the notes it
 names), so `ring_drift`, `temperature_drift` and `temperature_cases` are on the pending list with these figures.
 Calibrated hot and run cold every accepted case stays in the window; calibrated cold and run hot, bands that the
@@ -144,9 +145,9 @@ CI prints.
 | `pfd` | vdd vss ref fb up upb dn dnb | tri-state PFD of two kit flip-flops with a delayed reset |
 | `pump` | vdd vss up upb dn dnb en icp4..icp0 nbias vctrl | current-steering pump, Icp = code x 2.5 uA, unit set by vdd over a resistor matched to the filter's |
 | `filter` | vdd vss vctrl preset1 preset0 | R = 8 kohm, C1 = 45 pF, C2 = 0.95 pF with parasitics, buffered presets Vlo, Vmid, Vhi |
-| `regulator` | vdd vss en vctrl pbias vreg | folded-cascode OTA with two degenerated input pairs at about 0.5 mA a side on resistor-degenerated tail sinks, for low noise on vreg, and a PMOS pass device, vreg = (vctrl + vfix) / 2, with vfix from the bias current blended from a flat branch and one that rises with temperature, 1.31 to 1.45 V over the corners and -40 to 125 C (`doc/oscillator_transfer.rst`) |
-| `ring` | vreg vss b0..b5 clk clkb | three pseudo-differential stages and their buffers (`ring_buffer`) |
-| `bands` | vreg vss node band2..band0 | 3-bit switched MIM bank, one a ring node |
+| `regulator` | vdd vss en vctrl pbias vreg | folded-cascode OTA with two degenerated input pairs at about 0.5 mA a side on resistor-degenerated tail sinks, for low noise on vreg, and a 300 um lvt PMOS pass device, vreg = (vctrl + vfix) / 2, with vfix from the bias current blended from a flat branch and one that rises with temperature, 1.31 to 1.45 V over the corners and -40 to 125 C (`doc/oscillator_transfer.rst`) |
+| `ring` | vreg vss b0..b5 clk clkb | three pseudo-differential stages (lvt NMOS 13.5 um at 0.3 um, lvt PMOS 22.5 um at 0.35 um, weak cross-coupled pairs) and their buffers (`ring_buffer`), two dummy buffers loaded as the drawn divider's clock input |
+| `bands` | vreg vss node band2..band0 | 3-bit switched MIM bank (plates 9.27, 6.59 and 4.64 um square), one a ring node |
 | `cml_div2` | vdd vss clk clkb ip in qp qn nbias | injection-locked CML divide-by-2 |
 | `cml2cmos` | vdd vss inp inn out nbias | CML-to-CMOS converter, two (Q is a matched load) |
 | `tspc_div` | vdd vss clk n3..n0 fb | TSPC divider by 6 to 12 |
