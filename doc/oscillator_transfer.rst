@@ -41,8 +41,8 @@ Gain, ripple and range
 ----------------------
 
 The gain over frequency against ``vctrl`` is half the ring's gain against ``vreg``. The vco bench (schematic,
-revision e6b515a) measures at most 1.14 /V at tt, 1.05 /V at slow and 1.23 /V at fast, and at least 0.61, 0.53 and
-0.65 /V inside the window. At the slow-and-cold crossing, where ``vreg`` is lowest against the ring's threshold, the
+revision 56cf763, runs ``build/cml-table/*`` of ``make cml-table``) measures at most 1.16 /V at tt, 1.06 /V at slow
+and 1.30 /V at fast, and at least 0.61, 0.54 and 0.66 /V inside the window. At the slow-and-cold crossing, where ``vreg`` is lowest against the ring's threshold, the
 highest gain is 1.56 /V. The trim needs at least about 0.6 /V, because Icp = 45 uA / K at every ratio
 and the pump's largest code is 77.5 uA, so the top of band 0 asks for up to 83 uA and the trim saturates there.
 
@@ -53,7 +53,9 @@ reaches ``vreg`` at half weight and must itself carry less than 0.2 mV.
 
 Each band spans about 1.6 times across the window, and the bands must cover 600 to 1200 MHz at every corner. The
 fast corner runs the ring 1.6 times faster than the slow corner at the same ``vreg``, so the band bank moves the
-ring by 3.0 times from code 0 to code 7 (1419 and 474 MHz at tt with ``vreg`` held at 1.2 V).
+ring by about 2.7 times from code 0 to code 7 (1401 and 528 MHz at tt at ``vctrl`` = 1.0 V, ``vreg`` 1.19 V, in the
+same runs). The ring's stages were widened 2.25 times for the fitted wire loads and the bank's plates enlarged 1.95
+times with them (``doc/notes/ring-range-wire-load.rst``).
 
 Fixed point
 -----------
@@ -84,7 +86,7 @@ fast, 1.71 V                     1.278 V   1.331 V   1.399 V
 The span is anchored at the top of slow, at 125 C and 1.71 V, where ``vfix`` is 1.444 V and the rising branch
 1.451 V. There the copy devices of the flat and the rising branch have 0.289 and 0.258 V across them against a
 saturation voltage of 0.176 V, and the pass device 0.366 V at ``vctrl`` = 1.235 V (Vhi) and 0.334 V at 1.30 V
-(vco bench, ``vreg`` 1.344 and 1.376 V). The flat branch is highest cold, and at slow and -40 C its copy has
+(vco bench at 56cf763, ``vreg`` 1.344 and 1.377 V). The pass device is 300 um wide for the ring's 2.9 mA there. The flat branch is highest cold, and at slow and -40 C its copy has
 0.244 V. Because ``vfix`` falls when cold, the floor of ``vreg`` at the bottom of the window is lowest cold: the vco
 bench measures 1.018 V at fast (-40 C, ``vctrl`` = 0.70 V) and 1.030 V at the slow-and-cold crossing (0.665 V),
 below the 1.05 V that the ring buffers were first designed for. The ring oscillates there, and its buffered clock
@@ -132,8 +134,8 @@ item                         plan                               now
 ============================ ================================== ==========================================
 regulator transfer           ``vreg`` = ``vctrl``               ``vreg`` = (``vctrl`` + ``vfix``) / 2
 ``vreg`` span                0.665 to 1.365 V                   1.02 to 1.38 V
-gain against ``vctrl``       about 1.3 /V, at most 2.0 /V       0.53 to 1.23 /V
+gain against ``vctrl``       about 1.3 /V, at most 2.0 /V       0.54 to 1.30 /V
 ``vfix``                     about 1.44 V                       1.31 to 1.45 V, rising with temperature
-band bank, code 0 to code 7  about 1.6 times                    3.0 times
+band bank, code 0 to code 7  about 1.6 times                    2.7 times
 regulator input              one pair                           two degenerated pairs at 0.5 mA a side, folded
 ============================ ================================== ==========================================

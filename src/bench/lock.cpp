@@ -41,6 +41,7 @@ constexpr double epsilon_stop_s = 30e-9;
 constexpr std::size_t hold_cycles = 10;
 constexpr double hold_move_s = 200e-12;
 constexpr double charge_tolerance = 0.3;
+constexpr double hold_pump_span_v = 0.01;
 constexpr double charge_lead_s = 3e-9;
 constexpr double pre_margin_s = 5e-9;  // pre-run past the latency run's first full count
 
@@ -140,6 +141,8 @@ struct HoldResult {
     double charge_c = 0.0;
     double filter_c = 0.0;
     double expected_c = 0.0;
+    double nominal_c = 0.0;
+    double up_a = 0.0;
     double power_w = 0.0;
     bool sign_ok = false;
     std::size_t late_cycles = 0;
@@ -170,7 +173,15 @@ HoldResult hold(const Bench& bench, const Calibration& calibration, const LoopSt
     const double from = reference[0] - charge_lead_s, to = reference[1] - charge_lead_s;
     result.charge_c = time_average(table.time, table.column("ipump"), from, to) * (to - from);
     result.filter_c = time_average(table.time, table.column("ifilter"), from, to) * (to - from);
-    result.expected_c = calibration.icp_code * pump_unit_a * hold_move_s;
+    result.nominal_c = calibration.icp_code * pump_unit_a * hold_move_s;
+
+    // the move widens the up pulse, so the expected charge is the up current of the pump at its code and the
+    // settled vctrl. the unit follows vdd over the filter's resistance by design, which puts it 23 % above its
+    // nominal 2.5 uA at fast, so the nominal unit is printed beside it but not judged
+    const auto pump = pump_sweep(bench, calibration.icp_code, start.vctrl, start.vctrl - hold_pump_span_v,
+                                 start.vctrl + hold_pump_span_v, 2, "hold_pump");
+    result.up_a = pump[1].up_a;
+    result.expected_c = result.up_a * hold_move_s;
     result.sign_ok = result.charge_c > 0 && std::abs(result.charge_c / result.expected_c - 1) <= charge_tolerance;
     result.power_w = mean_power(table.time, table.column("isupply"), bench.vdd, reference[0], reference[hold_cycles]);
 
@@ -192,10 +203,10 @@ HoldResult hold(const Bench& bench, const Calibration& calibration, const LoopSt
         std::printf("hold run: first judged offset %.1f ps (settled %.1f ps, moved %.1f ps)\n",
                     (*first - reference[0]) * 1e12, settled_offset_s * 1e12,
                     (*first - reference[0] - settled_offset_s) * 1e12);
-    std::printf("hold run: pump charge %.2f fC against %.2f fC (%.2f fC through the filter's branches), %zu count "
-                "errors, detector late in %zu of %zu cycles\n",
-                result.charge_c * 1e15, result.expected_c * 1e15, result.filter_c * 1e15, result.count_errors,
-                result.late_cycles, hold_cycles);
+    std::printf("hold run: pump charge %.2f fC against %.2f fC (up current %.2f uA for %.0f ps, %.2f fC at the nominal "
+                "unit; %.2f fC through the filter's branches), %zu count errors, detector late in %zu of %zu cycles\n",
+                result.charge_c * 1e15, result.expected_c * 1e15, result.up_a * 1e6, hold_move_s * 1e12,
+                result.nominal_c * 1e15, result.filter_c * 1e15, result.count_errors, result.late_cycles, hold_cycles);
 
     // the hold run's cycles for the lock transient plot, placed after the settle run's end
     std::ofstream plot(bench.folder + "/hold_phase.dat");
@@ -288,6 +299,7 @@ int lock_bench(const Bench& bench) {
     print_figure("hold_count_errors", static_cast<double>(held.count_errors));
     print_figure("hold_charge_fc", held.charge_c * 1e15);
     print_figure("hold_expected_fc", held.expected_c * 1e15);
+    print_figure("hold_nominal_fc", held.nominal_c * 1e15);
     print_figure("hold_filter_fc", held.filter_c * 1e15);
     print_figure("hold_late_cycles", static_cast<double>(held.late_cycles));
     print_figure("calibration_cpu_s", calibration_cpu);

@@ -86,7 +86,7 @@ Figures that no row judges, from the same run:
 | `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | 3.09 | 5.42 | -1.24 |
 | `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.01 | 0.61 | 0.58 |
 | `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.034 | -0.012 | -0.025 |
-| `lock.hold_charge_fc`, `lock.hold_expected_fc`, `lock.hold_filter_fc` | hold run: net charge out of the pump's switches in the first cycle after the 200 ps move, Icp x 200 ps, and the part that has passed the filter's R and C2 by the cycle's end | 12.01 of 12.0 (10.71) | 11.75 of 14.5 (9.96) | 13.52 of 10.5 (12.56) |
+| `lock.hold_charge_fc`, `lock.hold_expected_fc`, `lock.hold_filter_fc` | hold run: net charge out of the pump's switches in the first cycle after the 200 ps move, the pump's up current at its code and the settled `vctrl` x 200 ps (judged within 30 %, `doc/notes/lock-hold-charge.rst`), and the part that has passed the filter's R and C2 by the cycle's end | 12.01 of 12.0 (10.71) | 11.75 of 14.5 (9.96) | 13.52 of 10.5 (12.56) |
 | `lock.hold_count_errors` | hold run: cycles without one feedback edge or without N tile-clock cycles | 0 | 0 | 0 |
 | `lock.hold_late_cycles` | hold run: cycles in which the quiet-phase detector flags, taken on the falling reference edge | 0 | 0 | 0 |
 | `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 6.02 | 6.43 | 6.02 |
