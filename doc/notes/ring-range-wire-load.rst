@@ -38,7 +38,9 @@ figure                 tt       slow     fast
 ====================== ======== ======== ========
 
 At the tt lock point (band 1, 1200 MHz, ``vctrl`` about 1.06 V) the ring draws 2.42 mA against 1.33 mA before, so
-the loop's power rises by about 2.0 mW, to about 13.1 mW from the 11.11 mW of the hold run.
+the loop's power rises by about 2.0 mW, to about 13.1 mW from the 11.11 mW of the hold run. The lock bench's hold run at
+revision 546c27c measured 13.28 mW at tt (run ``build/try/w-lock-tt``), against the limit of 14 mW, and 12.65 and 13.84
+mW at slow and fast, which the power row does not judge.
 
 The regulator keeps its rows with the heavier ring. The ripple bench gives a shift of 0.106 %, 0.106 % and 0.118 % at
 tt, slow and fast (runs ``build/try/ring-ripple-*-3``). In scratch runs with the ring as its mean load at the 1200
@@ -46,7 +48,8 @@ MHz lock point, as the agree bench's noise run takes it (``build/try/ring-regnoi
 to 25 MHz is 49.4 uV at tt and 63.4 uV at slow against 49.3 and 63.6 uV for the committed regulator and ring in the
 same runs. The heavier load lowers the loop gain, so the ``vctrl`` to ``vreg`` response in the same stand-in
 (``build/try/ring-regac``) peaks by 1.6 dB at tt against 2.8 dB before and not at all at slow. The agree bench
-remains the measure of the noise row.
+remains the measure of the noise row. It gave 52.10, 67.17 and 41.94 uV at tt, slow and fast on revision 56cf763
+(runs ``build/try/v-agree-*``), against the limit of 70 uV.
 
 Attempts
 --------
