@@ -119,9 +119,9 @@ The whole transistor loop, outside CI (`make lock-full`, tt, revision 14f8983, r
 2026-12-23): calibrated into band 1 with code 25 and started at 1.109 V with a 1 ns reference lead, it met the lock
 definition after 35 reference cycles (mean offset -26.5 ps and worst 35.6 ps over the last ten, tile clock
 -89.3 ppm) in 753 CPU seconds, and stopped there, as the target does. The plot is `doc/lock_full.png`. The lock
-bench's settle and hold runs at tt are in `doc/lock_transient.png`, drawn by `doc/lock_transient.gp` from the CI run
-above (`build/signoff/lentick/spec/lock/tt` of revision 7f42313), and every band's tuning curve at three corners in
-`doc/tuning.png` (`make tuning` at revision c888d2a).
+bench's settle and hold runs at tt are in `doc/lock_transient.png`, drawn by `doc/lock_transient.gp` from `make lock`
+at revision 546c27c (`build/lock-tt/spec/lock/tt`, schematic with the extracted divider), and every band's tuning
+curve at three corners in `doc/tuning.png` (`make tuning` at revision 7ecaafc, schematic).
 
 The cml figures are the last frequency that still divided in a geometric walk with two bisection steps, so the
 true edges lie a little further out. The calibration probes lie inside the divider's measured edges at every
