@@ -115,10 +115,11 @@ reference cycles from the settle run's end state). `lock.hold_epsilon_pct` comes
 `lock.trim_error_pct` from two ring runs at the settled `vctrl`. At tt the calibration takes band 1 with code
 24 for N = 12 and starts the runs at 1.112 V.
 
-The whole transistor loop, outside CI (`make lock-full`, tt, revision 14f8983, run `build/lock-full/run`,
-2026-12-23): calibrated into band 1 with code 25 and started at 1.109 V with a 1 ns reference lead, it met the lock
-definition after 35 reference cycles (mean offset -26.5 ps and worst 35.6 ps over the last ten, tile clock
--89.3 ppm) in 753 CPU seconds, and stopped there, as the target does. The plot is `doc/lock_full.png`. The lock
+The whole transistor loop, outside CI (`make lock-full`, tt, revision 546c27c, run `build/lock-full/run`,
+2026-12-25, schematic with the extracted divider): calibrated into band 1 with code 23 and started at 1.056 V with a
+1 ns reference lead, it met the lock definition after 40 reference cycles (mean offset -34.9 ps and worst 43.3 ps
+over the last ten, tile clock -88.6 ppm) in 836 CPU seconds, and stopped there, as the target does. The offset was
+still moving towards zero then, so the figure is the first check that met the definition and not a settled offset. The plot is `doc/lock_full.png`. The lock
 bench's settle and hold runs at tt are in `doc/lock_transient.png`, drawn by `doc/lock_transient.gp` from `make lock`
 at revision 546c27c (`build/lock-tt/spec/lock/tt`, schematic with the extracted divider), and every band's tuning
 curve at three corners in `doc/tuning.png` (`make tuning` at revision 7ecaafc, schematic).
