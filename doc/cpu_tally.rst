@@ -1,23 +1,19 @@
 CPU tally of CI
 ===============
 
-The figures below come from one ``bash .ci/run`` of revision 5c2dd0d in a clean clone beside the project with an
-empty HOME (2026-12-24, 06:50 to 07:27 UTC), with nothing else simulating on the machine. CI passed in 2193 s of
-wall time on 8 cores, with 11,518 s of user time and 146 s of system time, 11,664 CPU seconds in all. That misses
-the 10,000 allowed.
+The figures below come from one ``bash .ci/run`` of revision f3ae976 (the fitted wire loads, the wider ring, the pump
+bench's tolerance and the lock bench's measured pump current) in a clean clone beside the project with an empty HOME
+(2026-12-25, 03:59 to 04:33 UTC), with the end of a ``make lock-full`` run at tt beside it on one core for its
+first minute. CI passed with SIGNOFF OPEN for both configurations and every fault caught, in 2017 s of wall time on 8
+cores, with 10,078 s of user time and 232 s of system time, 10,309 CPU seconds in all. That is 3 % over the 10,000
+allowed.
 
 The machine's speed moves through the day, so one fixed deck is timed beside every CI run: the divider bench's
-ratio-6 run at 660 MHz at tt, alone. It took 17.6 s of user time right after this run, against 14.2 s before the CI
-run of 7f42313 (11,186 CPU s), 18.9 s two hours after that one, and 11.3 s on the machine of the CI run of 4adb76b
-(12,049 CPU s). Scaled by that deck, this run's work would have taken about 9,400 CPU s at the hour of the run of
-7f42313. That is an estimate from one deck, and the benches did not slow down alike: the vco bench took as long as in
-the run of 7f42313, and the lock, agree and ratio benches 17 to 28 % longer.
-
-A later ``bash .ci/run`` of revision ed45f2c (the bench driver's shared failure guard, no change to any run), in a
-clean clone with an empty HOME on 2026-12-24 from 18:48 UTC, passed with SIGNOFF OPEN for both configurations and
-every fault caught, in 2200 s of wall time and 12,390 s of user and 141 s of system time, 12,531 CPU seconds, again
-over the 10,000 allowed. No fixed deck was timed beside it. The tables below are still those of the run of
-5c2dd0d.
+ratio-6 run at 660 MHz at tt, alone. Right after this run it took 13.3 s of user time, against 17.6 s after the CI
+run of 5c2dd0d and 14.2 s before that of 7f42313. The deck is not quite the same one, since the TSPC divider now
+carries the fitted wire loads, so the comparison only shows that this run came at a quick hour. The earlier runs
+were of revision 5c2dd0d (2026-12-24, 06:50 to 07:27 UTC, 11,664 CPU s) and ed45f2c (2026-12-24 from 18:48 UTC,
+12,531 CPU s).
 
 Benches
 -------
@@ -27,34 +23,41 @@ Each bench prints the processor time of its ngspice runs as ``cpu_s``. The prese
 =========================== ======= ======= ======= ===================================================
 bench                       tt      slow    fast    budget
 =========================== ======= ======= ======= ===================================================
-lock                        672     628     695     20 minutes a corner
-agree                       607     543     525     20 minutes a corner aimed at, 30 allowed
-ratio                       339     315     371     the bench's minutes in signoff/lentick.toml
-model                       360     386     381     20 minutes
-ripple                      136     108     165     the bench's minutes in signoff/lentick.toml
-vco                         265     298     394     the bench's minutes in signoff/lentick.toml
-divider                     241     215     248     the bench's minutes in signoff/lentick.toml
-drift                       252     243     271     the bench's minutes in signoff/lentick.toml
-cml (loop configuration)    155     150     177     25 minutes
-cml (divider configuration) 79      71      76      25 minutes
-pump                        205                     20 samples at tt only, the sum of their ``cpu_s``
+lock                        533     528     626     20 minutes a corner
+agree                       465     400     476     20 minutes a corner aimed at, 30 allowed
+ratio                       256     271     293     the bench's minutes in signoff/lentick.toml
+model                       345     321     351     20 minutes
+ripple                      155     138     188     the bench's minutes in signoff/lentick.toml
+vco                         274     299     379     the bench's minutes in signoff/lentick.toml
+divider                     193     187     207     the bench's minutes in signoff/lentick.toml
+drift                       246     235     244     the bench's minutes in signoff/lentick.toml
+cml (loop configuration)    185     170     167     25 minutes
+cml (divider configuration) 85      71      77      25 minutes
+pump                        295                     20 samples at tt only, the sum of their ``cpu_s``
 =========================== ======= ======= ======= ===================================================
 
-All figures are CPU seconds. The benches add up to 9,571 s. The faults' benches add up to 1,897 s: the
-pump-reference fault reruns the model bench at every corner (1,050 s) and the ratio-bit fault the divider bench
-(848 s). The rest, about 200 s, is the build, the layout, DRC, LVS and extraction, the preset and logic benches,
+All figures are CPU seconds. The benches add up to 8,658 s. The faults' benches add up to 1,436 s: the
+pump-reference fault reruns the model bench at every corner (930 s) and the ratio-bit fault the divider bench
+(506 s). The rest, about 215 s, is the build, the layout, DRC, LVS and extraction, the preset and logic benches,
 and the logic fault.
+
+The new runs of this revision and their cost: the pump bench's tighter tolerance (``reltol=1e-4``) takes its 20
+samples from about 205 to 295 s at tt, the only corner it runs; the lock bench's DC sweep of the pump at its code
+costs about 2 s at each corner; the shunt on the whole loop's operating-point solve changes no run's length. No
+fault reruns the pump or lock bench. The wider ring and the heavier wire loads slow every run that holds them,
+which this run's quick hour hides: the lock and agree benches took 3,028 s against 3,670 s in the run of 5c2dd0d.
 
 Where the time goes
 -------------------
 
-The whole transistor loop (about 900 MOSFETs, 350 of them in the TSPC divider) costs 0.8 to 1.2 CPU s for each
-nanosecond at 50 steps a ring cycle, depending on the hour (the agree bench's step run of 296 ns took 348 s at tt in
-this run and 260 s for the same span in the run of 7f42313), so the lock and agree benches' transistor runs are the
-largest single item, about 2,300 s of the two benches' 3,670 s. Both benches calibrate first as the logic does, with
-18 short ring runs, 70 to 80 s a corner. The model bench runs six times, three of them for the model-row fault, and
-its 40 table runs, its detector search (70 s) and its two divider-chain runs (45 s) make up most of each run. The
-divider and ratio benches and the divider fault, all built around the TSPC divider, take 2,580 s together.
+The figures in this section and the next are from the run of 5c2dd0d. The whole transistor loop (about 900 MOSFETs,
+350 of them in the TSPC divider) costs 0.8 to 1.2 CPU s for each nanosecond at 50 steps a ring cycle, depending on
+the hour (the agree bench's step run of 296 ns took 348 s at tt in that run and 260 s for the same span in the run
+of 7f42313), so the lock and agree benches' transistor runs are the largest single item, about 2,300 s of the two
+benches' 3,670 s. Both benches calibrate first as the logic does, with 18 short ring runs, 70 to 80 s a corner. The
+model bench runs six times, three of them for the model-row fault, and its 40 table runs, its detector search (70 s)
+and its two divider-chain runs (45 s) make up most of each run. The divider and ratio benches and the divider fault,
+all built around the TSPC divider, take 2,580 s together.
 
 Cuts
 ----
@@ -138,7 +141,8 @@ The rest of the time is in runs whose length the rows or the plan fix: ten trans
 run, twelve cycles after the step in the agree run, the model bench's 40 table points and its detector search at
 every corner and again under the model-row fault, 26 ratio steps, nine divider cases from power-up at every corner
 and again under the ratio-bit fault, and the ring's settling of 20 to 30 ns in every ring run. At the speed of the
-hour of the run of 7f42313 the work of this revision would come to about 9,400 CPU s, but at this run's hour it
-came to 11,664, so the margin that 10,000 needs is not there. The largest remaining lever is the TSPC divider's
+hour of the run of 7f42313 the work of 5c2dd0d would have come to about 9,400 CPU s, but at its hour it came to
+11,664. The run of f3ae976 came to 10,309 at a quick hour, with heavier circuits, so the margin that 10,000 needs is
+still not there. The largest remaining lever is the TSPC divider's
 ratio register (twelve static flip-flops, about 190 of its 350 devices), which every whole-loop, divider and ratio
 run evaluates at every time step.

@@ -549,9 +549,11 @@ at slow. The repair work that followed was reviewed in turn (X1 to X5).
        rule ``ring_high`` at slow falls from 1376.5 to 1247.6 to 1015.7 MHz.
      - high
      - A rule fitted to the drawn cells, applied to every undrawn cell, and a ring mended to keep 1320 MHz at slow.
-     - Open. The fit is built: 0.531 fF a terminal and 0.251 fF a um of span, rms 6.4 fF over 20 nets (``make
-       wire-fit`` at 2a3b38e, extracted layout, ``doc/parasitics.rst``), which gives the ring nodes 17 to 21 fF
-       against 7.6 fF. It is not applied to the cells yet, and the ring is not mended.
+     - The rule, 0.531 fF a terminal and 0.251 fF a um of span, rms 6.4 fF over 20 nets (``make wire-fit`` at
+       2a3b38e, extracted layout), is in every undrawn cell and on the routes between blocks (``doc/parasitics.rst``),
+       which gives the ring nodes 20.1 and 25.5 fF against 7.6 fF. The ring's stages are 2.25 times wider and the
+       band plates 1.95 times larger (``doc/notes/ring-range-wire-load.rst``). CI of f3ae976: ``vco.fmax_mhz``
+       1729.6, 1390.5 and 2105.4 MHz at tt, slow and fast, with ``ring_high_margin`` met at every corner.
    * - W2
      - The cml bench of the divider's own configuration holds bias, regulator, ring and bands as schematics, so
        ``cml_low`` and ``cml_high`` are judged on the schematic and stand pending.
@@ -574,8 +576,10 @@ at slow. The repair work that followed was reviewed in turn (X1 to X5).
      - The records were made on five revisions.
      - low
      - Every record rerun on one revision.
-     - Open. The lock transient comes from the CI run of 7f42313 and the locking range from ``make locking-range``
-       at 03b53a0 (extracted layout); the tuning curves, ``make lock-full`` and the crossings are older.
+     - Open. On the new ring and wire loads the tuning curves and the crossings come from 7ecaafc, and the lock
+       transient and ``make lock-full`` from 546c27c, whose circuits are the same (546c27c changed the lock bench's
+       charge check only). The locking range is still from ``make locking-range`` at 03b53a0 (extracted layout),
+       which holds the divider alone, whose layout has not changed.
    * - W6
      - The RTL's own tests did not run in CI.
      - low
@@ -595,7 +599,10 @@ at slow. The repair work that followed was reviewed in turn (X1 to X5).
      - medium
      - The range comes from width within the 14 mW of ``power``; ``ring_high_margin`` may stay pending after three
        attempts.
-     - Open, with W1.
+     - The range comes from width and lighter fixed loads, with ``vreg`` at the top of slow at 1.377 V as before and
+       the pass device twice as wide (300 um) for the ring's 2.9 mA there. Power at tt is 13.28 mW in the CI of
+       f3ae976 against 14 mW, and ``ring_high_margin`` did not need to stand pending. Each 0.25 of stage width cost
+       about 0.2 mW at tt in the attempts of ``doc/notes/ring-range-wire-load.rst``.
    * - X3
      - Moving the buffers out of ``ring`` would drop their share of the ring's current from the decks that read it.
      - medium
@@ -610,4 +617,8 @@ at slow. The repair work that followed was reviewed in turn (X1 to X5).
      - A met row could move to the pending list after three attempts.
      - medium
      - Only ``ring_high_margin`` may stand pending; every row met before stays met.
-     - CI of d8212c0: every row met before is met, with the figures of the CI run of 7f42313.
+     - CI of d8212c0: every row met before is met, with the figures of the CI run of 7f42313. CI of f3ae976, on the
+       new ring and wire loads: every row met before is met at tt, slow and fast (figures in the README); the
+       pending list holds the same spec rows as before. ``lock_corners`` at fast needed the hold run's charge check
+       referred to the pump's measured current instead of its nominal unit, with the same 30 % either way
+       (``doc/notes/lock-hold-charge.rst``).

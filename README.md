@@ -23,44 +23,45 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 
 Every figure below is from the schematic with estimated wire loads, with `cml_div2` and `cml2cmos` simulated from
 their extracted layout, or from the loop model on block measurements of those netlists, and each names its run.
-Unless a line says otherwise they come from one `bash .ci/run` of revision 5c2dd0d in a clean clone beside the
-project with an empty HOME (2026-12-24, 2193 s of wall time on 8 cores, 11,664 CPU s, over the 10,000 allowed),
+Unless a line says otherwise they come from one `bash .ci/run` of revision f3ae976 in a clean clone beside the
+project with an empty HOME (2026-12-25, 2017 s of wall time on 8 cores, 10,309 CPU s, over the 10,000 allowed),
 which ended in SIGNOFF OPEN for both configurations with the four planted faults caught. The CPU time of every bench and fault is in
 `doc/cpu_tally.rst`.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| ring_low (`vco.fmin_mhz`) | at most 600 MHz | 344.9 | 280.9 | 435.6 |
-| ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1718.5 | 1376.5 | 2096.7 |
-| band_overlap (`vco.overlap_pct`) | at least 10% | 57.3 | 45.0 | 66.3 |
-| ring_gain (`vco.gain_max_per_v`, the project's own row) | at most 2.0 /V | 1.17 | 1.07 | 1.31 |
-| supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.109 | 0.114 | 0.114 |
-| regulator_noise (`agree.noise_vreg_uv`, the project's own row) | at most 70 uV from 1 to 25 MHz | 52.0 | 67.4 | 41.7 |
+| ring_low (`vco.fmin_mhz`) | at most 600 MHz | 390.2 | 320.9 | 486.6 |
+| ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1729.6 | 1390.5 | 2105.4 |
+| ring_high_margin (`vco.fmax_mhz`, the project's own row, the divider's upper edge) | at least 1320 MHz | 1729.6 | 1390.5 | 2105.4 |
+| band_overlap (`vco.overlap_pct`) | at least 10% | 64.4 | 54.1 | 71.8 |
+| ring_gain (`vco.gain_max_per_v`, the project's own row) | at most 2.0 /V | 1.16 | 1.06 | 1.30 |
+| supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.106 | 0.106 | 0.118 |
+| regulator_noise (`agree.noise_vreg_uv`, the project's own row) | at most 70 uV from 1 to 25 MHz | 52.1 | 67.2 | 41.9 |
 | cml_low (`cml.fin_lo_mhz`) | at most 540 MHz | 250 (end of sweep) | 250 (end of sweep) | 250 (end of sweep) |
 | cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1977.3 | 1521.0 | 2500 (end of sweep) |
-| preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 73.0 | 84.1 | 57.6 |
+| preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 75.7 | 85.7 | 59.0 |
 | divider_ratio (`divider.ratio_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
 | ratio_step (`ratio.step_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
-| detector_threshold_low (`model.detector_min_ps`, the project's own row) | at least 150 ps | 277.3 | 354.8 | 206.8 |
-| detector_threshold_high (`model.detector_max_ps`, the project's own row) | at most 450 ps | 277.4 | 364.6 | 215.0 |
+| detector_threshold_low (`model.detector_min_ps`, the project's own row) | at least 150 ps | 288.3 | 360.9 | 218.6 |
+| detector_threshold_high (`model.detector_max_ps`, the project's own row) | at most 450 ps | 289.9 | 365.7 | 218.9 |
 | lock_typical (`lock.locked`) | 1 at tt | 1 |  |  |
 | lock_corners (`lock.locked`) | 1 | 1 | 1 | 1 |
-| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | 5.69 | -4.61 | 7.69 |
-| phase_error_pump (`pump.spe_ps`, 20 mismatch samples at tt, code 14) | within 100 ps, every sample | -75.4 to 65.5 |  |  |
-| model_agreement (`agree.step_error_pct`, transistor loop against the model) | at most 20% | 1.30 | 2.27 | 1.22 |
-| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 11.11 | 10.71 (not judged) | 11.49 (not judged) |
-| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 2.61 | 2.70 | 2.72 |
-| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.17 | 3.26 | 3.21 |
-| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 59.2 | 58.2 | 58.0 |
-| step_settling (`model.step_settle_us`, model) | at most 3 us | 2.26 | 2.74 | 1.68 |
-| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.44 | 8.82 | 7.74 |
+| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | 18.02 | 0.16 | 20.08 |
+| phase_error_pump (`pump.spe_ps`, 20 mismatch samples at tt, code 14) | within 100 ps, every sample | -86.8 to 67.7 |  |  |
+| model_agreement (`agree.step_error_pct`, transistor loop against the model) | at most 20% | 3.11 | 6.87 | 3.58 |
+| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 13.28 | 12.65 (not judged) | 13.84 (not judged) |
+| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 2.71 | 2.66 | 2.67 |
+| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.19 | 3.18 | 3.18 |
+| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 59.1 | 58.6 | 58.3 |
+| step_settling (`model.step_settle_us`, model) | at most 3 us | 2.18 | 2.62 | 1.74 |
+| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.24 | 8.74 | 7.96 |
 | divider_bound (`model.cml_excursions`, model) | at most 0 | 0 | 0 | 0 |
-| trim_code_floor (`model.trim_code_min`, model, the project's own row) | at least 14 | 16 | 21 | 15 |
+| trim_code_floor (`model.trim_code_min`, model, the project's own row) | at least 14 | 18 | 22 | 15 |
 | logic_bench (`logic.failures`, model and RTL) | at most 0 | 0 |  |  |
 | calibration_failure (`logic.unreachable_flagged`) | at least 1 | 2 |  |  |
 | reset_unknowns (`logic.reset_unknowns`, Icarus) | at most 0 | 0 |  |  |
-| ring_drift (`drift.ring_drift_pct`, the project's own row, pending) | at most 8% | 21.2 | 23.4 | 24.5 |
-| temperature_drift (`drift.margin_min_mv`, the project's own row, pending) | at least 0 mV | -65.2 | -103.6 | -180.2 |
+| ring_drift (`drift.ring_drift_pct`, the project's own row, pending) | at most 8% | 20.5 | 21.4 | 23.4 |
+| temperature_drift (`drift.margin_min_mv`, the project's own row, pending) | at least 0 mV | -163.0 | -14.0 | -94.1 |
 | temperature_cases (`logic.temperature_failures`, model and RTL, the project's own row, pending) | at most 0 | 1 |  |  |
 | jitter (`model.jitter_ps`), reference_spur (`model.spur_dbc`, stretch) | at most 12 ps rms, at most -35 dBc | not built (pending) | | |
 | route_violations, setup_slow, hold_slow, setup_fast, hold_fast (`flow.*`) | 0, and no negative slack | not built (pending) | | |
@@ -78,31 +79,31 @@ Figures that no row judges, from the same run:
 
 | figure | what it is | tt | slow | fast |
 |---|---|---|---|---|
-| `vco.probe_min_mhz`, `vco.probe_max_mhz` | lowest and highest calibration probe, against the cml edges above | 467 to 1392 | 350 to 1106 | 637 to 1744 |
-| `vco.gain_min_per_v` | lowest gain over frequency over the swept span | 0.62 | 0.54 | 0.67 |
-| `vco.trim_chord_error_pct` | worst straight chord of two trim counts against the local gain inside the guard | 3.54 | 7.16 | 3.43 |
-| `vco.guard_margin_mv` | smallest margin inside the guard of the best band, over ring targets from 600 to 1200 MHz in 1 MHz steps | 79.7 | -2.1 | 133.4 |
-| `ripple.rejection_db` | the regulator's rejection of the 1 MHz ripple at the judged point | 33.6 | 32.1 | 34.3 |
-| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | 3.09 | 5.42 | -1.24 |
-| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.01 | 0.61 | 0.58 |
-| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.034 | -0.012 | -0.025 |
-| `lock.hold_charge_fc`, `lock.hold_expected_fc`, `lock.hold_filter_fc` | hold run: net charge out of the pump's switches in the first cycle after the 200 ps move, the pump's up current at its code and the settled `vctrl` x 200 ps (judged within 30 %, `doc/notes/lock-hold-charge.rst`), and the part that has passed the filter's R and C2 by the cycle's end | 12.01 of 12.0 (10.71) | 11.75 of 14.5 (9.96) | 13.52 of 10.5 (12.56) |
+| `vco.probe_min_mhz`, `vco.probe_max_mhz` | lowest and highest calibration probe, against the cml edges above | 528 to 1401 | 399 to 1118 | 685 to 1750 |
+| `vco.gain_min_per_v` | lowest gain over frequency over the swept span | 0.61 | 0.54 | 0.66 |
+| `vco.trim_chord_error_pct` | worst straight chord of two trim counts against the local gain inside the guard | 3.55 | 6.66 | 3.43 |
+| `vco.guard_margin_mv` | smallest margin inside the guard of the best band, over ring targets from 600 to 1200 MHz in 1 MHz steps | 93.2 | 26.2 | 58.2 |
+| `ripple.rejection_db` | the regulator's rejection of the 1 MHz ripple at the judged point | 34.0 | 32.8 | 34.7 |
+| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | 2.18 | 4.75 | 1.82 |
+| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.61 | 0.39 | 0.99 |
+| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.028 | -0.031 | -0.021 |
+| `lock.hold_charge_fc`, `lock.hold_expected_fc`, `lock.hold_nominal_fc`, `lock.hold_filter_fc` | hold run: net charge out of the pump's switches in the first cycle after the 200 ps move, the pump's up current at its code and the settled `vctrl` x 200 ps (judged within 30 %, `doc/notes/lock-hold-charge.rst`), code x 2.5 uA x 200 ps (not judged), and the part that has passed the filter's R and C2 by the cycle's end | 13.36 of 11.29 (11.50; 11.50) | 13.43 of 11.35 (14.50; 10.87) | 13.89 of 11.68 (9.50; 12.49) |
 | `lock.hold_count_errors` | hold run: cycles without one feedback edge or without N tile-clock cycles | 0 | 0 | 0 |
-| `lock.hold_late_cycles` | hold run: cycles in which the quiet-phase detector flags, taken on the falling reference edge | 0 | 0 | 0 |
-| `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 6.02 | 6.43 | 6.02 |
-| `model.filter_c1_pf` | C1 as the model bench reads it from the admittance of `vctrl` | 44.9 | 50.4 | 39.8 |
-| `drift.warming_margin_mv`, `drift.cooling_margin_mv` | calibrated at -40 C and run at 125 C, and the reverse (the worse is temperature_drift) | -65.2, 83.5 | -103.6, 126.1 | -180.2, 139.3 |
-| `drift.outside`, `drift.cases` | band and ratio cases locked outside the window at the other extreme, of those accepted | 3 of 29 | 2 of 23 | 4 of 32 |
-| `pump.spe_low_ps`, `_mid_ps`, `_high_ps` | zero-charge offset at Vlo, Vmid and Vhi over the 20 samples at code 14 (the worst of the three is the row) | -75.4 to 25.1, -36.3 to 55.7, -38.1 to 65.5 |  |  |
-| `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start (from the latency run's first 30 ns), and what is left after the start is moved | -0.018, -0.005 | 0.003, -0.003 | -0.001, -0.008 |
-| `agree.step_error_cycle` | the cycle after the step at which the two phase sequences differ most | 11 | 11 | 5 |
-| `ratio.steps`, `ratio.phase_min_pct` to `_max_pct` | ratio steps and the spread of their launch against the feedback cycle | 26, 7.3 to 93.9 | 26, 7.5 to 94.2 | 26, 7.2 to 93.7 |
-| CPU seconds, lock bench | calibration / fit, operating point, latency and settle runs / trim / epsilon run / pre-run and hold run / whole bench | 85 / 237 / 22 / 38 / 290 / 672 | 74 / 221 / 21 / 30 / 281 / 628 | 91 / 229 / 24 / 48 / 303 / 695 |
-| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml | 607 / 360 / 252 / 265 / 136 / 339 / 241 / 155 | 543 / 386 / 243 / 298 / 108 / 315 / 215 / 150 | 525 / 381 / 271 / 394 / 165 / 371 / 248 / 177 |
+| `lock.hold_late_cycles` | hold run: cycles in which the quiet-phase detector flags, taken on the falling reference edge (at fast the first cycle's 220 ps offset exceeds the 219 ps threshold) | 0 | 0 | 1 |
+| `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 6.08 | 6.24 | 5.93 |
+| `model.filter_c1_pf` | C1 as the model bench reads it from the admittance of `vctrl` | 45.0 | 50.5 | 39.9 |
+| `drift.warming_margin_mv`, `drift.cooling_margin_mv` | calibrated at -40 C and run at 125 C, and the reverse (the worse is temperature_drift) | -163.0, 105.1 | -14.0, 127.7 | -94.1, 104.4 |
+| `drift.outside`, `drift.cases` | band and ratio cases locked outside the window at the other extreme, of those accepted | 3 of 35 | 2 of 26 | 5 of 36 |
+| `pump.spe_low_ps`, `_mid_ps`, `_high_ps` | zero-charge offset at Vlo, Vmid and Vhi over the 20 samples at code 14 (the worst of the three is the row) | -86.8 to 42.0, -49.2 to 67.7, -70.9 to 62.0 |  |  |
+| `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start (from the latency run's first 30 ns), and what is left after the start is moved | -0.015, -0.011 | -0.020, -0.006 | -0.013, -0.034 |
+| `agree.step_error_cycle` | the cycle after the step at which the two phase sequences differ most | 6 | 11 | 4 |
+| `ratio.steps`, `ratio.phase_min_pct` to `_max_pct` | ratio steps and the spread of their launch against the feedback cycle | 26, 7.6 to 95.1 | 26, 7.7 to 95.8 | 26, 7.5 to 94.6 |
+| CPU seconds, lock bench | calibration / fit, operating point, latency and settle runs / trim / epsilon run / pre-run, hold run and pump sweep / whole bench | 67 / 201 / 19 / 21 / 225 / 533 | 66 / 186 / 22 / 25 / 228 / 528 | 78 / 218 / 27 / 43 / 259 / 626 |
+| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml | 465 / 345 / 246 / 274 / 155 / 256 / 193 / 185 | 400 / 321 / 235 / 299 / 138 / 271 / 187 / 170 | 476 / 351 / 244 / 379 / 188 / 293 / 207 / 167 |
 
 Every bench stays within its time-out in `signoff/lentick.toml`. The plan's budget of 5 minutes a corner for the
-benches other than lock, agree and model is exceeded by the vco bench (6.6 minutes at fast) and the ratio bench (6.2
-minutes at fast) in this run. The pump bench runs every sample at code 14, the lowest
+benches other than lock, agree and model is exceeded by the vco bench (6.3 minutes of processor time at fast) in this
+run. The pump bench runs every sample at code 14, the lowest
 code that the trim may set (`trim_code_floor`), because the pump's offset behaves as a fixed charge a cycle and the
 static phase error falls as the code rises (`doc/notes/pump-bench-run-time.rst`).
 
@@ -111,9 +112,10 @@ Which run makes each lock figure: `lock.spe_ps`, `lock.settle_drift_ps` and the 
 buffers and dividers as stand-ins fitted in the same bench, 170 reference cycles, judged over the last ten).
 `lock.power_mw`, `lock.hold_charge_fc`, `lock.hold_count_errors`, `lock.hold_late_cycles` and the count-and-sign
 part of `lock.locked` come from the hold run (the whole transistor loop with the quiet-phase detector, ten
-reference cycles from the settle run's end state). `lock.hold_epsilon_pct` comes from the epsilon run and
-`lock.trim_error_pct` from two ring runs at the settled `vctrl`. At tt the calibration takes band 1 with code
-24 for N = 12 and starts the runs at 1.112 V.
+reference cycles from the settle run's end state). `lock.hold_epsilon_pct` comes from the epsilon run,
+`lock.hold_expected_fc` from a DC sweep of the pump at its code and the settled `vctrl`, and `lock.trim_error_pct`
+from two ring runs at the settled `vctrl`. At tt the calibration takes band 1 with code
+23 for N = 12 and starts the runs at 1.056 V.
 
 The whole transistor loop, outside CI (`make lock-full`, tt, revision 546c27c, run `build/lock-full/run`,
 2026-12-25, schematic with the extracted divider): calibrated into band 1 with code 23 and started at 1.056 V with a
@@ -132,8 +134,8 @@ passives are recorded in `doc/crossings.rst` (`make crossings`).
 The agree bench starts the whole transistor loop in lock at N = 12 from the calibration's start voltage, moved by
 one epsilon run, steps the reference 500 ps early and follows 12 cycles. The model runs the same step on the band,
 pump, PFD, regulator, filter and divider figures that the bench measures at that corner, from the transistor loop's
-filter state. The two phase sequences at tt, in ps relative to the cycle before the step, are 522.2, 376.0, 252.4, 164.9, 104.0, 62.5, 37.7, 21.3, 12.0, 6.9, 4.6, 4.1
-(transistors) and 524.3, 375.6, 248.4, 160.4, 102.2, 64.6, 40.7, 26.0, 17.4, 12.9, 10.9, 10.6 (model).
+filter state. The two phase sequences at tt, in ps relative to the cycle before the step, are 543.5, 408.6, 290.4, 206.3, 149.7, 113.6, 90.8, 77.0, 68.8, 64.2, 61.9, 61.1
+(transistors) and 548.7, 417.1, 300.5, 218.9, 164.6, 129.1, 106.3, 92.0, 83.4, 78.5, 76.0, 75.1 (model).
 
 Rows that are not met or whose bench is not built yet are listed with their reasons in `signoff/pending`, which
 CI prints.
