@@ -84,14 +84,15 @@ fast, 1.71 V                     1.278 V   1.331 V   1.399 V
 ================================ ========= ========= =========
 
 The span is anchored at the top of slow, at 125 C and 1.71 V, where ``vfix`` is 1.444 V and the rising branch
-1.451 V. There the copy devices of the flat and the rising branch have 0.289 and 0.258 V across them against a
-saturation voltage of 0.176 V, and the pass device 0.366 V at ``vctrl`` = 1.235 V (Vhi) and 0.334 V at 1.30 V
-(vco bench at 56cf763, ``vreg`` 1.344 and 1.377 V). The pass device is 300 um wide for the ring's 2.9 mA there. The flat branch is highest cold, and at slow and -40 C its copy has
-0.244 V. Because ``vfix`` falls when cold, the floor of ``vreg`` at the bottom of the window is lowest cold: the vco
-bench measures 1.018 V at fast (-40 C, ``vctrl`` = 0.70 V) and 1.030 V at the slow-and-cold crossing (0.665 V),
-below the 1.05 V that the ring buffers were first designed for. The ring oscillates there, and its buffered clock
-swings below 10 % and above 90 % of ``vreg`` in every measured cycle at every corner and both crossings, which the
-vco bench checks at every point.
+1.451 V. There the copy devices of the flat and the rising branch have 0.289 and 0.258 V across them against a saturation
+voltage of 0.176 V, and the pass device 0.366 V at ``vctrl`` = 1.235 V (Vhi) and 0.334 V at 1.30 V (vco bench at
+56cf763, ``vreg`` 1.344 and 1.377 V). The pass device is 300 um wide for the ring's 2.9 mA there. The flat branch is
+highest cold, and at slow and -40 C its copy has 0.244 V. Because ``vfix`` falls when cold, the floor of ``vreg`` at
+the bottom of the window is lowest cold: the vco bench measures 1.011 V at fast (-40 C, ``vctrl`` = 0.70 V, CI of
+f3ae976) and 1.022 V at the slow-and-cold crossing (0.665 V, ``make crossings`` at 7ecaafc), below the 1.05 V that
+the ring buffers were first designed for. The ring oscillates there, and its buffered clock swings below 10 % and
+above 90 % of ``vreg`` in every measured cycle at every corner and every crossing, which the vco bench checks at
+every point.
 
 The regulator
 -------------
