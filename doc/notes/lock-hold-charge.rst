@@ -4,11 +4,12 @@ Hold run's charge at fast under the fitted wire loads
 Failure
 -------
 
-On revision 7ecaafc the lock bench at fast met every part of the lock definition but one: the hold run's first
-cycle after the 200 ps move took 13.89 fC out of the pump's switches against 9.50 fC expected, 46 % high, and the
-bench allows 30 % either way (run ``build/try/v-lock-fast``). At tt and slow the same check passed with 13.36 fC
-against 11.50 fC and 13.44 fC against 14.50 fC (``build/try/v-lock-tt``, ``v-lock-slow``). Before the wire loads it
-had passed at fast with 13.52 fC against 10.50 fC, 29 % high (CI of 5c2dd0d).
+On revision 7ecaafc (schematic, with the divider and converters from their extracted layout) the lock bench at fast
+met every part of the lock definition but one: the hold run's first cycle after the 200 ps move took 13.89 fC out of
+the pump's switches against 9.50 fC expected, 46 % high, and the bench allows 30 % either way (run
+``build/try/v-lock-fast``). At tt and slow the same check passed with 13.36 fC against 11.50 fC and 13.44 fC against
+14.50 fC (``build/try/v-lock-tt``, ``v-lock-slow``). Before the wire loads it had passed at fast with 13.52 fC
+against 10.50 fC, 29 % high (CI of 5c2dd0d).
 
 Cause
 -----
