@@ -86,6 +86,32 @@ std::vector<OperatingPoint> operating_points(const Parameters& parameters) {
     return points;
 }
 
+// the lock point of a 600 MHz tile clock as the logic reaches it from a cold start: its band, pump code and the
+// vctrl at which that band runs at 1200 MHz
+int lock_point(const std::string& parameter_path) {
+    const Parameters parameters = read_parameters(parameter_path);
+    constexpr int ratio = 12;
+    LoopModel model(parameters);
+    const Outcome outcome = cold_start(model, ratio);
+    if (!outcome.done) {
+        std::fprintf(stderr, "error: %s\n", outcome.reason.c_str());
+        return 1;
+    }
+    const double ring_hz = 2.0 * ratio / reference_period_s;
+    const BandCurve& curve = model.analog.band_curve(model.outputs().band);
+    const double vctrl = curve.vctrl_for(ring_hz);
+    const auto [up, down] = model.analog.pump_table().currents(model.outputs().icp, vctrl);
+    figure("lock_ratio", ratio);
+    figure("lock_band", model.outputs().band);
+    figure("lock_code", model.outputs().icp);
+    figure("lock_vctrl_v", vctrl);
+    figure("lock_ring_mhz", ring_hz / 1e6);
+    figure("lock_gain_ghz_per_v", curve.gain(vctrl) / 1e9);
+    figure("lock_icp_ua", 0.5 * (up + down) * 1e6);
+    figure("lock_model_vctrl_v", model.history.back().vctrl_v);
+    return 0;
+}
+
 int figures(const std::string& parameter_path) {
     const Parameters parameters = read_parameters(parameter_path);
     const std::clock_t started = std::clock();

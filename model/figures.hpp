@@ -35,5 +35,6 @@ std::vector<BandTrim> band_trims(const Parameters& parameters);
 std::vector<OperatingPoint> operating_points(const Parameters& parameters);
 
 int figures(const std::string& parameter_path);
+int lock_point(const std::string& parameter_path);
 
 }  // namespace lentick::model

@@ -54,6 +54,7 @@ int derive(const std::string& source, const std::string& folder) {
 int usage() {
     std::fprintf(stderr,
                  "usage: lentick-model figures PARAMS\n"
+                 "       lentick-model lock-point PARAMS\n"
                  "       lentick-model logic CASES_DIR [RUN_FOLDER]   (RUN_FOLDER defaults to $SIGNOFF_DIR)\n"
                  "       lentick-model derive PARAMS FOLDER\n");
     return 2;
@@ -66,6 +67,7 @@ int main(int argc, char** argv) {
     const std::string command = argv[1];
     try {
         if (command == "figures" && argc == 3) return figures(argv[2]);
+        if (command == "lock-point" && argc == 3) return lock_point(argv[2]);
         if (command == "derive" && argc == 4) return derive(argv[2], argv[3]);
         if (command == "logic" && (argc == 3 || argc == 4)) {
             const char* folder = argc == 4 ? argv[3] : std::getenv("SIGNOFF_DIR");
