@@ -24,7 +24,7 @@ programs += $(BIN)/locking-range
 range_test := $(BIN)/locking-range-test
 endif
 
-.PHONY: all test check lock lock-full locking-range tuning model logic model-case cml-table clean gnuplot
+.PHONY: all test check isf-check noise-check lock lock-full locking-range tuning model logic model-case cml-table clean gnuplot
 all: $(programs)
 
 $(OBJ)/%.o: src/%.cpp $(wildcard src/*/*.hpp) $(wildcard model/*.hpp)
@@ -175,6 +175,15 @@ locking-range: gnuplot all layout
 	signoff sim signoff/lentick.toml vco --corner tt --out build/header-tt > /dev/null || true
 	$(BIN)/locking-range --header build/header-tt/spec/vco/tt/header.spice --netlist build/header-tt/spec/vco/tt/cells.spice --work build/locking-range
 	gnuplot doc/locking_range.gp
+
+# the jitter runs outside CI at tt, on the lock point of the committed tt parameter case: the impulse sensitivity's
+# linearity in the kick and its shift between ring nodes, and the noise runs alone
+isf-check noise-check: all layout
+	rm -rf build/$@
+	@# the checks print no row's figure, so signoff sim reports the model rows unmeasured; the log says what ran
+	signoff sim signoff/lentick.toml model --corner tt -D model_run=$@ --out build/$@ > build/$@.log 2>&1 || true
+	cat build/$@/spec/model/tt/command.log
+	! grep -q '^error:' build/$@/spec/model/tt/command.log
 
 # tuning curves of every band at the three corners, from the vco bench
 tuning: gnuplot all layout

@@ -21,6 +21,9 @@ struct LockPoint {
     double icp_a = 0.0;          // mean of the pump's up and down currents at the code and vctrl_v
 };
 
+// the lock point that lentick-model lock-point prints for a parameter file
+LockPoint lock_point(const Bench& bench, const std::string& parameter_path);
+
 // ring nodes b0 to b5 and vreg
 constexpr int ring_nodes = 6;
 using NodeVoltages = std::array<double, ring_nodes + 1>;
@@ -56,5 +59,9 @@ struct ImpulseSensitivity {
 
 ImpulseSensitivity impulse_sensitivity(const Bench& bench, const LockPoint& lock, const std::string& run,
                                        const IsfSettings& settings = {});
+
+// checks outside CI on the lock point of the committed tt parameter case (make isf-check, make noise-check)
+int isf_check(const Bench& bench);
+int noise_check(const Bench& bench);
 
 }  // namespace lentick

@@ -4,6 +4,7 @@
 #include <string>
 
 #include "bench/driver.hpp"
+#include "bench/jitter.hpp"
 
 namespace {
 
@@ -36,13 +37,19 @@ int main(int argc, char** argv) {
         return guarded([] { return lentick::lock_prepare(lentick::Bench::from_environment()); });
     if ((argc == 2 || argc == 3) && name == "lock-full")
         return guarded([&] { return lentick::lock_full(lentick::Bench::from_environment(), argc == 3 ? std::stoi(mode) : 200); });
+    // the jitter runs' checks outside CI, through the model bench's configuration
+    if (argc == 3 && name == "model" && mode == "isf-check")
+        return guarded([] { return lentick::isf_check(lentick::Bench::from_environment()); });
+    if (argc == 3 && name == "model" && mode == "noise-check")
+        return guarded([] { return lentick::noise_check(lentick::Bench::from_environment()); });
     // the cml bench on a committed table of the ring's reach instead of live ring runs
     if (argc == 3 && name == "cml")
         return guarded([&] { return lentick::cml_bench(lentick::Bench::from_environment(), mode); });
 
     if (argc != 2 || !benches.count(name)) {
         std::fprintf(stderr, "usage: lentick-bench vco|cml|ripple|lock|preset|divider|model|drift|pump|agree|ratio (run by signoff, which sets SIGNOFF_*),\n"
-                             "       lentick-bench cml TABLE_FOLDER, lentick-bench lock prepare, or lentick-bench lock-full [cycles] (see make lock-full)\n");
+                             "       lentick-bench cml TABLE_FOLDER, lentick-bench lock prepare, lentick-bench lock-full [cycles] (see make lock-full),\n"
+                             "       or lentick-bench model isf-check|noise-check (see make isf-check and make noise-check)\n");
         return 2;
     }
     return guarded([&] { return benches.at(name)(lentick::Bench::from_environment()); });
