@@ -348,6 +348,38 @@ void test_mean_power()
     check_throws("power size mismatch", "mean_power", [&] { mean_power(time, {1, 2}, 1.8, 1, 2); });
 }
 
+// a 3 mV sine at the period on a ramp and an offset, with a harmonic that must not leak into the first
+void test_first_harmonic()
+{
+    const double period = 20e-9, pi = 3.14159265358979323846;
+    std::vector<double> time, value;
+    for (int i = 0; i <= 4000; ++i) {
+        const double t = i * 25e-12;
+        time.push_back(t);
+        value.push_back(1.05 + 2e3 * t + 3e-3 * std::sin(2 * pi * t / period + 0.7) +
+                        2e-3 * std::cos(4 * pi * t / period));
+    }
+    check_near(first_harmonic(time, value, 10e-9, period, 3), 3e-3, 3e-6, "sine on a ramp");
+    check_near(first_harmonic(time, value, 10e-9, period, 1), 3e-3, 3e-6, "one period");
+
+    // a narrow pulse of area A each period has a first harmonic of 2 A / period
+    std::vector<double> pulse_time, pulse;
+    for (int k = 0; k < 4; ++k)
+        for (double edge : {0.0, 1e-12, 101e-12, 102e-12}) {
+            pulse_time.push_back(k * period + 5e-9 + edge);
+            pulse.push_back(edge > 0.5e-12 && edge < 101.5e-12 ? 1e-3 : 0.0);
+        }
+    pulse_time.insert(pulse_time.begin(), 0.0);
+    pulse.insert(pulse.begin(), 0.0);
+    pulse_time.push_back(4 * period);
+    pulse.push_back(0.0);
+    check_near(first_harmonic(pulse_time, pulse, 0.0, period, 4), 2 * 1e-3 * 100.5e-12 / period, 2e-7,
+               "narrow pulse");
+
+    check_throws("harmonic past the data", "outside", [&] { first_harmonic(time, value, 80e-9, period, 2); });
+    check_throws("harmonic of no period", "no window", [&] { first_harmonic(time, value, 0.0, period, 0); });
+}
+
 // ln f = a + b v + c v^2 gives d ln f / dV = b + 2 c v exactly on the three-point parabola
 std::vector<double> quadratic_curve(const std::vector<double>& volts, double b, double c)
 {
@@ -902,6 +934,7 @@ int main(int argc, char** argv)
     run("wrdata errors", test_wrdata_errors);
     run("crossings", test_crossings);
     run("mean frequency", test_mean_frequency);
+    run("first harmonic", test_first_harmonic);
     run("bands", test_bands);
     run("phase offsets", test_phase_offsets);
     run("divides by two", test_divides_by_two);

@@ -12,6 +12,7 @@
 #include "model/analog.hpp"
 #include "model/parameters.hpp"
 #include "model/small_signal.hpp"
+#include "model/spur.hpp"
 
 using namespace lentick;
 using namespace lentick::model;
@@ -399,6 +400,21 @@ void step_measures() {
           }));
 }
 
+// 1 mV at 50 MHz on a 1 GHz/V ring deviates it by 1 MHz, the tile clock by 0.5 MHz: beta 0.01, sidebands at
+// 0.005 (-46.02 dBc); a regulator pole at the reference takes 3.01 dB more
+void reference_spur() {
+    near("spur: no regulator pole", reference_spur_dbc(1e-3, 1e9, 1e15), -46.021, 0.01);
+    near("spur: regulator pole at the reference", reference_spur_dbc(1e-3, 1e9, 50e6), -49.031, 0.01);
+    near("spur: ten times the ripple", reference_spur_dbc(10e-3, 1e9, 1e15), -26.021, 0.01);
+    bool refused = false;
+    try {
+        reference_spur_dbc(0.0, 1e9, 1e15);
+    } catch (const std::invalid_argument&) {
+        refused = true;
+    }
+    check("spur: no ripple is refused", refused);
+}
+
 }  // namespace
 
 int main() {
@@ -406,6 +422,7 @@ int main() {
     filter_step();
     parameter_errors();
     pfd_pump();
+    reference_spur();
     band_curve();
     band_morph();
     divider_range();

@@ -232,8 +232,8 @@ std::vector<PumpRow> pump_sweep(const Bench& bench, int code, double vmid, doubl
     return rows;
 }
 
-PfdPulses pfd_pulses(const Bench& bench, int code, double vctrl) {
-    const Table table = bench.waveforms(bench.simulate("model_pfd", "pfd", {{"icp", code}, {"vmid", vctrl}}), "pfd.dat");
+PfdPulses pfd_pulses(const Bench& bench, int code, double vctrl, const std::string& run) {
+    const Table table = bench.waveforms(bench.simulate("model_pfd", run, {{"icp", code}, {"vmid", vctrl}}), "pfd.dat");
     const double second_edge = pfd_reference_s + period_s / 2;
     const double half = 0.5 * bench.vdd;
     return {pulse_width(table.time, table.column("v(up)"), half, second_edge),

@@ -240,7 +240,7 @@ struct PfdPulses {
     double up_s = 0.0, down_s = 0.0;
     double reset_s() const { return 0.5 * (up_s + down_s); }
 };
-PfdPulses pfd_pulses(const Bench& bench, int code, double vctrl);
+PfdPulses pfd_pulses(const Bench& bench, int code, double vctrl, const std::string& run = "pfd");
 
 // regulator from vctrl to vreg, loaded by the band's ring current
 struct RegulatorResponse {

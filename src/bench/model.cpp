@@ -13,8 +13,10 @@
 #include <sstream>
 
 #include "bench/driver.hpp"
+#include "bench/jitter.hpp"
 #include "bench/loop_runs.hpp"
 #include "model/loop.hpp"
+#include "model/spur.hpp"
 
 namespace fs = std::filesystem;
 
@@ -59,6 +61,12 @@ constexpr std::size_t cml_judged_cycles = 20;
 constexpr double preset_step_s = 100e-9;
 constexpr double preset_stop_s = 400e-9;
 constexpr double preset_band_v = 5e-3;
+
+// spur runs: the largest static phase offset that phase_error_pump allows, each way, and three reference cycles of
+// which the last two are read
+constexpr double spur_bound_offset_s = 100e-12;
+constexpr int spur_cycles = 3;
+constexpr double spur_first_edge_s = 2e-9;
 
 using Curve = RingCurve;
 
@@ -322,6 +330,34 @@ Thresholds measure_detector(const Bench& bench, const fs::path& deck) {
     return result;
 }
 
+// a column of a band's curve at v, on straight lines between its points
+double along(const Curve& curve, const std::vector<double>& column, double v) {
+    if (v < curve.vctrl.front() || v > curve.vctrl.back())
+        throw MeasureError("band " + std::to_string(curve.band) + " was not swept at " + std::to_string(v) + " V");
+    std::size_t k = 1;
+    while (k + 1 < curve.vctrl.size() && curve.vctrl[k] < v) ++k;
+    const double share = (v - curve.vctrl[k - 1]) / (curve.vctrl[k] - curve.vctrl[k - 1]);
+    return column[k - 1] + share * (column[k] - column[k - 1]);
+}
+
+// first harmonic of the ripple on vctrl that a static phase offset leaves each reference cycle at the lock code,
+// with the ramp of the offset's net charge taken out; a positive offset is a feedback edge behind the reference
+double spur_ripple(const Bench& bench, const LockPoint& lock, const Curve& band, double offset_s, const std::string& run) {
+    const double vreg = along(band, band.vreg, lock.vctrl_v), current = along(band, band.current, lock.vctrl_v);
+    const std::string folder = bench.simulate("model_spur", run,
+                                              {{"icp", lock.code},
+                                               {"vlock", lock.vctrl_v},
+                                               {"offset", offset_s},
+                                               {"rring", vreg / current},
+                                               {"cring", current / (vreg * lock.ring_hz)},
+                                               {"cycles", spur_cycles}});
+    const Table table = bench.waveforms(folder, "spur.dat");
+    const double ripple = first_harmonic(table.time, table.column("v(vctrl)"), spur_first_edge_s + period_s - 1e-9,
+                                         period_s, spur_cycles - 1);
+    std::printf("%s: offset %.1f ps, ripple %.1f uV at 50 MHz\n", run.c_str(), offset_s * 1e12, ripple * 1e6);
+    return ripple;
+}
+
 // the model's "name = number" lines go out as figures, and the whole of its output to model.log
 void run_model(const Bench& bench, Record& record, const std::string& params) {
     const fs::path program = fs::path(bench.root) / "build" / "bin" / "lentick-model";
@@ -506,6 +542,36 @@ int model_bench(const Bench& bench) {
         throw;
     }
     record.figure("model_run_cpu_s", lap());
+
+    // lock point of a 600 MHz tile clock
+    const LockPoint lock = lock_point(bench, params);
+    const Curve& band = curves.at(lock.band);
+    record.figure("lock_band", lock.band);
+    record.figure("lock_code", lock.code);
+    record.figure("lock_vctrl_v", lock.vctrl_v);
+
+    // pfd and pump at the lock code
+    const PfdPulses on = pfd_pulses(bench, lock.code, lock.vctrl_v, "pfd_lock");
+    const auto rows = pump_sweep(bench, lock.code, lock.vctrl_v, lock.vctrl_v - 0.02, lock.vctrl_v + 0.02, 2, "pump_lock");
+    if (rows.size() != 3 || std::abs(rows[1].vctrl - lock.vctrl_v) > 1e-6)
+        throw MeasureError("the pump run at the lock code gives no row at the lock vctrl");
+    const double up = rows[1].up_a, down = rows[1].down_a;
+    const double nominal_s = on.reset_s() * (down - up) / (down > up ? up : down);
+    record.figure("lock_on_time_ps", on.reset_s() * 1e12);
+    record.figure("lock_pump_mismatch_pct", (up / down - 1) * 100);
+    record.figure("lock_cpu_s", lap());
+
+    // reference spur, bounded at the largest offset that phase_error_pump allows, and at the pump's own offset
+    const double ripple_bound = std::max(spur_ripple(bench, lock, band, spur_bound_offset_s, "spur_late"),
+                                         spur_ripple(bench, lock, band, -spur_bound_offset_s, "spur_early"));
+    const double ripple_nominal = spur_ripple(bench, lock, band, nominal_s, "spur_nominal");
+    record.figure("spur_dbc", model::reference_spur_dbc(ripple_bound, lock.gain_hz_per_v, regulator_pole));
+    record.figure("spur_ripple_uv", ripple_bound * 1e6);
+    record.figure("spur_nominal_dbc", model::reference_spur_dbc(ripple_nominal, lock.gain_hz_per_v, regulator_pole));
+    record.figure("spur_nominal_offset_ps", nominal_s * 1e12);
+    record.figure("spur_nominal_ripple_uv", ripple_nominal * 1e6);
+    record.figure("spur_cpu_s", lap());
+
     record.figure("cpu_s", bench.cpu_seconds());
     return 0;
 }

@@ -444,6 +444,27 @@ double time_average(const std::vector<double>& time, const std::vector<double>& 
     return average_over("time_average", time, value, t0, t1);
 }
 
+double first_harmonic(const std::vector<double>& time, const std::vector<double>& value, double t0, double period,
+                      int periods)
+{
+    if (!(period > 0) || periods < 1)
+        fail("first_harmonic: " + std::to_string(periods) + " periods of " + text(period) + " s is no window");
+    const double t1 = t0 + periods * period;
+    const double start = average_over("first_harmonic", time, value, t0, t0 + 1e-6 * period);
+    const double end = average_over("first_harmonic", time, value, t1 - 1e-6 * period, t1);
+    const double slope = (end - start) / (t1 - t0);
+
+    const double pi = 3.14159265358979323846;
+    std::vector<double> in_phase(time.size()), quadrature(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        const double ripple = value[i] - (start + slope * (time[i] - t0));
+        in_phase[i] = ripple * std::cos(2 * pi * (time[i] - t0) / period);
+        quadrature[i] = ripple * std::sin(2 * pi * (time[i] - t0) / period);
+    }
+    return 2 * std::hypot(average_over("first_harmonic", time, in_phase, t0, t1),
+                          average_over("first_harmonic", time, quadrature, t0, t1));
+}
+
 double mean_power(const std::vector<double>& time, const std::vector<double>& current, double volts,
                   double t0, double t1)
 {

@@ -68,6 +68,11 @@ LockVerdict judge_lock(const std::vector<double>& reference, const std::vector<d
                        std::size_t cycles = 10, double window_s = 150e-12, double ppm = 100.0);
 
 // time average of a sampled value between t0 and t1, by the trapezoid rule
+// amplitude of the first harmonic of a waveform that repeats every period, over `periods` whole periods from t0,
+// after the ramp through its values at the period boundaries is taken out
+double first_harmonic(const std::vector<double>& time, const std::vector<double>& value, double t0, double period,
+                      int periods);
+
 double time_average(const std::vector<double>& time, const std::vector<double>& value, double t0, double t1);
 
 // mean power drawn from a supply at `volts` between t0 and t1, from its current (positive into the circuit)
