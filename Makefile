@@ -9,7 +9,7 @@ bench_sources := $(wildcard src/bench/*.cpp)
 range_sources := $(wildcard src/locking_range/*.cpp)
 range_netlist_sources := $(filter-out %/main.cpp,$(range_sources))
 loop_sources := model/loop.cpp
-model_core_sources := $(loop_sources) model/parameters.cpp model/analog.cpp model/small_signal.cpp
+model_core_sources := $(loop_sources) model/parameters.cpp model/analog.cpp model/small_signal.cpp model/phase_noise.cpp
 model_logic_sources := model/logic.cpp model/loop_model.cpp model/scenario.cpp model/figures.cpp model/bench.cpp \
 	model/main.cpp
 rtl_sources := $(sort $(wildcard rtl/*.sv))

@@ -11,6 +11,7 @@
 #include "bench/loop_runs.hpp"
 #include "model/analog.hpp"
 #include "model/parameters.hpp"
+#include "model/phase_noise.hpp"
 #include "model/small_signal.hpp"
 
 using namespace lentick;
@@ -399,6 +400,174 @@ void step_measures() {
           }));
 }
 
+
+bool noise_fails(const std::function<void()>& body) {
+    try {
+        body();
+    } catch (const NoiseError&) {
+        return true;
+    }
+    return false;
+}
+
+void phase_noise_integration() {
+    constexpr double pi = 3.14159265358979323846;
+    const auto grid = model::log_grid(jitter_low_hz, jitter_high_hz, integration_points_per_decade);
+
+    // a white voltage on a tuning input is A / f^2 in excess time, and through the loop's 1 / (1 + G) with
+    // G = fc / jf a first-order high-pass, A / (fc^2 + f^2), whose integral is (A / fc) (atan(f2 / fc) - atan(f1 / fc))
+    const double volts = 1e-16, gain = 1e9, ring = 1.2e9, fc = 2e6;
+    const double a = gain * gain * volts / (4 * pi * pi * ring * ring);
+    const model::Spectrum white{{1e3, 1e8}, {volts, volts}};
+    const model::Spectrum open = tuning_excess(white, gain, ring, no_pole, grid, "white");
+    const model::Spectrum closed = closed_loop(open, [&](double f) { return std::complex<double>(0.0, -fc / f); });
+    const double exact = a / fc * (std::atan(jitter_high_hz / fc) - std::atan(jitter_low_hz / fc));
+    near("phase noise: 1/f^2 through a high-pass, against its closed form", std::pow(jitter_s(closed), 2) / exact, 1.0,
+         1e-4);
+    near("phase noise: open loop at 1 MHz is A / f^2", model::density_at(open, 1e6, "open") / (a / 1e12), 1.0, 1e-9);
+    near("phase noise: a pole on the path at 1 MHz halves the power there",
+         model::density_at(tuning_excess(white, gain, ring, 1e6, grid, "pole"), 1e6, "pole") / (a / 1e12), 0.5, 1e-9);
+    near("phase noise: L(f) of 1e-30 s^2/Hz at 600 MHz (dBc/Hz)", phase_noise_dbc(1e-30, 600e6),
+         10 * std::log10(std::pow(2 * pi * 600e6, 2) * 1e-30 / 2), 1e-9);
+    model::Spectrum flicker{model::log_grid(1e4, 1e5, 20), {}};
+    for (double f : flicker.hz) flicker.density.push_back(1e-10 * 1e4 / f);
+    near("phase noise: a 1/f density over one decade", integrated(flicker, 1e4, 1e5, "1/f") / (1e-6 * std::log(10.0)),
+         1.0, 1e-9);
+
+    // the ring's own noise at twelve bias points: nodes n, ISF s0, thermal S_w and flicker K / f at every point
+    const int nodes = 6, count = 12;
+    const double s0 = 400.0, thermal = 4e-22, corner = 1e6;
+    auto points_with = [&](const std::function<double(double)>& flicker_share) {
+        std::vector<BiasPoint> points;
+        for (int k = 0; k < count; ++k) {
+            const double phase = double(k) / count;
+            InstanceNoise device{"xring.xm1", {{1e3, 1e8}, {thermal, thermal}},
+                                 {{1e3, 1e8}, {thermal * corner / 1e3 * flicker_share(phase),
+                                               thermal * corner / 1e8 * flicker_share(phase)}}};
+            points.push_back({phase, {device}});
+        }
+        return points;
+    };
+    const auto steady = points_with([](double) { return 1.0; });
+    const Isf constant{{0.0, 0.5}, {s0, s0}};
+    const RingExcess flat = ring_excess(constant, steady, nodes, grid);
+    for (double f : {1e4, 1e6, 2e7}) {
+        char at[32];
+        std::snprintf(at, sizeof at, "%.0e Hz", f);
+        near(std::string("ring: constant ISF, thermal is n s0^2 S_w / (4 pi^2 f^2) at ") + at,
+             model::density_at(flat.thermal, f, "thermal") / (nodes * s0 * s0 * thermal / (4 * pi * pi * f * f)), 1.0,
+             1e-9);
+        near(std::string("ring: constant ISF, flicker is n s0^2 K / (f (2 pi f)^2) at ") + at,
+             model::density_at(flat.flicker, f, "flicker") /
+                 (nodes * s0 * s0 * thermal * corner / f / (4 * pi * pi * f * f)),
+             1.0, 1e-6);
+    }
+
+    // a sine ISF has no mean, so no flicker is converted, and the mean of its square is half its peak's
+    Isf sine;
+    for (int k = 0; k < 48; ++k) {
+        sine.phase.push_back(k / 48.0);
+        sine.shift_s_per_c.push_back(s0 * std::sin(2 * pi * k / 48.0));
+    }
+    const RingExcess swung = ring_excess(sine, steady, nodes, grid);
+    near("ring: sine ISF, thermal is half the constant ISF's",
+         model::density_at(swung.thermal, 1e6, "thermal") / model::density_at(flat.thermal, 1e6, "thermal"), 0.5, 1e-9);
+    check("ring: sine ISF converts no flicker",
+          model::density_at(swung.flicker, 1e6, "flicker") < 1e-12 * model::density_at(flat.flicker, 1e6, "flicker"));
+
+    // flicker present over half the cycle: its mean modulation is half, a quarter of the power
+    const auto half = points_with([](double phase) { return phase < 0.5 ? 1.0 : 0.0; });
+    near("ring: flicker over half the cycle gives a quarter of the power",
+         model::density_at(ring_excess(constant, half, nodes, grid).flicker, 1e6, "half") /
+             model::density_at(flat.flicker, 1e6, "flicker"),
+         0.25, 1e-9);
+
+    // gating by the pump's duty: thermal by the duty, flicker by its square
+    const InstanceNoise pump{"xpump", {{1e3, 1e8}, {2.0, 2.0}}, {{1e3, 1e8}, {3.0, 3.0}}};
+    near("gated: thermal by the duty, flicker by its square", gated(pump, 0.1, "pump").density[0], 0.2 + 0.03, 1e-12);
+
+    // a noise plot: a kit transistor and a kit resistor with their sources, and the output
+    const std::vector<double> hz = {1e3, 1e4, 1e5};
+    std::vector<std::string> names = {"frequency",
+                                      "inoise_spectrum",
+                                      "onoise.m.xring.xm2.msky130_fd_pr__pfet_01v8_lvt",
+                                      "onoise.m.xring.xm2.msky130_fd_pr__pfet_01v8_lvt.1overf",
+                                      "onoise.m.xring.xm2.msky130_fd_pr__pfet_01v8_lvt.id",
+                                      "onoise_r.xfilter.xr.rbody",
+                                      "onoise_r.xfilter.xr.rbody_1overf",
+                                      "onoise_r.xfilter.xr.rbody_thermal",
+                                      "onoise_spectrum"};
+    std::vector<std::vector<double>> columns = {{1, 1, 1}, {5, 5, 5}, {4, 4, 4}, {3, 3, 3},
+                                                {2, 2, 2}, {0, 0, 0}, {2, 2, 2}, {std::sqrt(29.0), std::sqrt(29.0), std::sqrt(29.0)}};
+    const auto instances = instance_noise(names, hz, columns, "plot");
+    check("noise plot: two instances", instances.size() == 2);
+    if (instances.size() == 2) {
+        check("noise plot: instance names", instances[0].instance == "xfilter.xr" && instances[1].instance == "xring.xm2");
+        near("noise plot: transistor flicker power", instances[1].flicker.density[1], 16.0, 1e-12);
+        near("noise plot: transistor thermal power, the rest", instances[1].thermal.density[1], 9.0, 1e-12);
+        near("noise plot: resistor thermal power", instances[0].thermal.density[1], 4.0, 1e-12);
+    }
+
+    // a missing or garbled plot fails
+    auto without = [&](std::size_t column) {
+        auto fewer_names = names;
+        auto fewer = columns;
+        fewer_names.erase(fewer_names.begin() + column + 1);
+        fewer.erase(fewer.begin() + column);
+        return std::make_pair(fewer_names, fewer);
+    };
+    check("noise plot: a missing flicker column fails", noise_fails([&] {
+              const auto [n, c] = without(2);
+              instance_noise(n, hz, c, "plot");
+          }));
+    check("noise plot: a missing output column fails", noise_fails([&] {
+              const auto [n, c] = without(7);
+              instance_noise(n, hz, c, "plot");
+          }));
+    check("noise plot: a missing device fails on the output's total", noise_fails([&] {
+              auto short_names = names;
+              auto short_columns = columns;
+              short_names.erase(short_names.begin() + 5, short_names.begin() + 8);
+              short_columns.erase(short_columns.begin() + 4, short_columns.begin() + 7);
+              instance_noise(short_names, hz, short_columns, "plot");
+          }));
+    check("noise plot: a nan fails", noise_fails([&] {
+              auto garbled = columns;
+              garbled[2][1] = NAN;
+              instance_noise(names, hz, garbled, "plot");
+          }));
+    check("noise plot: frequencies that do not rise fail",
+          noise_fails([&] { instance_noise(names, {1e3, 1e5, 1e4}, columns, "plot"); }));
+    check("noise plot: a column short of the frequencies fails", noise_fails([&] {
+              auto garbled = columns;
+              garbled[3].pop_back();
+              instance_noise(names, hz, garbled, "plot");
+          }));
+
+    // spectra that do not cover the band fail
+    check("phase noise: a spectrum from 20 kHz does not cover the band", noise_fails([&] {
+              tuning_excess({{2e4, 1e8}, {volts, volts}}, gain, ring, no_pole, grid, "short");
+          }));
+    check("phase noise: a spectrum to 20 MHz does not cover the band",
+          noise_fails([&] { jitter_s(model::Spectrum{{1e4, 2e7}, {1e-30, 1e-31}}); }));
+    check("phase noise: a step wider than 1/20 decade fails",
+          noise_fails([&] { jitter_s(model::Spectrum{{1e4, 3e7}, {1e-30, 1e-31}}); }));
+    check("phase noise: a nan in a spectrum fails",
+          noise_fails([&] { tuning_excess({{1e3, 1e5, 1e8}, {volts, NAN, volts}}, gain, ring, no_pole, grid, "nan"); }));
+    check("ring: a device spectrum short of the band fails", noise_fails([&] {
+              auto short_points = steady;
+              short_points[3].devices[0].thermal = {{1e5, 1e8}, {thermal, thermal}};
+              ring_excess(constant, short_points, nodes, grid);
+          }));
+    check("ring: bias points with other devices fail", noise_fails([&] {
+              auto other = steady;
+              other[5].devices[0].instance = "xring.xm3";
+              ring_excess(constant, other, nodes, grid);
+          }));
+    check("ring: an ISF with a phase past the cycle fails",
+          noise_fails([&] { ring_excess({{0.0, 1.2}, {s0, s0}}, steady, nodes, grid); }));
+    check("gated: a duty above one fails", noise_fails([&] { gated(pump, 1.5, "pump"); }));
+}
 }  // namespace
 
 int main() {
@@ -411,6 +580,7 @@ int main() {
     divider_range();
     reference_shift();
     step_measures();
+    phase_noise_integration();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }

@@ -60,6 +60,32 @@ struct ImpulseSensitivity {
 ImpulseSensitivity impulse_sensitivity(const Bench& bench, const LockPoint& lock, const std::string& run,
                                        const IsfSettings& settings = {});
 
+// The jitter of the tile clock at a lock point from 10 kHz to 25 MHz, an estimate from .noise runs at the ring's
+// bias points, the regulator and the pump and from the ring's impulse sensitivity, each source seen through the
+// loop model. Percentages are shares of the total jitter power.
+struct JitterEstimate {
+    double jitter_ps = 0.0;
+    double ring_ps = 0.0, regulator_ps = 0.0, pump_ps = 0.0, filter_ps = 0.0, bias_ps = 0.0;
+    double ring_pct = 0.0, regulator_pct = 0.0, pump_pct = 0.0, filter_pct = 0.0, bias_pct = 0.0;
+    double ring_flicker_pct = 0.0;         // the flicker's share of the ring's own jitter power
+    double regulator_extended_pct = 0.0;   // the regulator's jitter power below its run's sweep, which is extended
+
+    // the ring at the lock point from the band's curve, as the regulator run loads it and the supply path takes it
+    double vreg_v = 0.0;
+    double ring_current_a = 0.0;
+    double supply_gain_hz_per_v = 0.0;     // d f_ring / d vreg
+    double load_s = 0.0, load_rest_a = 0.0, load_f = 0.0;
+    double duty = 0.0;                     // the pump's on-time a reference cycle
+
+    double ring_cpu_s = 0.0, regulator_cpu_s = 0.0, pump_cpu_s = 0.0;
+    std::string table;                     // phase_noise.dat
+};
+
+// the noise runs and their integration; writes phase_noise.dat (offset, then L(f) at the tile clock for the total
+// and each source) in bench.folder
+JitterEstimate jitter_estimate(const Bench& bench, const model::Parameters& parameters, const LockPoint& lock,
+                               const RingCurve& band, const ImpulseSensitivity& isf, double on_time_s);
+
 // checks outside CI on the lock point of the committed tt parameter case (make isf-check, make noise-check)
 int isf_check(const Bench& bench);
 int noise_check(const Bench& bench);
