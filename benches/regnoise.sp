@@ -36,7 +36,8 @@ cw_nbias nbias vss 25.1f
 cw_pbias pbias vss 25.1f
 cw_vctrl vctrl vss 25.1f
 
-.noise v(vreg) vsupply dec 20 1e5 1e8 1
+* from 1 khz, so that the model bench can integrate the jitter from 10 khz
+.noise v(vreg) vsupply dec 20 1e3 1e8 1
 
 .control
 set num_threads=1

@@ -68,7 +68,6 @@ struct JitterEstimate {
     double ring_ps = 0.0, regulator_ps = 0.0, pump_ps = 0.0, filter_ps = 0.0, bias_ps = 0.0;
     double ring_pct = 0.0, regulator_pct = 0.0, pump_pct = 0.0, filter_pct = 0.0, bias_pct = 0.0;
     double ring_flicker_pct = 0.0;         // the flicker's share of the ring's own jitter power
-    double regulator_extended_pct = 0.0;   // the regulator's jitter power below its run's sweep, which is extended
 
     // the ring at the lock point from the band's curve, as the regulator run loads it and the supply path takes it
     double vreg_v = 0.0;

@@ -120,31 +120,6 @@ Local local(const RingCurve& band, const std::vector<double>& values, double v, 
     return {y0 * l0 + y1 * l1 + y2 * l2, y0 * d0 + y1 * d1 + y2 * d2};
 }
 
-// The regulator's deck sweeps from 100 kHz, short of the band's 10 kHz. Below its first point the thermal part is
-// held at its first value and the flicker part carried on as 1/f, since the bias filters' poles near 100 kHz leave
-// flat transfers below them. The first decade's slope is no guide, because it is set by those poles. Against the
-// same deck swept from 1 kHz in a scratch run at tt, this reads the 10 kHz density 2 to 3 times low and the jitter
-// 2.4 % low. The share of the regulator's jitter power below the sweep is reported.
-Spectrum extended_below(const Spectrum& spectrum, double low_hz, double slope, const std::string& what) {
-    model::check_spectrum(spectrum, what);
-    const double first = spectrum.hz.front();
-    if (first <= low_hz) return spectrum;
-    Spectrum extended;
-    for (double f : model::log_grid(low_hz, first, model::table_points_per_decade)) {
-        if (f >= first * (1 - 1e-9)) break;
-        extended.hz.push_back(f);
-        extended.density.push_back(spectrum.density.front() * std::pow(f / first, slope));
-    }
-    extended.hz.insert(extended.hz.end(), spectrum.hz.begin(), spectrum.hz.end());
-    extended.density.insert(extended.density.end(), spectrum.density.begin(), spectrum.density.end());
-    return extended;
-}
-
-InstanceNoise extended_below(const InstanceNoise& noise, double low_hz) {
-    return {noise.instance, extended_below(noise.thermal, low_hz, 0.0, noise.instance + " thermal"),
-            extended_below(noise.flicker, low_hz, -1.0, noise.instance + " flicker")};
-}
-
 double power(const Spectrum& excess, double low_hz = model::jitter_low_hz, double high_hz = model::jitter_high_hz) {
     const double jitter = model::jitter_s(excess, low_hz, high_hz);
     return jitter * jitter;
@@ -251,22 +226,19 @@ JitterEstimate jitter_estimate(const Bench& bench, const model::Parameters& para
     const double pole = parameters.regulator_pole_hz;
 
     model::Spectrum ring, regulator, pump, filter, bias;
-    double ring_flicker = 0, regulator_below = 0;
+    double ring_flicker = 0;
     modelled("jitter estimate", [&] {
         const model::Isf shape{isf.phase, isf.shift_s_per_c};
         const model::RingExcess own = model::ring_excess(shape, points, equivalent_nodes, grid);
         ring = model::closed_loop(model::sum({own.thermal, own.flicker}, "ring"), gain);
         ring_flicker = power(model::closed_loop(own.flicker, gain));
 
-        const InstanceNoise regulator_vreg =
-            extended_below(model::group(on_vreg, "xregulator.", "regulator on vreg"), model::jitter_low_hz);
-        const InstanceNoise bias_vreg = extended_below(model::group(on_vreg, "xbias.", "bias on vreg"), model::jitter_low_hz);
+        const InstanceNoise regulator_vreg = model::group(on_vreg, "xregulator.", "regulator on vreg");
+        const InstanceNoise bias_vreg = model::group(on_vreg, "xbias.", "bias on vreg");
         regulator = model::closed_loop(
             model::tuning_excess(model::gated(regulator_vreg, 1.0, "regulator"), supply_gain, f0, model::no_pole, grid,
                                  "regulator on vreg"),
             gain);
-        const double first_hz = on_vreg.front().thermal.hz.front();
-        if (first_hz > model::jitter_low_hz) regulator_below = power(regulator, model::jitter_low_hz, first_hz);
 
         const InstanceNoise pump_vctrl = model::group(on_vctrl, "xpump.", "pump on vctrl");
         const InstanceNoise bias_vctrl = model::group(on_vctrl, "xbias.", "bias on vctrl");
@@ -303,7 +275,6 @@ JitterEstimate jitter_estimate(const Bench& bench, const model::Parameters& para
     estimate.filter_pct = share(filter);
     estimate.bias_pct = share(bias);
     estimate.ring_flicker_pct = ring_flicker / power(ring) * 100;
-    estimate.regulator_extended_pct = regulator_below / power(regulator) * 100;
 
     // L(f) of the tile clock
     estimate.table = bench.folder + "/phase_noise.dat";
@@ -361,8 +332,7 @@ int noise_check(const Bench& bench) {
     std::printf("jitter from 10 kHz to 25 MHz: %.3f ps rms\n", estimate.jitter_ps);
     std::printf("  ring      %.3f ps, %.1f %% of the power (flicker %.1f %% of its own)\n", estimate.ring_ps,
                 estimate.ring_pct, estimate.ring_flicker_pct);
-    std::printf("  regulator %.3f ps, %.1f %% (%.2f %% of its own below its run's sweep)\n", estimate.regulator_ps,
-                estimate.regulator_pct, estimate.regulator_extended_pct);
+    std::printf("  regulator %.3f ps, %.1f %%\n", estimate.regulator_ps, estimate.regulator_pct);
     std::printf("  pump      %.3f ps, %.1f %% (duty %.2f %%)\n", estimate.pump_ps, estimate.pump_pct,
                 estimate.duty * 100);
     std::printf("  filter    %.3f ps, %.1f %%\n", estimate.filter_ps, estimate.filter_pct);
