@@ -16,6 +16,7 @@
 #include "bench/jitter.hpp"
 #include "bench/loop_runs.hpp"
 #include "model/loop.hpp"
+#include "model/parameters.hpp"
 #include "model/spur.hpp"
 
 namespace fs = std::filesystem;
@@ -571,6 +572,38 @@ int model_bench(const Bench& bench) {
     record.figure("spur_nominal_offset_ps", nominal_s * 1e12);
     record.figure("spur_nominal_ripple_uv", ripple_nominal * 1e6);
     record.figure("spur_cpu_s", lap());
+
+    // jitter of a 600 MHz tile clock, an estimate from the ring's impulse sensitivity and the noise runs
+    const ImpulseSensitivity isf = impulse_sensitivity(bench, lock, "isf");
+    double isf_mean = 0.0, isf_square = 0.0;
+    for (double s : isf.shift_s_per_c) {
+        isf_mean += s / isf.shift_s_per_c.size();
+        isf_square += s * s / isf.shift_s_per_c.size();
+    }
+    record.figure("isf_kicks", isf.kicks);
+    record.figure("isf_cycles_per_kick", isf.cycles_per_kick);
+    record.figure("isf_steps_per_cycle", isf.steps_per_cycle);
+    record.figure("isf_simulated_ns", isf.simulated_s * 1e9);
+    record.figure("isf_rms_ps_per_fc", std::sqrt(isf_square) * 1e-3);
+    record.figure("isf_mean_ps_per_fc", isf_mean * 1e-3);
+    record.figure("isf_cpu_s", lap());
+
+    const JitterEstimate jitter =
+        jitter_estimate(bench, model::read_parameters(params), lock, band, isf, on.reset_s());
+    record.figure("jitter_ps", jitter.jitter_ps);
+    record.figure("jitter_ring_ps", jitter.ring_ps);
+    record.figure("jitter_regulator_ps", jitter.regulator_ps);
+    record.figure("jitter_pump_ps", jitter.pump_ps);
+    record.figure("jitter_filter_ps", jitter.filter_ps);
+    record.figure("jitter_bias_ps", jitter.bias_ps);
+    record.figure("jitter_ring_pct", jitter.ring_pct);
+    record.figure("jitter_regulator_pct", jitter.regulator_pct);
+    record.figure("jitter_pump_pct", jitter.pump_pct);
+    record.figure("jitter_filter_pct", jitter.filter_pct);
+    record.figure("jitter_bias_pct", jitter.bias_pct);
+    record.figure("jitter_ring_flicker_pct", jitter.ring_flicker_pct);
+    record.figure("jitter_supply_gain_ghz_per_v", jitter.supply_gain_hz_per_v / 1e9);
+    record.figure("noise_cpu_s", lap());
 
     record.figure("cpu_s", bench.cpu_seconds());
     return 0;
