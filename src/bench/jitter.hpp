@@ -32,6 +32,7 @@ struct IsfSettings {
     int node = 0;           // ring node kicked, b0 to b5
     double charge_c = 0.0;  // 0 takes the run's default
     int kicks = 0;          // 0 takes the run's default
+    double offset_cycles = 0.0;  // every kick later by this share of a cycle, to follow another node's place
 };
 
 // The ring's impulse sensitivity at one node from one transient with small charge kicks. Phases are fractions of
@@ -48,6 +49,9 @@ struct ImpulseSensitivity {
     // ring nodes and vreg at evenly spread phases of one quiet cycle, for the noise runs
     std::vector<double> bias_phase;
     std::vector<NodeVoltages> bias_volts;
+
+    // each node's rising crossing after b0's over the last quiet cycle, as a share of the cycle
+    std::array<double, ring_nodes> place{};
 
     // the run's length as kicks x cycles a kick x steps a cycle, and its price
     int kicks = 0;

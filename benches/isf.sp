@@ -1,0 +1,80 @@
+isf bench: regulator, ring, band banks and divider load at the lock point, with charge kicks into one ring node
+*@setup
+
+* 200 steps a cycle of the lock point's ring
+.param tmax = {1 / (200 * fring)}
+
+* supplies
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* enable, control voltage and band bits through 1 kohm
+.func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
+venable ens 0 {vdd}
+ren ens en 1k
+vcontrol vctrls 0 {vctrl}
+rcontrol vctrls vctrl 1k
+vband2 band2s 0 {vdd * bit(band, 2)}
+vband1 band1s 0 {vdd * bit(band, 1)}
+vband0 band0s 0 {vdd * bit(band, 0)}
+rband2 band2s band2 1k
+rband1 band1s band1 1k
+rband0 band0s band0 1k
+
+* oscillator
+xbias vdd vss en nbias pbias bias
+xregulator vdd vss en vctrl pbias vreg regulator
+xring vreg vss b0 b1 b2 b3 b4 b5 clk clkb ring
+xbank0 vreg vss b0 band2 band1 band0 bands
+xbank1 vreg vss b1 band2 band1 band0 bands
+xbank2 vreg vss b2 band2 band1 band0 bands
+xbank3 vreg vss b3 band2 band1 band0 bands
+xbank4 vreg vss b4 band2 band1 band0 bands
+xbank5 vreg vss b5 band2 band1 band0 bands
+
+* ring load
+xdiv vdd vss clk clkb ip in qp qn nbias cml_div2
+xci vdd vss ip in ci nbias cml2cmos
+xcq vdd vss qp qn cq nbias cml2cmos
+
+* wire load between blocks
+cw_b0 b0 vss 1.3f
+cw_b1 b1 vss 1.3f
+cw_b2 b2 vss 1.3f
+cw_b3 b3 vss 1.3f
+cw_b4 b4 vss 1.3f
+cw_b5 b5 vss 1.3f
+cw_clk clk vss 5.0f
+cw_clkb clkb vss 5.0f
+cw_ip ip vss 5.0f
+cw_in in vss 5.0f
+cw_qp qp vss 5.0f
+cw_qn qn vss 5.0f
+cw_ci ci vss 25.1f
+cw_cq cq vss 25.1f
+cw_nbias nbias vss 25.1f
+cw_pbias pbias vss 25.1f
+cw_vctrl vctrl vss 25.1f
+cw_band2 band2 vss 25.1f
+cw_band1 band1 vss 25.1f
+cw_band0 band0 vss 25.1f
+
+* kicks.sp in the run folder holds the kick source, a current pulse into one ring node for each kick
+.include kicks.sp
+
+* the operating point sets vreg and vfix, and the ring is kicked from it
+.ic v(vctrl)={vctrl} v(b0)=0 v(b1)={0.5 * vdd}
+
+* the header sets no integration method; trapezoidal keeps the ring's amplitude, where gear would damp it
+.options method=trap
+.save v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(vreg)
+.tran {tmax} {tstop} 0 {tmax}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata isf.dat v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(vreg)
+.endc
+.end
