@@ -127,6 +127,17 @@ double mean_of(const std::vector<double>& values) {
     return std::accumulate(values.begin(), values.end(), 0.0) / double(values.size());
 }
 
+// mean of f^p over the cycle, by the trapezoid rule on phases sorted within [0, 1) and joined across the wrap
+double over_cycle(const std::vector<double>& phase, const std::vector<double>& f, int power) {
+    double sum = 0;
+    for (std::size_t k = 0; k < phase.size(); ++k) {
+        const std::size_t next = (k + 1) % phase.size();
+        const double span = phase[next] - phase[k] + (next == 0 ? 1.0 : 0.0);
+        sum += 0.5 * span * (std::pow(f[k], power) + std::pow(f[next], power));
+    }
+    return sum;
+}
+
 struct QuietRing {
     double vreg_v = 0.0;
     double spread_v = 0.0;
@@ -367,8 +378,8 @@ int isf_check(const Bench& bench) {
     const ImpulseSensitivity base = impulse_sensitivity(bench, lock, "isf_b0");
     std::printf("isf_b0: %d kicks, %d cycles a kick, %d steps a cycle, %.1f ns simulated, %.1f CPU s\n", base.kicks,
                 base.cycles_per_kick, base.steps_per_cycle, base.simulated_s * 1e9, base.cpu_s);
-    std::printf("isf_b0: rms %.4g s/C, mean %.4g s/C\n", root_mean_square(base.shift_s_per_c),
-                mean_of(base.shift_s_per_c));
+    std::printf("isf_b0: rms %.4g s/C, mean %.4g s/C over the cycle\n",
+                std::sqrt(over_cycle(base.phase, base.shift_s_per_c, 2)), over_cycle(base.phase, base.shift_s_per_c, 1));
     for (std::size_t k = 0; k < base.phase.size(); ++k)
         std::printf("isf_b0: phase %.4f shift %.4g s/C\n", base.phase[k], base.shift_s_per_c[k]);
     if (bench.corner != "tt") {
@@ -412,8 +423,11 @@ int isf_check(const Bench& bench) {
     std::printf("b2 against b0 moved by b2's place (%.4f of a cycle): rms ratio %.4f, rms difference %.1f %% of b0's "
                 "rms (each within %.0f %%): %s\n", base.place[2], rms_ratio, 100 * relative, 100 * node_tolerance,
                 node_met ? "met" : "NOT MET");
-    std::printf("isf check: %s\n", passed ? "passed" : "FAILED");
-    return passed ? 0 : 1;
+
+    // make isf-check fails on an error line, not on the exit status
+    if (!passed) throw MeasureError("the impulse sensitivity check failed, see the lines above");
+    std::printf("isf check: passed\n");
+    return 0;
 }
 
 }  // namespace lentick
