@@ -16,23 +16,22 @@ constexpr int default_kicks = 20;
 // Each shift is read on `window_edges` edges of every node and direction before the kick and on as many after it,
 // once `settle_edges` have passed. The ring's own phase settles within two cycles of a kick, but the regulator then
 // rings at about 90 MHz and moves the phase for longer, whether the kick's charge returns through ground or vreg.
-// Scratch runs with kicks 30 cycles apart put the shift read after 16 edges within 4 % rms of the one read after 26
-// at tt (Impulse sensitivity of the ring, "Settling").
+// Scratch runs with kicks 30 cycles apart put the shift read after 16 edges within 4 % rms of the one read after 24
+// to 26 at tt (Impulse sensitivity of the ring, "Settling").
 constexpr int settle_edges = 16;
 constexpr int window_edges = 4;
 constexpr int cycles_per_kick = settle_edges + window_edges;
 
 // The regulator's start rings as well. On the same windows the kickless ring shows an apparent shift under 50 fs,
-// a tenth of the shifts' rms, after 48 cycles at tt, slow and fast.
+// a tenth of the shifts' rms, after 48 cycles at tt and slow.
 constexpr int quiet_cycles = 48;
 constexpr int settle_check_cycles = 16;
 constexpr double settle_check_v = 1e-3;
 
-// b0 carries about 200 fF (the next stage's gates, its own drains, the band bank, the cross-coupled pair, the
-// buffer and the wiring). The ring draws 2.0 pC a cycle from vreg at the tt lock point, 274 fF a node at 1.22 V with
-// the buffers and crowbar current counted, so a node's swing is about 270 fC. 2 fC, under 1 % of it, keeps the
-// shift linear within 2 % (isf-check doubles it) and still moves the edges by about 0.5 ps rms, a hundred times the
-// scatter of an edge about its line at 200 steps a cycle (5 fs at tt).
+// The ring draws 2.0 pC a cycle from vreg at the tt lock point, 335 fC a node with the buffers and crowbar current
+// counted, and b0's own devices and wiring come to about 200 fF, a swing of about 250 fC at 1.22 V. 2 fC, under 1 %
+// of it, keeps the shift linear within 2 % (isf-check doubles it) and still moves the edges by about 0.5 ps rms, a
+// hundred times the scatter of an edge about its line at 200 steps a cycle (5 fs at tt).
 constexpr double default_charge_c = 2e-15;
 constexpr double kick_width_cycles = 0.01;
 
@@ -179,18 +178,17 @@ void write_kicks(const std::string& folder, const std::string& node, const std::
     std::ofstream out(folder + "/kicks.sp");
     out << "* " << centres.size() << " triangles of " << charge_c << " C into " << node << ", " << width_s
         << " s wide\n";
-    if (centres.empty()) {
-        out << "ikick 0 " << node << " 0\n";
-        return;
+    if (centres.empty()) out << "ikick 0 " << node << " 0\n";
+    else {
+        out << "ikick 0 " << node << " pwl(0 0";
+        char point[160];
+        for (double centre : centres) {
+            std::snprintf(point, sizeof point, "\n+ %.9e 0 %.9e %.6e %.9e 0", centre - width_s / 2, centre, peak,
+                          centre + width_s / 2);
+            out << point;
+        }
+        out << ")\n";
     }
-    out << "ikick 0 " << node << " pwl(0 0";
-    char point[160];
-    for (double centre : centres) {
-        std::snprintf(point, sizeof point, "\n+ %.9e 0 %.9e %.6e %.9e 0", centre - width_s / 2, centre, peak,
-                      centre + width_s / 2);
-        out << point;
-    }
-    out << ")\n";
     if (!out) throw MeasureError("cannot write " + folder + "/kicks.sp");
 }
 
