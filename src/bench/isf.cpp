@@ -366,6 +366,8 @@ ImpulseSensitivity impulse_sensitivity(const Bench& bench, const LockPoint& lock
         result.phase.push_back(reading.phase);
         result.shift_s_per_c.push_back(reading.shift_s / result.charge_c);
     }
+    result.rms_s_per_c = std::sqrt(over_cycle(result.phase, result.shift_s_per_c, 2));
+    result.mean_s_per_c = over_cycle(result.phase, result.shift_s_per_c, 1);
     return result;
 }
 

@@ -45,6 +45,7 @@ struct ImpulseSensitivity {
     double charge_c = 0.0;
     std::vector<double> phase;
     std::vector<double> shift_s_per_c;
+    double rms_s_per_c = 0.0, mean_s_per_c = 0.0;  // over the cycle, by the trapezoid rule
 
     // ring nodes and vreg at evenly spread phases of one quiet cycle, for the noise runs
     std::vector<double> bias_phase;

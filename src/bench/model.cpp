@@ -575,17 +575,12 @@ int model_bench(const Bench& bench) {
 
     // jitter of a 600 MHz tile clock, an estimate from the ring's impulse sensitivity and the noise runs
     const ImpulseSensitivity isf = impulse_sensitivity(bench, lock, "isf");
-    double isf_mean = 0.0, isf_square = 0.0;
-    for (double s : isf.shift_s_per_c) {
-        isf_mean += s / isf.shift_s_per_c.size();
-        isf_square += s * s / isf.shift_s_per_c.size();
-    }
     record.figure("isf_kicks", isf.kicks);
     record.figure("isf_cycles_per_kick", isf.cycles_per_kick);
     record.figure("isf_steps_per_cycle", isf.steps_per_cycle);
     record.figure("isf_simulated_ns", isf.simulated_s * 1e9);
-    record.figure("isf_rms_ps_per_fc", std::sqrt(isf_square) * 1e-3);
-    record.figure("isf_mean_ps_per_fc", isf_mean * 1e-3);
+    record.figure("isf_rms_ps_per_fc", isf.rms_s_per_c * 1e-3);
+    record.figure("isf_mean_ps_per_fc", isf.mean_s_per_c * 1e-3);
     record.figure("isf_cpu_s", lap());
 
     const JitterEstimate jitter =
