@@ -69,6 +69,10 @@ down, each settled to 100 ppm with the tile clock ungated, ``range_settle_us`` f
 the search, and ``cml_excursions``, the moments at which the ring leaves the divider's range over cold start, the
 table, searches, hops and steps. A run that does not settle within its cycle limit prints no figure and fails.
 
+``lock-point PARAMS`` cold-starts the logic to N = 12 and prints the band, the pump code and the ``vctrl`` at which
+that band runs at 1200 MHz, with the band's gain and the pump current there, for the model bench's jitter and spur
+runs.
+
 ``logic CASES OUT`` runs the logic bench's self-checking cases on ``tests/cases/model/tt.params``, on the two
 cases that ``derive`` writes from it, with every band scaled so that 1200 MHz, and then 600 MHz, is out of reach,
 and on the two temperature cases below. It prints ``failures`` and ``unreachable_flagged`` and lists every case
@@ -100,5 +104,7 @@ divider excursions.
 Not modelled
 ------------
 
-Jitter and the reference spur are not modelled yet. In the temperature cases the pump, filter, regulator, divider
+The event-driven model carries no noise. The jitter and the reference spur are estimated by the model bench from its
+own noise and impulse sensitivity runs through the loop's small-signal transfer (``doc/phase_noise.rst``). In the
+temperature cases the pump, filter, regulator, divider
 and detector keep the calibration temperature's values.

@@ -1,0 +1,91 @@
+Jitter and reference spur
+=========================
+
+The tile clock's jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the model bench combines the ring's impulse sensitivity function (ISF), measured by charge kicks in
+one transient, with ``.noise`` runs of every noise source at the lock point and the loop model's transfer. Every
+figure on this page comes from the schematic with estimated wire loads and the drawn divider and converters
+simulated from their extracted layout, through the loop model.
+
+Lock point
+----------
+
+The jitter row is defined at 600 MHz out, which only N = 12 gives, so every corner is judged at the lock point of a
+1200 MHz ring. The model bench gets that point without calibration runs of its own. Once the model has run on the
+bench's measurements, ``lentick-model lock-point`` cold-starts the Verilated logic to N = 12 and prints the band and
+pump code that the search and trim choose, with the ``vctrl`` at which that band's measured curve runs at 1200 MHz.
+The pump's up and down currents and the PFD's reset pulse are then measured again at that code and ``vctrl``
+(``pump_lock`` and ``pfd_lock``), and the ring's load, supply current and supply gain d f / d ``vreg`` are read off
+the band's measured curve.
+
+Sources
+-------
+
+Each source is written as a one-sided density S_x(f) of the excess time of the ring's edges, which the tile clock's
+edges carry unchanged. The jitter is the square root of its integral from 10 kHz to 25 MHz, and L(f) at 600 MHz is
+10 log10((2 pi 600 MHz)^2 S_x / 2). Every spectrum is integrated on its own points, as a power law between them,
+and a step wider than 1/20 decade or a spectrum that does not cover the band fails the bench.
+
+=============  ================================================  ================================================
+Source         Run                                               Path to the output
+=============  ================================================  ================================================
+ring           ``benches/ringnoise.sp``: ring and band banks      ISF of one node, thermal part by its rms and
+               with ``b0`` to ``b5`` and ``vreg`` held at 12      flicker by its mean with each device's own
+               bias points of a quiet cycle of the ISF run,       modulation over the cycle, six equivalent nodes,
+               current into the kicked node's source              then 1 / (1 + G)
+regulator      ``benches/regnoise.sp``: bias and regulator with   supply gain of the ring, then 1 / (1 + G)
+               the ring as its mean load, ``vctrl`` through the
+               filter
+pump           ``benches/pumpnoise.sp``: bias and pump with up    white part times the duty, flicker times its
+               and down both on at the lock code, into the        square, then the ring gain behind the regulator's
+               filter and the regulator                           pole and 1 / (1 + G)
+filter         the filter resistor in the same run                ring gain, regulator pole, 1 / (1 + G)
+bias           the bias block's devices in both runs              as the run it appears in, added as powers
+=============  ================================================  ================================================
+
+G is the loop model's open-loop gain at the lock point (``model/loop.hpp`` with the corner's filter, regulator pole,
+divider latency, the band's gain and the pump current at the lock code). The duty is the PFD's reset pulse at the
+lock code over the reference period. Not counted are the reference's own jitter and the jitter that the PFD, the
+dividers and the output buffer add to their own edges. The bias reaches ``vreg`` and the pump through the same
+devices, and the two paths are added as powers, so their correlation is not counted.
+
+The equations are in ``model/phase_noise.hpp``. For the ring, with s(tau) the ISF in s/C and S_w, S_fl the white and
+flicker current densities into the node at phase tau,
+
+    S_x,thermal = 6 (1/T) integral s^2 S_w / 2 dtau / (2 pi^2 f^2),
+    S_x,flicker = 6 sum over devices [ (1/T) integral s sqrt(S_fl) dtau ]^2 / (2 pi f)^2.
+
+Impulse sensitivity
+-------------------
+
+One transient of the bias, regulator, ring, band banks and the extracted divider and converters at the lock point
+(``benches/isf.sp``, trapezoidal integration at 200 steps a ring cycle) puts 20 kicks of 2 fC into ``b0`` at phases
+spread over the cycle, and reads each kick's shift from the edges of all six nodes before and after it. The ring
+settles within two cycles of a kick, but the regulator rings at about 90 MHz for some 20 cycles, so the kicks are 20
+cycles apart and the run is 20 kicks x 20 cycles x 200 steps, 415 ns with its 48 quiet cycles and a 40 ns run that
+sets the kicks on the measured period. That is four times the 100 ns aimed at, at about 130 CPU s a corner against
+60 s. The run's settling, its linearity in the charge (a doubled kick doubles the shift within 3 %) and the same
+function on ``b2`` shifted by its place in the ring are in ``doc/notes/isf-linearity.rst`` (``make isf-check`` at tt,
+outside CI because it costs three runs).
+
+Reference spur
+--------------
+
+A static phase offset leaves a charge on the filter each reference cycle and a ripple on ``vctrl``, which
+frequency-modulates the ring. The model bench runs the PFD, pump, filter and regulator at the lock code for three
+reference cycles (``benches/model_spur.sp``, the ring as its mean load) with the feedback edge 100 ps behind the
+reference, 100 ps ahead of it, and at the pump's own offset, t_on (I_down - I_up) / I, from its currents and reset
+pulse at the lock code. The first harmonic of ``vctrl`` over the last two cycles, with the ramp of the net charge
+taken out, goes through the regulator's pole and the band's gain to a peak deviation of the ring, which the
+divide-by-2 halves. Each sideband of narrowband FM stands at beta / 2. The row's figure, ``spur_dbc``, is the worse of
+the two 100 ps runs, the largest static offset that ``phase_error_pump`` allows, so it is a bound. The spur at the
+pump's own offset is printed beside it as ``spur_nominal_dbc``.
+
+Results
+-------
+
+RESULTS
+
+.. image:: phase_noise.png
+
+The plot is drawn by ``gnuplot -e "run='FOLDER'" doc/phase_noise.gp`` from PLOTRUN.
