@@ -1,19 +1,18 @@
 CPU tally of CI
 ===============
 
-The figures below come from one ``bash .ci/run`` of revision f3ae976 (the fitted wire loads, the wider ring, the pump
-bench's tolerance and the lock bench's measured pump current) in a clean clone beside the project with an empty HOME
-(2026-12-25, 03:59 to 04:33 UTC), with the end of a ``make lock-full`` run at tt beside it on one core for its
-first minute. CI passed with SIGNOFF OPEN for both configurations and every fault caught, in 2017 s of wall time on 8
-cores, with 10,078 s of user time and 232 s of system time, 10,309 CPU seconds in all. That is 3 % over the 10,000
-allowed.
+The figures below come from one ``bash .ci/run`` of revision ac5d624 (the jitter and reference spur in the model
+bench) in a clean clone beside the project with an empty HOME (2026-12-25, 06:55 to 07:30 UTC). CI passed with SIGNOFF
+OPEN for both configurations and every fault caught, in 2046 s of wall time on 8 cores, with 9,168 s of user time
+and 216 s of system time, 9,383 CPU seconds in all, under the 10,000 aimed at.
 
 The machine's speed moves through the day, so one fixed deck is timed beside every CI run: the divider bench's
-ratio-6 run at 660 MHz at tt, alone. Right after this run it took 13.3 s of user time, against 17.6 s after the CI
-run of 5c2dd0d and 14.2 s before that of 7f42313. The deck is not quite the same one, since the TSPC divider now
-carries the fitted wire loads, so the comparison only shows that this run came at a quick hour. The earlier runs
-were of revision 5c2dd0d (2026-12-24, 06:50 to 07:27 UTC, 11,664 CPU s) and ed45f2c (2026-12-24 from 18:48 UTC,
-12,531 CPU s).
+ratio-6 run at 660 MHz at tt, alone. Right after this run it took 10.6 s of user time, against 13.3 s after the CI
+run of f3ae976 (10,309 CPU s, 03:59 to 04:33 UTC) and 17.6 s after that of 5c2dd0d. This run therefore came at a
+quicker hour than the last one, by about a fifth, and the same work at the hour of f3ae976 would have taken about
+11,700 CPU s. Every bench that did not change took 15 to 25 % less than in the run of f3ae976. The earlier runs were
+of revision 5c2dd0d (2026-12-24, 06:50 to 07:27 UTC, 11,664 CPU s) and ed45f2c (2026-12-24 from 18:48 UTC, 12,531
+CPU s).
 
 Benches
 -------
@@ -23,34 +22,51 @@ Each bench prints the processor time of its ngspice runs as ``cpu_s``. The prese
 =========================== ======= ======= ======= ===================================================
 bench                       tt      slow    fast    budget
 =========================== ======= ======= ======= ===================================================
-lock                        533     528     626     20 minutes a corner
-agree                       465     400     476     20 minutes a corner aimed at, 30 allowed
-ratio                       256     271     293     the bench's minutes in signoff/lentick.toml
-model                       345     321     351     20 minutes
-ripple                      155     138     188     the bench's minutes in signoff/lentick.toml
-vco                         274     299     379     the bench's minutes in signoff/lentick.toml
-divider                     193     187     207     the bench's minutes in signoff/lentick.toml
-drift                       246     235     244     the bench's minutes in signoff/lentick.toml
-cml (loop configuration)    185     170     167     25 minutes
-cml (divider configuration) 85      71      77      25 minutes
-pump                        295                     20 samples at tt only, the sum of their ``cpu_s``
+lock                        439     421     499     20 minutes a corner
+agree                       378     333     356     20 minutes a corner aimed at, 30 allowed
+ratio                       201     193     219     the bench's minutes in signoff/lentick.toml
+model                       429     430     454     20 minutes
+ripple                      122     109     152     the bench's minutes in signoff/lentick.toml
+vco                         213     239     321     the bench's minutes in signoff/lentick.toml
+divider                     152     136     154     the bench's minutes in signoff/lentick.toml
+drift                       189     178     196     the bench's minutes in signoff/lentick.toml
+cml (loop configuration)    139     133     128     25 minutes
+cml (divider configuration) 81      76      89      25 minutes
+pump                        241                     20 samples at tt only, the sum of their ``cpu_s``
 =========================== ======= ======= ======= ===================================================
 
-All figures are CPU seconds. The benches add up to 8,658 s. The faults' benches add up to 1,436 s: the
-pump-reference fault reruns the model bench at every corner (930 s) and the ratio-bit fault the divider bench
-(506 s). The rest, about 215 s, is the build, the layout, DRC, LVS and extraction, the preset and logic benches,
-and the logic fault.
+All figures are CPU seconds. The benches add up to 7,400 s. The faults' benches add up to 1,787 s: the
+pump-reference fault reruns the model bench at every corner (1,289 s) and the ratio-bit fault the divider bench
+(498 s). The rest, about 196 s, is the build, the layout, DRC, LVS and extraction, the preset and logic benches, and
+the logic fault.
 
-The new runs of this revision and their cost: the pump bench's tighter tolerance (``reltol=1e-4``) takes its 20
-samples from about 205 to 295 s at tt, the only corner it runs; the lock bench's DC sweep of the pump at its code
-costs about 2 s at each corner; the shunt on the whole loop's operating-point solve changes no run's length. No
-fault reruns the pump or lock bench. The wider ring and the heavier wire loads slow every run that holds them,
-which this run's quick hour hides: the lock and agree benches took 3,028 s against 3,670 s in the run of 5c2dd0d.
+New runs of the jitter work
+---------------------------
+
+The jitter and the spur added these runs to the model bench, in CPU seconds of this CI run. The pump-reference fault
+reruns every one of them at each corner; its column is the sum over its three corners.
+
+=========================================================== ======= ======= ======= ===========
+run                                                         tt      slow    fast    fault
+=========================================================== ======= ======= ======= ===========
+pfd and pump at the lock code (``pfd_lock``, ``pump_lock``) 7.7     6.7     6.9     20.5
+spur runs, three reference cycles each, three offsets       20.8    21.4    25.0    63.9
+impulse sensitivity run, 20 x 20 x 200 steps, 415 ns        119.9   122.1   118.6   347.6
+noise runs (ring at 12 bias points, regulator, pump)        2.4     2.5     2.9     8.0
+all                                                         150.8   152.7   153.4   440.0
+=========================================================== ======= ======= ======= ===========
+
+Together they cost 897 CPU s of this run, of which the impulse sensitivity run is 708 s. That run was aimed at
+under 100 ns and 60 CPU s a corner and takes 415 ns and about 120 s, because the regulator rings for some 20 ring
+cycles after every kick and each kick's shift can only be read after it (``doc/notes/isf-linearity.rst``). The
+regulator's noise run in the agree bench now sweeps from 1 kHz instead of 100 kHz, at no measurable cost, and its
+figure is unchanged (52.10 uV at tt). ``make isf-check`` (three ISF runs at tt, about 400 CPU s) and ``make
+noise-check`` run outside CI.
 
 Where the time goes
 -------------------
 
-The figures in this section and the next are from the run of 5c2dd0d. The whole transistor loop (about 900 MOSFETs,
+The figures in this section and the next are from the run of 5c2dd0d, before the jitter work. The whole transistor loop (about 900 MOSFETs,
 350 of them in the TSPC divider) costs 0.8 to 1.2 CPU s for each nanosecond at 50 steps a ring cycle, depending on
 the hour (the agree bench's step run of 296 ns took 348 s at tt in that run and 260 s for the same span in the run
 of 7f42313), so the lock and agree benches' transistor runs are the largest single item, about 2,300 s of the two

@@ -647,7 +647,7 @@ written into the ring and band bank of a copy and the ``vco`` bench run at slow.
      - 10,000 CPU s stays the aim, every new run states its cost, and no work item is held open for the figure
        alone. The noise runs are priced before they go in.
      - ``doc/cpu_tally.rst``, with the hour of each run and the cost of each new run at every corner and under the
-       model-row fault (CI of CIREV). The impulse sensitivity run misses its aim of 60 CPU s a corner by about a
+       model-row fault (CI of ac5d624). The impulse sensitivity run misses its aim of 60 CPU s a corner by about a
        factor of two, for the reason given in ``doc/phase_noise.rst``. The TSPC divider's ratio register, named as
        the lever left, was not changed.
    * - Y2
@@ -657,7 +657,7 @@ written into the ring and band bank of a copy and the ``vco`` bench run at slow.
      - The ring is mended under the fitted rule to keep 1320 MHz at slow within 14 mW (own row
        ``ring_high_margin``).
      - The ``vco`` bench at every corner under the fitted rule: 1729.6, 1390.5 and 2105.4 MHz at tt, slow and fast
-       in the CI of f3ae976 and VCOCI in the CI of CIREV, with ``power`` at 13.28 mW at tt (W1, X2).
+       in the CI of f3ae976 and the same figures in the CI of ac5d624, with ``power`` at 13.28 mW at tt (W1, X2).
 
 Review of the jitter work after the fifth landing
 -------------------------------------------------
@@ -678,7 +678,7 @@ The jitter work item was read against the locked limits and the tally before it 
        and a jitter figure printed outside the model bench would be read by no row.
      - high
      - Both benches stay, and the jitter and the spur are printed by the model bench.
-     - CI of CIREV: ``jitter`` and ``reference_spur`` read ``model.jitter_ps`` and ``model.spur_dbc`` at tt, slow
+     - CI of ac5d624: ``jitter`` and ``reference_spur`` read ``model.jitter_ps`` and ``model.spur_dbc`` at tt, slow
        and fast (``doc/phase_noise.rst``). The lock and agree benches are unchanged.
    * - Z2
      - A merge saves at most about 1,100 s, and an ISF run of 50 kicks four cycles apart after 30 ns of settling
@@ -686,22 +686,23 @@ The jitter work item was read against the locked limits and the tally before it 
      - high
      - The ISF run's length is priced as kicks x cycles x steps, aimed under 100 ns and 60 CPU s a corner, and its
        cost under the fault goes into the tally.
-     - The run is 20 kicks x 20 cycles x 200 steps, 415 ns, at ISFCPU CPU s at tt, slow and fast in the CI of
-       CIREV, and six times that with the pump-reference fault (``doc/cpu_tally.rst``). It misses both aims because
+     - The run is 20 kicks x 20 cycles x 200 steps, 415 ns, at 120, 122 and 119 CPU s at tt, slow and fast in the CI of
+       ac5d624, and again at every corner under the pump-reference fault (114 to 119 s, ``doc/cpu_tally.rst``). It
+       misses both aims because
        the regulator rings for some 20 cycles after each kick (``doc/notes/isf-linearity.rst``).
    * - Z3
      - A 500 ps step in a run that also judges hold raises the quiet-phase detector, and a step under about 145 ps
        fails the hold run's charge check at slow.
      - medium
      - No merged run; the hold run keeps its 200 ps move and the agree run its 500 ps step.
-     - The lock and agree benches, unchanged, in the CI of CIREV.
+     - The lock and agree benches, unchanged, in the CI of ac5d624.
    * - Z4
      - The spur from the pump bench's worst mismatch sample needs a result from another bench, which knows no lock
        point and no ring gain.
      - medium
      - The model bench computes the spur from its own pump run at the lock code and the ring gain at its lock point,
        bounded at the 100 ps that ``phase_error_pump`` allows, with the spur at the pump's own offset beside it.
-     - The model bench at every corner (``spur_dbc`` and ``spur_nominal_dbc``, CI of CIREV).
+     - The model bench at every corner (``spur_dbc`` and ``spur_nominal_dbc``, CI of ac5d624).
    * - Z5
      - A pending line for the stretch row ``reference_spur`` would be a line under which nothing fails.
      - low

@@ -84,8 +84,41 @@ pump's own offset is printed beside it as ``spur_nominal_dbc``.
 Results
 -------
 
-RESULTS
+The figures below are from the model bench in one ``bash .ci/run`` of revision ac5d624 in a clean clone beside the
+project (2026-12-25, 06:55 to 07:30 UTC), schematic with the extracted divider and converters, through the loop
+model. The jitter figures are estimates. Each source's jitter is its own integral over the band, and its share is
+its part of the total jitter power.
+
+=====================================  ===============  ===============  ===============
+Figure                                 tt               slow             fast
+=====================================  ===============  ===============  ===============
+lock point: band, code, ``vctrl``      1, 24, 1.056 V   0, 29, 1.054 V   2, 19, 1.012 V
+PFD reset pulse at the lock code       607 ps           865 ps           436 ps
+ring gain, supply gain                 0.95, 1.91 GHz/V 0.79, 1.60 GHz/V 1.08, 2.18 GHz/V
+ISF rms, mean (ps/fC)                  0.246, -0.044    0.282, -0.022    0.236, -0.018
+``jitter_ps`` (limit 12 ps rms)        4.21             4.81             3.83
+ring                                   0.77 (3.4 %)     0.95 (3.9 %)     0.75 (3.9 %)
+regulator                              2.68 (40.6 %)    2.86 (35.4 %)    2.64 (47.6 %)
+pump                                   2.60 (37.9 %)    3.36 (48.8 %)    1.86 (23.7 %)
+filter resistor                        1.18 (7.9 %)     1.25 (6.7 %)     1.12 (8.6 %)
+bias                                   1.35 (10.3 %)    1.09 (5.2 %)     1.54 (16.3 %)
+flicker's share of the ring's own      32.2 %           27.8 %           34.8 %
+``spur_dbc``, bound at 100 ps          -39.2 dBc        -42.6 dBc        -38.8 dBc
+ripple at 50 MHz, worse of the two     2.42 mV (early)  2.06 mV (early)  2.20 mV (early)
+pump's own offset                      9.3 ps           7.1 ps           8.7 ps
+``spur_nominal_dbc``                   -57.3 dBc        -69.9 dBc        -59.1 dBc
+=====================================  ===============  ===============  ===============
+
+The worst corner is slow, with 4.81 ps against 12 ps. There the pump's share is the largest, with the longest reset
+pulse (865 ps, a duty of 4.3 %). The regulator and the pump set the jitter at every corner, and the ring's own
+devices give under 1 ps. At slow the bias block's flicker is the largest source below about 200 kHz. The spur's bound
+is met at every corner. A feedback edge 100 ps early gave a larger ripple than one 100 ps late at every corner. The
+cause was not examined, and the worse of the two is the row's figure.
+
+Under the pump-reference fault, which halves the pump current, the same bench in that CI run gave 6.15, 5.83 and 5.79
+ps at tt, slow and fast.
 
 .. image:: phase_noise.png
 
-The plot is drawn by ``gnuplot -e "run='FOLDER'" doc/phase_noise.gp`` from PLOTRUN.
+The plot is the slow corner of that run, drawn by ``gnuplot -e "run='build/signoff/lentick/spec/model/slow'"
+doc/phase_noise.gp`` in the CI clone.

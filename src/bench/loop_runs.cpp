@@ -232,6 +232,14 @@ std::vector<PumpRow> pump_sweep(const Bench& bench, int code, double vmid, doubl
     return rows;
 }
 
+std::string read_log(const std::string& folder) {
+    std::ifstream in(fs::path(folder) / "run.log");
+    if (!in) throw MeasureError("cannot read the log in " + folder);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
 PfdPulses pfd_pulses(const Bench& bench, int code, double vctrl, const std::string& run) {
     const Table table = bench.waveforms(bench.simulate("model_pfd", run, {{"icp", code}, {"vmid", vctrl}}), "pfd.dat");
     const double second_edge = pfd_reference_s + period_s / 2;

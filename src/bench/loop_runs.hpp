@@ -240,6 +240,9 @@ struct PfdPulses {
     double up_s = 0.0, down_s = 0.0;
     double reset_s() const { return 0.5 * (up_s + down_s); }
 };
+// the ngspice log of a run folder, whole
+std::string read_log(const std::string& folder);
+
 PfdPulses pfd_pulses(const Bench& bench, int code, double vctrl, const std::string& run = "pfd");
 
 // regulator from vctrl to vreg, loaded by the band's ring current

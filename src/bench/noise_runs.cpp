@@ -44,14 +44,6 @@ auto modelled(const std::string& what, Step step) -> decltype(step()) {
     }
 }
 
-std::string read_log(const std::string& folder) {
-    std::ifstream in(fs::path(folder) / "run.log");
-    if (!in) throw MeasureError("cannot read the log in " + folder);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 // the log of a noise run: the sparse solver alone, since KLU breaks .noise
 std::string noise_log(const std::string& folder, int solves) {
     const std::string log = read_log(folder);

@@ -20,14 +20,6 @@ constexpr double reported_hz[] = {1e6, 10e6, 25e6};
 constexpr double vreg_tolerance_v = 3e-3;
 constexpr double load_tolerance = 0.03;
 
-std::string read_log(const std::string& folder) {
-    std::ifstream in(fs::path(folder) / "run.log");
-    if (!in) throw MeasureError("cannot read the log in " + folder);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 // a value that the deck prints as "name = value"
 double printed(const std::string& log, const std::string& name) {
     std::smatch found;

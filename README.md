@@ -23,10 +23,10 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 
 Every figure below is from the schematic with estimated wire loads, with `cml_div2` and `cml2cmos` simulated from
 their extracted layout, or from the loop model on block measurements of those netlists, and each names its run.
-Unless a line says otherwise they come from one `bash .ci/run` of revision f3ae976 in a clean clone beside the
-project with an empty HOME (2026-12-25, 2017 s of wall time on 8 cores, 10,309 CPU s, over the 10,000 allowed),
-which ended in SIGNOFF OPEN for both configurations with the four planted faults caught. The CPU time of every bench and fault is in
-`doc/cpu_tally.rst`.
+Unless a line says otherwise they come from one `bash .ci/run` of revision ac5d624 in a clean clone beside the
+project with an empty HOME (2026-12-25, 2046 s of wall time on 8 cores, 9,383 CPU s at a quick hour of the machine),
+which ended in SIGNOFF OPEN for both configurations with the four planted faults caught. The CPU time of every bench
+and fault is in `doc/cpu_tally.rst`. The jitter and the spur are estimates of the model bench (`doc/phase_noise.rst`).
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -63,7 +63,8 @@ which ended in SIGNOFF OPEN for both configurations with the four planted faults
 | ring_drift (`drift.ring_drift_pct`, the project's own row, pending) | at most 8% | 20.5 | 21.4 | 23.4 |
 | temperature_drift (`drift.margin_min_mv`, the project's own row, pending) | at least 0 mV | -163.0 | -14.0 | -94.1 |
 | temperature_cases (`logic.temperature_failures`, model and RTL, the project's own row, pending) | at most 0 | 1 |  |  |
-| jitter (`model.jitter_ps`), reference_spur (`model.spur_dbc`, stretch) | at most 12 ps rms, at most -35 dBc | not built (pending) | | |
+| jitter (`model.jitter_ps`, 10 kHz to 25 MHz at 600 MHz out, an estimate from .noise and the ISF through the model) | at most 12 ps rms | 4.21 | 4.81 | 3.83 |
+| reference_spur (`model.spur_dbc`, stretch, bound at a 100 ps static offset, model on the bench's spur runs) | at most -35 dBc | -39.2 | -42.6 | -38.8 |
 | route_violations, setup_slow, hold_slow, setup_fast, hold_fast (`flow.*`) | 0, and no negative slack | not built (pending) | | |
 
 The logic bench and the reset test have no corner: they run the Verilated and Icarus RTL around the model on the
@@ -98,11 +99,16 @@ Figures that no row judges, from the same run:
 | `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start (from the latency run's first 30 ns), and what is left after the start is moved | -0.015, -0.011 | -0.020, -0.006 | -0.013, -0.034 |
 | `agree.step_error_cycle` | the cycle after the step at which the two phase sequences differ most | 6 | 11 | 4 |
 | `ratio.steps`, `ratio.phase_min_pct` to `_max_pct` | ratio steps and the spread of their launch against the feedback cycle | 26, 7.6 to 95.1 | 26, 7.7 to 95.8 | 26, 7.5 to 94.6 |
-| CPU seconds, lock bench | calibration / fit, operating point, latency and settle runs / trim / epsilon run / pre-run, hold run and pump sweep / whole bench | 67 / 201 / 19 / 21 / 225 / 533 | 66 / 186 / 22 / 25 / 228 / 528 | 78 / 218 / 27 / 43 / 259 / 626 |
-| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml | 465 / 345 / 246 / 274 / 155 / 256 / 193 / 185 | 400 / 321 / 235 / 299 / 138 / 271 / 187 / 170 | 476 / 351 / 244 / 379 / 188 / 293 / 207 / 167 |
+| `model.jitter_*_ps` | each source's own jitter: ring / regulator / pump / filter resistor / bias (`_pct`: its share of the jitter power) | 0.77 / 2.68 / 2.60 / 1.18 / 1.35 | 0.95 / 2.86 / 3.36 / 1.25 / 1.09 | 0.75 / 2.64 / 1.86 / 1.12 / 1.54 |
+| `model.spur_nominal_dbc`, `model.spur_nominal_offset_ps` | spur at the pump's own static offset at the lock code | -57.3 at 9.3 ps | -69.9 at 7.1 ps | -59.1 at 8.7 ps |
+| `model.lock_band`, `model.lock_code`, `model.lock_vctrl_v` | the model's lock point at N = 12, at which the jitter and spur runs are made | 1, 24, 1.056 | 0, 29, 1.054 | 2, 19, 1.012 |
+| `model.isf_rms_ps_per_fc`, `model.isf_mean_ps_per_fc` | the ring's impulse sensitivity at `b0`, rms and mean over the cycle | 0.246, -0.044 | 0.282, -0.022 | 0.236, -0.018 |
+| CPU seconds, lock bench | calibration / settle (fit, operating point, latency and settle runs) / trim / epsilon run / hold (pre-run, hold run and pump sweep) / whole bench | 68 / 179 / 17 / 19 / 157 / 439 | 66 / 144 / 17 / 20 / 174 / 421 | 74 / 186 / 19 / 32 / 189 / 499 |
+| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml | 378 / 429 / 189 / 213 / 122 / 201 / 152 / 139 | 333 / 430 / 178 / 239 / 109 / 193 / 136 / 133 | 356 / 454 / 196 / 321 / 152 / 219 / 154 / 128 |
+| CPU seconds, model bench's jitter and spur runs | lock-code pfd and pump / spur / ISF / noise | 8 / 21 / 120 / 2 | 7 / 21 / 122 / 2 | 7 / 25 / 119 / 3 |
 
 Every bench stays within its time-out in `signoff/lentick.toml`. The plan's budget of 5 minutes a corner for the
-benches other than lock, agree and model is exceeded by the vco bench (6.3 minutes of processor time at fast) in this
+benches other than lock, agree and model is exceeded by the vco bench (5.4 minutes of processor time at fast) in this
 run. The pump bench runs every sample at code 14, the lowest
 code that the trim may set (`trim_code_floor`), because the pump's offset behaves as a fixed charge a cycle and the
 static phase error falls as the code rises (`doc/notes/pump-bench-run-time.rst`).
@@ -136,6 +142,15 @@ one epsilon run, steps the reference 500 ps early and follows 12 cycles. The mod
 pump, PFD, regulator, filter and divider figures that the bench measures at that corner, from the transistor loop's
 filter state. The two phase sequences at tt, in ps relative to the cycle before the step, are 543.5, 408.6, 290.4, 206.3, 149.7, 113.6, 90.8, 77.0, 68.8, 64.2, 61.9, 61.1
 (transistors) and 548.7, 417.1, 300.5, 218.9, 164.6, 129.1, 106.3, 92.0, 83.4, 78.5, 76.0, 75.1 (model).
+
+The jitter is estimated at the model's lock point of a 1200 MHz ring at N = 12 from `.noise` runs of the ring's
+devices at twelve bias points of its cycle, of the regulator and of the pump at its lock code, and from the ring's
+impulse sensitivity, measured with 20 charge kicks in one transient, each source taken through the loop model's
+transfer (`doc/phase_noise.rst`). The regulator and the pump set it at every corner. The phase noise by source at
+slow, the worst corner, is in `doc/phase_noise.png`, drawn by `doc/phase_noise.gp` from the model bench's slow run of
+the CI run above (`build/signoff/lentick/spec/model/slow`).
+
+![phase noise by source](doc/phase_noise.png)
 
 Rows that are not met or whose bench is not built yet are listed with their reasons in `signoff/pending`, which
 CI prints.
@@ -188,7 +203,8 @@ lock definition holds or 200 reference cycles pass; about 8 CPU minutes when it 
 (tuning curves of every band at three corners), `make crossings` (each block's shortest bench and the ripple
 bench at the four crossings of process, supply, temperature and passives that the sign-off corners leave out,
 written to `doc/crossings.rst`; `CROSSING_JOBS` runs at a time), `make locking-range` (the CML divider's locking range against the
-analysis), `make model` and `make logic` (the loop model and the logic bench on the committed cases), `make
+analysis), `make isf-check` (the impulse sensitivity's linearity in the kick and its shift to a second ring node at
+tt, `doc/notes/isf-linearity.rst`), `make noise-check` (the jitter's noise runs alone at tt), `make model` and `make logic` (the loop model and the logic bench on the committed cases), `make
 model-case` (the model's tt parameter cases at 25, -40 and 125 C from three model bench runs at tt, and the two cases derived from the 25 C one) and `make cml-table` (the ring's
 reach of bands 0 and 7 at every corner from the vco bench, `tests/cases/cml_table/`, which the cml bench of
 `signoff/cml_div2.toml` reads as a fixed test input instead of running the ring; it is rerun whenever the ring, the
