@@ -63,7 +63,7 @@ One transient of the bias, regulator, ring, band banks and the extracted divider
 spread over the cycle, and reads each kick's shift from the edges of all six nodes before and after it. The ring
 settles within two cycles of a kick, but the regulator rings at about 90 MHz for some 20 cycles, so the kicks are 20
 cycles apart and the run is 20 kicks x 20 cycles x 200 steps, 415 ns with its 48 quiet cycles and a 40 ns run that
-sets the kicks on the measured period. That is four times the 100 ns aimed at, at about 130 CPU s a corner against
+sets the kicks on the measured period. That is four times the 100 ns aimed at, at 119 to 122 CPU s a corner in CI against
 60 s. The run's settling, its linearity in the charge (a doubled kick doubles the shift within 3 %) and the same
 function on ``b2`` shifted by its place in the ring are in ``doc/notes/isf-linearity.rst`` (``make isf-check`` at tt,
 outside CI because it costs three runs).
