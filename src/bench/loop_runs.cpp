@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <regex>
 #include <sstream>
 
 namespace fs = std::filesystem;
@@ -238,6 +239,22 @@ std::string read_log(const std::string& folder) {
     std::stringstream text;
     text << in.rdbuf();
     return text.str();
+}
+
+std::string noise_log(const std::string& folder, int solves) {
+    const std::string log = read_log(folder);
+    int sparse = 0;
+    for (std::size_t at = 0; (at = log.find("Using SPARSE", at)) != std::string::npos; ++at) ++sparse;
+    if (sparse < solves || log.find("Using KLU") != std::string::npos)
+        throw MeasureError("the noise run did not solve on the sparse solver alone, see " + folder + "/run.log");
+    return log;
+}
+
+double printed(const std::string& log, const std::string& name, const std::string& folder) {
+    std::smatch found;
+    if (!std::regex_search(log, found, std::regex("(^|\\n)" + name + " = ([-+0-9.eE]+)")))
+        throw MeasureError(folder + ": the noise run printed no " + name);
+    return std::stod(found[2]);
 }
 
 PfdPulses pfd_pulses(const Bench& bench, int code, double vctrl, const std::string& run) {

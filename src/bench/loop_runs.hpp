@@ -243,6 +243,13 @@ struct PfdPulses {
 // the ngspice log of a run folder, whole
 std::string read_log(const std::string& folder);
 
+// the log of a noise run, which must have solved `solves` times on the sparse solver and never on KLU, which breaks
+// .noise
+std::string noise_log(const std::string& folder, int solves);
+
+// a value that a deck prints as "name = value" in its log
+double printed(const std::string& log, const std::string& name, const std::string& folder);
+
 PfdPulses pfd_pulses(const Bench& bench, int code, double vctrl, const std::string& run = "pfd");
 
 // regulator from vctrl to vreg, loaded by the band's ring current

@@ -5,8 +5,6 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
-#include <regex>
-#include <sstream>
 
 #include "model/loop.hpp"
 #include "model/phase_noise.hpp"
@@ -42,24 +40,6 @@ auto modelled(const std::string& what, Step step) -> decltype(step()) {
     } catch (const std::exception& error) {
         throw MeasureError(what + ": " + error.what());
     }
-}
-
-// the log of a noise run: the sparse solver alone, since KLU breaks .noise
-std::string noise_log(const std::string& folder, int solves) {
-    const std::string log = read_log(folder);
-    int sparse = 0;
-    for (std::size_t at = 0; (at = log.find("Using SPARSE", at)) != std::string::npos; ++at) ++sparse;
-    if (sparse < solves || log.find("Using KLU") != std::string::npos)
-        throw MeasureError("the noise run did not solve on the sparse solver alone, see " + folder + "/run.log");
-    return log;
-}
-
-// a value that the deck prints as "name = value"
-double printed(const std::string& log, const std::string& name, const std::string& folder) {
-    std::smatch found;
-    if (!std::regex_search(log, found, std::regex("(^|\\n)" + name + " = ([-+0-9.eE]+)")))
-        throw MeasureError(folder + ": the noise run printed no " + name);
-    return std::stod(found[2]);
 }
 
 std::vector<InstanceNoise> instances(const std::string& folder, const std::string& file) {

@@ -1,9 +1,6 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
-#include <fstream>
-#include <regex>
-#include <sstream>
 
 #include "bench/driver.hpp"
 #include "bench/loop_runs.hpp"
@@ -19,14 +16,6 @@ constexpr double band_high_hz = 25e6;
 constexpr double reported_hz[] = {1e6, 10e6, 25e6};
 constexpr double vreg_tolerance_v = 3e-3;
 constexpr double load_tolerance = 0.03;
-
-// a value that the deck prints as "name = value"
-double printed(const std::string& log, const std::string& name) {
-    std::smatch found;
-    if (!std::regex_search(log, found, std::regex("(^|\\n)" + name + " = ([-+0-9.eE]+)")))
-        throw MeasureError("the noise run printed no " + name);
-    return std::stod(found[2]);
-}
 
 }  // namespace
 
@@ -55,12 +44,10 @@ void regulator_noise(const Bench& bench, const Calibration& calibration, const O
                                                {"irest", rest_a},
                                                {"cring", fit.capacitance_f}});
     const double noise_cpu = bench.cpu_seconds() - cpu_before;
-    const std::string log = read_log(folder);
-    if (log.find("Using SPARSE") == std::string::npos || log.find("Using KLU") != std::string::npos)
-        throw MeasureError("the noise run did not solve on the sparse solver alone, see " + folder + "/run.log");
+    const std::string log = noise_log(folder, 1);
 
-    const double vreg = printed(log, "op_vreg"), load = printed(log, "op_load"), vctrl = printed(log, "op_vctrl");
-    const double supply = printed(log, "op_supply");
+    const double vreg = printed(log, "op_vreg", folder), load = printed(log, "op_load", folder);
+    const double vctrl = printed(log, "op_vctrl", folder), supply = printed(log, "op_supply", folder);
     std::printf("noise run operating point: vreg %.4f V against %.4f V in the ring runs, load %.3f mA, vctrl %.4f V\n",
                 vreg, fit.vreg_start, load * 1e3, vctrl);
     if (std::abs(vreg - fit.vreg_start) > vreg_tolerance_v)
