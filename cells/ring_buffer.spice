@@ -1,0 +1,18 @@
+* ring buffer: two inverter pairs from a complementary pair of ring nodes to rail-to-rail clocks on the ring's supply.
+* Three of them sit beside the ring core in the top level (b0/b1 and b2/b3 into dummy loads, b4/b5 into the divider),
+* so that every ring node carries the same buffer input. The cell is drawn by layout/ring_buffer.py, and its wiring
+* comes from the extracted layout, so it carries no wire estimate here.
+.subckt ring_buffer vreg vss inp inn outp outn
+* first inverters
+xm1 midn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half the output stage, light on the ring node
+xm2 midn inp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ lvt minimum length, well on at the 1.02 v bottom of vreg
+xm3 midp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ matches xm1
+xm4 midp inn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ matches xm2
+
+* output inverters
+xm5 outp midn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ rail to rail into the divider clock input at 1.02 v
+xm6 outp midn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ lvt minimum length, duty 47 to 57% at vreg/2
+xm7 outn midp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matches xm5
+xm8 outn midp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matches xm6
+
+.ends ring_buffer
