@@ -116,7 +116,8 @@ model-case: $(BIN)/lentick-model layout
 	$(BIN)/lentick-model derive tests/cases/model/tt.params tests/cases/model
 
 # the ring's reach for the drawn divider's own configuration: bands 0 and 7 of the loop configuration's vco bench at
-# every corner, frequency and vreg against vctrl; rerun whenever the ring, the bands, the regulator or the bias changes
+# every corner, frequency and vreg against vctrl, and the tails' reference current of the bias block; rerun whenever
+# the ring, its buffer, the bands, the regulator or the bias changes
 cml-table: $(BIN)/lentick-bench layout
 	@mkdir -p build/cml-table tests/cases/cml_table; for corner in tt slow fast; do \
 		out=build/cml-table/$$corner; rm -rf $$out; \
@@ -129,9 +130,13 @@ cml-table: $(BIN)/lentick-bench layout
 		{ echo "# fixed test input: bands 0 and 7 of signoff sim signoff/lentick.toml vco --corner $$corner" \
 			"($$out, revision $$(git rev-parse --short HEAD)), written by make cml-table"; \
 		  echo "# band vctrl_v frequency_hz vreg_v"; \
-		  awk '$$1 == 0 || $$1 == 7 { print $$1, $$2, $$3, $$4 }' $$curves; } > tests/cases/cml_table/$$corner.txt; \
+		  awk '$$1 == 0 || $$1 == 7 { print $$1, $$2, $$3, $$4 }' $$curves; \
+		  echo "# the bias block's nbias reference current in A, from the same bench's first run"; \
+		  cat $$out/spec/vco/$$corner/reference.txt; } > tests/cases/cml_table/$$corner.txt; \
 		test $$(grep -c '^[07] ' tests/cases/cml_table/$$corner.txt) -ge 10 || \
 			{ echo "error: $$curves gave too few points of bands 0 and 7"; exit 1; }; \
+		test $$(grep -c '^reference [0-9]' tests/cases/cml_table/$$corner.txt) = 1 || \
+			{ echo "error: $$out gave no reference current"; exit 1; }; \
 	done
 
 # unit tests and the RTL's tests, the drawn cells, then every check of each sign-off configuration

@@ -11,10 +11,8 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 vbuffer vbuf 0 {vbuf}
 
-* bias
-venable ens 0 {vdd}
-renable ens en 1k
-xbias vdd vss en nbias pbias bias
+* tails' bias, written into the run folder by the bench: the bias block, or a copy of its nbias diode fed a set current
+.include bias.sp
 
 * complementary input clock through 1 kohm
 vclockp clkp vss pulse(0 {vbuf} 0 {tedge} {tedge} {0.5*tin-tedge} {tin})
@@ -53,7 +51,7 @@ croute_cq cq vss 25.1f
 run
 set wr_singlescale
 set wr_vecnames
-wrdata cml.dat v(clkin) v(ci)
+wrdata cml.dat v(clkin) v(clk) v(clkb) v(ci) v(cq)
 .endc
 
 .end

@@ -75,7 +75,8 @@ cw_band0 band0 vss 25.1f
 * the operating point sets vreg and vfix, and the ring is kicked from it
 .ic v(vctrl)={vctrl} v(b0)=0 v(b1)={0.5 * vdd}
 
-.save v(clk) v(vreg) i(vsense)
+* the bias block's nbias diode current, the tails' reference, for the divider configuration's table
+.save v(clk) v(vreg) i(vsense) @m.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
 .tran 5p {tstop} 0 {tmax}
 
 .control
@@ -83,6 +84,7 @@ run
 set wr_singlescale
 set wr_vecnames
 let iring = i(vsense)
-wrdata vco.dat v(clk) v(vreg) iring
+let iref = @m.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
+wrdata vco.dat v(clk) v(vreg) iring iref
 .endc
 .end

@@ -348,6 +348,30 @@ void test_mean_power()
     check_throws("power size mismatch", "mean_power", [&] { mean_power(time, {1, 2}, 1.8, 1, 2); });
 }
 
+// a square wave high for 30 % of each period, and a sine, whose duty at its mean is half
+void test_duty_cycle()
+{
+    const double period = 10e-9, pi = 3.14159265358979323846;
+    std::vector<double> time, square, sine;
+    for (int i = 0; i <= 10000; ++i) {
+        const double t = i * 10e-12;
+        const double phase = std::fmod(t + 0.5e-9, period) / period;
+        time.push_back(t);
+        square.push_back(phase > 0.1 && phase < 0.4 ? 1.0 : 0.0);
+        sine.push_back(0.6 + 0.4 * std::sin(2 * pi * t / period));
+    }
+    check_near(duty_cycle_pct(time, square, 0.5, 5), 30.0, 0.3, "square wave of 30 %");
+    check_near(duty_cycle_pct(time, sine, 0.6, 8), 50.0, 0.01, "sine at its mean");
+    check_near(duty_cycle_pct(time, sine, 0.8, 8), 100.0 / 3, 0.01, "sine at half its amplitude");
+
+    std::vector<double> glitch = square;
+    glitch[8200] = 0.0;
+    check_throws("a glitch that splits a period", "off the mean",
+                 [&] { duty_cycle_pct(time, glitch, 0.5, 3); });
+    check_throws("too few periods", "rising edges", [&] { duty_cycle_pct(time, square, 0.5, 200); });
+    check_throws("no periods", "rising edges", [&] { duty_cycle_pct(time, square, 0.5, 0); });
+}
+
 // a 3 mV sine at the period on a ramp and an offset, with a harmonic that must not leak into the first
 void test_first_harmonic()
 {
@@ -935,6 +959,7 @@ int main(int argc, char** argv)
     run("crossings", test_crossings);
     run("mean frequency", test_mean_frequency);
     run("first harmonic", test_first_harmonic);
+    run("duty cycle", test_duty_cycle);
     run("bands", test_bands);
     run("phase offsets", test_phase_offsets);
     run("divides by two", test_divides_by_two);

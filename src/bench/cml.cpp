@@ -21,6 +21,8 @@ constexpr double highest_hz = 2500e6;
 constexpr double sweep_factor = 1.3;
 constexpr int bisections = 2;
 constexpr std::size_t judged_cycles = 20;
+constexpr double buffer_duty_hz = 1320e6;
+constexpr double tile_duty_hz = 1200e6;
 
 // the span that the ladder reaches at the corner's supply, from the lower of 0.70 V and Vlo to the higher of 1.30 V
 // and Vhi, with the inner points fixed
@@ -78,7 +80,7 @@ Reach reach_of(const Bench& bench, int band) {
 }
 
 // The same reach from a committed table of the loop configuration's vco bench at this corner: the lines of one band,
-// "band vctrl_v frequency_hz vreg_v", in rising vctrl.
+// "band vctrl_v frequency_hz vreg_v", in rising vctrl. The line "reference A" is read by reference_from_table.
 Reach reach_from_table(const std::string& folder, const std::string& corner, int band) {
     const std::string path = folder + "/" + corner + ".txt";
     std::ifstream in(path);
@@ -87,7 +89,7 @@ Reach reach_from_table(const std::string& folder, const std::string& corner, int
     std::string line;
     int lines = 0;
     while (std::getline(in, line)) {
-        if (line.empty() || line[0] == '#') continue;
+        if (line.empty() || line[0] == '#' || line.rfind("reference ", 0) == 0) continue;
         std::istringstream fields(line);
         int row_band = -1;
         double vctrl = 0.0, hz = 0.0, vreg = 0.0;
@@ -106,10 +108,54 @@ Reach reach_from_table(const std::string& folder, const std::string& corner, int
     return reach;
 }
 
+// the bias block's nbias reference current at this corner, from the line "reference A" of the same table
+double reference_from_table(const std::string& folder, const std::string& corner) {
+    const std::string path = folder + "/" + corner + ".txt";
+    std::ifstream in(path);
+    if (!in) throw MeasureError("no ring reach table for corner " + corner + " at " + path);
+    std::string line;
+    double reference = 0.0;
+    int found = 0;
+    while (std::getline(in, line)) {
+        if (line.rfind("reference ", 0) != 0) continue;
+        std::istringstream fields(line.substr(10));
+        std::string extra;
+        if (!(fields >> reference) || (fields >> extra) || !(reference > 0 && reference < 1e-3))
+            throw MeasureError(path + ": cannot read the line '" + line + "'");
+        ++found;
+    }
+    if (found != 1) throw MeasureError(path + " holds " + std::to_string(found) + " reference lines, not one");
+    std::printf("tails' reference current %.3f uA (table)\n", reference * 1e6);
+    return reference;
+}
+
+// The tails' bias: the bias block itself, or with a table a copy of its nbias diode and decoupling fed the
+// reference current that the block gives at this corner. bias.sp in each run folder holds one or the other.
+struct TailBias {
+    double reference_a = 0.0;  // 0 for the bias block
+
+    std::string run(const Bench& bench, const std::string& name, const Parameters& parameters) const {
+        const std::string folder = bench.prepare("cml", name, parameters);
+        std::ofstream out(folder + "/bias.sp");
+        if (reference_a > 0)
+            out << "iref vdd nbias dc " << reference_a << "\n"
+                << "xmref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+                << "xcref nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16\n"
+                << "cwref nbias vss 11.1f\n";
+        else
+            out << "venable ens 0 {vdd}\nrenable ens en 1k\nxbias vdd vss en nbias pbias bias\n";
+        if (!out) throw MeasureError("cannot write " + folder + "/bias.sp");
+        out.close();
+        bench.execute(folder);
+        return folder;
+    }
+};
+
 // Each input frequency is tried with the ring buffer on the lowest and on the highest vreg at which the ring
 // reaches it: the fastest band gives the lowest, the slowest band the highest.
 struct Sweep {
     const Bench& bench;
+    const TailBias& bias;
     const Reach& reach;
     const char* side;
     std::map<std::pair<double, double>, bool>& tried;
@@ -121,7 +167,7 @@ struct Sweep {
         if (const auto known = tried.find({fin_hz, vbuf}); known != tried.end()) return known->second;
         char run[48];
         std::snprintf(run, sizeof run, "%s_%02d_f%.0f", side, count++, fin_hz / 1e6);
-        const std::string folder = bench.simulate("cml", run, {{"fin", fin_hz}, {"vbuf", vbuf}});
+        const std::string folder = bias.run(bench, run, {{"fin", fin_hz}, {"vbuf", vbuf}});
         const Table table = bench.waveforms(folder, "cml.dat");
         const auto input = crossings(table.time, table.column("v(clkin)"), 0.5 * vbuf, Edge::rising);
         const auto output = crossings(table.time, table.column("v(ci)"), 0.5 * bench.vdd, Edge::rising);
@@ -157,15 +203,49 @@ struct Sweep {
     }
 };
 
+// Duty cycles at one input frequency on one buffer supply: the buffer's outputs over the last input cycles and, where
+// the divider divides, the converters' outputs over the last output cycles. The worst of each is the one farthest
+// from 50 %.
+struct Duty {
+    double buffer_pct = 50.0;
+    double tile_pct = 50.0;
+    bool divides = false;
+};
+
+double farther(double a, double b) { return std::abs(a - 50.0) > std::abs(b - 50.0) ? a : b; }
+
+Duty duty_at(const Bench& bench, const TailBias& bias, double fin_hz, double vbuf, const char* side) {
+    char run[48];
+    std::snprintf(run, sizeof run, "duty_%s_f%.0f", side, fin_hz / 1e6);
+    const std::string folder = bias.run(bench, run, {{"fin", fin_hz}, {"vbuf", vbuf}});
+    const Table table = bench.waveforms(folder, "cml.dat");
+    Duty duty;
+    duty.buffer_pct = farther(duty_cycle_pct(table.time, table.column("v(clk)"), 0.5 * vbuf, 2 * judged_cycles),
+                              duty_cycle_pct(table.time, table.column("v(clkb)"), 0.5 * vbuf, 2 * judged_cycles));
+
+    const auto input = crossings(table.time, table.column("v(clkin)"), 0.5 * vbuf, Edge::rising);
+    const auto output = crossings(table.time, table.column("v(ci)"), 0.5 * bench.vdd, Edge::rising);
+    duty.divides = output.size() > judged_cycles + 1 && input.size() > 2 * judged_cycles + 4 &&
+                   divides_by_two(input, output, judged_cycles, 0.05);
+    if (duty.divides)
+        duty.tile_pct = farther(duty_cycle_pct(table.time, table.column("v(ci)"), 0.5 * bench.vdd, judged_cycles),
+                                duty_cycle_pct(table.time, table.column("v(cq)"), 0.5 * bench.vdd, judged_cycles));
+    std::printf("%s vreg, fin %.1f MHz, buffer on %.3f V: buffer duty %.2f %%, %s\n", side, fin_hz / 1e6, vbuf,
+                duty.buffer_pct, duty.divides ? ("tile clock duty " + std::to_string(duty.tile_pct) + " %").c_str()
+                                               : "the divider fails, no tile clock duty");
+    return duty;
+}
+
 }  // namespace
 
 int cml_bench(const Bench& bench, const std::string& reach_table) {
     const Reach fastest = reach_table.empty() ? reach_of(bench, 0) : reach_from_table(reach_table, bench.corner, 0);
     const Reach slowest = reach_table.empty() ? reach_of(bench, 7) : reach_from_table(reach_table, bench.corner, 7);
+    const TailBias bias{reach_table.empty() ? 0.0 : reference_from_table(reach_table, bench.corner)};
     std::map<std::pair<double, double>, bool> tried;
     double fin_lo = 0.0, fin_hi = 1e30;
     for (const auto& [reach, side] : {std::pair{&fastest, "lowest"}, std::pair{&slowest, "highest"}}) {
-        Sweep sweep{bench, *reach, side, tried};
+        Sweep sweep{bench, bias, *reach, side, tried};
         if (!sweep.divides(centre_hz)) {
             // no passing range: report the centre on both sides, which misses both rows
             std::printf("%s vreg: the divider fails at the centre of the sweep\n", side);
@@ -181,6 +261,21 @@ int cml_bench(const Bench& bench, const std::string& reach_table) {
     }
     print_figure("fin_lo_mhz", fin_lo / 1e6);
     print_figure("fin_hi_mhz", fin_hi / 1e6);
+
+    // the buffer at the divider's top edge, and the tile clock at the top of its range (600 MHz)
+    double buffer_duty = 50.0, tile_duty = 50.0;
+    bool tile_measured = true;
+    for (const auto& [reach, side] : {std::pair{&fastest, "lowest"}, std::pair{&slowest, "highest"}}) {
+        buffer_duty = farther(buffer_duty, duty_at(bench, bias, buffer_duty_hz, reach->vreg_at(buffer_duty_hz), side).buffer_pct);
+        const Duty tile = duty_at(bench, bias, tile_duty_hz, reach->vreg_at(tile_duty_hz), side);
+        tile_measured = tile_measured && tile.divides;
+        tile_duty = farther(tile_duty, tile.tile_pct);
+    }
+    print_figure("buffer_duty_pct", buffer_duty);
+    if (tile_measured)
+        print_figure("tile_duty_pct", tile_duty);
+    else
+        std::printf("tile_duty_pct is not printed: the divider fails at %.0f MHz on one buffer supply\n", tile_duty_hz / 1e6);
     print_figure("cpu_s", bench.cpu_seconds());
     return 0;
 }

@@ -27,6 +27,7 @@ struct RingRun {
     RingPoint point;
     double clk_low_v;
     double clk_high_v;
+    double reference_a;
 };
 
 // Below every corner's ring, slow and cold included, with the bands' period steps of about 2/7 of band 0's. The
@@ -46,6 +47,7 @@ RingRun run_ring(const Bench& bench, int band, double vctrl, double low_hz, doub
     const auto& clk = table.column("v(clk)");
     const auto& vreg = table.column("v(vreg)");
     const auto& current = table.column("iring");
+    const auto& reference = table.column("iref");
 
     // threshold at half the settled supply of the ring
     const std::size_t half = vreg.size() / 2;
@@ -73,7 +75,7 @@ RingRun run_ring(const Bench& bench, int band, double vctrl, double low_hz, doub
     }
     return {{mean_frequency(edges, first), time_average(table.time, vreg, begin, end),
              time_average(table.time, current, begin, end)},
-            worst_low, worst_high};
+            worst_low, worst_high, time_average(table.time, reference, begin, end)};
 }
 
 // the corner's sweep: the window, the ladder's taps at this supply and, where no tap is near, points between them
@@ -94,6 +96,15 @@ std::size_t index_of(const std::vector<double>& volts, double v) {
     for (std::size_t i = 0; i < volts.size(); ++i)
         if (std::abs(volts[i] - v) < 1e-6) return i;
     throw MeasureError("no sweep point at " + std::to_string(v) + " V");
+}
+
+// the bias block's nbias reference in the first run, which make cml-table copies into the divider configuration's table
+void write_reference(const Bench& bench, double reference_a) {
+    if (!(reference_a > 0)) throw MeasureError("the bias block's reference current reads " + std::to_string(reference_a) + " A");
+    std::ofstream out(bench.folder + "/reference.txt");
+    out << "reference " << reference_a << "\n";
+    if (!out) throw MeasureError("cannot write " + bench.folder + "/reference.txt");
+    std::printf("tails' reference current %.3f uA\n", reference_a * 1e6);
 }
 
 }  // namespace
@@ -162,6 +173,7 @@ int vco_bench(const Bench& bench) {
                                    " V, short of rail to rail");
             hz.push_back(result.point.frequency_hz);
             if (k == 0) first_hz = result.point.frequency_hz;
+            if (band == 0 && k == 0) write_reference(bench, result.reference_a);
             curves << band << " " << volts[k] << " " << result.point.frequency_hz << " " << vreg << " "
                    << result.point.current_a << "\n";
             std::printf("band %d at %.3f V: %.1f MHz, vreg %.3f V, %.3f mA, clk %.3f to %.3f V\n", band, volts[k],

@@ -230,6 +230,30 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
     return result;
 }
 
+double duty_cycle_pct(const std::vector<double>& time, const std::vector<double>& value, double level,
+                      std::size_t cycles)
+{
+    const auto rising = crossings(time, value, level, Edge::rising);
+    const auto falling = crossings(time, value, level, Edge::falling);
+    if (cycles < 1 || rising.size() < cycles + 1)
+        fail("duty_cycle_pct: " + text(rising.size()) + " rising edges, " + text(cycles + 1) + " are needed");
+
+    const std::size_t first = rising.size() - cycles - 1;
+    const double mean_period = (rising.back() - rising[first]) / double(cycles);
+    double sum = 0;
+    std::size_t fall = 0;
+    for (std::size_t k = first; k + 1 < rising.size(); ++k) {
+        if (std::abs(rising[k + 1] - rising[k] - mean_period) > 0.1 * mean_period)
+            fail("duty_cycle_pct: the period from " + text(rising[k]) + " s is more than 10 % off the mean");
+        while (fall < falling.size() && falling[fall] <= rising[k]) ++fall;
+        if (fall >= falling.size() || falling[fall] >= rising[k + 1] ||
+            (fall + 1 < falling.size() && falling[fall + 1] < rising[k + 1]))
+            fail("duty_cycle_pct: the period from " + text(rising[k]) + " s holds no single falling edge");
+        sum += (falling[fall] - rising[k]) / (rising[k + 1] - rising[k]);
+    }
+    return 100 * sum / double(cycles);
+}
+
 double mean_frequency(const std::vector<double>& edges, std::size_t skip)
 {
     const std::size_t count = skip < edges.size() ? edges.size() - skip : 0;

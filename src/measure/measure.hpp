@@ -32,6 +32,11 @@ enum class Edge { rising, falling };
 std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
                               double level, Edge edge);
 
+// mean share of the period above the level over the last `cycles` whole periods, rising edge to rising edge, in %;
+// each period must lie within 10 % of their mean
+double duty_cycle_pct(const std::vector<double>& time, const std::vector<double>& value, double level,
+                      std::size_t cycles);
+
 // mean frequency over the edges after the first `skip`, from first to last edge
 double mean_frequency(const std::vector<double>& edges, std::size_t skip = 0);
 
