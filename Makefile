@@ -2,6 +2,8 @@ CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 CPPFLAGS += -Isrc -I.
 BIN := build/bin
+# the revision that records and plots name, marked when tracked files differ from it
+revision := $(shell git rev-parse --short HEAD 2>/dev/null)$(if $(shell git status --porcelain --untracked-files=no 2>/dev/null),-modified)
 OBJ := build/obj
 
 measure_sources := src/measure/measure.cpp
@@ -110,25 +112,32 @@ model-case: $(BIN)/lentick-model layout
 		set -- $$out/spec/model/*/params.txt; test $$# = 1 -a -s "$$1" || \
 			{ echo "error: $$out holds no single parameter file, see $$out.log"; exit 1; }; \
 		{ echo "# fixed test input: the model bench's parameters from signoff sim ... model --corner tt$${options:+ $$options}" \
-			"($$out, revision $$(git rev-parse --short HEAD)), copied by make model-case"; \
+			"($$out, revision $(revision)), copied by make model-case"; \
 			cat "$$1"; } > tests/cases/model/$$name.params; \
 	done
 	$(BIN)/lentick-model derive tests/cases/model/tt.params tests/cases/model
 
-# the ring's reach for the drawn divider's own configuration: bands 0 and 7 of the loop configuration's vco bench at
-# every corner, frequency and vreg against vctrl, and the tails' reference current of the bias block; rerun whenever
-# the ring, its buffer, the bands, the regulator or the bias changes
-cml-table: $(BIN)/lentick-bench layout
-	@mkdir -p build/cml-table tests/cases/cml_table; for corner in tt slow fast; do \
-		out=build/cml-table/$$corner; rm -rf $$out; \
+# the vco bench at the three corners side by side, for make tuning and make cml-table
+.PHONY: vco-runs
+vco-runs: $(BIN)/lentick-bench layout
+	@for corner in tt slow fast; do \
+		out=build/tuning-$$corner; rm -rf $$out; \
 		echo "signoff sim signoff/lentick.toml vco --corner $$corner --out $$out"; \
 		signoff sim signoff/lentick.toml vco --corner $$corner --out $$out > $$out.log 2>&1 & \
 	done; wait
-	@set -e; for corner in tt slow fast; do \
-		out=build/cml-table/$$corner; curves=$$out/spec/vco/$$corner/tuning.dat; \
-		test -s $$curves || { echo "error: $$out holds no tuning curves, see $$out.log"; exit 1; }; \
+	@for corner in tt slow fast; do \
+		test -s build/tuning-$$corner/spec/vco/$$corner/tuning.dat || \
+			{ echo "error: build/tuning-$$corner holds no tuning curves, see build/tuning-$$corner.log"; exit 1; }; \
+	done
+
+# the ring's reach for the drawn divider's own configuration: bands 0 and 7 of the loop configuration's vco bench at
+# every corner, frequency and vreg against vctrl, and the tails' reference current of the bias block; rerun whenever
+# the ring, its buffer, the bands, the regulator or the bias changes
+cml-table: vco-runs
+	@mkdir -p tests/cases/cml_table; set -e; for corner in tt slow fast; do \
+		out=build/tuning-$$corner; curves=$$out/spec/vco/$$corner/tuning.dat; \
 		{ echo "# fixed test input: bands 0 and 7 of signoff sim signoff/lentick.toml vco --corner $$corner" \
-			"($$out, revision $$(git rev-parse --short HEAD)), written by make cml-table"; \
+			"($$out, revision $(revision)), written by make cml-table"; \
 		  echo "# band vctrl_v frequency_hz vreg_v"; \
 		  awk '$$1 == 0 || $$1 == 7 { print $$1, $$2, $$3, $$4 }' $$curves; \
 		  echo "# the bias block's nbias reference current in A, from the same bench's first run"; \
@@ -161,7 +170,7 @@ gnuplot:
 # the lock run at the typical corner, with its transient plot
 lock: gnuplot all layout
 	signoff sim signoff/lentick.toml lock --corner tt --out build/lock-tt
-	gnuplot -e "run='build/lock-tt/spec/lock/tt'" doc/lock_transient.gp
+	gnuplot -e "run='build/lock-tt/spec/lock/tt'" -e "revision='$(revision)'" doc/lock_transient.gp
 
 # the whole transistor loop at tt from the lock run's start, outside signoff because it runs for hours; it stops
 # once the lock definition holds or after LOCK_FULL_CYCLES reference cycles
@@ -175,12 +184,12 @@ lock-full: gnuplot all layout
 	bash -o pipefail -c '. build/lock-full/prepare/spec/lock/tt/environment.sh && \
 		SIGNOFF_DIR=$(CURDIR)/build/lock-full/run $(BIN)/lentick-bench lock-full $(LOCK_FULL_CYCLES) | \
 		tee build/lock-full/run/command.log'
-	gnuplot -e "run='build/lock-full/run'" doc/lock_full.gp
+	gnuplot -e "run='build/lock-full/run'" -e "revision='$(revision)'" doc/lock_full.gp
 
 locking-range: gnuplot all layout
 	signoff sim signoff/lentick.toml vco --corner tt --out build/header-tt > /dev/null || true
 	$(BIN)/locking-range --header build/header-tt/spec/vco/tt/header.spice --netlist build/header-tt/spec/vco/tt/cells.spice --work build/locking-range
-	gnuplot doc/locking_range.gp
+	gnuplot -e "revision='$(revision)'" doc/locking_range.gp
 
 # the jitter runs outside CI at tt, on the lock point of the committed tt parameter case: the impulse sensitivity's
 # linearity in the kick and its shift between ring nodes, and the noise runs alone
@@ -192,9 +201,8 @@ isf-check noise-check: all layout
 	! grep -q '^error:' build/$@/spec/model/tt/command.log
 
 # tuning curves of every band at the three corners, from the vco bench
-tuning: gnuplot all layout
-	for corner in tt slow fast; do signoff sim signoff/lentick.toml vco --corner $$corner --out build/tuning-$$corner || exit 1; done
-	gnuplot doc/tuning.gp
+tuning: gnuplot vco-runs
+	gnuplot -e "revision='$(revision)'" doc/tuning.gp
 
 # each block's shortest bench once at every corner of crossings/lentick.toml, and the ripple bench for the
 # regulator's rejection, CROSSING_JOBS runs at a time, recorded in doc/crossings.rst; the record is written even

@@ -1,7 +1,8 @@
 # whole transistor loop of make lock-full: gnuplot -e "run='FOLDER'" doc/lock_full.gp, FOLDER holding full/
 set terminal pngcairo size 720,560 font ",9"
 set output 'doc/lock_full.png'
-set multiplot layout 2,1 title 'whole transistor loop at tt (schematic), from a 1 ns reference lead; '.run
+if (!exists("revision")) revision = 'not named'
+set multiplot layout 2,1 title 'whole transistor loop at tt (schematic, drawn cells extracted), from a 1 ns reference lead; '.run.', revision '.revision noenhanced
 set grid
 set xlabel 'time (us)'
 set key off

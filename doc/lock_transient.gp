@@ -1,7 +1,8 @@
 # lock transient of the lock bench: gnuplot -e "run='FOLDER'" doc/lock_transient.gp, FOLDER holding settle/
 set terminal pngcairo size 720,560 font ",9"
 set output 'doc/lock_transient.png'
-set multiplot layout 2,1 title 'lock bench (schematic, extracted divider): settle run, then the hold run on transistors; '.run
+if (!exists("revision")) revision = 'not named'
+set multiplot layout 2,1 title 'lock bench (schematic, drawn cells extracted): settle run, then the hold run on transistors; '.run.', revision '.revision noenhanced
 set grid
 set xlabel 'time (us)'
 set key top right

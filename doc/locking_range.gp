@@ -6,6 +6,8 @@ set datafile commentschars "#"
 stats "doc/locking_range.csv" using (strcol(5) eq "fails" ? 1 : 0) nooutput
 failures = STATS_sum
 
+if (!exists("revision")) revision = "not named"
+set title "locking range of the extracted cml\\_div2 at tt, make locking-range at revision ".revision
 set key top left
 set grid
 set xlabel "divider input frequency (MHz)"

@@ -3,7 +3,8 @@ if (!exists("runs")) runs = 'build/tuning'
 set terminal pngcairo size 720,520 font ",9"
 set output 'doc/tuning.png'
 set grid
-set title sprintf("ring frequency of bands 0 (top) to 7 against vctrl, schematic, vco bench runs in %s-{tt,slow,fast}", runs) noenhanced
+if (!exists("revision")) revision = "not named"
+set title sprintf("ring frequency of bands 0 (top) to 7 against vctrl, schematic with the drawn cells extracted,\nvco bench runs in %s-{tt,slow,fast}, revision %s", runs, revision) noenhanced
 set xlabel 'vctrl (V)'
 set ylabel 'ring frequency (MHz)'
 set key top left
