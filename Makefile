@@ -211,7 +211,7 @@ clean:
 
 # drawn cells under build/gds, which both sign-off configurations read, so every target that runs signoff sim
 # draws them first
-drawn_cells := cml_div2 cml2cmos
+drawn_cells := cml_div2 cml2cmos ring_buffer
 .PHONY: layout
 layout: $(foreach cell,$(drawn_cells),build/gds/$(cell).gds)
 
@@ -222,7 +222,7 @@ build/gds/%.gds: layout/%.py layout/devices.py
 # picture of the drawn cells for the docs, side by side as in the plan
 .PHONY: layout-png
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py doc/layout.png build/gds/cml_div2.gds build/gds/cml2cmos.gds
+	$(PYTHON_EXE) layout/plot.py doc/layout.png build/gds/cml_div2.gds build/gds/cml2cmos.gds build/gds/ring_buffer.gds
 
 # wire rule fitted to the extracted capacitance of the drawn cells, recorded in doc/parasitics.rst
 .PHONY: wire-fit

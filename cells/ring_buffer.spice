@@ -4,15 +4,15 @@
 * comes from the extracted layout, so it carries no wire estimate here.
 .subckt ring_buffer vreg vss inp inn outp outn
 * first inverters
-xm1 midn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half the output stage, light on the ring node
-xm2 midn inp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ lvt minimum length, well on at the 1.02 v bottom of vreg
-xm3 midp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ matches xm1
-xm4 midp inn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ matches xm2
+xm1 midn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=2 ad=0.3263 as=0.3263 pd=3.12 ps=3.12  $ half the output stage, light on the ring node
+xm2 midn inp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=2 ad=0.5438 as=0.5438 pd=4.62 ps=4.62  $ lvt minimum length, well on at the 1.02 v bottom of vreg
+xm3 midp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=2 ad=0.3263 as=0.3263 pd=3.12 ps=3.12  $ matches xm1
+xm4 midp inn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=2 ad=0.5438 as=0.5438 pd=4.62 ps=4.62  $ matches xm2
 
 * output inverters
-xm5 outp midn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ rail to rail into the divider clock input at 1.02 v
-xm6 outp midn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ lvt minimum length, duty 47 to 57% at vreg/2
-xm7 outn midp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matches xm5
-xm8 outn midp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matches xm6
+xm5 outp midn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=4 ad=0.5438 as=0.5438 pd=5.2 ps=5.2  $ rail to rail into the divider clock input at 1.02 v
+xm6 outp midn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=4 ad=0.9063 as=0.9063 pd=7.7 ps=7.7  $ lvt minimum length, duty 47 to 57% at vreg/2
+xm7 outn midp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=4 ad=0.5438 as=0.5438 pd=5.2 ps=5.2  $ matches xm5
+xm8 outn midp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=4 ad=0.9063 as=0.9063 pd=7.7 ps=7.7  $ matches xm6
 
 .ends ring_buffer

@@ -25,6 +25,7 @@ LAYERS = {
     "via3": (70, 44),
     "m4": (71, 20),
     "capm": (89, 44),
+    "lvtn": (125, 44),
 }
 
 PIN_LAYERS = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
@@ -179,18 +180,22 @@ class Mosfet:
     SD = 0.36
     cache = {}
 
-    def __new__(cls, layout, kind, w, l, nf, short_drains=False):
-        key = (id(layout), kind, w, l, nf, short_drains)
+    def __new__(cls, layout, kind, w, l, nf, short_drains=False, threshold=None):
+        if threshold not in (None, "lvt"):
+            raise ValueError("unknown threshold %r" % threshold)
+        key = (id(layout), kind, w, l, nf, short_drains, threshold)
         if key not in cls.cache:
             device = super().__new__(cls)
-            device.build(layout, kind, w, l, nf, short_drains)
+            device.build(layout, kind, w, l, nf, short_drains, threshold)
             cls.cache[key] = device
         return cls.cache[key]
 
-    def build(self, layout, kind, w, l, nf, short_drains):
+    def build(self, layout, kind, w, l, nf, short_drains, threshold=None):
         name = "%sfet_w%s_l%s_nf%d" % (kind, ("%g" % w).replace(".", "p"), ("%g" % l).replace(".", "p"), nf)
         if short_drains:
             name += "_short"
+        if threshold:
+            name += "_" + threshold
         canvas = self.canvas = Canvas(layout, name)
         self.finger = snap(w / nf)
         self.l, self.nf = l, nf
@@ -218,6 +223,8 @@ class Mosfet:
         for index in range(nf):
             left = index * pitch + self.SD
             gates.append(canvas.rect("poly", box(left, -0.2, left + l, top + 0.2)))
+        if threshold == "lvt":
+            canvas.rect("lvtn", box(gates[0].left - 0.18, -0.18, gates[-1].right + 0.18, top + 0.18))
         bar_left, bar_right = gates[0].left, gates[-1].right
         if bar_right - bar_left < 0.37:
             middle = (bar_left + bar_right) / 2
