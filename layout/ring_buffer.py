@@ -18,7 +18,7 @@ OUTPUT_X = 2.05
 LEFT = -0.18
 RIGHT = 5.9
 
-n_input = Mosfet(layout, "n", 1.5, 0.15, 2, threshold="lvt")
+n_input = Mosfet(layout, "n", 0.9, 0.15, 2, threshold="lvt")
 p_input = Mosfet(layout, "p", 2.5, 0.35, 2, threshold="lvt")
 n_output = Mosfet(layout, "n", 3, 0.15, 4, threshold="lvt")
 p_output = Mosfet(layout, "p", 5, 0.35, 4, threshold="lvt")
