@@ -242,6 +242,16 @@ void test_divides_by_two()
     jittered[35] = output[35] + 0.02e-9;
     check(divides_by_two(input, jittered), "small jitter accepted");
 
+    // output edges on input edges, each a picosecond to one side or the other
+    std::vector<double> on_edges = evenly(10e-9, 2e-9, 40);
+    for (std::size_t i = 0; i < on_edges.size(); ++i)
+        on_edges[i] += i % 3 == 0 ? 1e-12 : -1e-12;
+    check(divides_by_two(input, on_edges), "output edges that fall on input edges");
+    std::vector<double> slipped = on_edges;
+    for (std::size_t i = 30; i < slipped.size(); ++i)
+        slipped[i] += 1e-9;
+    check(!divides_by_two(input, slipped), "a slip of one input period rejected");
+
     check_throws("too few output edges", "output edges", [&] { divides_by_two(input, evenly(10.3e-9, 2e-9, 20)); });
     check_throws("no input before the span", "no input edge",
                  [&] { divides_by_two(evenly(50e-9, 1e-9, 50), output); });

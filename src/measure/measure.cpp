@@ -331,30 +331,35 @@ bool divides_by_two(const std::vector<double>& input_edges, const std::vector<do
         return static_cast<std::size_t>(std::lower_bound(input_edges.begin(), input_edges.end(), t) -
                                         input_edges.begin());
     };
-    if (following_input(output_edges[first]) == 0)
+    const std::size_t start = following_input(output_edges[first]);
+    const std::size_t end = following_input(output_edges.back());
+    if (start == 0)
         fail("divides_by_two: no input edge before the output edge at " + text(output_edges[first]) + " s");
+    if (end <= start)
+        fail("divides_by_two: no input edge within the judged output cycles");
+    const double origin = input_edges[start - 1];
+    const double input_period = (input_edges[end - 1] - origin) / static_cast<double>(end - start);
 
-    // two input edges per output period
-    std::vector<std::size_t> preceding;
-    for (std::size_t i = first; i < output_edges.size(); ++i)
-        preceding.push_back(following_input(output_edges[i]) - 1);
-    for (std::size_t i = 1; i < preceding.size(); ++i)
-        if (preceding[i] - preceding[i - 1] != 2)
+    // two input periods per output period
+    for (std::size_t i = first + 1; i < output_edges.size(); ++i)
+        if (std::abs(output_edges[i] - output_edges[i - 1] - 2 * input_period) > tolerance * input_period)
             return false;
 
-    // steady phase to the input
-    const double input_period =
-        (input_edges[preceding.back()] - input_edges[preceding.front()]) / static_cast<double>(2 * cycles);
-    std::vector<double> phases;
-    double phase_sum = 0;
-    for (std::size_t i = 0; i < preceding.size(); ++i) {
-        phases.push_back(output_edges[first + i] - input_edges[preceding[i]]);
-        phase_sum += phases.back();
+    // Steady phase to the input, taken on the circle: an output edge that falls on an input edge then counts the same
+    // on either side of it, where counting input edges between output edges would see one period too many or few.
+    const double pi = 3.14159265358979323846;
+    auto angle = [&](double t) { return 2 * pi * (t - origin) / input_period; };
+    double sum_cos = 0, sum_sin = 0;
+    for (std::size_t i = first; i < output_edges.size(); ++i) {
+        sum_cos += std::cos(angle(output_edges[i]));
+        sum_sin += std::sin(angle(output_edges[i]));
     }
-    const double phase_mean = phase_sum / static_cast<double>(phases.size());
-    for (double phase : phases)
-        if (std::abs(phase - phase_mean) > tolerance * input_period)
+    const double mean = std::atan2(sum_sin, sum_cos);
+    for (std::size_t i = first; i < output_edges.size(); ++i) {
+        const double deviation = std::remainder(angle(output_edges[i]) - mean, 2 * pi);
+        if (std::abs(deviation) / (2 * pi) > tolerance)
             return false;
+    }
     return true;
 }
 

@@ -164,7 +164,8 @@ CI prints.
 | `pump` | vdd vss up upb dn dnb en icp4..icp0 nbias vctrl | current-steering pump, Icp = code x 2.5 uA, unit set by vdd over a resistor matched to the filter's |
 | `filter` | vdd vss vctrl preset1 preset0 | R = 8 kohm, C1 = 45 pF, C2 = 0.95 pF with parasitics, buffered presets Vlo, Vmid, Vhi |
 | `regulator` | vdd vss en vctrl pbias vreg | folded-cascode OTA with two degenerated input pairs at about 0.5 mA a side on resistor-degenerated tail sinks, for low noise on vreg, and a 300 um lvt PMOS pass device, vreg = (vctrl + vfix) / 2, with vfix from the bias current blended from a flat branch and one that rises with temperature, 1.31 to 1.45 V over the corners and -40 to 125 C (`doc/oscillator_transfer.rst`) |
-| `ring` | vreg vss b0..b5 clk clkb | three pseudo-differential stages (lvt NMOS 13.5 um at 0.3 um, lvt PMOS 22.5 um at 0.35 um, weak cross-coupled pairs) and their buffers (`ring_buffer`), two dummy buffers loaded as the drawn divider's clock input |
+| `ring` | vreg vss b0..b5 | three pseudo-differential stages (lvt NMOS 13.5 um at 0.3 um, lvt PMOS 22.5 um at 0.35 um, weak cross-coupled pairs) |
+| `ring_buffer` | vreg vss inp inn outp outn | two lvt inverter pairs from a complementary pair of ring nodes to rail-to-rail clocks; three sit beside the ring core, one driving the divider's `clk` and `clkb` and two driving MIM dummies loaded as the drawn divider's clock input |
 | `bands` | vreg vss node band2..band0 | 3-bit switched MIM bank (plates 9.27, 6.59 and 4.64 um square), one a ring node |
 | `cml_div2` | vdd vss clk clkb ip in qp qn nbias | injection-locked CML divide-by-2 |
 | `cml2cmos` | vdd vss inp inn out nbias | CML-to-CMOS converter, two (Q is a matched load) |
