@@ -148,7 +148,7 @@ Ring nodes
 The ring nodes ``b0`` to ``b5`` carry the most wiring for their size. Each joins 13 terminals: eight in the ring (the
 drains of one stage, the gates of the next and the cross-coupled pair), the two input gates of a ring buffer, and the
 top plates of the three capacitors in its band bank. The three stages sit in a row at a 21.3 um pitch, each about
-11 um tall with its cross-coupled pairs and its buffer, and the six band banks, each 10.5 um wide and 26 um tall, sit
+11 um tall with its cross-coupled pairs and with its buffer beside it, and the six band banks, each 10.5 um wide and 26 um tall, sit
 in a row below them, two under each stage. The nodes ``b4`` and ``b5`` run back from the third stage to the first.
 
 Each share is given with its terminal count and span in parentheses.
@@ -162,6 +162,11 @@ b4, b5   15.0 fF (8, 42.7 um) 1.1 fF (2)    8.1 fF (3, 26 um) 1.3 fF 25.5 fF    
 
 The fitted rule therefore puts 2.6 times the old estimate on ``b0`` to ``b3`` and 3.4 times on ``b4`` and ``b5``.
 The stages were widened for it (``doc/notes/ring-range-wire-load.rst``), which lengthened their pitch from the 16 um
-first sketched. The buffers' middle nodes carry 4.1 fF, the open plates of the band bank 4.4 to 6.7 fF and the
-ring buffers' outputs 3.1 fF. The two dummy ring buffers are loaded by MIM plates equal to the extracted divider's
-clock input and its 20 um route (``doc/notes/ring-dummy-load.rst``).
+first sketched. The open plates of the band bank carry 4.4 to 6.7 fF. The two dummy ring buffers are loaded by MIM
+plates equal to the extracted divider's clock input and its 20 um route (``doc/notes/ring-dummy-load.rst``).
+
+The ring buffer is now drawn (``layout/ring_buffer.py``, 6.26 by 10.37 um) and simulated from its extracted layout,
+so the column "at the buffer" above is replaced in every bench by the extraction. ``signoff extract
+signoff/cml_div2.toml ring_buffer`` on revision a18b759 gives 1.2 fF on each input, 3.2 fF on each middle node and
+2.15 fF on each output, against the rule's 1.1, 4.1 and 3.1 fF. The routes from the ring nodes to the buffers stay
+estimated with the other routes between blocks.
