@@ -3,8 +3,8 @@
 * loads
 xrp vdd qp vss sky130_fd_pr__res_high_po w=1 l=3 $ 1.36 kohm, 0.8 v swing at the tail current
 xrn vdd qn vss sky130_fd_pr__res_high_po w=1 l=3 $ 1.36 kohm, 0.8 v swing at the tail current
-xcp qp vss sky130_fd_pr__cap_mim_m3_1 w=10.9 l=9.17 $ 200 ff, with the drawn wiring and the load resistor sets the self-oscillation
-xcn qn vss sky130_fd_pr__cap_mim_m3_1 w=10.9 l=9.17 $ 200 ff, with the drawn wiring and the load resistor sets the self-oscillation
+xcp qp vss sky130_fd_pr__cap_mim_m3_1 w=5.96 l=16.77 $ 200 ff, tall to fit beside the tail, sets the self-oscillation with the drawn wiring and the load resistor
+xcn qn vss sky130_fd_pr__cap_mim_m3_1 w=5.96 l=16.77 $ 200 ff, tall to fit beside the tail, sets the self-oscillation with the drawn wiring and the load resistor
 
 * sense and regeneration pairs
 xms1 qn dp sense vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87 $ wider than the regeneration pair, for a fast track phase
