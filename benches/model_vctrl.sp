@@ -50,10 +50,10 @@ xring vreg vss b0 b1 b2 b3 b4 b5 ring
 xbuffer0 vreg vss b0 b1 dummy0p dummy0n ring_buffer
 xbuffer1 vreg vss b2 b3 dummy1p dummy1n ring_buffer
 xbuffer2 vreg vss b4 b5 clk clkb ring_buffer
-xload0p dummy0p vss sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67  $ 29.2 ff, the extracted divider's clock input (24.2 ff at 1.2 ghz, tt) and its route
-xload0n dummy0n vss sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67  $ matches xload0p
-xload1p dummy1p vss sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67  $ matches xload0p
-xload1n dummy1n vss sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67  $ matches xload0p
+xload0p dummy0p vss sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41  $ 25.8 ff, the extracted divider's clock input (20.8 ff at 1.2 ghz, tt) and its route
+xload0n dummy0n vss sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41  $ matches xload0p
+xload1p dummy1p vss sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41  $ matches xload0p
+xload1n dummy1n vss sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41  $ matches xload0p
 xbank0 vreg vss b0 band2 band1 band0 bands
 xbank1 vreg vss b1 band2 band1 band0 bands
 xbank2 vreg vss b2 band2 band1 band0 bands

@@ -23,3 +23,10 @@ follows the kit's MIM corner in full (34.2 fF at slow, 24.7 fF at fast), while t
 in series with a gate node, moves less (30.4 and 27.8 fF with the route), so the dummies are 3.8 fF heavier at slow
 and 3.1 fF lighter at fast. The runs are in ``build/try/ring-clkin`` (divider) and ``build/try/ring-mim`` (plate
 against side).
+
+The divider with matched outputs (revision 4386d67) carries shorter clock lines, 8.75 and 9.03 fF on its injection
+gates against 15.26 and 16.08 fF, so its clock input is lighter. The same charge measurement, in scratch decks with
+the bias cell, the extracted divider and converters and the loop's output wire loads (``build/try/clkin``, rising
+half cycle), gives 20.4, 22.2 and 18.9 fF at tt, slow and fast, against 23.7, 25.6 and 22.0 fF for the earlier
+layout in the same decks. That places the new input near 20.8 fF at tt on the earlier runs' scale, and the dummies
+are now 3.41 um plates, 25.8 fF at tt, equal to it and the 5.0 fF route.
