@@ -129,25 +129,12 @@ double reference_from_table(const std::string& folder, const std::string& corner
     return reference;
 }
 
-// The tails' bias: the bias block itself, or with a table a copy of its nbias diode and decoupling fed the
-// reference current that the block gives at this corner. bias.sp in each run folder holds one or the other.
+// with a table, the tails' reference current that the bias block gives at this corner; 0 for the block itself
 struct TailBias {
-    double reference_a = 0.0;  // 0 for the bias block
+    double reference_a = 0.0;
 
     std::string run(const Bench& bench, const std::string& name, const Parameters& parameters) const {
-        const std::string folder = bench.prepare("cml", name, parameters);
-        std::ofstream out(folder + "/bias.sp");
-        if (reference_a > 0)
-            out << "iref vdd nbias dc " << reference_a << "\n"
-                << "xmref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-                << "xcref nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16\n"
-                << "cwref nbias vss 11.1f\n";
-        else
-            out << "venable ens 0 {vdd}\nrenable ens en 1k\nxbias vdd vss en nbias pbias bias\n";
-        if (!out) throw MeasureError("cannot write " + folder + "/bias.sp");
-        out.close();
-        bench.execute(folder);
-        return folder;
+        return simulate_cml(bench, name, parameters, reference_a);
     }
 };
 
@@ -237,6 +224,23 @@ Duty duty_at(const Bench& bench, const TailBias& bias, double fin_hz, double vbu
 }
 
 }  // namespace
+
+// bias.sp in the run folder holds the bias block, or a copy of its nbias diode and decoupling fed the reference current
+std::string simulate_cml(const Bench& bench, const std::string& run, const Parameters& parameters, double reference_a) {
+    const std::string folder = bench.prepare("cml", run, parameters);
+    std::ofstream out(folder + "/bias.sp");
+    if (reference_a > 0)
+        out << "iref vdd nbias dc " << reference_a << "\n"
+            << "xmref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+            << "xcref nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16\n"
+            << "cwref nbias vss 11.1f\n";
+    else
+        out << "venable ens 0 {vdd}\nrenable ens en 1k\nxbias vdd vss en nbias pbias bias\n";
+    if (!out) throw MeasureError("cannot write " + folder + "/bias.sp");
+    out.close();
+    bench.execute(folder);
+    return folder;
+}
 
 int cml_bench(const Bench& bench, const std::string& reach_table) {
     const Reach fastest = reach_table.empty() ? reach_of(bench, 0) : reach_from_table(reach_table, bench.corner, 0);

@@ -61,6 +61,10 @@ int vco_bench(const Bench& bench);
 // with a folder of reach tables, the buffer supply for each input frequency comes from its CORNER.txt instead of
 // ring runs
 int cml_bench(const Bench& bench, const std::string& reach_table = "");
+// the cml deck at one input frequency, its tails biased by the bias block, or with a reference current by a copy of
+// the block's nbias diode fed that current
+std::string simulate_cml(const Bench& bench, const std::string& run, const Parameters& parameters,
+                         double reference_a = 0.0);
 int ripple_bench(const Bench& bench);
 int lock_bench(const Bench& bench);
 int lock_prepare(const Bench& bench);

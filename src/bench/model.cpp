@@ -238,7 +238,7 @@ public:
         if (std::abs(other - supplies.front()) > 5e-3) supplies.push_back(other);
         for (double vbuf : supplies) {
             const std::string run = run_name("cml_%02d_f%.0f", runs_++, fin / 1e6);
-            const std::string folder = bench_.simulate("cml", run, {{"fin", fin}, {"vbuf", vbuf}});
+            const std::string folder = simulate_cml(bench_, run, {{"fin", fin}, {"vbuf", vbuf}});
             const Table table = bench_.waveforms(folder, "cml.dat");
             const auto input = crossings(table.time, table.column("v(clkin)"), 0.5 * vbuf, Edge::rising);
             const auto output = crossings(table.time, table.column("v(ci)"), 0.5 * bench_.vdd, Edge::rising);
