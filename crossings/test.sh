@@ -55,6 +55,9 @@ broken "no line of figures" "sed -i '1d' $work/runs/ring-cold.log"
 broken "no closing line" "sed -i '\$d' $work/runs/det-cold.log"
 broken "extracted netlists" "sed -i 's/Schematic of/Extracted netlists of/' $work/runs/ring-cold.log"
 broken "missing run folder" "rm -r $work/runs/ring-hot/spec"
+broken "missing cell netlist" "rm $work/runs/det-hot/spec/det/hot/cells.spice"
+broken "cells from layout at one crossing only" \
+    "sed -i 's/^\* bands, extracted by Magic$/* bands/' $work/runs/ring-hot/spec/ring/hot/cells.spice"
 broken "missing wall clock" "rm $work/runs/wall"
 broken "missing revision" "rm $work/runs/revision"
 

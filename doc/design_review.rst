@@ -559,7 +559,12 @@ at slow. The repair work that followed was reviewed in turn (X1 to X5).
        ``cml_low`` and ``cml_high`` are judged on the schematic and stand pending.
      - high
      - The ring buffer drawn as a leaf cell, and that bench fed from a committed table.
-     - Open, with both rows in ``signoff/pending``.
+     - ``ring_buffer`` is drawn by ``layout/ring_buffer.py`` (6.26 by 10.37 um, 64.9 um2, 16.2 fF of extracted
+       wiring) and passes DRC and LVS in ``signoff/cml_div2.toml``, whose cml bench now holds ``ring_buffer``,
+       ``cml_div2`` and ``cml2cmos`` alone, with the row ``buffer_duty`` of its own (45 to 55 % at 1320 MHz).
+       ``signoff run signoff/cml_div2.toml`` on revision c688f44 with the table of ``make cml-table`` at 74e119c
+       judged ``cml_low`` at 250 MHz (the sweep's end) and ``cml_high`` at 2096.7, 1521.0 and 2500 MHz at tt, slow
+       and fast on the extracted layout, and both rows left ``signoff/pending``.
    * - W3
      - ``make lock`` stopped with "gnuplot: not found" on a machine without gnuplot.
      - medium
@@ -571,15 +576,20 @@ at slow. The repair work that followed was reviewed in turn (X1 to X5).
      - The drawn divider's ``ip`` and ``in`` lines are 31 and 52 um long (18.4 and 20.8 fF).
      - medium
      - Matched lines within 2 %, and the duty cycle printed.
-     - Open.
+     - The slave latch is the master turned about a shared supply rail, so the outputs meet in a channel with equal
+       runs. ``signoff extract`` at 4386d67 gives ``ip`` and ``in`` 14.50 and 14.50 fF, ``qp`` and ``qn`` 15.92 and
+       15.91 fF. The latches are 28.3 um wide instead of 41.0 um and the clock lines about 30 um instead of 80 um; the
+       cell is 2316.1 um2 against 3884.9 um2. The cml bench prints the tile clock's duty cycle at 1200 MHz: 51.5,
+       50.6 and 52.8 % at tt, slow and fast in the run of W2.
    * - W5
      - The records were made on five revisions.
      - low
      - Every record rerun on one revision.
-     - Open. On the new ring and wire loads the tuning curves and the crossings come from 7ecaafc, and the lock
-       transient and ``make lock-full`` from 546c27c, whose circuits are the same (546c27c changed the lock bench's
-       charge check only). The locking range is still from ``make locking-range`` at 03b53a0 (extracted layout),
-       which holds the divider alone, whose layout has not changed.
+     - ``make tuning``, ``make cml-table``, ``make lock``, ``make lock-full``, ``make locking-range``, ``make
+       crossings`` and ``make layout-png`` ran on revision 74e119c, side by side, and each plot's title names it.
+       ``make crossings`` marked its revision "with uncommitted changes", which were the other records' outputs
+       written while it ran. ``make model-case`` failed there (the model bench's cml runs lacked the new bias
+       include) and ran on c688f44, which differs only in that call.
    * - W6
      - The RTL's own tests did not run in CI.
      - low
@@ -589,10 +599,10 @@ at slow. The repair work that followed was reviewed in turn (X1 to X5).
      - The divider configuration's cml bench finds the buffer supply by running the ring.
      - high
      - A committed table of the buffer supply against frequency and of the tails' reference current.
-     - Open, with W2. The buffer supply part is built: the bench reads the ring's reach of bands 0 and 7 from
-       ``tests/cases/cml_table`` (``make cml-table``), with the same figures at every corner as the ring runs gave
-       (CI of 5c2dd0d). The tails still take their current from the bias block's schematic, and the ring buffer is
-       still part of ``ring``.
+     - ``tests/cases/cml_table`` holds, beside the reach of bands 0 and 7, the bias block's ``nbias`` current that
+       the vco bench reads in its first run (10.00, 10.52 and 9.67 uA at tt, slow and fast). The bench copies the
+       block's ``nbias`` diode and decoupling and feeds it that current, so neither the ring nor the bias block runs
+       in that configuration (run of W2).
    * - X2
      - With the wire between blocks scaled too, the top at slow is about 1220, 1100 and 1000 MHz at 2, 3 and 4
        times, and ``vreg`` at slow can rise only about 0.04 V.
@@ -607,12 +617,17 @@ at slow. The repair work that followed was reviewed in turn (X1 to X5).
      - Moving the buffers out of ``ring`` would drop their share of the ring's current from the decks that read it.
      - medium
      - Every deck that holds the ring adds the buffers on the sensed supply.
-     - Open, with W2.
+     - The loop top level and the vco, ripple, model_regulator, model_vctrl, isf and ringnoise decks place the
+       three buffers and both dummies beside the ring, on ``vring`` behind the sense source in the vco and
+       model_regulator decks. ``make tuning`` at 74e119c: ``ring_high`` 1736.6, 1396.2 and 2113.8 MHz at tt, slow
+       and fast.
    * - X4
      - A buffer at the divider's input breaks the stages' symmetry.
      - medium
      - The buffer sits beside the ring core and every ring node carries the same load.
-     - Open, with W2.
+     - Each ring node carries one buffer input and the same 1.3 fF route, and the buffer on ``b4`` and ``b5`` reaches
+       the divider on ``clk`` and ``clkb``. The dummies are 3.41 um plates, 25.8 fF at tt, equal to the new
+       divider's clock input and its route (``doc/notes/ring-dummy-load.rst``).
    * - X5
      - A met row could move to the pending list after three attempts.
      - medium

@@ -2,7 +2,7 @@
 set terminal pngcairo size 720,560 font ",9"
 set output 'doc/lock_full.png'
 if (!exists("revision")) revision = 'not named'
-set multiplot layout 2,1 title 'whole transistor loop at tt (schematic, drawn cells extracted), from a 1 ns reference lead; '.run.', revision '.revision noenhanced
+set multiplot layout 2,1 title "whole transistor loop at tt (schematic, drawn cells extracted), from a 1 ns reference lead\n".run.", revision ".revision noenhanced
 set grid
 set xlabel 'time (us)'
 set key off

@@ -2,7 +2,7 @@
 set terminal pngcairo size 720,560 font ",9"
 set output 'doc/lock_transient.png'
 if (!exists("revision")) revision = 'not named'
-set multiplot layout 2,1 title 'lock bench (schematic, drawn cells extracted): settle run, then the hold run on transistors; '.run.', revision '.revision noenhanced
+set multiplot layout 2,1 title "lock bench (schematic, drawn cells extracted): settle run, then the hold run on transistors\n".run.", revision ".revision noenhanced
 set grid
 set xlabel 'time (us)'
 set key top right

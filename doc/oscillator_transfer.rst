@@ -40,10 +40,10 @@ this, because the ring would need ``vreg`` of 1.25 V or more at the lowest ``vct
 Gain, ripple and range
 ----------------------
 
-The gain over frequency against ``vctrl`` is half the ring's gain against ``vreg``. The vco bench (schematic,
-revision 56cf763, runs ``build/cml-table/*`` of ``make cml-table``) measures at most 1.16 /V at tt, 1.06 /V at slow
-and 1.30 /V at fast, and at least 0.61, 0.54 and 0.66 /V inside the window. At the slow-and-cold crossing, where ``vreg`` is lowest against the ring's threshold, the
-highest gain is 1.56 /V. The trim needs at least about 0.6 /V, because Icp = 45 uA / K at every ratio
+The gain over frequency against ``vctrl`` is half the ring's gain against ``vreg``. The vco bench (schematic with
+the drawn cells extracted, revision 74e119c, runs ``build/tuning-*`` of ``make tuning``) measures at most 1.16 /V at
+tt, 1.06 /V at slow and 1.30 /V at fast, and at least 0.62, 0.54 and 0.66 /V inside the window. At the slow-and-cold crossing, where ``vreg`` is lowest against the ring's threshold, the
+highest gain is 1.84 /V (``make crossings`` at 74e119c). The trim needs at least about 0.6 /V, because Icp = 45 uA / K at every ratio
 and the pump's largest code is 77.5 uA, so the top of band 0 asks for up to 83 uA and the trim saturates there.
 
 Supply ripple follows the ring's gain against ``vreg``, not against ``vctrl``. Up to 3 /V at the bottom of the span
@@ -85,11 +85,11 @@ fast, 1.71 V                     1.278 V   1.331 V   1.399 V
 
 The span is anchored at the top of slow, at 125 C and 1.71 V, where ``vfix`` is 1.444 V and the rising branch
 1.451 V. There the copy devices of the flat and the rising branch have 0.289 and 0.258 V across them against a saturation
-voltage of 0.176 V, and the pass device 0.366 V at ``vctrl`` = 1.235 V (Vhi) and 0.334 V at 1.30 V (vco bench at
-56cf763, ``vreg`` 1.344 and 1.377 V). The pass device is 300 um wide for the ring's 2.9 mA there. The flat branch is
+voltage of 0.176 V, and the pass device 0.366 V at ``vctrl`` = 1.235 V (Vhi) and 0.334 V at 1.30 V (``make tuning`` at
+74e119c, ``vreg`` 1.344 and 1.376 V). The pass device is 300 um wide for the ring's 2.9 mA there. The flat branch is
 highest cold, and at slow and -40 C its copy has 0.244 V. Because ``vfix`` falls when cold, the floor of ``vreg`` at
-the bottom of the window is lowest cold: the vco bench measures 1.011 V at fast (-40 C, ``vctrl`` = 0.70 V, CI of
-f3ae976) and 1.022 V at the slow-and-cold crossing (0.665 V, ``make crossings`` at 7ecaafc), below the 1.05 V that
+the bottom of the window is lowest cold: the vco bench measures 1.012 V at fast (-40 C, ``vctrl`` = 0.70 V, ``make tuning`` at
+74e119c) and 1.023 V at the slow-and-cold crossing (0.665 V, ``make crossings`` at 74e119c), below the 1.05 V that
 the ring buffers were first designed for. The ring oscillates there, and its buffered clock swings below 10 % and
 above 90 % of ``vreg`` in every measured cycle at every corner and every crossing, which the vco bench checks at
 every point.

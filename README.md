@@ -69,7 +69,8 @@ and fault is in `doc/cpu_tally.rst`. The jitter and the spur are estimates of th
 
 The logic bench and the reset test have no corner: they run the Verilated and Icarus RTL around the model on the
 committed tt parameter cases at 25, -40 and 125 C (`tests/cases/model/`, from `make model-case` on revision
-56cf763). The ring still drifts by 21 to 25 % between -40 and 125 C at a fixed `vctrl` over the swept span, against
+c688f44, whose circuits are those of 74e119c; the files say "c688f44-modified" because the other records' outputs
+were not yet committed). The ring still drifts by 21 to 25 % between -40 and 125 C at a fixed `vctrl` over the swept span, against
 the 8 % that the guard allows, after three recorded attempts (`doc/notes/temperature-drift.rst` and the notes it
 names), so `ring_drift`, `temperature_drift` and `temperature_cases` are on the pending list with these figures.
 Calibrated hot and run cold every accepted case stays in the window; calibrated cold and run hot, bands that the
@@ -123,14 +124,19 @@ reference cycles from the settle run's end state). `lock.hold_epsilon_pct` comes
 from two ring runs at the settled `vctrl`. At tt the calibration takes band 1 with code
 23 for N = 12 and starts the runs at 1.056 V.
 
-The whole transistor loop, outside CI (`make lock-full`, tt, revision 546c27c, run `build/lock-full/run`,
-2026-12-25, schematic with the extracted divider): calibrated into band 1 with code 23 and started at 1.056 V with a
-1 ns reference lead, it met the lock definition after 40 reference cycles (mean offset -34.9 ps and worst 43.3 ps
-over the last ten, tile clock -88.6 ppm) in 836 CPU seconds, and stopped there, as the target does. The offset was
-still moving towards zero then, so the figure is the first check that met the definition and not a settled offset. The plot is `doc/lock_full.png`. The lock
-bench's settle and hold runs at tt are in `doc/lock_transient.png`, drawn by `doc/lock_transient.gp` from `make lock`
-at revision 546c27c (`build/lock-tt/spec/lock/tt`, schematic with the extracted divider), and every band's tuning
-curve at three corners in `doc/tuning.png` (`make tuning` at revision 7ecaafc, schematic).
+The records outside CI all come from revision 74e119c, run side by side on 2026-12-25: `make tuning` (every band's
+tuning curve at three corners, `doc/tuning.png`, schematic with the drawn cells extracted), `make cml-table`, `make
+lock` (`doc/lock_transient.png`, drawn by `doc/lock_transient.gp` from `build/lock-tt/spec/lock/tt`: locked at tt,
+17.1 ps, 13.15 mW), `make lock-full`, `make locking-range` (`doc/locking_range.rst`), `make crossings`
+(`doc/crossings.rst`) and `make layout-png`. Each plot's title names the revision. `make crossings` marked the
+revision "with uncommitted changes", which were the other records' outputs written while it ran. Their CPU times
+are higher than alone, because the seven targets shared the machine's eight cores.
+
+The whole transistor loop (`make lock-full`, tt, run `build/lock-full/run`, schematic with the drawn cells
+extracted), calibrated into band 1 with code 24 and started at 1.052 V with a 1 ns reference lead, met the lock
+definition after 40 reference cycles (mean offset -33.6 ps and worst 41.4 ps over the last ten, tile clock -83.1
+ppm) in 1172.5 CPU seconds, and stopped there, as the target does. The offset was still moving towards zero then, so
+the figure is the first check that met the definition and not a settled offset. The plot is `doc/lock_full.png`.
 
 The cml figures are the last frequency that still divided in a geometric walk with two bisection steps, so the
 true edges lie a little further out. The calibration probes lie inside the divider's measured edges at every
@@ -176,15 +182,18 @@ CI prints.
 The loop top level, `cells/lentick.spice`, wires them as the diagram shows and carries the wire estimates between
 blocks.
 
-`cml_div2` and `cml2cmos` are drawn, by the klayout.db scripts `layout/cml_div2.py` and `layout/cml2cmos.py` on the
-device drawing of `layout/devices.py` (`make layout`, GDS under `build/gds/` only). Every bench of
-`signoff/lentick.toml` simulates them from their extracted layout, and `signoff/cml_div2.toml` holds their DRC in the
-kit's KLayout deck and Magic's rules, their LVS in Magic and netgen, and the cml bench on the extracted cells. In the
-run of that configuration on the cells of revision c14d435 (load capacitors of `doc/notes/cml-drawn-wiring.rst`), both
-cells passed DRC and LVS, `cml_div2` covers 3884.9 um2 with 206.9 fF of extracted wiring capacitance and `cml2cmos`
-246.7 um2 with 30.5 fF (signoff's `CELL.area_um2` and `CELL.wiring_fF`), and the cml bench reached 1977.3, 1521.0
-and 2500 MHz (the sweep's end) at tt, slow and fast, with its low edge at the sweep's end of 250 MHz. `doc/layout.png`
-shows both cells side by side, drawn from the GDS by `layout/plot.py` (`make layout-png`).
+`ring_buffer`, `cml_div2` and `cml2cmos` are drawn, by the klayout.db scripts `layout/ring_buffer.py`,
+`layout/cml_div2.py` and `layout/cml2cmos.py` on the device drawing of `layout/devices.py` (`make layout`, GDS under
+`build/gds/` only). Every bench of `signoff/lentick.toml` simulates them from their extracted layout, and
+`signoff/cml_div2.toml` holds their DRC in the kit's KLayout deck and Magic's rules, their LVS in Magic and netgen, and
+the cml bench on the three extracted cells alone. In `signoff run signoff/cml_div2.toml` on revision c688f44, all three
+passed DRC and LVS. `ring_buffer` covers 64.9 um2 with 16.2 fF of extracted wiring capacitance, `cml_div2` 2316.1 um2
+with 178.7 fF and `cml2cmos` 246.7 um2 with 30.5 fF (signoff's `CELL.area_um2` and `CELL.wiring_fF`). The divider's
+outputs are drawn to equal lengths, 14.50 fF on each of `ip` and `in` and 15.92 and 15.91 fF on `qp` and `qn`
+(`signoff extract`). That configuration's cml bench drives the buffer from an ideal clock on the supply that the
+loop configuration's ring needs for each frequency, and biases the tails from a copy of the bias block's `nbias`
+diode fed the block's current at the corner, both read from the committed table `tests/cases/cml_table/`. `doc/layout.png`
+shows the three cells side by side, drawn from the GDS by `layout/plot.py` (`make layout-png` at revision 74e119c).
 
 ![drawn cells](doc/layout.png) The estimating rule is in `doc/parasitics.rst`. The control logic is SystemVerilog in `rtl/`
 (`doc/control_logic.rst`), and the event-driven loop model in `model/` runs it through Verilator.
@@ -207,9 +216,10 @@ written to `doc/crossings.rst`; `CROSSING_JOBS` runs at a time), `make locking-r
 analysis), `make isf-check` (the impulse sensitivity's linearity in the kick and its shift to a second ring node at
 tt, `doc/notes/isf-linearity.rst`), `make noise-check` (the jitter's noise runs alone at tt), `make model` and `make logic` (the loop model and the logic bench on the committed cases), `make
 model-case` (the model's tt parameter cases at 25, -40 and 125 C from three model bench runs at tt, and the two cases derived from the 25 C one) and `make cml-table` (the ring's
-reach of bands 0 and 7 at every corner from the vco bench, `tests/cases/cml_table/`, which the cml bench of
-`signoff/cml_div2.toml` reads as a fixed test input instead of running the ring; it is rerun whenever the ring, the
-bands, the regulator or the bias changes). The plotting targets
+reach of bands 0 and 7 and the bias block's `nbias` current at every corner from `make tuning`'s vco bench runs,
+`tests/cases/cml_table/`, which the cml bench of `signoff/cml_div2.toml` reads as a fixed test input instead of
+running the ring and the bias block; it is rerun whenever the ring, its buffer, the bands, the regulator or the bias
+changes, and the committed table is from revision 74e119c). The plotting targets
 (`lock`, `lock-full`, `tuning`, `locking-range`) install Debian's `gnuplot-nox` with apt-get before their runs start
 when `gnuplot` is not on PATH. `make check` does not use gnuplot.
 
