@@ -32,7 +32,8 @@ xdown vdd vss vss high high vss high icp4 icp3 icp2 icp1 icp0 nbias downout pump
 * top-level wire
 cw_nbias nbias vss 25.1f
 
-.dc vcontrol {vfrom} {vto} {vstep}
+* half a step past the end, so that rounding in the sweep's running sum cannot drop the last point
+.dc vcontrol {vfrom} {vto + 0.5 * vstep} {vstep}
 
 .control
 set num_threads=1
