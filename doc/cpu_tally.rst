@@ -1,18 +1,21 @@
 CPU tally of CI
 ===============
 
-The figures below come from one ``bash .ci/run`` of revision ac5d624 (the jitter and reference spur in the model
-bench) in a clean clone beside the project with an empty HOME (2026-12-25, 06:55 to 07:30 UTC). CI passed with SIGNOFF
-OPEN for both configurations and every fault caught, in 2046 s of wall time on 8 cores, with 9,168 s of user time
-and 216 s of system time, 9,383 CPU seconds in all, under the 10,000 aimed at.
+The figures below come from one ``bash .ci/run`` of revision cce39a2 (the drawn ring buffer, the divider with
+matched outputs and the records on one revision) in a clean clone beside the project with an empty HOME
+(2026-12-25, 10:58 to 12:06 UTC). CI passed with SIGNOFF PASS for ``signoff/cml_div2.toml``, SIGNOFF OPEN for
+``signoff/lentick.toml`` and every fault caught, in 4,049 s of wall time on 8 cores, with 14,808 s of user time and
+283 s of system time, 15,092 CPU seconds in all, over the 10,000 aimed at.
 
-The machine's speed moves through the day, so one fixed deck is timed beside every CI run: the divider bench's
-ratio-6 run at 660 MHz at tt, alone. Right after this run it took 10.6 s of user time, against 13.3 s after the CI
-run of f3ae976 (10,309 CPU s, 03:59 to 04:33 UTC) and 17.6 s after that of 5c2dd0d. This run therefore came at a
-quicker hour than the last one, by about a fifth, and the same work at the hour of f3ae976 would have taken about
-11,700 CPU s. Every bench that did not change took 15 to 25 % less than in the run of f3ae976. The earlier runs were
-of revision 5c2dd0d (2026-12-24, 06:50 to 07:27 UTC, 11,664 CPU s) and ed45f2c (2026-12-24 from 18:48 UTC, 12,531
-CPU s).
+This run does not measure the design's cost cleanly. Until about 11:55 it shared the machine with two pieces of
+other work, the OpenROAD flow's trial runs and three whole-loop runs of ``make lock-full`` (about 3,700 CPU s), and
+every bench that did not change took 1.4 to 2.0 times its processor time in the run of ac5d624 (the ratio bench 350
+against 201 s at tt, the divider bench 304 against 152 s). The fixed deck, the divider bench's ratio-6 run at 660
+MHz at tt, took 20.9 and then 14.6 s of user time alone right after this run, against 10.6 s after the run of
+ac5d624 (9,383 CPU s, 06:55 to 07:30 UTC), so the machine was also slower at this hour. The same work at the hour
+of ac5d624 would have taken roughly 9,600 to 10,500 CPU s, and the earlier CI run of 9f2bdab, which failed at fast
+on the pump sweep's rounding (``benches/model_pump.sp``), is not counted. The earlier runs were of revision f3ae976
+(10,309 CPU s), 5c2dd0d (11,664 CPU s) and ed45f2c (12,531 CPU s).
 
 Benches
 -------
@@ -22,28 +25,37 @@ Each bench prints the processor time of its ngspice runs as ``cpu_s``. The prese
 =========================== ======= ======= ======= ===================================================
 bench                       tt      slow    fast    budget
 =========================== ======= ======= ======= ===================================================
-lock                        439     421     499     20 minutes a corner
-agree                       378     333     356     20 minutes a corner aimed at, 30 allowed
-ratio                       201     193     219     the bench's minutes in signoff/lentick.toml
-model                       429     430     454     20 minutes
-ripple                      122     109     152     the bench's minutes in signoff/lentick.toml
-vco                         213     239     321     the bench's minutes in signoff/lentick.toml
-divider                     152     136     154     the bench's minutes in signoff/lentick.toml
-drift                       189     178     196     the bench's minutes in signoff/lentick.toml
-cml (loop configuration)    139     133     128     25 minutes
-cml (divider configuration) 81      76      89      25 minutes
-pump                        241                     20 samples at tt only, the sum of their ``cpu_s``
+lock                        779     683     849     20 minutes a corner
+agree                       600     544     690     20 minutes a corner aimed at, 30 allowed
+ratio                       350     305     356     the bench's minutes in signoff/lentick.toml
+model                       686     668     733     20 minutes
+ripple                      216     182     245     the bench's minutes in signoff/lentick.toml
+vco                         355     399     524     the bench's minutes in signoff/lentick.toml
+divider                     304     264     274     the bench's minutes in signoff/lentick.toml
+drift                       333     308     362     the bench's minutes in signoff/lentick.toml
+cml (loop configuration)    233     216     221     25 minutes
+cml (divider configuration) 91      87      96      25 minutes
+pump                        355                     20 samples at tt only, the sum of their ``cpu_s``
 =========================== ======= ======= ======= ===================================================
 
-All figures are CPU seconds. The benches add up to 7,400 s. The faults' benches add up to 1,787 s: the
-pump-reference fault reruns the model bench at every corner (1,289 s) and the ratio-bit fault the divider bench
-(498 s). The rest, about 196 s, is the build, the layout, DRC, LVS and extraction, the preset and logic benches, and
+All figures are CPU seconds. The benches add up to 12,308 s. The faults' benches add up to 2,520 s: the
+pump-reference fault reruns the model bench at every corner (1,891 s) and the ratio-bit fault the divider bench
+(629 s). The rest, about 264 s, is the build, the layout, DRC, LVS and extraction, the preset and logic benches, and
 the logic fault.
+
+New runs of the drawn buffer
+----------------------------
+
+The cml bench of both configurations adds four runs a corner, at 1320 and 1200 MHz on the lowest and highest
+buffer supply, for the buffer's and the tile clock's duty cycles. Scratch runs of the loop configuration's bench at
+tt before and after gave 147 and 157 CPU s, about 10 s a corner for the four, and the divider configuration's bench
+is the same deck. The vco bench saves one more vector, the bias block's reference current, at no measurable cost.
+No fault reruns these benches.
 
 New runs of the jitter work
 ---------------------------
 
-The jitter and the spur added these runs to the model bench, in CPU seconds of this CI run. The pump-reference fault
+The jitter and the spur added these runs to the model bench, in CPU seconds of the CI run of ac5d624. The pump-reference fault
 reruns every one of them at each corner; its column is the sum over its three corners.
 
 =========================================================== ======= ======= ======= ===========
@@ -56,7 +68,7 @@ noise runs (ring at 12 bias points, regulator, pump)        2.4     2.5     2.9 
 all                                                         150.8   152.7   153.4   440.0
 =========================================================== ======= ======= ======= ===========
 
-Together they cost 897 CPU s of this run, of which the impulse sensitivity run is 708 s. That run was aimed at
+Together they cost 897 CPU s of that run, of which the impulse sensitivity run is 708 s. That run was aimed at
 under 100 ns and 60 CPU s a corner and takes 415 ns and about 120 s, because the regulator rings for some 20 ring
 cycles after every kick and each kick's shift can only be read after it (``doc/notes/isf-linearity.rst``). The
 regulator's noise run in the agree bench now sweeps from 1 kHz instead of 100 kHz, at no measurable cost, and its

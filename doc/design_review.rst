@@ -564,7 +564,8 @@ at slow. The repair work that followed was reviewed in turn (X1 to X5).
        ``cml_div2`` and ``cml2cmos`` alone, with the row ``buffer_duty`` of its own (45 to 55 % at 1320 MHz).
        ``signoff run signoff/cml_div2.toml`` on revision c688f44 with the table of ``make cml-table`` at 74e119c
        judged ``cml_low`` at 250 MHz (the sweep's end) and ``cml_high`` at 2096.7, 1521.0 and 2500 MHz at tt, slow
-       and fast on the extracted layout, and both rows left ``signoff/pending``.
+       and fast on the extracted layout, and both rows left ``signoff/pending``. In the CI run of cce39a2 that
+       configuration ended in SIGNOFF PASS, with the same figures and ``buffer_duty`` at 51.3, 47.5 and 53.3 %.
    * - W3
      - ``make lock`` stopped with "gnuplot: not found" on a machine without gnuplot.
      - medium

@@ -21,24 +21,26 @@ ref 50 MHz -> PFD -up/dn-> pump -> filter -vctrl-> regulator -vreg-> ring (3 sta
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, with `cml_div2` and `cml2cmos` simulated from
-their extracted layout, or from the loop model on block measurements of those netlists, and each names its run.
-Unless a line says otherwise they come from one `bash .ci/run` of revision ac5d624 in a clean clone beside the
-project with an empty HOME (2026-12-25, 2046 s of wall time on 8 cores, 9,383 CPU s at a quick hour of the machine),
-which ended in SIGNOFF OPEN for both configurations with the four planted faults caught. The CPU time of every bench
-and fault is in `doc/cpu_tally.rst`. The jitter and the spur are estimates of the model bench (`doc/phase_noise.rst`).
+Every figure below is from the schematic with estimated wire loads, with `ring_buffer`, `cml_div2` and `cml2cmos`
+simulated from their extracted layout, or from the loop model on block measurements of those netlists, and each names
+its run. Unless a line says otherwise they come from one `bash .ci/run` of revision cce39a2 in a clean clone beside
+the project with an empty HOME (2026-12-25, from 10:58 UTC), which ended in SIGNOFF PASS for `signoff/cml_div2.toml`
+and SIGNOFF OPEN for `signoff/lentick.toml`, with the four planted faults caught. The CPU time of every bench and
+fault is in `doc/cpu_tally.rst`; this run shared the machine with other work, so its CPU times are high. The jitter
+and the spur are estimates of the model bench (`doc/phase_noise.rst`).
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| ring_low (`vco.fmin_mhz`) | at most 600 MHz | 390.2 | 320.9 | 486.6 |
-| ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1729.6 | 1390.5 | 2105.4 |
-| ring_high_margin (`vco.fmax_mhz`, the project's own row, the divider's upper edge) | at least 1320 MHz | 1729.6 | 1390.5 | 2105.4 |
-| band_overlap (`vco.overlap_pct`) | at least 10% | 64.4 | 54.1 | 71.8 |
+| ring_low (`vco.fmin_mhz`) | at most 600 MHz | 390.7 | 321.4 | 487.1 |
+| ring_high (`vco.fmax_mhz`) | at least 1200 MHz | 1736.6 | 1396.2 | 2113.8 |
+| ring_high_margin (`vco.fmax_mhz`, the project's own row, the divider's upper edge) | at least 1320 MHz | 1736.6 | 1396.2 | 2113.8 |
+| band_overlap (`vco.overlap_pct`) | at least 10% | 64.3 | 54.0 | 71.7 |
 | ring_gain (`vco.gain_max_per_v`, the project's own row) | at most 2.0 /V | 1.16 | 1.06 | 1.30 |
-| supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.106 | 0.106 | 0.118 |
-| regulator_noise (`agree.noise_vreg_uv`, the project's own row) | at most 70 uV from 1 to 25 MHz | 52.1 | 67.2 | 41.9 |
-| cml_low (`cml.fin_lo_mhz`) | at most 540 MHz | 250 (end of sweep) | 250 (end of sweep) | 250 (end of sweep) |
-| cml_high (`cml.fin_hi_mhz`) | at least 1320 MHz | 1977.3 | 1521.0 | 2500 (end of sweep) |
+| supply_ripple (`ripple.shift_pct`) | at most 0.2% | 0.107 | 0.108 | 0.118 |
+| regulator_noise (`agree.noise_vreg_uv`, the project's own row) | at most 70 uV from 1 to 25 MHz | 52.1 | 67.3 | 42.0 |
+| cml_low (`cml.fin_lo_mhz`, both configurations) | at most 540 MHz | 250 (end of sweep) | 250 (end of sweep) | 250 (end of sweep) |
+| cml_high (`cml.fin_hi_mhz`, both configurations) | at least 1320 MHz | 2096.7 | 1521.0 | 2500 (end of sweep) |
+| buffer_duty (`cml.buffer_duty_pct`, `signoff/cml_div2.toml`, the project's own row) | 45 to 55% at 1320 MHz | 51.3 | 47.5 | 53.3 |
 | preset_settling (`preset.settle_ns`, the project's own row) | at most 200 ns | 75.7 | 85.7 | 59.0 |
 | divider_ratio (`divider.ratio_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
 | ratio_step (`ratio.step_errors`, the project's own row) | at most 0 | 0 | 0 | 0 |
@@ -46,25 +48,25 @@ and fault is in `doc/cpu_tally.rst`. The jitter and the spur are estimates of th
 | detector_threshold_high (`model.detector_max_ps`, the project's own row) | at most 450 ps | 289.9 | 365.7 | 218.9 |
 | lock_typical (`lock.locked`) | 1 at tt | 1 |  |  |
 | lock_corners (`lock.locked`) | 1 | 1 | 1 | 1 |
-| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | 18.02 | 0.16 | 20.08 |
+| phase_error_lock (`lock.spe_ps`, settle run) | within 100 ps | 17.09 | 0.12 | 18.49 |
 | phase_error_pump (`pump.spe_ps`, 20 mismatch samples at tt, code 14) | within 100 ps, every sample | -86.8 to 67.7 |  |  |
-| model_agreement (`agree.step_error_pct`, transistor loop against the model) | at most 20% | 3.11 | 6.87 | 3.58 |
-| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 13.28 | 12.65 (not judged) | 13.84 (not judged) |
-| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 2.71 | 2.66 | 2.67 |
-| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.19 | 3.18 | 3.18 |
-| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 59.1 | 58.6 | 58.3 |
-| step_settling (`model.step_settle_us`, model) | at most 3 us | 2.18 | 2.62 | 1.74 |
-| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.24 | 8.74 | 7.96 |
+| model_agreement (`agree.step_error_pct`, transistor loop against the model) | at most 20% | 3.05 | 6.88 | 3.63 |
+| power (`lock.power_mw`, hold run) | at most 14 mW at tt | 13.15 | 12.46 (not judged) | 13.74 (not judged) |
+| bandwidth_low (`model.bw_min_mhz`, model) | at least 2.25 MHz | 2.66 | 2.66 | 2.67 |
+| bandwidth_high (`model.bw_max_mhz`, model) | at most 3.75 MHz | 3.13 | 3.19 | 3.15 |
+| phase_margin (`model.pm_min_deg`, model) | at least 55 deg | 59.4 | 58.6 | 58.5 |
+| step_settling (`model.step_settle_us`, model) | at most 3 us | 2.18 | 2.62 | 1.76 |
+| range_settling (`model.range_settle_us`, model) | at most 10 us | 8.14 | 8.76 | 7.86 |
 | divider_bound (`model.cml_excursions`, model) | at most 0 | 0 | 0 | 0 |
-| trim_code_floor (`model.trim_code_min`, model, the project's own row) | at least 14 | 18 | 22 | 15 |
+| trim_code_floor (`model.trim_code_min`, model, the project's own row) | at least 14 | 17 | 23 | 15 |
 | logic_bench (`logic.failures`, model and RTL) | at most 0 | 0 |  |  |
 | calibration_failure (`logic.unreachable_flagged`) | at least 1 | 2 |  |  |
 | reset_unknowns (`logic.reset_unknowns`, Icarus) | at most 0 | 0 |  |  |
-| ring_drift (`drift.ring_drift_pct`, the project's own row, pending) | at most 8% | 20.5 | 21.4 | 23.4 |
-| temperature_drift (`drift.margin_min_mv`, the project's own row, pending) | at least 0 mV | -163.0 | -14.0 | -94.1 |
+| ring_drift (`drift.ring_drift_pct`, the project's own row, pending) | at most 8% | 20.5 | 21.2 | 23.4 |
+| temperature_drift (`drift.margin_min_mv`, the project's own row, pending) | at least 0 mV | -157.2 | -11.8 | -89.8 |
 | temperature_cases (`logic.temperature_failures`, model and RTL, the project's own row, pending) | at most 0 | 1 |  |  |
-| jitter (`model.jitter_ps`, 10 kHz to 25 MHz at 600 MHz out, an estimate from .noise and the ISF through the model) | at most 12 ps rms | 4.21 | 4.81 | 3.83 |
-| reference_spur (`model.spur_dbc`, stretch, bound at a 100 ps static offset, model on the bench's spur runs) | at most -35 dBc | -39.2 | -42.6 | -38.8 |
+| jitter (`model.jitter_ps`, 10 kHz to 25 MHz at 600 MHz out, an estimate from .noise and the ISF through the model) | at most 12 ps rms | 4.26 | 4.82 | 3.75 |
+| reference_spur (`model.spur_dbc`, stretch, bound at a 100 ps static offset, model on the bench's spur runs) | at most -35 dBc | -39.5 | -42.5 | -38.4 |
 | route_violations, setup_slow, hold_slow, setup_fast, hold_fast (`flow.*`) | 0, and no negative slack | not built (pending) | | |
 
 The logic bench and the reset test have no corner: they run the Verilated and Icarus RTL around the model on the
@@ -81,36 +83,38 @@ Figures that no row judges, from the same run:
 
 | figure | what it is | tt | slow | fast |
 |---|---|---|---|---|
-| `vco.probe_min_mhz`, `vco.probe_max_mhz` | lowest and highest calibration probe, against the cml edges above | 528 to 1401 | 399 to 1118 | 685 to 1750 |
-| `vco.gain_min_per_v` | lowest gain over frequency over the swept span | 0.61 | 0.54 | 0.66 |
-| `vco.trim_chord_error_pct` | worst straight chord of two trim counts against the local gain inside the guard | 3.55 | 6.66 | 3.43 |
-| `vco.guard_margin_mv` | smallest margin inside the guard of the best band, over ring targets from 600 to 1200 MHz in 1 MHz steps | 93.2 | 26.2 | 58.2 |
+| `vco.probe_min_mhz`, `vco.probe_max_mhz` | lowest and highest calibration probe, against the cml edges above | 529 to 1407 | 399 to 1122 | 686 to 1757 |
+| `vco.gain_min_per_v` | lowest gain over frequency over the swept span | 0.62 | 0.54 | 0.66 |
+| `vco.trim_chord_error_pct` | worst straight chord of two trim counts against the local gain inside the guard | 3.48 | 6.87 | 3.47 |
+| `vco.guard_margin_mv` | smallest margin inside the guard of the best band, over ring targets from 600 to 1200 MHz in 1 MHz steps | 89.1 | 26.2 | 58.2 |
+| `cml.tile_duty_pct` | duty cycle of the converted tile clocks at 1200 MHz in, the worse of I and Q on both buffer supplies (both configurations) | 51.5 | 50.6 | 52.9 |
 | `ripple.rejection_db` | the regulator's rejection of the 1 MHz ripple at the judged point | 34.0 | 32.8 | 34.7 |
-| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | 2.18 | 4.75 | 1.82 |
-| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.61 | 0.39 | 0.99 |
-| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.028 | -0.031 | -0.021 |
-| `lock.hold_charge_fc`, `lock.hold_expected_fc`, `lock.hold_nominal_fc`, `lock.hold_filter_fc` | hold run: net charge out of the pump's switches in the first cycle after the 200 ps move, the pump's up current at its code and the settled `vctrl` x 200 ps (judged within 30 %, `doc/notes/lock-hold-charge.rst`), code x 2.5 uA x 200 ps (not judged), and the part that has passed the filter's R and C2 by the cycle's end | 13.36 of 11.29 (11.50; 11.50) | 13.43 of 11.35 (14.50; 10.87) | 13.89 of 11.68 (9.50; 12.49) |
+| `lock.trim_error_pct` | the trim's K against the local gain at the settled `vctrl` (two ring runs 20 mV apart) | -1.40 | 3.81 | -1.31 |
+| `lock.settle_drift_ps` | settle run: change of the ten-cycle mean over the twenty cycles before (limit 2 ps) | 0.49 | 0.70 | 1.01 |
+| `lock.hold_epsilon_pct` | transistor ring against the stand-in at the settled `vctrl` | -0.028 | -0.028 | -0.020 |
+| `lock.hold_charge_fc`, `lock.hold_expected_fc`, `lock.hold_nominal_fc`, `lock.hold_filter_fc` | hold run: net charge out of the pump's switches in the first cycle after the 200 ps move, the pump's up current at its code and the settled `vctrl` x 200 ps (judged within 30 %, `doc/notes/lock-hold-charge.rst`), code x 2.5 uA x 200 ps (not judged), and the part that has passed the filter's R and C2 by the cycle's end | 13.89 of 11.78 (12.00; 11.95) | 13.46 of 11.35 (14.50; 10.89) | 14.54 of 12.29 (10.00; 13.08) |
 | `lock.hold_count_errors` | hold run: cycles without one feedback edge or without N tile-clock cycles | 0 | 0 | 0 |
-| `lock.hold_late_cycles` | hold run: cycles in which the quiet-phase detector flags, taken on the falling reference edge (at fast the first cycle's 220 ps offset exceeds the 219 ps threshold) | 0 | 0 | 1 |
-| `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 6.08 | 6.24 | 5.93 |
-| `model.filter_c1_pf` | C1 as the model bench reads it from the admittance of `vctrl` | 45.0 | 50.5 | 39.9 |
-| `drift.warming_margin_mv`, `drift.cooling_margin_mv` | calibrated at -40 C and run at 125 C, and the reverse (the worse is temperature_drift) | -163.0, 105.1 | -14.0, 127.7 | -94.1, 104.4 |
-| `drift.outside`, `drift.cases` | band and ratio cases locked outside the window at the other extreme, of those accepted | 3 of 35 | 2 of 26 | 5 of 36 |
+| `lock.hold_late_cycles` | hold run: cycles in which the quiet-phase detector flags, taken on the falling reference edge (at fast the first cycle's offset after the move exceeds the 219 ps threshold) | 0 | 0 | 1 |
+| `model.closed_loop_3db_max_mhz` | highest closed-loop -3 dB frequency over the same operating points | 5.90 | 6.24 | 5.85 |
+| `model.filter_c1_pf` | C1 as the model bench reads it from the admittance of `vctrl` | 45.0 | 50.4 | 39.9 |
+| `drift.warming_margin_mv`, `drift.cooling_margin_mv` | calibrated at -40 C and run at 125 C, and the reverse (the worse is temperature_drift) | -157.2, 101.6 | -11.8, 123.8 | -89.8, 101.3 |
+| `drift.outside`, `drift.cases` | band and ratio cases locked outside the window at the other extreme, of those accepted | 3 of 34 | 2 of 26 | 5 of 36 |
 | `pump.spe_low_ps`, `_mid_ps`, `_high_ps` | zero-charge offset at Vlo, Vmid and Vhi over the 20 samples at code 14 (the worst of the three is the row) | -86.8 to 42.0, -49.2 to 67.7, -70.9 to 62.0 |  |  |
-| `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start (from the latency run's first 30 ns), and what is left after the start is moved | -0.015, -0.011 | -0.020, -0.006 | -0.013, -0.034 |
-| `agree.step_error_cycle` | the cycle after the step at which the two phase sequences differ most | 6 | 11 | 4 |
+| `agree.epsilon_pct`, `agree.residual_pct` | transistor ring against its fit at the start (from the latency run's first 30 ns), and what is left after the start is moved | -0.014, -0.011 | -0.018, -0.006 | -0.013, -0.036 |
+| `agree.step_error_cycle` | the cycle after the step at which the two phase sequences differ most | 5 | 11 | 4 |
 | `ratio.steps`, `ratio.phase_min_pct` to `_max_pct` | ratio steps and the spread of their launch against the feedback cycle | 26, 7.6 to 95.1 | 26, 7.7 to 95.8 | 26, 7.5 to 94.6 |
-| `model.jitter_*_ps` | each source's own jitter: ring / regulator / pump / filter resistor / bias (`_pct`: its share of the jitter power) | 0.77 / 2.68 / 2.60 / 1.18 / 1.35 | 0.95 / 2.86 / 3.36 / 1.25 / 1.09 | 0.75 / 2.64 / 1.86 / 1.12 / 1.54 |
-| `model.spur_nominal_dbc`, `model.spur_nominal_offset_ps` | spur at the pump's own static offset at the lock code | -57.3 at 9.3 ps | -69.9 at 7.1 ps | -59.1 at 8.7 ps |
-| `model.lock_band`, `model.lock_code`, `model.lock_vctrl_v` | the model's lock point at N = 12, at which the jitter and spur runs are made | 1, 24, 1.056 | 0, 29, 1.054 | 2, 19, 1.012 |
-| `model.isf_rms_ps_per_fc`, `model.isf_mean_ps_per_fc` | the ring's impulse sensitivity at `b0`, rms and mean over the cycle | 0.246, -0.044 | 0.282, -0.022 | 0.236, -0.018 |
-| CPU seconds, lock bench | calibration / settle (fit, operating point, latency and settle runs) / trim / epsilon run / hold (pre-run, hold run and pump sweep) / whole bench | 68 / 179 / 17 / 19 / 157 / 439 | 66 / 144 / 17 / 20 / 174 / 421 | 74 / 186 / 19 / 32 / 189 / 499 |
-| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml | 378 / 429 / 189 / 213 / 122 / 201 / 152 / 139 | 333 / 430 / 178 / 239 / 109 / 193 / 136 / 133 | 356 / 454 / 196 / 321 / 152 / 219 / 154 / 128 |
-| CPU seconds, model bench's jitter and spur runs | lock-code pfd and pump / spur / ISF / noise | 8 / 21 / 120 / 2 | 7 / 21 / 122 / 2 | 7 / 25 / 119 / 3 |
+| `model.jitter_*_ps` | each source's own jitter: ring / regulator / pump / filter resistor / bias (`_pct`: its share of the jitter power) | 0.79 / 2.75 / 2.55 / 1.21 / 1.41 | 0.96 / 2.87 / 3.36 / 1.25 / 1.10 | 0.73 / 2.57 / 1.89 / 1.10 / 1.47 |
+| `model.spur_nominal_dbc`, `model.spur_nominal_offset_ps` | spur at the pump's own static offset at the lock code | -57.6 at 9.3 ps | -69.9 at 7.0 ps | -58.3 at 8.2 ps |
+| `model.lock_band`, `model.lock_code`, `model.lock_vctrl_v` | the model's lock point at N = 12, at which the jitter and spur runs are made | 1, 23, 1.052 | 0, 29, 1.048 | 2, 20, 1.009 |
+| `model.isf_rms_ps_per_fc`, `model.isf_mean_ps_per_fc` | the ring's impulse sensitivity at `b0`, rms and mean over the cycle | 0.250, -0.046 | 0.284, -0.023 | 0.237, -0.015 |
+| CPU seconds, lock bench | calibration / settle (fit, operating point, latency and settle runs) / trim / epsilon run / hold (pre-run, hold run and pump sweep) / whole bench | 102 / 222 / 30 / 37 / 388 / 779 | 97 / 193 / 32 / 36 / 324 / 683 | 105 / 251 / 36 / 55 / 403 / 849 |
+| CPU seconds, other benches | agree / model / drift / vco / ripple / ratio / divider / cml | 600 / 686 / 333 / 355 / 216 / 350 / 304 / 233 | 544 / 668 / 308 / 399 / 182 / 305 / 264 / 216 | 690 / 733 / 362 / 524 / 245 / 356 / 274 / 221 |
+| CPU seconds, model bench's jitter and spur runs | lock-code pfd and pump / spur / ISF / noise | 8 / 29 / 227 / 4 | 7 / 29 / 221 / 4 | 9 / 36 / 242 / 6 |
 
 Every bench stays within its time-out in `signoff/lentick.toml`. The plan's budget of 5 minutes a corner for the
-benches other than lock, agree and model is exceeded by the vco bench (5.4 minutes of processor time at fast) in this
-run. The pump bench runs every sample at code 14, the lowest
+benches other than lock, agree and model is exceeded in this run, which shared the machine, by the vco bench (up to
+8.7 minutes of processor time at fast), the drift and ratio benches (up to 6.0 minutes) and the divider bench (5.1
+minutes at tt); in the quieter CI run of ac5d624 only the vco bench did (5.4 minutes at fast). The pump bench runs every sample at code 14, the lowest
 code that the trim may set (`trim_code_floor`), because the pump's offset behaves as a fixed charge a cycle and the
 static phase error falls as the code rises (`doc/notes/pump-bench-run-time.rst`).
 
