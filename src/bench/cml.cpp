@@ -129,20 +129,11 @@ double reference_from_table(const std::string& folder, const std::string& corner
     return reference;
 }
 
-// with a table, the tails' reference current that the bias block gives at this corner; 0 for the block itself
-struct TailBias {
-    double reference_a = 0.0;
-
-    std::string run(const Bench& bench, const std::string& name, const Parameters& parameters) const {
-        return simulate_cml(bench, name, parameters, reference_a);
-    }
-};
-
 // Each input frequency is tried with the ring buffer on the lowest and on the highest vreg at which the ring
 // reaches it: the fastest band gives the lowest, the slowest band the highest.
 struct Sweep {
     const Bench& bench;
-    const TailBias& bias;
+    double reference_a;  // the tails' reference from the table, 0 for the bias block
     const Reach& reach;
     const char* side;
     std::map<std::pair<double, double>, bool>& tried;
@@ -154,14 +145,8 @@ struct Sweep {
         if (const auto known = tried.find({fin_hz, vbuf}); known != tried.end()) return known->second;
         char run[48];
         std::snprintf(run, sizeof run, "%s_%02d_f%.0f", side, count++, fin_hz / 1e6);
-        const std::string folder = bias.run(bench, run, {{"fin", fin_hz}, {"vbuf", vbuf}});
-        const Table table = bench.waveforms(folder, "cml.dat");
-        const auto input = crossings(table.time, table.column("v(clkin)"), 0.5 * vbuf, Edge::rising);
-        const auto output = crossings(table.time, table.column("v(ci)"), 0.5 * bench.vdd, Edge::rising);
-
-        // a divider that stops or runs slow gives too few edges, which is a failure to divide
-        const bool ok = output.size() > judged_cycles + 1 && input.size() > 2 * judged_cycles + 4 &&
-                        divides_by_two(input, output, judged_cycles, 0.05);
+        const std::string folder = simulate_cml(bench, run, {{"fin", fin_hz}, {"vbuf", vbuf}}, reference_a);
+        const bool ok = cml_divides(bench, bench.waveforms(folder, "cml.dat"), vbuf, judged_cycles);
         std::printf("%s vreg, fin %.1f MHz, buffer on %.3f V: %s\n", side, fin_hz / 1e6, vbuf, ok ? "divides" : "fails");
         tried[{fin_hz, vbuf}] = ok;
         return ok;
@@ -201,19 +186,16 @@ struct Duty {
 
 double farther(double a, double b) { return std::abs(a - 50.0) > std::abs(b - 50.0) ? a : b; }
 
-Duty duty_at(const Bench& bench, const TailBias& bias, double fin_hz, double vbuf, const char* side) {
+Duty duty_at(const Bench& bench, double reference_a, double fin_hz, double vbuf, const char* side) {
     char run[48];
     std::snprintf(run, sizeof run, "duty_%s_f%.0f", side, fin_hz / 1e6);
-    const std::string folder = bias.run(bench, run, {{"fin", fin_hz}, {"vbuf", vbuf}});
+    const std::string folder = simulate_cml(bench, run, {{"fin", fin_hz}, {"vbuf", vbuf}}, reference_a);
     const Table table = bench.waveforms(folder, "cml.dat");
     Duty duty;
     duty.buffer_pct = farther(duty_cycle_pct(table.time, table.column("v(clk)"), 0.5 * vbuf, 2 * judged_cycles),
                               duty_cycle_pct(table.time, table.column("v(clkb)"), 0.5 * vbuf, 2 * judged_cycles));
 
-    const auto input = crossings(table.time, table.column("v(clkin)"), 0.5 * vbuf, Edge::rising);
-    const auto output = crossings(table.time, table.column("v(ci)"), 0.5 * bench.vdd, Edge::rising);
-    duty.divides = output.size() > judged_cycles + 1 && input.size() > 2 * judged_cycles + 4 &&
-                   divides_by_two(input, output, judged_cycles, 0.05);
+    duty.divides = cml_divides(bench, table, vbuf, judged_cycles);
     if (duty.divides)
         duty.tile_pct = farther(duty_cycle_pct(table.time, table.column("v(ci)"), 0.5 * bench.vdd, judged_cycles),
                                 duty_cycle_pct(table.time, table.column("v(cq)"), 0.5 * bench.vdd, judged_cycles));
@@ -226,6 +208,13 @@ Duty duty_at(const Bench& bench, const TailBias& bias, double fin_hz, double vbu
 }  // namespace
 
 // bias.sp in the run folder holds the bias block, or a copy of its nbias diode and decoupling fed the reference current
+// a divider that stops or runs slow gives too few edges, which is a failure to divide
+bool cml_divides(const Bench& bench, const Table& table, double vbuf, std::size_t cycles) {
+    const auto input = crossings(table.time, table.column("v(clkin)"), 0.5 * vbuf, Edge::rising);
+    const auto output = crossings(table.time, table.column("v(ci)"), 0.5 * bench.vdd, Edge::rising);
+    return output.size() > cycles + 1 && input.size() > 2 * cycles + 4 && divides_by_two(input, output, cycles, 0.05);
+}
+
 std::string simulate_cml(const Bench& bench, const std::string& run, const Parameters& parameters, double reference_a) {
     const std::string folder = bench.prepare("cml", run, parameters);
     std::ofstream out(folder + "/bias.sp");
@@ -245,11 +234,11 @@ std::string simulate_cml(const Bench& bench, const std::string& run, const Param
 int cml_bench(const Bench& bench, const std::string& reach_table) {
     const Reach fastest = reach_table.empty() ? reach_of(bench, 0) : reach_from_table(reach_table, bench.corner, 0);
     const Reach slowest = reach_table.empty() ? reach_of(bench, 7) : reach_from_table(reach_table, bench.corner, 7);
-    const TailBias bias{reach_table.empty() ? 0.0 : reference_from_table(reach_table, bench.corner)};
+    const double reference_a = reach_table.empty() ? 0.0 : reference_from_table(reach_table, bench.corner);
     std::map<std::pair<double, double>, bool> tried;
     double fin_lo = 0.0, fin_hi = 1e30;
     for (const auto& [reach, side] : {std::pair{&fastest, "lowest"}, std::pair{&slowest, "highest"}}) {
-        Sweep sweep{bench, bias, *reach, side, tried};
+        Sweep sweep{bench, reference_a, *reach, side, tried};
         if (!sweep.divides(centre_hz)) {
             // no passing range: report the centre on both sides, which misses both rows
             std::printf("%s vreg: the divider fails at the centre of the sweep\n", side);
@@ -270,8 +259,9 @@ int cml_bench(const Bench& bench, const std::string& reach_table) {
     double buffer_duty = 50.0, tile_duty = 50.0;
     bool tile_measured = true;
     for (const auto& [reach, side] : {std::pair{&fastest, "lowest"}, std::pair{&slowest, "highest"}}) {
-        buffer_duty = farther(buffer_duty, duty_at(bench, bias, buffer_duty_hz, reach->vreg_at(buffer_duty_hz), side).buffer_pct);
-        const Duty tile = duty_at(bench, bias, tile_duty_hz, reach->vreg_at(tile_duty_hz), side);
+        buffer_duty =
+            farther(buffer_duty, duty_at(bench, reference_a, buffer_duty_hz, reach->vreg_at(buffer_duty_hz), side).buffer_pct);
+        const Duty tile = duty_at(bench, reference_a, tile_duty_hz, reach->vreg_at(tile_duty_hz), side);
         tile_measured = tile_measured && tile.divides;
         tile_duty = farther(tile_duty, tile.tile_pct);
     }

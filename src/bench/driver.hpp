@@ -65,6 +65,8 @@ int cml_bench(const Bench& bench, const std::string& reach_table = "");
 // the block's nbias diode fed that current
 std::string simulate_cml(const Bench& bench, const std::string& run, const Parameters& parameters,
                          double reference_a = 0.0);
+// whether that deck's tile clock divides its input by two over the last `cycles` output cycles
+bool cml_divides(const Bench& bench, const Table& table, double vbuf, std::size_t cycles);
 int ripple_bench(const Bench& bench);
 int lock_bench(const Bench& bench);
 int lock_prepare(const Bench& bench);

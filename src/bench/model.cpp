@@ -239,11 +239,7 @@ public:
         for (double vbuf : supplies) {
             const std::string run = run_name("cml_%02d_f%.0f", runs_++, fin / 1e6);
             const std::string folder = simulate_cml(bench_, run, {{"fin", fin}, {"vbuf", vbuf}});
-            const Table table = bench_.waveforms(folder, "cml.dat");
-            const auto input = crossings(table.time, table.column("v(clkin)"), 0.5 * vbuf, Edge::rising);
-            const auto output = crossings(table.time, table.column("v(ci)"), 0.5 * bench_.vdd, Edge::rising);
-            const bool ok = output.size() > cml_judged_cycles + 1 && input.size() > 2 * cml_judged_cycles + 4 &&
-                            divides_by_two(input, output, cml_judged_cycles, 0.05);
+            const bool ok = cml_divides(bench_, bench_.waveforms(folder, "cml.dat"), vbuf, cml_judged_cycles);
             std::printf("cml divider at %.1f MHz, buffer on %.3f V: %s\n", fin / 1e6, vbuf, ok ? "divides" : "fails");
             if (!ok) return false;
         }

@@ -53,9 +53,9 @@ double smallest_overlap_pct(const std::vector<BandRange>& bands);
 // offset of each feedback edge after its nearest reference edge (positive: feedback late)
 std::vector<double> phase_offsets(const std::vector<double>& reference, const std::vector<double>& feedback);
 
-// over the last `cycles` output cycles, each output period spans exactly two input periods and the output
-// edges hold a steady phase to the input edges (within `tolerance` of an input period), so the divider is
-// locked and not beating
+// over the last `cycles` output cycles, each output period lies within `tolerance` of two input periods and the
+// output edges hold a steady phase to the input edges on the circle (within `tolerance` of an input period), so the
+// divider is locked and not beating
 bool divides_by_two(const std::vector<double>& input_edges, const std::vector<double>& output_edges,
                     std::size_t cycles = 20, double tolerance = 0.05);
 
