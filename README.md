@@ -26,7 +26,9 @@ simulated from their extracted layout, or from the loop model on block measureme
 its run. Unless a line says otherwise they come from one `bash .ci/run` of revision cce39a2 in a clean clone beside
 the project with an empty HOME (2026-12-25, from 10:58 UTC), which ended in SIGNOFF PASS for `signoff/cml_div2.toml`
 and SIGNOFF OPEN for `signoff/lentick.toml`, with the four planted faults caught. The CPU time of every bench and
-fault is in `doc/cpu_tally.rst`; this run shared the machine with other work, so its CPU times are high. The jitter
+fault is in `doc/cpu_tally.rst`; this run shared the machine with other work, so its CPU times are high. A later CI
+run of revision 15eee37, alone on the machine (12:28 to 13:09 UTC, 2,437 s and 11,151 CPU s), gave the same figures
+and verdicts. The jitter
 and the spur are estimates of the model bench (`doc/phase_noise.rst`).
 
 | row | limit | tt | slow | fast |
