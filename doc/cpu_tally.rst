@@ -6,8 +6,8 @@ same figures) in a clean clone beside the project with an empty HOME, alone on t
 13:09 UTC). CI passed with SIGNOFF PASS for ``signoff/cml_div2.toml``, SIGNOFF OPEN for ``signoff/lentick.toml`` and
 every fault caught, in 2,437 s of wall time, with 10,926 s of user time and 225 s of system time, 11,151 CPU seconds
 in all, over the 10,000 aimed at. The fixed deck took 11.35 s of user time right after it, against 10.6 s after the
-run of ac5d624, so the same work at that hour would be about 10,400 CPU s; the drawn buffer's duty runs, the
-heavier lock bench calibration and the slower hour make up the difference from that run's 9,383 s.
+run of ac5d624, so the same work at that hour would be about 10,400 CPU s against that run's 9,383 s. The lock bench
+took 621 CPU s at tt against 439 s then; where that increase comes from was not examined.
 
 The per-bench figures below come from the earlier run of revision cce39a2 (the drawn ring buffer, the divider with
 matched outputs and the records on one revision) in a clean clone beside the project with an empty HOME
